@@ -1,0 +1,70 @@
+PYTHON := build/venv/bin/python
+CONFIG := signoff/incalna.toml
+SIM := signoff sim $(CONFIG)
+
+.PHONY: all venv table test pytest signoff iip3 sizing clean
+
+# WHOLE CIRCUIT AT TYPICAL
+all: table
+
+table: venv cosim
+	$(SIM) rf --corner tt
+	$(SIM) cal --corner tt --samples 0
+	@cat build/signoff/incalna.sim.cal/spec/table.md 2>/dev/null || true
+
+# PYTHON ENVIRONMENT
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# TESTS AND SIGN-OFF, AS CI RUNS THEM
+test: pytest signoff
+
+pytest: venv cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv cosim
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+# LONGER RUNS
+iip3: venv cosim
+	$(SIM) iip3 --corner tt
+
+sizing: venv
+	$(PYTHON) -m incalna.sizing
+
+clean:
+	rm -rf build
+
+COSIM_DIR := build/cosim
+COSIM_LIBRARY := $(COSIM_DIR)/sar_logic_cosim.so
+COSIM_SOURCES := rtl/sar_logic_cosim.sv rtl/sar_logic.sv
+
+.PHONY: cosim cosim-noclock
+
+# CO-SIMULATION LIBRARY
+# vlnggen names its output after the first *.v argument and writes ".so" for
+# *.sv sources, so the library is renamed. ngspice exits 0 even when the
+# Verilator build fails, hence the test for the file.
+cosim: $(COSIM_LIBRARY)
+
+$(COSIM_LIBRARY): $(COSIM_SOURCES)
+	rm -rf $(COSIM_DIR)/_obj_dir $(COSIM_DIR)/.so $@
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- --x-initial-edge --top-module sar_logic_cosim \
+		$(addprefix $(CURDIR)/,$(COSIM_SOURCES)) > vlnggen.log 2>&1 || (cat vlnggen.log; false)
+	test -f $(COSIM_DIR)/.so || (cat $(COSIM_DIR)/vlnggen.log; false)
+	mv $(COSIM_DIR)/.so $@
+
+# RESET WITHOUT A CLOCK
+cosim-noclock: $(COSIM_LIBRARY)
+	mkdir -p $(COSIM_DIR)/noclock
+	sed -e 's|\$$ROOT|$(CURDIR)|g' -e '1a .param vdd=1.2' benches/cosim_noclock.sp > $(COSIM_DIR)/noclock/deck.sp
+	cd $(COSIM_DIR)/noclock && echo 'set num_threads=1' > .spiceinit && \
+		SPICE_USERINIT_DIR=. ngspice -b deck.sp > deck.log 2>&1 || (cat deck.log; false)
+	grep -E '^[a-z_]+ = ' $(COSIM_DIR)/noclock/deck.log

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification and the kit's
+model files, and by hand calculation. A second reading of the plan added the package ground case
+(C1). Each finding below names the case that fails, how much it matters, what we changed and the
+run or test that now shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Lg sized on Cgs alone while Cdc sits in series: the input resonates high with a loaded Q
+       near 0.95, and S11 at 3 GHz is worse than -7 dB.
+     - blocks S11
+     - Loaded Q and Lg are computed on Cgs in series with Cdc at the slow corner, Cdc at least
+       10 Cgs. The kit gives less Cgs per micron than the plan assumed, so M1 grew to 448 um.
+     - Row s11 at every corner (bench rf), test_sizing loaded-Q case.
+   * - R2
+     - The four sizing bounds have no common solution: with the simplified R_opt,
+       R_in_eq/R_opt is at least 1.15 once the bandwidth bound holds.
+     - margin
+     - incalna/sizing.py prints every bound with its margin. The bandwidth bound, R_in_eq <= Rs
+       and the loaded-Q limit bind. R_in_eq <= R_opt is printed as a margin.
+     - tests/test_sizing.py known-answer cases.
+   * - R3
+     - The replica drain ran from 0.2 V to 1.03 V over corners, so MR went into triode or the
+       injected current copy lost its ratio.
+     - blocks calibration
+     - MRC holds MR's drain at M1's drain voltage. ISUB removes the replica's DC current, and R_L
+       returns RD to the mid-rail node VM.
+     - Bench rf prints rd_min_v and rd_max_v of every comparison at every corner.
+   * - R4
+     - The DAC span of the plan was 2.55:1 against a 3.6 to 8.3 mA need, so the code railed at
+       crossings.
+     - blocks rows at crossings
+     - Span of about 4:1 on M1's current including the fixed leg and I_delta, with VREF - VGS
+       near 0.2 V at tt.
+     - Figure rf.code at every corner and cal.code in every mismatch sample.
+   * - R5
+     - The chord from BIAS to BIAS + dV measured gm 5 to 12 % above M1's operating point.
+     - margin
+     - The choke is fed from the midpoint of R_delta, so M1 sits at the centre of the chord.
+     - Bench rf prints gm_error_pct at every corner.
+   * - R6
+     - Comparator kickback on a single floating input moved the decision by 10 to 30 mV.
+     - blocks spread goal
+     - Two equal track-and-holds, so kickback and switch charge are common mode. Five cycles a
+       bit, 36 in all.
+     - Rows settle and settle_mismatch, rf.gm_error_pct.
+   * - R7
+     - Verilator fires no edge at time zero, so a reset held low from t = 0 did not act until the
+       first clock.
+     - false claim
+     - The co-simulation library is built with --x-initial-edge.
+     - tests/test_cosim.py runs benches/cosim_noclock.sp and expects CODE = 10000.
+   * - R8
+     - A calibration transient capped at a 1 ps step would take 30 to 60 minutes a run.
+     - blocks CI by time-out
+     - benches/cal.sp uses a 0.5 ns TSTEP and lets truncation error and breakpoints set the
+       steps. The tone runs only for the last 20 ns.
+     - Figure cal.cpu_s.
+   * - R9
+     - S21 at the 5 GHz edge was thinner than budgeted.
+     - margin
+     - Drain resonance placed high in the band, gm raised within the current row if short.
+     - Row s21 at every corner.
+   * - R10
+     - The calibrated spread budget left out the rppd target (+-10 %) and Cout's MIM corner.
+     - margin
+     - Budget of 1.5 dB naming both terms. The limit of 2 dB is unchanged.
+     - Goal s21_spread_db.
+   * - C1
+     - RFIN and RFOUT refer to board ground, so the VSS downbonds sit in series with Ls. With
+       1 nH there, R_in_eq roughly triples and S11 is near -6 dB at resonance.
+     - blocks S11 and S21
+     - The ports table names board ground as the RF reference and allows at most 0.1 nH and
+       0.05 ohm from VSS to it. Every rf and cal run includes that wire (benches/package.spice),
+       and the on-chip Ls coil is the sizing total less 0.1 nH.
+     - Rows s11 and s21 at every corner with the package in the bench.

@@ -1,0 +1,176 @@
+import os
+import re
+import subprocess
+import resource
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+BITS = 5
+RESET_CODE = 0b10000
+PHASE_NS = 100.0       # one clock cycle of the 10 MHz bench clock
+EDGE_NS = 1.0
+CONTROL_OHMS = 200.0   # output resistance of the logic driving the analog inputs
+STROBE_READ_NS = 495.0
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    header: Path
+    netlist: Path
+    work: Path
+    vdd: float
+    temp: float
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(
+                name=os.environ["SIGNOFF_CORNER"],
+                header=Path(os.environ["SIGNOFF_HEADER"]),
+                netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                work=Path(os.environ["SIGNOFF_DIR"]),
+                vdd=float(os.environ["SIGNOFF_VDD"]),
+                temp=float(os.environ["SIGNOFF_TEMP"]),
+            )
+        except KeyError as missing:
+            raise SimulationError(f"sign-off variable {missing} is not set") from None
+
+    def run(self, name, body):
+        """Write deck NAME.sp around BODY, run ngspice on it and return its output."""
+        deck = self.work / f"{name}.sp"
+        deck.write_text(self.head(name) + body + "\n.end\n")
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=self.work, capture_output=True, text=True
+        )
+        output = result.stdout + result.stderr
+        (self.work / f"{name}.log").write_text(output)
+        fatal = re.search(r"^(Error|.*fatal|.*Timestep too small|.*singular matrix).*$",
+                          output, re.IGNORECASE | re.MULTILINE)
+        if result.returncode != 0 or fatal:
+            line = fatal.group(0) if fatal else f"exit code {result.returncode}"
+            raise SimulationError(f"{name}: ngspice failed ({line}); see {name}.log")
+        return output
+
+    def head(self, title):
+        return "\n".join([
+            f"incalna {title} at {self.name}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'netlist' / 'incalna.spice'}",
+            f".include {ROOT / 'benches' / 'package.spice'}",
+            ".option reltol=1e-4 method=gear",
+            "",
+            "* SUPPLY AND REFERENCE",
+            "VBOARD BOARD_VDD 0 {vdd}",
+            "XPKG BOARD_VDD VDD VSS package",
+            "VVREF VREF_SOURCE 0 {vref}",
+            "RVREF VREF_SOURCE VREF 1k",
+            "",
+            "XDUT RFIN RFOUT VDD VSS VREF CODE4 CODE3 CODE2 CODE1 CODE0",
+            "+ SEL_HI TRACK_LO TRACK_HI STROBE PD CMP incalna",
+            "* logic input of the next stage",
+            "CCMP CMP 0 5f",
+            "",
+        ])
+
+    def levels(self, code, pd, sel_hi=0, track_lo=0, track_hi=0, strobe=0):
+        """Static control levels, through the logic's output resistance."""
+        values = {f"CODE{bit}": (code >> bit) & 1 for bit in range(BITS)}
+        values.update(PD=pd, SEL_HI=sel_hi, TRACK_LO=track_lo, TRACK_HI=track_hi, STROBE=strobe)
+        lines = ["* CONTROL LEVELS"]
+        for node, level in values.items():
+            lines.append(f"V_{node} {node}_DRIVE 0 {'{vdd}' if level else '0'}")
+            lines.append(f"R_{node} {node}_DRIVE {node} {CONTROL_OHMS:g}")
+        return "\n".join(lines) + "\n"
+
+
+def _pwl(events, vdd):
+    """PWL text from (time_ns, level) events with real edges; the first event sets the start level."""
+    points = [(0.0, events[0][1])]
+    level = events[0][1]
+    for at, new in events[1:]:
+        if new == level:
+            continue
+        points.append((at, level))
+        points.append((at + EDGE_NS, new))
+        level = new
+    return "PWL(" + " ".join(f"{t:g}n {vdd * v:g}" for t, v in points) + ")"
+
+
+TERMINATIONS = "* 50 OHM PORTS\nRSOURCE RFIN 0 50\nRLOAD RFOUT 0 50\n"
+
+
+def trial_controls(previous_code, trial_code, vdd):
+    """Controls of one bit: track, hold LO, HI phase, hold HI, strobe, as the logic drives them."""
+    edge = [n * PHASE_NS + 2.0 for n in range(5)]
+    waves = {
+        "SEL_HI": [(0, 0), (edge[2], 1)],
+        "TRACK_LO": [(0, 1), (edge[1], 0)],
+        "TRACK_HI": [(0, 1), (edge[3], 0)],
+        "STROBE": [(0, 0), (edge[4], 1)],
+        "PD": [(0, 0)],
+    }
+    for bit in range(BITS):
+        waves[f"CODE{bit}"] = [(0, (previous_code >> bit) & 1), (edge[0], (trial_code >> bit) & 1)]
+    lines = ["* CONTROL WAVES"]
+    for node, events in waves.items():
+        lines.append(f"V_{node} {node}_DRIVE 0 {_pwl(events, vdd)}")
+        lines.append(f"R_{node} {node}_DRIVE {node} {CONTROL_OHMS:g}")
+    return "\n".join(lines) + "\n"
+
+
+def figure(output, name):
+    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
+    if not match:
+        raise SimulationError(f"no value for {name} in the simulation output")
+    return float(match.group(1))
+
+
+def compare(corner, previous_code, trial_code, bit):
+    """One comparison on the transistor-level DAC, sensor and comparator; returns CMP and levels."""
+    body = TERMINATIONS + trial_controls(previous_code, trial_code, corner.vdd) + f"""
+.control
+tran 0.5n {5 * PHASE_NS:g}n
+meas tran rd_lo find v(xdut.rd) at={PHASE_NS - 5:g}n
+meas tran rd_hi find v(xdut.rd) at={3 * PHASE_NS - 5:g}n
+meas tran hold_lo find v(xdut.hold_lo) at={STROBE_READ_NS:g}n
+meas tran hold_hi find v(xdut.hold_hi) at={STROBE_READ_NS:g}n
+meas tran cmp find v(cmp) at={STROBE_READ_NS:g}n
+.endc
+"""
+    output = corner.run(f"trial{bit}", body)
+    levels = {name: figure(output, name) for name in ("rd_lo", "rd_hi", "hold_lo", "hold_hi", "cmp")}
+    if 0.3 * corner.vdd < levels["cmp"] < 0.7 * corner.vdd:
+        raise SimulationError(f"bit {bit}: CMP at {levels['cmp']:.3f} V is not a logic level")
+    levels["high"] = levels["cmp"] > 0.5 * corner.vdd
+    return levels
+
+
+def search(corner):
+    """Successive approximation from the reset code, MSB first; high CMP clears the trial bit."""
+    code = RESET_CODE
+    previous = RESET_CODE
+    trials = []
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        levels = compare(corner, previous, trial, bit)
+        trials.append((bit, trial, levels))
+        code = trial & ~(1 << bit) if levels["high"] else trial
+        previous = trial
+    return code, trials
+
+
+def cpu_seconds():
+    """CPU time of this process and every simulation it ran."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total

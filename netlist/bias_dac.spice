@@ -1,0 +1,110 @@
+* Five-bit binary bias DAC with a matched subtraction output
+.subckt bias_dac VREF CODE4 CODE3 CODE2 CODE1 CODE0 PD IOUT ISUB VBP VDD VSS
+
+* Every PMOS source is a composite of a 6u/2u long device under a 24u/1u cascode, both gated
+* from VBP. One such pair is one unit (8.1 uA at tt) and a weight of N is N fingers of each.
+* The cascode holds the long device near 0.15 V, so the current moves under 0.5 % between
+* 0.35 V and 0.65 V of headroom at every corner.
+* Each source is steered to its output or dumped to VSS, never switched off. Switching a
+* source off moved the charge under its gate and kicked VBP by 3 mV, which took over 200 ns
+* to settle on the 30 pF of the gate line.
+* The off-side switch pulls its node only to a PMOS threshold above VSS, near the IOUT level.
+
+* REFERENCE
+* 0.22 V across 6.7 kohm gives 33 uA. W/L 12u/1u puts VGS near 0.38 V there at tt.
+XNREF VBP VREF XS VSS sg13_lv_nmos w=12u l=1u ng=3
+XRREF XS VSS VSS rppd w=2u l=51u b=0
+* 4 units, so the LSB is a quarter of the reference
+XPREFL PREF VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4
+* Diode closed on the cascode drain
+XPREFU VBP VBP PREF VDD sg13_lv_pmos w=96u l=1u ng=4
+* VBP follows VDD through 0.6 pF, so supply steps leave the unit current alone
+XCVBP VBP VDD cap_cmim w=20u l=20u
+
+* INPUT INVERTERS
+XIC4P C4B CODE4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIC4N C4B CODE4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIC3P C3B CODE3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIC3N C3B CODE3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIC2P C2B CODE2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIC2N C2B CODE2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIC1P C1B CODE1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIC1N C1B CODE1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIC0P C0B CODE0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIC0N C0B CODE0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIPDP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIPDN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* STEERING DRIVERS
+XDC4P C4T C4B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDC4N C4T C4B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDC3P C3T C3B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDC3N C3T C3B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDC2P C2T C2B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDC2N C2T C2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDC1P C1T C1B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDC1N C1T C1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDC0P C0T C0B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDC0N C0T C0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDPDP PDI PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDPDN PDI PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* IOUT ARRAY
+* Steering switches are 1.5u of PMOS per unit, about 20 mV drop at full current
+XO4L O4M VBP VDD VDD sg13_lv_pmos w=96u l=2u ng=16
+XO4U O4S VBP O4M VDD sg13_lv_pmos w=384u l=1u ng=16
+XO4S IOUT C4B O4S VDD sg13_lv_pmos w=24u l=0.13u ng=4
+XO4D VSS C4T O4S VDD sg13_lv_pmos w=24u l=0.13u ng=4
+XO3L O3M VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=8
+XO3U O3S VBP O3M VDD sg13_lv_pmos w=192u l=1u ng=8
+XO3S IOUT C3B O3S VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XO3D VSS C3T O3S VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XO2L O2M VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4
+XO2U O2S VBP O2M VDD sg13_lv_pmos w=96u l=1u ng=4
+XO2S IOUT C2B O2S VDD sg13_lv_pmos w=6u l=0.13u ng=1
+XO2D VSS C2T O2S VDD sg13_lv_pmos w=6u l=0.13u ng=1
+XO1L O1M VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XO1U O1S VBP O1M VDD sg13_lv_pmos w=48u l=1u ng=2
+XO1S IOUT C1B O1S VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XO1D VSS C1T O1S VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XO0L O0M VBP VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+XO0U O0S VBP O0M VDD sg13_lv_pmos w=24u l=1u ng=1
+XO0S IOUT C0B O0S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XO0D VSS C0T O0S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+* Fixed leg of 2 units with its switch held on
+XOFL OFM VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XOFU OFS VBP OFM VDD sg13_lv_pmos w=48u l=1u ng=2
+XOFS IOUT VSS OFS VDD sg13_lv_pmos w=3u l=0.13u ng=1
+
+* ISUB GATE LINE
+* The subtraction array has its own gate line, so PD can park it at VDD and save its current
+XGTN VBP PDB VBPS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XGTP VBP PDI VBPS VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XGOFF VBPS PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* ISUB ARRAY
+XS4L S4M VBPS VDD VDD sg13_lv_pmos w=96u l=2u ng=16
+XS4U S4S VBPS S4M VDD sg13_lv_pmos w=384u l=1u ng=16
+XS4S ISUB C4B S4S VDD sg13_lv_pmos w=24u l=0.13u ng=4
+XS4D VSS C4T S4S VDD sg13_lv_pmos w=24u l=0.13u ng=4
+XS3L S3M VBPS VDD VDD sg13_lv_pmos w=48u l=2u ng=8
+XS3U S3S VBPS S3M VDD sg13_lv_pmos w=192u l=1u ng=8
+XS3S ISUB C3B S3S VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XS3D VSS C3T S3S VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XS2L S2M VBPS VDD VDD sg13_lv_pmos w=24u l=2u ng=4
+XS2U S2S VBPS S2M VDD sg13_lv_pmos w=96u l=1u ng=4
+XS2S ISUB C2B S2S VDD sg13_lv_pmos w=6u l=0.13u ng=1
+XS2D VSS C2T S2S VDD sg13_lv_pmos w=6u l=0.13u ng=1
+XS1L S1M VBPS VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XS1U S1S VBPS S1M VDD sg13_lv_pmos w=48u l=1u ng=2
+XS1S ISUB C1B S1S VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XS1D VSS C1T S1S VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XS0L S0M VBPS VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+XS0U S0S VBPS S0M VDD sg13_lv_pmos w=24u l=1u ng=1
+XS0S ISUB C0B S0S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XS0D VSS C0T S0S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+* Fixed leg, as in IOUT
+XSFL SFM VBPS VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XSFU SFS VBPS SFM VDD sg13_lv_pmos w=48u l=1u ng=2
+XSFS ISUB VSS SFS VDD sg13_lv_pmos w=3u l=0.13u ng=1
+.ends bias_dac

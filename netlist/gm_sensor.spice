@@ -1,0 +1,105 @@
+* Replica gm sensor: chord source, replica gate switches, drain load and track-and-holds
+.subckt gm_sensor VBP BIAS BIAS_MID RG RD HOLD_LO HOLD_HI SEL_HI TRACK_LO TRACK_HI PD VDD VSS
+
+* The I_delta sources use the bias_dac composite unit (6u/2u under 24u/1u, 8.1 uA at tt).
+* Each has a series PMOS of the same size, held on in the main source.
+
+* INPUT INVERTERS
+XISP SELB SEL_HI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XISN SELB SEL_HI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XILP TLB TRACK_LO VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XILN TLB TRACK_LO VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIHP THB TRACK_HI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIHN THB TRACK_HI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIPP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIPN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* SWITCH DRIVERS
+XDSP SELI SELB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDSN SELI SELB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDLP TLI TLB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDLN TLI TLB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDHP THI THB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDHN THI THB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDPP PDI PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDPN PDI PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* LO enable, NOR of SELI and PDI
+XELP1 ELM SELI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XELP2 ENLO PDI ELM VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XELN1 ENLO SELI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XELN2 ENLO PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XELIP ENLOB ENLO VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XELIN ENLOB ENLO VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* HI enable, NOR of SELB and PDI
+XEHP1 EHM SELB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XEHP2 ENHI PDI EHM VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XEHN1 ENHI SELB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEHN2 ENHI PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEHIP ENHIB ENHI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XEHIN ENHIB ENHI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* I_DELTA SOURCE
+* 8 units, 65 uA at tt
+XDL DM VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=8
+XDU DS VBP DM VDD sg13_lv_pmos w=192u l=1u ng=8
+XDS DR VSS DS VDD sg13_lv_pmos w=12u l=0.13u ng=2
+* 3.1 kohm drops 0.2 V, which lifts this drain to the RD level. The copies then see the same
+* headroom as the main source, and their ratio holds where 0.3 V less headroom would cost 1 %.
+XRDS DR BIAS_HI VSS rppd w=1u l=11.65u b=0
+
+* R_DELTA
+* 2 x 250 ohm, so gm target is 1/500 ohm on the replica and 64 mS on M1 at tt.
+* 8u wide, which keeps the contact share near 4 % of each half.
+XRD1 BIAS_HI BIAS_MID VSS rppd w=8u l=7.43u b=0
+XRD2 BIAS_MID BIAS VSS rppd w=8u l=7.43u b=0
+
+* REPLICA GATE
+XGLN BIAS ENLO RG VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XGLP BIAS ENLOB RG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XGHN BIAS_HI ENHI RG VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XGHP BIAS_HI ENHIB RG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XGOFF RG PDI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* COPY GATE LINE
+* The copies into RD have their own gate line, so PD parks it at VDD while the main source runs on
+XCTN VBP PDB VBPC VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCTP VBP PDI VBPC VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XCOFF VBPC PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* I_DELTA COPIES INTO RD
+* Together with ISUB this one carries the replica's DC current
+XAL AM VBPC VDD VDD sg13_lv_pmos w=48u l=2u ng=8
+XAU AS VBPC AM VDD sg13_lv_pmos w=192u l=1u ng=8
+XAS RD VSS AS VDD sg13_lv_pmos w=12u l=0.13u ng=2
+* HI phase only. It is steered to VSS in LO, not switched off, so that VBP sees no kick.
+XBL BM VBPC VDD VDD sg13_lv_pmos w=48u l=2u ng=8
+XBU BS VBPC BM VDD sg13_lv_pmos w=192u l=1u ng=8
+XBS RD ENHIB BS VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XBD VSS ENHI BS VDD sg13_lv_pmos w=12u l=0.13u ng=2
+
+* DRAIN LOAD
+* 2.7 kohm, with VM's 1.8 kohm Thevenin in series, gives 2.9 mV at RD per 1 % of gm error
+* and keeps the HI level within 0.15 V of VM across the codes
+XRL RD VM VSS rppd w=1u l=10.1u b=0
+
+* MID-RAIL NODE
+* VM sits at 0.67 VDD, about 0.8 V. MRC's source follows VDD less one VGS, so this keeps 0.15 V
+* or more across MRC and 0.3 V of headroom for the copies into RD at every corner. The 1.8 kohm
+* Thevenin keeps the sag from the replica's residual DC current small.
+XR1 VDD VM VSS rppd w=1u l=10.1u b=0
+XR2 VM VB VSS rppd w=1u l=20.3u b=0
+XVMS VB PDB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCVM VM VSS cap_cmim w=26u l=26u
+
+* TRACK AND HOLD
+* Both holds are equal, so the switch charge and the comparator kickback are common mode.
+* Minimum gates keep the charge near 0.5 mV. The caps are 0.6 pF, 0.54 pF at the low MIM corner.
+XTLN RD TLI HOLD_LO VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTLP RD TLB HOLD_LO VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XCHL HOLD_LO VSS cap_cmim w=20u l=20u
+XTHN RD THI HOLD_HI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTHP RD THB HOLD_HI VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XCHH HOLD_HI VSS cap_cmim w=20u l=20u
+.ends gm_sensor

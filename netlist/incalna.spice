@@ -1,0 +1,41 @@
+* incalna analog top: coils, coupling capacitors, leaf blocks and wire loads
+.include coil.spice
+
+.subckt incalna RFIN RFOUT VDD VSS VREF CODE4 CODE3 CODE2 CODE1 CODE0
++ SEL_HI TRACK_LO TRACK_HI STROBE PD CMP
+
+* INPUT MATCH
+* Lg resonates the input at 3.87 GHz, and 0.21 nH on chip plus the 0.1 nH VSS bond wire set R_in_eq
+XLG RFIN GA coil l=3.6n
+* 3 kohm across Lg takes the input Q down above 10 GHz, so mu stays above 1 with the package
+XRLG RFIN GA VSS rppd w=1u l=11.4u
+XCDC GA G cap_cmim w=60u l=60u
+XLS S VSS coil l=0.21n
+
+* OUTPUT MATCH
+XLD VDD D coil l=4.75n
+XCOUT D DO cap_cmim w=18u l=18u
+* 5 ohm in series with the output damps the drain at high frequency for mu
+XROUT DO RFOUT VSS rppd w=40u l=0.5u
+
+* CORE AND BIAS
+XCORE G S D CAS RG RD BIAS VSS lna_core
+XMIRROR BIAS BIAS_MID G CAS VDD VSS bias_mirror
+XDAC VREF CODE4 CODE3 CODE2 CODE1 CODE0 PD BIAS RD VBP VDD VSS bias_dac
+XSENSOR VBP BIAS BIAS_MID RG RD HOLD_LO HOLD_HI SEL_HI TRACK_LO TRACK_HI PD VDD VSS gm_sensor
+XCMP HOLD_LO HOLD_HI STROBE CMP VDD VSS strongarm
+
+* SUPPLY DECOUPLING
+XCDEC1 VDD VSS cap_cmim w=70u l=70u
+XCDEC2 VDD VSS cap_cmim w=70u l=70u
+* the damped branch takes the Q out of the 1 nH supply wire resonance near 1.3 GHz
+XRDMP VDD VDMP VSS rppd w=20u l=1u
+XCDMP1 VDMP VSS cap_cmim w=75u l=75u
+XCDMP2 VDMP VSS cap_cmim w=75u l=75u
+
+* ESTIMATED WIRE LOADS
+CW_G G VSS 15f
+CW_D D VSS 20f
+CW_RD RD VSS 10f
+CW_BIAS BIAS VSS 20f
+.ends incalna
