@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/incalna.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all venv table test pytest signoff iip3 sizing clean
+.PHONY: all venv table test pytest signoff iip3 sizing plots clean
 
 # WHOLE CIRCUIT AT TYPICAL
 all: table
@@ -68,3 +68,8 @@ cosim-noclock: $(COSIM_LIBRARY)
 	cd $(COSIM_DIR)/noclock && echo 'set num_threads=1' > .spiceinit && \
 		SPICE_USERINIT_DIR=. ngspice -b deck.sp > deck.log 2>&1 || (cat deck.log; false)
 	grep -E '^[a-z_]+ = ' $(COSIM_DIR)/noclock/deck.log
+
+# PLOTS FOR THE DOCUMENTS
+# Made from the rf folders of the last whole sign-off run.
+plots: venv
+	$(PYTHON) -m incalna.plots build/signoff/incalna/spec/rf doc/rf_corners.png

@@ -1,3 +1,4 @@
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -66,7 +67,10 @@ print v(xdut.bias) v(xdut.bias_mid) v(xdut.xsensor.bias_hi) @n.xdut.xsensor.xds.
 
 
 def main():
+    parser = argparse.ArgumentParser(prog="benches/rf.py")
+    parser.add_argument("--vss-wire", default="", help="package VSS inductance, such as 0.12n")
     corner = trim.Corner.from_environment()
+    corner.vss_wire = parser.parse_args().vss_wire
     code, trials = trim.search(corner)
     for bit, trial, levels in trials:
         print(f"bit {bit} trial {trial:05b}: rd_lo {levels['rd_lo']:.4f} rd_hi {levels['rd_hi']:.4f} "

@@ -17,7 +17,7 @@ BAND_LOW = 3e9
 BAND_HIGH = 5e9
 CENTRE = math.sqrt(BAND_LOW * BAND_HIGH)  # 3.87 GHz, where the input is resonated
 BOUND_FREQUENCY = 3.9e9
-GM_TARGET = 0.060
+GM_TARGET = 0.064  # 32 / R_delta, with R_delta = 2 x 250 ohm in gm_sensor
 M1_WIDTH = 256e-6
 M1_FINGERS = 64
 M2_WIDTH = 224e-6

@@ -15,6 +15,15 @@ CONTROL_OHMS = 200.0   # output resistance of the logic driving the analog input
 STROBE_READ_NS = 495.0
 
 
+# A singular matrix met inside gmin stepping is recovered there and is not listed. An operating
+# point that needs the transient fallback is refused, because it can leave the latches metastable.
+FATAL = re.compile(
+    r"^(error.*|.*fatal.*|.*timestep too small.*|.*simulation\(s\) aborted.*"
+    r"|.*source stepping failed.*|.*transient op started.*)$",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -27,6 +36,7 @@ class Corner:
     work: Path
     vdd: float
     temp: float
+    vss_wire: str = ""    # package VSS inductance, when not the package's nominal
 
     @classmethod
     def from_environment(cls):
@@ -51,8 +61,7 @@ class Corner:
         )
         output = result.stdout + result.stderr
         (self.work / f"{name}.log").write_text(output)
-        fatal = re.search(r"^(Error|.*fatal|.*Timestep too small|.*singular matrix).*$",
-                          output, re.IGNORECASE | re.MULTILINE)
+        fatal = FATAL.search(output)
         if result.returncode != 0 or fatal:
             line = fatal.group(0) if fatal else f"exit code {result.returncode}"
             raise SimulationError(f"{name}: ngspice failed ({line}); see {name}.log")
@@ -65,11 +74,13 @@ class Corner:
             f".include {self.netlist}",
             f".include {ROOT / 'netlist' / 'incalna.spice'}",
             f".include {ROOT / 'benches' / 'package.spice'}",
-            ".option reltol=1e-4 method=gear",
+            "* 1 Tohm from every node to ground, far below junction leakage, lets the operating",
+            "* point converge at -20 C, where nodes between parked devices float",
+            ".option reltol=1e-4 method=gear rshunt=1e12",
             "",
             "* SUPPLY AND REFERENCE",
             "VBOARD BOARD_VDD 0 {vdd}",
-            "XPKG BOARD_VDD VDD VSS package",
+            "XPKG BOARD_VDD VDD VSS package" + (f" lvss={self.vss_wire}" if self.vss_wire else ""),
             "VVREF VREF_SOURCE 0 {vref}",
             "RVREF VREF_SOURCE VREF 1k",
             "",

@@ -13,8 +13,12 @@ XCDC GA G cap_cmim w=60u l=60u
 XLS S VSS coil l=0.21n
 
 * OUTPUT MATCH
-XLD VDD D coil l=4.75n
+* no larger than 4.5 nH, because more drain Q below the band pulls mu under 1.02 at ff_cold
+XLD VDD D coil l=4.5n
 XCOUT D DO cap_cmim w=18u l=18u
+* 2 kohm from the pad to VSS gives the port real loss below the band, because Cout
+* alone leaves |S22| near 1 there and mu only just above 1
+XRSH RFOUT VSS VSS rppd w=1u l=7.7u
 * 5 ohm in series with the output damps the drain at high frequency for mu
 XROUT DO RFOUT VSS rppd w=40u l=0.5u
 

@@ -1,0 +1,57 @@
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from incalna import measure  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
+
+def s_parameter_plot(run_folder, output):
+    """S11, S21 and NF of the calibrated amplifier at each corner of one sign-off run."""
+    figure, (gain, noise) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for corner in CORNERS:
+        folder = Path(run_folder) / corner
+        network = measure.load_network(folder / "cal.s2p")
+        frequency, inoise = measure.load_noise(folder / "noise.txt")
+        keep = network.f <= 8e9
+        gain.plot(network.f[keep] / 1e9, measure.db20(network.s[keep, 1, 0]), label=f"S21 {corner}")
+        gain.plot(network.f[keep] / 1e9, measure.db20(network.s[keep, 0, 0]), "--", label=f"S11 {corner}")
+        noise.plot(frequency / 1e9, measure.nf_db(inoise), label=corner)
+
+    for axis in (gain, noise):
+        axis.axvspan(3, 5, color="0.92")
+        axis.set_xlabel("frequency (GHz)")
+        axis.grid(True, linewidth=0.3)
+    gain.set_ylabel("dB")
+    gain.set_title("S-parameters, calibrated, schematic", fontsize=9)
+    gain.legend(fontsize=6, ncol=2)
+    noise.set_ylabel("NF (dB)")
+    noise.set_ylim(0, 5)
+    noise.set_title("Noise figure, source at 290 K, schematic", fontsize=9)
+    noise.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m incalna.plots")
+    parser.add_argument("run_folder", help="the rf bench's folder of a sign-off run")
+    parser.add_argument("output")
+    arguments = parser.parse_args(argv)
+    try:
+        s_parameter_plot(arguments.run_folder, arguments.output)
+    except measure.MeasureError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
