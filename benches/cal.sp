@@ -5,7 +5,7 @@ incalna calibration from power-up with the logic in co-simulation, then a 4 GHz 
 
 * SUPPLY AND REFERENCE RAMPS
 VBOARD BOARD_VDD 0 PWL(0 0 200n {vdd})
-XPKG BOARD_VDD VDD VSS package
+XPKG BOARD_VDD VDD VSS VSS_RF package
 VVREF VREF_SOURCE 0 PWL(0 0 200n {vref})
 RVREF VREF_SOURCE VREF 1k
 
@@ -26,7 +26,7 @@ RRF RF_SOURCE RFIN 50
 RLOAD RFOUT 0 50
 
 * AMPLIFIER
-XDUT RFIN RFOUT VDD VSS VREF CODE4 CODE3 CODE2 CODE1 CODE0
+XDUT RFIN RFOUT VDD VSS VSS_RF VREF CODE4 CODE3 CODE2 CODE1 CODE0
 + SEL_HI TRACK_LO TRACK_HI STROBE PD CMP incalna
 
 * LOGIC

@@ -20,7 +20,8 @@ run or test that now shows it.
        near 0.95, and S11 at 3 GHz is worse than -7 dB.
      - blocks S11
      - Loaded Q and Lg are computed on Cgs in series with Cdc at the slow corner, Cdc at least
-       10 Cgs. The kit gives less Cgs per micron than the plan assumed, so M1 grew to 448 um.
+       10 Cgs. The kit's Cgd adds a Miller part, so Lg and Ls come from an S-parameter search
+       around the sizing script's values, with M1 at 256 um.
      - Row s11 at every corner (bench rf), test_sizing loaded-Q case.
    * - R2
      - The four sizing bounds have no common solution: with the simplified R_opt,
@@ -77,10 +78,13 @@ run or test that now shows it.
      - Budget of 1.5 dB naming both terms. The limit of 2 dB is unchanged.
      - Goal s21_spread_db.
    * - C1
-     - RFIN and RFOUT refer to board ground, so the VSS downbonds sit in series with Ls. With
-       1 nH there, R_in_eq roughly triples and S11 is near -6 dB at resonance.
-     - blocks S11 and S21
-     - The ports table names board ground as the RF reference and allows at most 0.1 nH and
-       0.05 ohm from VSS to it. Every rf and cal run includes that wire (benches/package.spice),
-       and the on-chip Ls coil is the sizing total less 0.1 nH.
-     - Rows s11 and s21 at every corner with the package in the bench.
+     - RFIN and RFOUT refer to board ground, so the VSS downbonds sat in series with Ls. With
+       1 nH there S11 is near -6 dB at resonance, and a bench with an ideal VSS passes every row.
+       Simulated, the shared wire also coupled the output return into the input loop: the design
+       held only from 0.08 to 0.10 nH, with mu at 0.877 for 0.12 nH at ff_cold.
+     - blocks S11, S21 and stability
+     - Board ground is the RF reference. Ls and the core return through their own pad, VSS_RF,
+       whose 0.1 nH of downbonds count as part of Ls in sizing and are in every rf and cal run
+       (benches/package.spice). VSS carries the rest, with 0.08 to 0.12 nH allowed.
+     - Benches rf_vss_low and rf_vss_high with rows s11_vss_low, s21_vss_high and
+       stability_vss_high at every corner.

@@ -38,11 +38,56 @@ Stability lost to the supply bond wire
 Stability margin at ff_cold
 ---------------------------
 
-- Symptom: mu_min = 0.99981 at 2.2 GHz at ff_cold, while the other three corners read 1.0002.
-- Cause: below the band the gain reaches 20 dB, and at ff_cold the higher gm and lower MIM values
-  add to it, so the damping left no margin.
-- Fix: see the stability entry of signoff/pending until the margin is restored.
-- Run: ``signoff run signoff/incalna.toml``, row stability.
+- Symptom: mu_min = 0.99981 at 2.2 GHz at ff_cold, while the other three corners read 1.0002
+  at 0.1 GHz.
+- Cause: two things. Below 1 GHz mu is 1/|S22|, and Cout left the output port almost lossless
+  there. At 2.2 GHz the gain below the band reaches 13.5 dB with |S11| near 0.92, and the shared
+  VSS wire feeds the output back to the input. With that wire set to zero in a scratch copy of
+  the package, S12 fell by 8 to 10 dB and the dip disappeared.
+- Fix: 2 kohm rppd from the output pad to VSS and Ld lowered from 4.75 to 4.5 nH. mu is now
+  1.042 or more at every corner, for 0.05 dB of S21.
+- Run: ``signoff run signoff/incalna.toml``, row stability, before; ``signoff sim ... rf`` at the
+  four corners after.
+
+Operating point of the sensor at -20 C
+--------------------------------------
+
+- Symptom: the S-parameter deck at ss_cold fell back to a transient operating point, which the rf
+  bench refuses.
+- Cause: with PD high, the nodes between parked current sources and off switches float at -20 C,
+  where junction leakage is too small to define them.
+- Fix: the rf bench decks add 1 Tohm from every node to ground (``rshunt``), far below the
+  leakage of any device. The operating point then converges by gmin stepping at every corner.
+- Run: ``signoff run signoff/incalna.toml``, bench rf at ss_cold.
+
+Package ground inductance
+-------------------------
+
+- Symptom: with the VSS wire at 0.12 nH, mu fell to 0.877 at 2.55 GHz at ff_cold. At 0.2 nH it
+  was negative. Below 0.08 nH, S11 at ss_hot rose above -7 dB (-4.99 dB with no wire at all).
+  So the amplifier worked only for VSS wires from about 0.08 to 0.10 nH.
+- Cause: Ls returned to VSS, so the downbonds were part of the source degeneration, and the same
+  wire carried the output and decoupling return. Its voltage fed the output current back into
+  M1's source. In the band that added real part to the input, and below the band, where the gain
+  peaks, it turned into positive feedback. No value on a shared wire removes both effects.
+- Fix: Ls and the core return through a pad of their own, VSS_RF, whose downbonds (0.1 nH
+  nominal) are counted as part of Ls. The match was retuned without the borrowed real part: Ls
+  coil 0.28 nH, Lg 4.0 nH, Ld 5.0 nH. This costs about 0.7 dB of worst in-band S21 and 0.2 dB
+  of NF. The benches rf_vss_low and rf_vss_high hold the amplifier at 0.08 and 0.12 nH of VSS
+  wire, and a scratch sweep kept every RF row from 0.05 to 0.15 nH.
+- Run: scratch sweep of the calibrated S-parameter deck from 0 to 1 nH at tt, ss_hot and
+  ff_cold; ``signoff sim ... rf_vss_high --corner ff_cold`` before (mu_min = 0.877) and after
+  (1.056).
+
+Operating point with the split ground at -20 C
+----------------------------------------------
+
+- Symptom: with VSS_RF split off, the calibrated S-parameter deck at ss_cold fell back to a
+  transient operating point again, with 1 Tohm of rshunt.
+- Cause: the same floating nodes between parked devices. Which deck failed moved with Ls.
+- Fix: rshunt of 1 Gohm (1.3 nA at most per node, against 0.6 uA for 1 % of gm at RD) and 300
+  DC iterations. Every deck of the rf benches then converges by gmin stepping.
+- Run: ``signoff sim ... rf --corner ss_cold``.
 
 ISUB left open at the top level
 -------------------------------

@@ -1,20 +1,23 @@
 * incalna analog top: coils, coupling capacitors, leaf blocks and wire loads
 .include coil.spice
 
-.subckt incalna RFIN RFOUT VDD VSS VREF CODE4 CODE3 CODE2 CODE1 CODE0
+.subckt incalna RFIN RFOUT VDD VSS VSS_RF VREF CODE4 CODE3 CODE2 CODE1 CODE0
 + SEL_HI TRACK_LO TRACK_HI STROBE PD CMP
 
 * INPUT MATCH
-* Lg resonates the input at 3.87 GHz, and 0.21 nH on chip plus the 0.1 nH VSS bond wire set R_in_eq
-XLG RFIN GA coil l=3.6n
+* Lg resonates the input near 3.9 GHz, and 0.28 nH on chip plus the 0.1 nH VSS_RF bond wire set R_in_eq
+XLG RFIN GA coil l=4n
 * 3 kohm across Lg takes the input Q down above 10 GHz, so mu stays above 1 with the package
 XRLG RFIN GA VSS rppd w=1u l=11.4u
 XCDC GA G cap_cmim w=60u l=60u
-XLS S VSS coil l=0.21n
+* Ls and the core return through their own pad, because a VSS wire shared with the output
+* and decoupling return couples the output back into the input loop and pulled mu under 1
+* for VSS wires above 0.1 nH
+XLS S VSS_RF coil l=0.28n
 
 * OUTPUT MATCH
-* no larger than 4.5 nH, because more drain Q below the band pulls mu under 1.02 at ff_cold
-XLD VDD D coil l=4.5n
+* 5 nH puts more of the drain's Miller part into the input, which widens the input match
+XLD VDD D coil l=5n
 XCOUT D DO cap_cmim w=18u l=18u
 * 2 kohm from the pad to VSS gives the port real loss below the band, because Cout
 * alone leaves |S22| near 1 there and mu only just above 1
@@ -23,7 +26,7 @@ XRSH RFOUT VSS VSS rppd w=1u l=7.7u
 XROUT DO RFOUT VSS rppd w=40u l=0.5u
 
 * CORE AND BIAS
-XCORE G S D CAS RG RD BIAS VSS lna_core
+XCORE G S D CAS RG RD BIAS VSS_RF lna_core
 XMIRROR BIAS BIAS_MID G CAS VDD VSS bias_mirror
 XDAC VREF CODE4 CODE3 CODE2 CODE1 CODE0 PD BIAS RD VBP VDD VSS bias_dac
 XSENSOR VBP BIAS BIAS_MID RG RD HOLD_LO HOLD_HI SEL_HI TRACK_LO TRACK_HI PD VDD VSS gm_sensor

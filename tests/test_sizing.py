@@ -118,7 +118,7 @@ def kit_point():
 
 def test_bounds_margins():
     rows = {name: (value, limit, margin) for name, value, limit, margin in
-            sizing.bounds(kit_point())}
+            sizing.bounds(kit_point(), ls_total=0.31e-9)}
     # Cox = 3.453e-11 / 2.2404e-9 = 15.41 fF/um2, so W >= 193.2 um and 256 um meets it
     value, limit, margin = rows["W >= 3/(2 sqrt10 w Rs L Cox), m"]
     assert limit == pytest.approx(193.2e-6, rel=3e-3)
@@ -135,7 +135,7 @@ def test_bounds_margins():
 
 def test_coils():
     # 429.1 fF in series with 5.4 pF is 397.5 fF, resonant at 3.87 GHz with 4.255 nH total
-    sizes = sizing.coils(kit_point())
+    sizes = sizing.coils(kit_point(), ls_total=0.31e-9)
     assert sizes["lg"] == pytest.approx(4.255e-9 - 0.31e-9, rel=3e-3)
     assert sizes["ls_coil"] == pytest.approx(0.21e-9, rel=1e-6)
 
