@@ -43,18 +43,12 @@ def main():
     low, high = CENTRE_HZ - OFFSET_HZ, CENTRE_HZ + OFFSET_HZ
     fundamental = [measure.tone_amplitude(time, output, f) for f in (low, high)]
     products = [measure.tone_amplitude(time, output, f) for f in (2 * low - high, 2 * high - low)]
-    figures = {
+    return {
         "iip3_dbm": measure.iip3_dbm(TONE_DBM, min(fundamental), max(products)),
         "code": code,
         "cpu_s": trim.cpu_seconds(),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (trim.SimulationError, measure.MeasureError) as failure:
-        print(f"iip3: {failure}", file=sys.stderr)
-        sys.exit(1)
+    trim.report("iip3", main)

@@ -83,7 +83,7 @@ def main():
     band = measure.band_figures(calibrated)
     point = operating_point(corner, code)
 
-    figures = {
+    return {
         "nf_max_db": measure.nf_max_db(frequency, inoise, source_resistance=SOURCE_OHMS),
         "s11_max_db": band["s11_max_db"],
         "s21_min_db": band["s21_min_db"],
@@ -97,13 +97,7 @@ def main():
         **point,
         "cpu_s": trim.cpu_seconds(),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (trim.SimulationError, measure.MeasureError) as failure:
-        print(f"rf: {failure}", file=sys.stderr)
-        sys.exit(1)
+    trim.report("rf", main)

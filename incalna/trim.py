@@ -1,9 +1,12 @@
 import os
 import re
-import subprocess
 import resource
+import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from incalna.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -95,11 +98,16 @@ class Corner:
         """Static control levels, through the logic's output resistance."""
         values = {f"CODE{bit}": (code >> bit) & 1 for bit in range(BITS)}
         values.update(PD=pd, SEL_HI=sel_hi, TRACK_LO=track_lo, TRACK_HI=track_hi, STROBE=strobe)
-        lines = ["* CONTROL LEVELS"]
-        for node, level in values.items():
-            lines.append(f"V_{node} {node}_DRIVE 0 {'{vdd}' if level else '0'}")
-            lines.append(f"R_{node} {node}_DRIVE {node} {CONTROL_OHMS:g}")
-        return "\n".join(lines) + "\n"
+        return drivers("CONTROL LEVELS", {node: "{vdd}" if level else "0" for node, level in values.items()})
+
+
+def drivers(title, sources):
+    """A source for each control node, through the logic's output resistance."""
+    lines = [f"* {title}"]
+    for node, source in sources.items():
+        lines.append(f"V_{node} {node}_DRIVE 0 {source}")
+        lines.append(f"R_{node} {node}_DRIVE {node} {CONTROL_OHMS:g}")
+    return "\n".join(lines) + "\n"
 
 
 def _pwl(events, vdd):
@@ -130,11 +138,7 @@ def trial_controls(previous_code, trial_code, vdd):
     }
     for bit in range(BITS):
         waves[f"CODE{bit}"] = [(0, (previous_code >> bit) & 1), (edge[0], (trial_code >> bit) & 1)]
-    lines = ["* CONTROL WAVES"]
-    for node, events in waves.items():
-        lines.append(f"V_{node} {node}_DRIVE 0 {_pwl(events, vdd)}")
-        lines.append(f"R_{node} {node}_DRIVE {node} {CONTROL_OHMS:g}")
-    return "\n".join(lines) + "\n"
+    return drivers("CONTROL WAVES", {node: _pwl(events, vdd) for node, events in waves.items()})
 
 
 def figure(output, name):
@@ -185,3 +189,14 @@ def cpu_seconds():
         usage = resource.getrusage(who)
         total += usage.ru_utime + usage.ru_stime
     return total
+
+
+def report(bench, main):
+    """Run a bench's MAIN, print its figures as 'name = value', and exit non-zero on a failed run."""
+    try:
+        figures = main()
+    except (SimulationError, MeasureError) as failure:
+        print(f"{bench}: {failure}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

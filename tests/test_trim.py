@@ -75,3 +75,18 @@ def test_missing_figure_fails():
     with pytest.raises(trim.SimulationError):
         trim.figure("rd_lo = 0.8\n", "cmp")
     assert trim.figure("cmp                 =  1.044e+00\n", "cmp") == pytest.approx(1.044)
+
+
+# BENCH OUTPUT
+def test_report_prints_figures(capsys):
+    trim.report("rf", lambda: {"code": 15, "s21_min_db": 11.30331})
+    assert capsys.readouterr().out == "code = 15\ns21_min_db = 11.3033\n"
+
+
+def test_report_fails_on_a_failed_run(capsys):
+    def broken():
+        raise trim.SimulationError("trial4: ngspice failed")
+    with pytest.raises(SystemExit) as stop:
+        trim.report("rf", broken)
+    assert stop.value.code == 1
+    assert "rf: trial4: ngspice failed" in capsys.readouterr().err
