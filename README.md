@@ -81,7 +81,8 @@ rf folders of the same run).
 ![S-parameters and NF at the four corners](doc/rf_corners.png)
 
 Each bench prints its CPU seconds: rf about 21 s a corner, cal about 60 s a run (13 runs), iip3
-about 130 s at tt. CI_TIME_SENTENCE
+about 130 s at tt. CI (`.ci/run` on a clean clone, 8 cores, empty HOME) took 2 min 51 s
+of wall time, of which the sign-off benches took 140 s and the tests 1 s.
 
 The rows that are not met or not built yet are listed in signoff/pending: the Verilog-A model, the
 logic's self-checking bench, reset test and stock flow, the drawn core, the planted faults, the
