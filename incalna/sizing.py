@@ -23,7 +23,7 @@ M1_FINGERS = 64
 M2_WIDTH = 224e-6
 M2_FINGERS = 32
 LS_TOTAL = 0.38e-9
-PACKAGE_VSS_INDUCTANCE = 0.1e-9  # VSS_RF downbonds, in series with the Ls coil
+RF_GROUND_INDUCTANCE = 0.1e-9  # VSS_RF downbonds, in series with the Ls coil
 CDC = 5.4e-12
 COIL_Q = 10.0
 LOADED_Q_LIMIT = 0.95
@@ -287,7 +287,7 @@ def bounds(point, ls_total=LS_TOTAL, cdc=CDC, width=M1_WIDTH):
 def coils(point, ls_total=LS_TOTAL, cdc=CDC):
     typical = series_capacitance(point["cin"], cdc)
     lg = resonant_inductance(2 * math.pi * CENTRE, typical) - ls_total
-    return dict(lg=lg, ls_coil=ls_total - PACKAGE_VSS_INDUCTANCE, c_series=typical,
+    return dict(lg=lg, ls_coil=ls_total - RF_GROUND_INDUCTANCE, c_series=typical,
                 r_lg=coil_resistance(lg))
 
 
