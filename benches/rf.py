@@ -8,6 +8,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from incalna import measure, trim  # noqa: E402
 
 SOURCE_OHMS = 50.0
+R_IN_HZ = 3.9e9
+GM_HZ = 10e6
+
+# The branches that feed M1's gate from outside the core, as (file, instance, the gate's node there)
+GATE_FEEDS = (
+    (trim.ROOT / "netlist" / "incalna.spice", "XCDC", "G"),
+    (trim.ROOT / "netlist" / "bias_mirror.spice", "XRCH", "G"),
+)
 
 
 def s_parameters(corner, code, name):
@@ -43,23 +51,100 @@ wrdata noise.txt inoise_spectrum
     return measure.load_noise(corner.work / "noise.txt")
 
 
+def instance(path, name):
+    """Nodes, model and parameters of a two-terminal kit device, as written in a block's netlist."""
+    match = re.search(rf"^{name}\s+(\S+)\s+(\S+)\s+(?:\S+\s+)?(cap_cmim|rhigh|rppd)\b(.*)$",
+                      path.read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise trim.SimulationError(f"no two-terminal device {name} in {path.name}")
+    return match.group(1), match.group(2), match.group(3), match.group(4).strip()
+
+
+def feed_admittances(corner):
+    """Y-parameters at R_IN_HZ of each gate feed alone, at the corner, from its gate side."""
+    lines, names = ["* GATE FEEDS ALONE"], []
+    for index, (path, name, gate) in enumerate(GATE_FEEDS):
+        first, second, model, parameters = instance(path, name)
+        if gate not in (first, second):
+            raise trim.SimulationError(f"{name} in {path.name} does not touch {gate}")
+        # N is the gate's side of the copy and F the other, in the device's own terminal order
+        terminals = f"N{index} F{index}" if first == gate else f"F{index} N{index}"
+        bulk = " 0" if model != "cap_cmim" else ""
+        lines += [f"X{index} {terminals}{bulk} {model} {parameters}",
+                  f"VN{index} N{index} 0 dc 0 ac 1", f"VF{index} F{index} 0 dc 0 ac 0"]
+        names.append(index)
+    # first run drives each near side, the second each far side
+    control = [".control", f"ac lin 1 {R_IN_HZ:g} {R_IN_HZ:g}"]
+    for index in names:
+        control += [f"let yn{index}r = real(-i(vn{index}))", f"let yn{index}i = imag(-i(vn{index}))",
+                    f"print yn{index}r yn{index}i", f"alter vn{index} acmag = 0",
+                    f"alter vf{index} acmag = 1"]
+    control.append(f"ac lin 1 {R_IN_HZ:g} {R_IN_HZ:g}")
+    for index in names:
+        control += [f"let yf{index}r = real(-i(vn{index}))", f"let yf{index}i = imag(-i(vn{index}))",
+                    f"print yf{index}r yf{index}i"]
+    control.append(".endc")
+    output = corner.run("feeds", "\n".join(lines + control) + "\n")
+    value = lambda key: trim.figure(output, key)  # noqa: E731
+    return [(complex(value(f"yn{i}r"), value(f"yn{i}i")), complex(value(f"yf{i}r"), value(f"yf{i}i")))
+            for i in names]
+
+
+def input_resistance(corner, code, name, feeds):
+    """Real part at R_IN_HZ of the impedance into M1's gate, with Cdc, Lg and the choke taken off G.
+
+    The deck drives RFIN from 50 ohm at the code with the sensor down. Ls, the cascode, the drain
+    load and G's own wiring stay in place. The impedance is V(G) over the sum of the currents that
+    Cdc and the choke push into G, each from its own Y-parameters and the node voltages at its ends.
+    """
+    nodes = [(instance(path, label)[:2], gate) for path, label, gate in GATE_FEEDS]
+    probes = sorted({node for pair, _ in nodes for node in pair})
+    body = corner.levels(code, pd=1) + f"""
+* 50 OHM SOURCE AND LOAD
+VSRC SOURCE 0 dc 0 ac 1
+RSRC SOURCE RFIN {SOURCE_OHMS:g}
+RLOAD RFOUT 0 50
+.control
+ac lin 1 {R_IN_HZ:g} {R_IN_HZ:g}
+""" + "".join(f"let {n.lower()}_r = real(v(xdut.{n.lower()}))\nlet {n.lower()}_i = imag(v(xdut.{n.lower()}))\n"
+              f"print {n.lower()}_r {n.lower()}_i\n" for n in probes) + ".endc\n"
+    output = corner.run(name, body)
+    volts = {n: complex(trim.figure(output, f"{n.lower()}_r"), trim.figure(output, f"{n.lower()}_i"))
+             for n in probes}
+    currents = []
+    for ((first, second), gate), (y_near, y_far) in zip(nodes, feeds):
+        far = second if first == gate else first
+        currents.append(measure.branch_current(y_near, y_far, volts[gate], volts[far]))
+    return float(measure.impedance_into(volts["G"], currents).real)
+
+
 def operating_point(corner, code):
-    """Gm of M1 against the loop's target 32/R_delta, with R_delta taken from its own drop."""
-    body = trim.TERMINATIONS + corner.levels(code, pd=1) + """
+    """M1's current and transconductance against the loop's target 32/R_delta.
+
+    M1's current is that of the Ls coil. Its gm is the drain current over the gate-source voltage
+    for a small current into G at 10 MHz, with the cascode in place as in the replica's chord, so
+    it reads a few per cent under the device's own gm (its gds sees X move). This works on the
+    extracted core too, which renumbers its devices. R_delta is taken from its own drop.
+    """
+    body = trim.TERMINATIONS + corner.levels(code, pd=1) + f"""
+* SMALL CURRENT INTO THE GATE
+IGATE 0 xdut.g dc 0 ac 1u
 .control
 op
-print @n.xdut.xcore.xm1.nsg13_lv_nmos[gm] @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]
-print v(xdut.bias) v(xdut.bias_mid) v(xdut.xsensor.bias_hi) @n.xdut.xsensor.xds.nsg13_lv_pmos[ids]
+print l.xdut.xls.l1#branch v(xdut.bias) v(xdut.xsensor.bias_hi) @n.xdut.xsensor.xds.nsg13_lv_pmos[ids]
+ac lin 1 {GM_HZ:g} {GM_HZ:g}
+let gm = real(l.xdut.xls.l1#branch / (v(xdut.g) - v(xdut.s)))
+print gm
 .endc
 """
     output = corner.run("op", body)
     value = lambda key: trim.figure(output, re.escape(key))  # noqa: E731
-    gm = value("@n.xdut.xcore.xm1.nsg13_lv_nmos[gm]")
+    gm = value("gm")
     drop = value("v(xdut.xsensor.bias_hi)") - value("v(xdut.bias)")
     delta = abs(value("@n.xdut.xsensor.xds.nsg13_lv_pmos[ids]"))
     target = 32 * delta / drop
     return {
-        "m1_ma": 1e3 * value("@n.xdut.xcore.xm1.nsg13_lv_nmos[ids]"),
+        "m1_ma": 1e3 * value("l.xdut.xls.l1#branch"),
         "gm_m1_ms": 1e3 * gm,
         "gm_target_ms": 1e3 * target,
         "gm_error_pct": 100 * (gm / target - 1),
@@ -82,12 +167,17 @@ def main():
     frequency, inoise = noise(corner, code)
     band = measure.band_figures(calibrated)
     point = operating_point(corner, code)
+    feeds = feed_admittances(corner)
 
     return {
         "nf_max_db": measure.nf_max_db(frequency, inoise, source_resistance=SOURCE_OHMS),
         "s11_max_db": band["s11_max_db"],
         "s21_min_db": band["s21_min_db"],
         "s22_max_db": band["s22_max_db"],
+        "s21_ripple_db": band["s21_ripple_db"],
+        "s21_2g4_db": measure.s21_db_at(calibrated, 2.4e9),
+        "r_in_eq_ohm": input_resistance(corner, code, "r_in", feeds),
+        "r_in_eq_uncal_ohm": input_resistance(corner, trim.RESET_CODE, "r_in_uncal", feeds),
         "mu_min": measure.mu_min(calibrated),
         "s21_4g_db": measure.s21_db_at(calibrated, 4e9),
         "s21_4g_uncal_db": measure.s21_db_at(uncalibrated, 4e9),

@@ -59,6 +59,7 @@ def band_figures(network, f_lo=3e9, f_hi=5e9):
         "s11_max_db": float(db20(s[:, 0, 0]).max()),
         "s21_min_db": float(db20(s[:, 1, 0]).min()),
         "s22_max_db": float(db20(s[:, 1, 1]).max()),
+        "s21_ripple_db": float(np.ptp(db20(s[:, 1, 0]))),
     }
 
 
@@ -68,6 +69,24 @@ def s21_db_at(network, frequency):
         raise MeasureError(f"{frequency:g} Hz is outside the data, "
                            f"{network.f[0]:g} to {network.f[-1]:g} Hz")
     return float(np.interp(frequency, network.f, db20(network.s[:, 1, 0])))
+
+
+# NODE IMPEDANCE
+def branch_current(y_near, y_far, v_near, v_far):
+    """Current that a two-port branch pushes into its near node, from its Y-parameters."""
+    return -(y_near * v_near + y_far * v_far)
+
+
+def impedance_into(voltage, fed_currents):
+    """Impedance that a node presents once the branches feeding it are taken away.
+
+    By KCL the currents that those branches push into the node all flow into what is left,
+    so the rest of the node looks like the node voltage over their sum.
+    """
+    total = sum(fed_currents)
+    if not np.isfinite(voltage) or not np.isfinite(total) or abs(total) == 0:
+        raise MeasureError(f"no impedance from {voltage} V and {total} A")
+    return voltage / total
 
 
 def mu(network):

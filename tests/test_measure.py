@@ -97,6 +97,8 @@ def test_band_figures_pick_worst_in_band(order):
     assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-6)
     assert figures["s21_min_db"] == pytest.approx(20 * math.log10(3.0), abs=1e-6)
     assert figures["s22_max_db"] == pytest.approx(20 * math.log10(0.25), abs=1e-6)
+    # in-band S21 from 3 to 5, so 20 log10(5/3) = 4.437 dB
+    assert figures["s21_ripple_db"] == pytest.approx(4.437, abs=1e-3)
 
 
 def test_band_needs_points_in_band():
@@ -113,6 +115,29 @@ def test_s21_interpolates_in_db():
     assert measure.s21_db_at(network, 4e9) == pytest.approx(0.5 * (20 * math.log10(2) + 20 * math.log10(4)))
     with pytest.raises(MeasureError, match="outside"):
         measure.s21_db_at(network, 6e9)
+
+
+# NODE IMPEDANCE
+def test_impedance_into_node_after_branches_are_taken_away():
+    # 1 V on a node with 40 - 20j ohm left on it: the two feeds must carry 1 / (40 - 20j) between them
+    load = 40 - 20j
+    feeds = [0.7 / load, 0.3 / load]
+    assert measure.impedance_into(1.0, feeds) == pytest.approx(load)
+    # a feed counted with the wrong sign halves what is seen, which the test must catch
+    assert measure.impedance_into(1.0, [0.7 / load, -0.3 / load]) != pytest.approx(load, rel=0.1)
+
+
+def test_branch_current_of_a_series_resistor():
+    # 100 ohm between the near node at 2 V and the far node at 0.5 V pushes -15 mA into the near node
+    y = 1 / 100
+    assert measure.branch_current(y, -y, 2.0, 0.5) == pytest.approx(-0.015)
+    assert measure.branch_current(y, -y, 0.5, 2.0) == pytest.approx(0.015)
+
+
+@pytest.mark.parametrize("voltage, feeds", [(1.0, [0.0]), (1.0, []), (float("nan"), [1e-3])])
+def test_impedance_into_rejects_no_current(voltage, feeds):
+    with pytest.raises(MeasureError):
+        measure.impedance_into(voltage, feeds)
 
 
 # STABILITY
