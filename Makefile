@@ -36,7 +36,7 @@ iip3: venv cosim
 	$(SIM) iip3 --corner tt
 
 sizing: venv
-	$(PYTHON) -m incalna.sizing
+	$(PYTHON) -m incalna.sizing $(SIZING_ARGS)
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from incalna import sizing
@@ -165,3 +166,163 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(RuntimeError):
         sizing.kit_paths()
+
+
+# DERIVATION
+
+@pytest.mark.parametrize("width, fingers", [
+    (193.2e-6, 50),  # 48.3 fingers, so 49, and 50 to make the count even
+    (200e-6, 50),  # exactly 50
+    (201e-6, 52),  # 50.25, so 51, then 52
+    (250e-6, 64),  # 62.5, so 63, then 64
+    (256e-6, 64),
+])
+def test_even_fingers(width, fingers):
+    assert sizing.even_fingers(width) == fingers
+
+
+def test_pick_fingers_narrowest_within_current():
+    # ID = 0.4 A / fingers: 8.0 mA at 50, 7.14 mA at 56, 6.90 mA at 58, so 58 fingers (232 um)
+    fingers, tried = sizing.pick_fingers(193.2e-6, 6.9e-3, lambda count: 0.4 / count)
+    assert fingers == 58
+    assert [count for count, _ in tried] == [50, 52, 54, 56, 58]
+    assert tried[0][1] == pytest.approx(8.0e-3)
+
+
+def test_pick_fingers_width_bound_binds():
+    # 8.0 mA at 50 fingers already fits 9 mA, so the width bound alone sets 200 um
+    fingers, tried = sizing.pick_fingers(193.2e-6, 9e-3, lambda count: 0.4 / count)
+    assert fingers == 50
+    assert len(tried) == 1
+
+
+def test_pick_fingers_out_of_reach_fails():
+    # 0.4 / 80 = 5 mA at the widest allowed, still above 1 mA
+    with pytest.raises(RuntimeError, match="no even count"):
+        sizing.pick_fingers(193.2e-6, 1e-3, lambda count: 0.4 / count, most=80)
+
+
+def test_source_inductance_known_answer():
+    # bound: 2*pi*2e9 / (sqrt2 * (2*pi*3.873e9)^2 * 0.064) = 1.25664e10 / 5.35979e19 = 0.2345 nH
+    # limit: 50 * 434e-15 / (1.12108 * 0.064) = 2.17e-11 / 0.071749 = 0.3024 nH
+    # coil 0.2024 nH rounded down to 0.20 nH, so 0.30 nH with the 0.1 nH downbond
+    sized = sizing.source_inductance(0.064, 434e-15, 2 * math.pi * sizing.CENTRE,
+                                     2 * math.pi * 2e9)
+    assert sized["ls_min"] == pytest.approx(0.2345e-9, rel=2e-3)
+    assert sized["ls_max"] == pytest.approx(0.3024e-9, rel=2e-3)
+    assert sized["ls_coil"] == pytest.approx(0.20e-9, rel=1e-6)
+    assert sized["ls_total"] == pytest.approx(0.30e-9, rel=1e-6)
+    assert sized["conflict"] is None
+
+
+def test_source_inductance_centre_choice():
+    # the arithmetic centre lowers the bound by (3.873 / 4)^2 = 0.9375
+    geometric = sizing.ls_min(2 * math.pi * 2e9, 2 * math.pi * sizing.CENTRE, 0.064)
+    arithmetic = sizing.ls_min(2 * math.pi * 2e9, 2 * math.pi * sizing.ARITHMETIC_CENTRE, 0.064)
+    assert arithmetic / geometric == pytest.approx(0.9375, rel=1e-4)
+
+
+def test_source_inductance_conflict_is_reported():
+    # limit 50 * 200e-15 / 0.071749 = 0.1394 nH lies under the 0.2345 nH bound
+    sized = sizing.source_inductance(0.064, 200e-15, 2 * math.pi * sizing.CENTRE,
+                                     2 * math.pi * 2e9)
+    assert "no Ls meets both" in sized["conflict"]
+    assert sized["ls_total"] <= sized["ls_max"]
+
+
+def test_source_inductance_wide_band_conflicts():
+    # 2 to 6 GHz at 4 GHz: 2*pi*4e9 / (sqrt2 * (2*pi*4e9)^2 * 0.064) = 0.4397 nH, over 0.3024 nH
+    sized = sizing.source_inductance(0.064, 434e-15, 2 * math.pi * 4e9, 2 * math.pi * 4e9)
+    assert sized["ls_min"] == pytest.approx(0.4397e-9, rel=2e-3)
+    assert sized["conflict"] is not None
+
+
+def test_source_inductance_below_downbond_is_reported():
+    # limit 50 * 100e-15 / 0.071749 = 0.0697 nH, less than the downbond itself
+    sized = sizing.source_inductance(0.064, 100e-15, 2 * math.pi * sizing.CENTRE,
+                                     2 * math.pi * 2e9)
+    assert "downbond" in sized["conflict"]
+
+
+def test_gate_inductance():
+    # 434 fF in series with 5.4 pF is 401.7 fF, and 1 / ((2*pi*3.873e9)^2 * 401.7e-15)
+    # = 1 / 2.3789e8 = 4.2036 nH, less 0.30 nH of Ls
+    lg = sizing.gate_inductance(2 * math.pi * sizing.CENTRE, 434e-15, 5.4e-12, 0.30e-9)
+    assert lg == pytest.approx(3.9036e-9, rel=2e-3)
+
+
+def test_gate_inductance_negative_fails():
+    with pytest.raises(RuntimeError):
+        sizing.gate_inductance(2 * math.pi * sizing.CENTRE, 434e-15, 5.4e-12, 5e-9)
+
+
+def test_bias_at_target_stays_below_gm_peak():
+    # gm rises to 80 mS at 0.7 V and falls after it, so 70 mS is read at 0.65 V
+    sweep = np.array([[0.5, 0.02, 2e-3, 0.44, 0.6],
+                      [0.6, 0.06, 6e-3, 0.44, 0.55],
+                      [0.7, 0.08, 10e-3, 0.44, 0.5],
+                      [0.8, 0.07, 14e-3, 0.44, 0.45]])
+    point = sizing.bias_at_target(sweep, 0.07)
+    assert point["vgs"] == pytest.approx(0.65)
+    assert point["id"] == pytest.approx(8e-3)
+
+
+@pytest.mark.parametrize("target", [0.01, 0.09])
+def test_bias_at_target_out_of_range_fails(target):
+    sweep = np.array([[0.5, 0.02, 2e-3, 0.44, 0.6], [0.6, 0.06, 6e-3, 0.44, 0.55]])
+    with pytest.raises(RuntimeError):
+        sizing.bias_at_target(sweep, target)
+
+
+# REPORT WITHOUT THE KIT
+
+def fake_point(cin_per_finger):
+    def point(gm_target=sizing.GM_TARGET, fingers=sizing.CIRCUIT_FINGERS):
+        values = kit_point()
+        values.update(gm=gm_target, id=0.4 / fingers, cgg=4.9e-15 * fingers,
+                      cin=cin_per_finger * fingers, fingers=fingers)
+        return values
+    return point
+
+
+def run_report(monkeypatch, capsys, cin_per_finger, arguments):
+    monkeypatch.setattr(sizing, "operating_point", fake_point(cin_per_finger))
+    monkeypatch.setattr(sizing, "kit_current", lambda fingers, gm_target: 0.4 / fingers)
+    code = sizing.main(arguments)
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def test_report_sizes(monkeypatch, capsys):
+    # 58 fingers as in the pick test, Cin 58 * 7 fF = 406 fF, Ls limit
+    # 50 * 406e-15 / 0.071749 = 0.2829 nH, so a 0.18 nH coil
+    code, out, _ = run_report(monkeypatch, capsys, 7e-15, ["--circuit-r-in", "44.0"])
+    assert code == 0
+    assert "M1 58 x 4 um = 232 um" in out
+    assert "256 um, 24 um (10.3 %) wider" in out
+    assert "coil 0.180 nH" in out
+    assert "circuit's r_in_eq_ohm at tt            44.0 ohm" in out
+
+
+def test_report_without_circuit_figure(monkeypatch, capsys):
+    code, out, _ = run_report(monkeypatch, capsys, 7e-15, [])
+    assert code == 0
+    assert "not given" in out
+
+
+def test_report_conflict_fails(monkeypatch, capsys):
+    # Cin 58 * 3.5 fF = 203 fF gives a limit of 0.141 nH under the 0.2345 nH bound
+    code, out, err = run_report(monkeypatch, capsys, 3.5e-15, [])
+    assert code == 1
+    assert "CONFLICT" in out
+    assert "no Ls meets both" in err
+
+
+# KIT
+
+def test_kit_current_falls_with_width():
+    # 64 fingers reach 64 mS near 6.7 mA, 50 fingers need more
+    wide = sizing.kit_current(64)
+    narrow = sizing.kit_current(50)
+    assert wide == pytest.approx(6.7e-3, rel=0.05)
+    assert narrow > 1.1 * wide
