@@ -34,7 +34,8 @@ def check(path, *extra):
     result = subprocess.run([sys.executable, str(SCRIPT), str(path), *extra],
                             capture_output=True, text=True, timeout=120)
     # the reader's warnings also go to standard output
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+    found = re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)
+    figures = {name: float(value) for name, value in found}
     return result.returncode, figures
 
 
