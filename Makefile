@@ -2,10 +2,10 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/incalna.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all venv table test pytest signoff iip3 sizing plots clean
+.PHONY: all venv table test pytest signoff iip3 sizing plots clean gds layout-png
 
 # WHOLE CIRCUIT AT TYPICAL
-all: table
+all: gds table
 
 table: venv cosim
 	$(SIM) rf --corner tt
@@ -23,10 +23,10 @@ $(PYTHON): requirements.txt
 # TESTS AND SIGN-OFF, AS CI RUNS THEM
 test: pytest signoff
 
-pytest: venv cosim
+pytest: venv cosim gds
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv cosim
+signoff: venv cosim gds
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
@@ -73,3 +73,20 @@ cosim-noclock: $(COSIM_LIBRARY)
 # Made from the rf folders of the last whole sign-off run.
 plots: venv
 	$(PYTHON) -m incalna.plots build/signoff/incalna/spec/rf doc/rf_corners.png
+
+# CORE LAYOUT
+# The kit's PCells load only with KLAYOUT_PATH on its klayout folder. The
+# picture is committed, so it is made on request, from the built GDS.
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_GDS := build/gds/lna_core.gds
+
+gds: $(CORE_GDS)
+
+$(CORE_GDS): layout/lna_core.py
+	mkdir -p $(dir $@)
+	rm -f $@
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$@ -r layout/lna_core.py
+	test -s $@
+
+layout-png: $(CORE_GDS)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(CORE_GDS) -rd png=doc/lna_core_layout.png -r layout/lna_core.py

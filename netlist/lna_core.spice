@@ -16,6 +16,15 @@ XMRC RD CAS XR VSS sg13_lv_nmos w=7u l=0.13u ng=1
 XMB BIAS BIAS VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * DUMMIES
-XD1 VSS VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XD2 VSS VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+* Every diffusion island ends on a dummy finger with its gate on VSS and its outer strip on
+* the net of the strip beside it, so each dummy is shorted and loads only that net.
+* one finger at each end of M1's two halves
+XD1 S VSS S VSS sg13_lv_nmos w=16u l=0.13u ng=4
+* one at each end of M2's two halves
+XD2 X VSS X VSS sg13_lv_nmos w=28u l=0.13u ng=4
+* both ends of the MR MB MB MR island
+XD3 XR VSS XR VSS sg13_lv_nmos w=8u l=0.13u ng=2
+* the two ends of MRC's island
+XD4 XR VSS XR VSS sg13_lv_nmos w=7u l=0.13u ng=1
+XD5 RD VSS RD VSS sg13_lv_nmos w=7u l=0.13u ng=1
 .ends lna_core

@@ -1,0 +1,331 @@
+import os
+
+import pya
+
+# Coordinates are in um, with x = 0 on the centre line of both rows.
+
+# PROCESS NUMBERS
+PITCH = 0.51                # finger pitch of the kit's nmos cell
+VIA = 0.19
+VIA_PITCH = 0.41
+WIDE_VIA_PITCH = 0.48
+GRID = 0.005
+
+# FLOORPLAN
+ROW1_Y = 0.0                # 4 um fingers: M1, MR, MB
+ROW1_W = 4.0
+ROW2_Y = 5.4                # 7 um fingers: M2, MRC
+ROW2_W = 7.0
+ISLAND_GAP = 0.6            # between the M1 halves and the centre island
+M1_FINGERS = 32             # each half
+M2_FINGERS = 16             # each half
+
+# Sides of the tie ring that carry ptap1 cells
+RING_SIDES = ("bottom", "top", "left", "right")
+
+gds_path = globals().get("gds", "build/gds/lna_core.gds")
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("lna_core")
+
+LAYERS = {
+    "poly": (5, 0), "cont": (6, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
+    "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
+}
+PIN_LAYERS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2)}
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer(name)).insert(pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+
+def label(name, text, x1, y1, x2, y2):
+    pin = layout.layer(*PIN_LAYERS[name])
+    rect(name, x1, y1, x2, y2)
+    top.shapes(pin).insert(pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+    top.shapes(pin).insert(pya.DText(text, pya.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
+
+
+def steps(low, high, pitch=VIA_PITCH):
+    """Centres of vias in a line that fits between low and high."""
+    count = int((high - low - VIA) / pitch + 1e-6) + 1
+    first = snap((low + high) / 2 - (count - 1) * pitch / 2)
+    return [first + i * pitch for i in range(count)]
+
+
+def via_array(name, x1, y1, x2, y2):
+    # Arrays of more than three by three vias need the wider pitch one way (Vn.b1).
+    half = VIA / 2
+    for x in steps(x1, x2, WIDE_VIA_PITCH):
+        for y in steps(y1, y2):
+            rect(name, x - half, y - half, x + half, y + half)
+
+
+def pcell(name, x, y, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"SG13_dev has no PCell {name}; set KLAYOUT_PATH to the kit's klayout folder")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+    return cell
+
+
+class Island:
+    """One diffusion island of the kit's nmos, fingers along y."""
+
+    def __init__(self, x, y, fingers, width):
+        self.x, self.y, self.width = x, y, width
+        self.fingers = fingers
+        pcell("nmos", x, y, w=f"{fingers * width:g}u", ws=f"{width:g}u", l="0.13u", ng=str(fingers))
+
+    @property
+    def right(self):
+        return self.x + 0.30 + PITCH * self.fingers
+
+    def strip(self, k):
+        return self.x + 0.15 + PITCH * k
+
+    def gate(self, j):
+        return self.x + 0.405 + PITCH * j
+
+    def strip_vias(self, k, low, high):
+        """Via1 column on strip k, with its Metal1 widened to hold it."""
+        x = self.strip(k)
+        centres = steps(self.y + low, self.y + high)
+        rect("m1", x - 0.125, centres[0] - 0.145, x + 0.125, centres[-1] + 0.145)
+        for y in centres:
+            rect("via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    def gate_bar(self, first, last, y):
+        """Poly bar over gates first..last with a contact on each gate, bottom edge at y."""
+        for j in range(first, last + 1):
+            x = self.gate(j)
+            rect("cont", x - 0.08, y + 0.07, x + 0.08, y + 0.23)
+        rect("poly", self.gate(first) - 0.15, y, self.gate(last) + 0.15, y + 0.30)
+
+    def dummy_to_ring(self, j, contact_y):
+        """Carry dummy gate j in poly past the gate bar to a contact at contact_y."""
+        x = self.gate(j)
+        below = contact_y < self.y
+        finger_end = self.y - 0.18 if below else self.y + self.width + 0.18
+        rect("poly", x - 0.065, min(finger_end, contact_y), x + 0.065, max(finger_end, contact_y + 0.16))
+        rect("poly", x - 0.15, contact_y - 0.07, x + 0.15, contact_y + 0.23)
+        rect("cont", x - 0.08, contact_y, x + 0.08, contact_y + 0.16)
+        rect("m1", x - 0.13, contact_y - 0.05, x + 0.13, contact_y + 0.21)
+
+
+# ROW 1: M1 LEFT HALF, MR MB MB MR, M1 RIGHT HALF
+centre = Island(-(0.30 + 6 * PITCH) / 2, ROW1_Y, 6, ROW1_W)
+m1_length = 0.30 + (M1_FINGERS + 2) * PITCH
+m1_left = Island(centre.x - ISLAND_GAP - m1_length, ROW1_Y, M1_FINGERS + 2, ROW1_W)
+m1_right = Island(centre.right + ISLAND_GAP, ROW1_Y, M1_FINGERS + 2, ROW1_W)
+
+# ROW 2: M2 LEFT HALF, MRC, M2 RIGHT HALF
+replica = Island(-(0.30 + 3 * PITCH) / 2, ROW2_Y, 3, ROW2_W)
+m2_length = 0.30 + (M2_FINGERS + 2) * PITCH
+m2_left = Island(m1_left.right - m2_length, ROW2_Y, M2_FINGERS + 2, ROW2_W)
+m2_right = Island(m1_right.x, ROW2_Y, M2_FINGERS + 2, ROW2_W)
+
+# Heights of the horizontal runs
+row1_top = ROW1_Y + ROW1_W
+row2_top = ROW2_Y + ROW2_W
+gate_bar_low = ROW1_Y - 0.46                # poly bars under M1 (0.30 tall)
+gate_bar_high = row1_top + 0.16             # poly bars over M1
+cas_bar = row2_top + 0.16                   # poly bars over M2 and MRC
+ring_bottom_contact = ROW1_Y - 0.87
+ring_top_contact = row2_top + 0.71
+ring_low = (ROW1_Y - 1.36, ROW1_Y - 0.66)   # Metal1 of the tie ring, bottom side
+ring_high = (row2_top + 0.66, row2_top + 1.35)
+ring_left = m1_left.x - 1.65
+ring_right = m1_right.right + 1.65
+
+# M1: SOURCE, DRAIN AND DOUBLE-CONTACTED GATE
+# Strips alternate S and X with S at both ends, and each half ends on a dummy
+# finger whose outer strip is S as well, so the dummy is shorted.
+for half in (m1_left, m1_right):
+    last = M1_FINGERS + 2
+    for k in range(last + 1):
+        if k % 2 == 1 or k in (0, last):
+            half.strip_vias(k, 0.15, 1.80)
+        else:
+            half.strip_vias(k, 2.15, 3.95)
+    half.gate_bar(1, M1_FINGERS, gate_bar_low)
+    half.gate_bar(1, M1_FINGERS, gate_bar_high)
+    for j in (0, M1_FINGERS + 1):
+        half.dummy_to_ring(j, ring_bottom_contact)
+    rect("m2", half.x, ROW1_Y + 0.10, half.right, ROW1_Y + 1.85)
+    via_array("via2", half.x + 0.10, ROW1_Y + 0.20, half.right - 0.10, ROW1_Y + 1.75)
+
+# G: Metal1 bars on both ends of the fingers, joined by a strap at the outer
+# end of each half, and a Metal2 bar under the whole row that joins the halves.
+strap = 0.50
+strap_gap = 0.26             # from the widened end strip
+bar_low, bar_high = ROW1_Y - 0.44, row1_top + 0.44
+left_bar_end = m1_left.gate(M1_FINGERS) + 0.13
+right_bar_end = m1_right.gate(1) - 0.13
+for x1, x2 in ((m1_left.x - strap_gap - strap, left_bar_end), (right_bar_end, m1_right.right + strap_gap + strap)):
+    rect("m1", x1, bar_low, x2, bar_low + 0.26)
+    rect("m1", x1, bar_high - 0.26, x2, bar_high)
+    via_array("via1", x1 + 0.05, bar_low + 0.03, x2 - 0.05, bar_low + 0.23)
+rect("m1", m1_left.x - strap_gap - strap, bar_low, m1_left.x - strap_gap, bar_high)
+rect("m1", m1_right.right + strap_gap, bar_low, m1_right.right + strap_gap + strap, bar_high)
+g_x1, g_x2 = m1_left.x - strap_gap - strap, m1_right.right + strap_gap + strap
+rect("m2", g_x1, ROW1_Y - 0.46, g_x2, ROW1_Y - 0.16)
+label("m2", "G", g_x1, ROW1_Y - 0.46, g_x1 + 0.50, ROW1_Y - 0.16)
+
+# S: Metal3 over the lower half of row 1
+label("m3", "S", m1_left.x, ROW1_Y + 0.10, m1_right.right, ROW1_Y + 1.85)
+
+# CENTRE ISLAND
+# Strips XR VSS BIAS VSS XR between gates RG BIAS BIAS RG, dummies at both
+# ends with their outer strips on XR.
+for k in (0, 1, 5, 6):
+    centre.strip_vias(k, 2.15, 3.95)
+for k in (2, 4):
+    x = centre.strip(k)
+    rect("m1", x - 0.08, ring_low[1], x + 0.08, ROW1_Y)
+for j in (0, 5):
+    centre.dummy_to_ring(j, ring_bottom_contact)
+
+# RG: contacts on gates 1 and 4, joined in Metal1 over the island
+rg_bar = (row1_top + 0.18, row1_top + 0.44)
+for j in (1, 4):
+    x = centre.gate(j)
+    rect("poly", x - 0.15, gate_bar_high, x + 0.15, gate_bar_high + 0.30)
+    rect("cont", x - 0.08, gate_bar_high + 0.07, x + 0.08, gate_bar_high + 0.23)
+rect("m1", centre.gate(1) - 0.13, rg_bar[0], centre.gate(4) + 0.13, rg_bar[1])
+
+# BIAS: the diode's gates are carried past the RG bar to a contact, and its
+# drain strip climbs to it in Metal2.
+bias_poly = row1_top + 0.68
+for j in (2, 3):
+    x = centre.gate(j)
+    rect("poly", x - 0.065, row1_top + 0.18, x + 0.065, bias_poly)
+rect("poly", centre.gate(2) - 0.065, bias_poly, centre.gate(3) + 0.065, bias_poly + 0.30)
+bias_x = centre.strip(3)
+rect("cont", bias_x - 0.08, bias_poly + 0.07, bias_x + 0.08, bias_poly + 0.23)
+rect("m1", bias_x - 0.125, bias_poly - 0.06, bias_x + 0.125, bias_poly + 0.32)
+rect("via1", bias_x - 0.095, bias_poly + 0.055, bias_x + 0.095, bias_poly + 0.245)
+centre.strip_vias(3, 3.40, 3.70)
+rect("m2", bias_x - 0.105, ROW1_Y + 3.40, bias_x + 0.105, bias_poly + 0.30)
+
+# RG and BIAS leave in Metal4 through stacked vias
+rg_x = centre.gate(1) + 0.215
+stacks = {"RG": (rg_x, rg_bar[0] + 0.12), "BIAS": (bias_x, bias_poly + 0.15)}
+rect("via1", rg_x - 0.095, rg_bar[0] + 0.035, rg_x + 0.095, rg_bar[0] + 0.225)
+rect("m2", rg_x - 0.145, row1_top - 0.05, rg_x + 0.145, rg_bar[1] + 0.02)
+for name, (x, y) in stacks.items():
+    rect("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect("m3", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+    rect("via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    label("m4", name, x - 0.15, y - 0.25, x + 0.15, row2_top + 0.55)
+
+# XR: both ends of the centre island up to the replica cascode's source
+xr_bar = (row1_top + 1.25, row1_top + 1.65)
+rect("m2", centre.strip(0) - 0.10, ROW1_Y + 2.15, centre.strip(1) + 0.10, xr_bar[1])
+rect("m2", centre.strip(5) - 0.10, ROW1_Y + 2.15, centre.strip(6) + 0.10, xr_bar[1])
+rect("m2", centre.strip(0) - 0.10, xr_bar[0], centre.strip(6) + 0.10, xr_bar[1])
+rect("m2", replica.strip(0) - 0.10, xr_bar[0], replica.strip(1) + 0.10, ROW2_Y + 3.30)
+for k in (0, 1):
+    replica.strip_vias(k, 0.20, 3.20)
+
+# RD: replica cascode drain, out over the CAS bar
+for k in (2, 3):
+    replica.strip_vias(k, 3.70, 6.85)
+rd_x1, rd_x2 = replica.strip(2) - 0.10, replica.strip(3) + 0.10
+rect("m2", rd_x1, ROW2_Y + 3.60, rd_x2, row2_top + 0.55)
+label("m2", "RD", rd_x1, row2_top + 0.05, rd_x2, row2_top + 0.55)
+
+# M2: X BELOW, D ABOVE, CAS BAR ON TOP
+# Strips alternate X and D with X at both ends and on the dummies' outer strips.
+for half in (m2_left, m2_right):
+    last = M2_FINGERS + 2
+    for k in range(last + 1):
+        if k % 2 == 1 or k in (0, last):
+            half.strip_vias(k, 0.20, 3.20)
+        else:
+            half.strip_vias(k, 3.70, 6.85)
+    half.gate_bar(1, M2_FINGERS, cas_bar)
+    for j in (0, M2_FINGERS + 1):
+        half.dummy_to_ring(j, ring_top_contact)
+    rect("m2", half.x, ROW2_Y + 3.60, half.right, ROW2_Y + 6.90)
+replica.gate_bar(1, 1, cas_bar)
+for j in (0, 2):
+    replica.dummy_to_ring(j, ring_top_contact)
+cas_x1, cas_x2 = m2_left.gate(1) - 0.13, m2_right.gate(M2_FINGERS) + 0.13
+label("m1", "CAS", cas_x1, cas_bar + 0.02, cas_x2, cas_bar + 0.28)
+
+# X: one Metal2 plate a side, from the top half of M1 to the bottom half of
+# M2, and a Metal3 bridge over the centre column. The plate is drawn for the
+# left side and mirrored.
+x_inner = centre.x - 0.55
+outer = m1_left.x + 0.50
+row2_outer = m2_left.x
+for sign in (1, -1):
+    top.shapes(layer("m2")).insert(pya.DPolygon([
+        pya.DPoint(sign * outer, ROW1_Y + 2.10), pya.DPoint(sign * x_inner, ROW1_Y + 2.10),
+        pya.DPoint(sign * x_inner, ROW2_Y + 3.30), pya.DPoint(sign * row2_outer, ROW2_Y + 3.30),
+        pya.DPoint(sign * row2_outer, row1_top - 0.10), pya.DPoint(sign * outer, row1_top - 0.10),
+    ]))
+bridge = 5.50
+rect("m3", -bridge, ROW2_Y + 0.30, bridge, ROW2_Y + 3.10)
+via_array("via2", -bridge + 0.10, ROW2_Y + 0.40, x_inner - 0.10, ROW2_Y + 3.00)
+via_array("via2", -x_inner + 0.10, ROW2_Y + 0.40, bridge - 0.10, ROW2_Y + 3.00)
+
+# D: Metal3 bridge over the top half of M2
+rect("m3", -bridge, ROW2_Y + 3.80, bridge, ROW2_Y + 6.80)
+for half in (m2_left, m2_right):
+    x1, x2 = max(half.x, -bridge), min(half.right, bridge)
+    via_array("via2", x1 + 0.10, ROW2_Y + 3.90, x2 - 0.10, ROW2_Y + 6.70)
+label("m3", "D", -bridge, ROW2_Y + 3.80, bridge, ROW2_Y + 6.80)
+
+# SUBSTRATE TIE RING
+# A ptap1 on each listed side, and a Metal1 frame that carries VSS whatever
+# the list holds, so that leaving out a side removes only its ties.
+tie = 0.30
+sides = {
+    "bottom": (ring_left, ring_low[0], ring_right - ring_left, tie),
+    "top": (ring_left, ring_high[1] - tie, ring_right - ring_left, tie),
+    "left": (ring_left, ring_low[0] + tie + 0.40, tie, ring_high[1] - ring_low[0] - 2 * tie - 0.80),
+    "right": (ring_right - tie, ring_low[0] + tie + 0.40, tie, ring_high[1] - ring_low[0] - 2 * tie - 0.80),
+}
+for side in RING_SIDES:
+    x, y, width, length = sides[side]
+    pcell("ptap1", x, y, w=f"{width:.3f}u", l=f"{length:.3f}u")
+frame = 0.63
+rect("m1", ring_left, ring_low[0], ring_right, ring_low[1])
+rect("m1", ring_left, ring_high[0], ring_right, ring_high[1])
+rect("m1", ring_left, ring_low[0], ring_left + frame, ring_high[1])
+rect("m1", ring_right - frame, ring_low[0], ring_right, ring_high[1])
+label("m1", "VSS", ring_left, ring_low[0], ring_left + 2.0, ring_low[1])
+
+os.makedirs(os.path.dirname(os.path.abspath(gds_path)), exist_ok=True)
+layout.write(gds_path)
+print(f"wrote {gds_path}: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+
+# PICTURE OF THE WRITTEN GDS
+# Only on request (-rd png=FILE). Pins, heat markers and the cells' own text
+# are hidden, so that diffusion, poly and the metals stay readable.
+if "png" in globals():
+    view = pya.LayoutView()
+    view.load_layout(gds_path, "sg13g2", False)
+    view.load_layer_props(pya.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
+    shown = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (14, 0)}
+    for properties in view.each_layer():
+        if (properties.source_layer, properties.source_datatype) not in shown:
+            properties.visible = False
+    view.set_config("grid-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1400, 520)
+    print(f"wrote {png}")
