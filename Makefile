@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/incalna.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all venv table test pytest signoff iip3 sizing plots clean
+.PHONY: all venv table test pytest signoff iip3 sizing crossings plots clean
 
 # WHOLE CIRCUIT AT TYPICAL
 all: table
@@ -37,6 +37,27 @@ iip3: venv cosim
 
 sizing: venv
 	$(PYTHON) -m incalna.sizing $(SIZING_ARGS)
+
+# RANGE CROSSINGS
+# Kept out of CI. Every signoff sim empties its own folder, so each run's output
+# and run folder are copied to build/crossings before the next run starts.
+CROSSING_CONFIG := crossings/incalna.toml
+CROSSINGS := ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
+CROSSING_DIR := build/crossings
+
+crossings: venv cosim
+	rm -rf $(CROSSING_DIR)
+	mkdir -p $(CROSSING_DIR)/runs
+	for corner in $(CROSSINGS); do \
+		for bench in rf cal; do \
+			options=; [ $$bench = cal ] && options="--samples 0"; \
+			{ signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner $$options 2>&1; \
+				echo "signoff sim exit status $$?"; } | tee $(CROSSING_DIR)/$${bench}_$$corner.log; \
+			cp -r build/signoff/incalna_crossings.sim.$$bench/spec/$$bench/$$corner \
+				$(CROSSING_DIR)/runs/$${bench}_$$corner 2>/dev/null || true; \
+		done; \
+	done
+	$(PYTHON) -m incalna.crossings $(CROSSING_DIR) $(CROSSINGS) --commit "$$(git describe --always --dirty)"
 
 clean:
 	rm -rf build
