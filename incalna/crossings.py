@@ -8,6 +8,8 @@ from pathlib import Path
 BENCHES = ("rf", "cal")
 STATUS = re.compile(r"^signoff sim exit status (\d+)\s*$", re.MULTILINE)
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)=(\S+)$")
+MISSED = re.compile(r"^row \S+, missed on ", re.MULTILINE)
+NOT_MEASURED = re.compile(r"^row \S+, not measured.*$", re.MULTILINE)
 
 
 @dataclass(frozen=True)
@@ -50,29 +52,43 @@ class Run:
         self.corner = corner
         self.figures = {}
         self.fault = None
+        self.detail = ""
         if text is None:
             self.fault = "no log"
             return
 
+        # signoff sim also exits 1 when a row is missed, so a non-zero status
+        # fails the run only when no missed row accounts for it.
         status = STATUS.findall(text)
         if not status:
-            self.fault = "run unfinished"
-        elif int(status[-1]) != 0:
-            self.fault = f"run failed ({status[-1]})"
+            self.fail("run unfinished")
+        if NOT_MEASURED.search(text):
+            self.fail("run failed", NOT_MEASURED.search(text).group(0))
+        if status and int(status[-1]) != 0 and not MISSED.search(text):
+            self.fail(f"run failed ({status[-1]})")
 
         prefix = f"{bench} {corner}:"
-        lines = [line for line in text.splitlines() if line.startswith(prefix)]
-        if len(lines) > 1:
-            self.fault = self.fault or "figures printed twice"
-        for line in lines[:1]:
-            for item in line[len(prefix):].split(","):
+        lines = [line[len(prefix):].strip() for line in text.splitlines() if line.startswith(prefix)]
+        messages = [line for line in lines if "=" not in line]
+        printed = [line for line in lines if "=" in line]
+        if messages:
+            self.fail("run failed", messages[0])
+        if len(printed) > 1:
+            self.fail("figures printed twice")
+        for line in printed[:1]:
+            for item in line.split(","):
                 match = FIGURE.match(item.strip())
                 value = parse_number(match.group(2)) if match else None
                 if value is None:
-                    self.fault = self.fault or "garbled line"
+                    self.fail("garbled line", item.strip())
                     self.figures.clear()
                     break
                 self.figures[match.group(1)] = value
+
+    def fail(self, fault, detail=""):
+        if not self.fault:
+            self.fault = fault
+            self.detail = detail
 
 
 def parse_number(text):
@@ -139,6 +155,11 @@ def tabulate(folder, corners):
 
     misses = []
     failures = []
+    for (bench, corner), run in runs.items():
+        if run.fault:
+            detail = f": {run.detail}" if run.detail else ""
+            failures.append(f"{bench} at {corner}: {run.fault}{detail}")
+
     body = []
     for row in ROWS:
         cells = [row.label, row.unit, limit_text(row)]
@@ -147,7 +168,7 @@ def tabulate(folder, corners):
             cells.append(text)
             if miss:
                 misses.append(f"{row.bench}.{row.figure} at {corner}")
-            if failure:
+            if failure and not runs[row.bench, corner].fault:
                 failures.append(f"{row.bench}.{row.figure} at {corner}: {text.lower()}")
         body.append(cells)
 
@@ -169,6 +190,8 @@ def main(arguments=None):
     print(table)
 
     print(f"{len(misses)} misses, {len(failures)} failures")
+    for miss in misses:
+        print(f"missed: {miss}")
     for failure in failures:
         print(f"failed: {failure}")
     return 1 if failures else 0
