@@ -8,8 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from incalna import measure, trim  # noqa: E402
 from incalna.measure import MeasureError  # noqa: E402
 
-LS_COIL = "0.23n"        # on-chip Ls, ahead of the VSS_RF downbond
-LD = "5n"
+TOP = trim.ROOT / "netlist" / "incalna.spice"
+MIRROR = trim.ROOT / "netlist" / "bias_mirror.spice"
+SENSOR = trim.ROOT / "netlist" / "gm_sensor.spice"
+DRAIN_LOAD = ("XLD", "XRLD", "XCOUT", "XROUT", "XRSH")   # as instantiated at the top level
 VSS_RF_WIRE = "0.1n"
 RD_VOLTS = 0.8           # RD sits near VM, the sensor's mid-rail node
 MIRROR_RATIO = 32        # M1 over MR and MB
@@ -67,8 +69,8 @@ def r_delta(corner):
     body = f"""
 * R_DELTA
 IDELTA 0 TOP {I_DELTA_A:g}
-XRD1 TOP MID 0 rppd w=8u l=7.43u b=0
-XRD2 MID 0 0 rppd w=8u l=7.43u b=0
+{trim.copy_instance(SENSOR, "XRD1", {"BIAS_HI": "TOP", "BIAS_MID": "MID", "VSS": "0"})}
+{trim.copy_instance(SENSOR, "XRD2", {"BIAS_MID": "MID", "BIAS": "0", "VSS": "0"})}
 .control
 op
 print v(top)
@@ -80,6 +82,7 @@ print v(top)
 
 def core_circuit(gate_volts, bias_amps):
     """The core with Ls and its downbond on S, the top level's drain load, and DC feeds."""
+    drain_load = "\n".join(trim.copy_instance(TOP, name, {"VSS": "0"}) for name in DRAIN_LOAD)
     return f"""
 * SUPPLIES
 VVDD VDD 0 {{vdd}}
@@ -92,21 +95,18 @@ IBIAS VDD BIAS {bias_amps:.6g}
 XCB BIAS 0 cap_cmim w=40u l=40u
 
 * SOURCE DEGENERATION
-XLS S S_SENSE coil l={LS_COIL}
+{trim.copy_instance(TOP, "XLS", {"VSS_RF": "S_SENSE"})}
 VSENSE S_SENSE VSS_RF 0
 LRF VSS_RF VSS_RF_WIRE {VSS_RF_WIRE}
 RRF VSS_RF_WIRE 0 0.05
 
 * DRAIN LOAD
-XLD VDD D coil l={LD}
-XCOUT D DO cap_cmim w=18u l=18u
-XROUT DO RFOUT 0 rppd w=40u l=0.5u
-XRSH RFOUT 0 0 rppd w=1u l=7.7u
+{drain_load}
 RLOAD RFOUT 0 50
 
 * CASCODE GATE
-XRCAS VDD CAS 0 rppd w=1u l=8u
-XCC CAS 0 cap_cmim w=50u l=50u
+{trim.copy_instance(MIRROR, "XRCAS", {"VSS": "0"})}
+{trim.copy_instance(MIRROR, "XCC", {"VSS": "0"})}
 
 * RG is held at M1's gate bias, which is the replica's LO phase
 XDUT G S D CAS GATE_SOURCE RD BIAS VSS_RF lna_core

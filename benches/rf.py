@@ -51,26 +51,17 @@ wrdata noise.txt inoise_spectrum
     return measure.load_noise(corner.work / "noise.txt")
 
 
-def instance(path, name):
-    """Nodes, model and parameters of a two-terminal kit device, as written in a block's netlist."""
-    match = re.search(rf"^{name}\s+(\S+)\s+(\S+)\s+(?:\S+\s+)?(cap_cmim|rhigh|rppd)\b(.*)$",
-                      path.read_text(), re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise trim.SimulationError(f"no two-terminal device {name} in {path.name}")
-    return match.group(1), match.group(2), match.group(3), match.group(4).strip()
-
-
 def feed_admittances(corner):
     """Y-parameters at R_IN_HZ of each gate feed alone, at the corner, from its gate side."""
     lines, names = ["* GATE FEEDS ALONE"], []
     for index, (path, name, gate) in enumerate(GATE_FEEDS):
-        first, second, model, parameters = instance(path, name)
-        if gate not in (first, second):
+        terminals = trim.instance(path, name)[0]
+        if gate not in terminals[:2]:
             raise trim.SimulationError(f"{name} in {path.name} does not touch {gate}")
-        # N is the gate's side of the copy and F the other, in the device's own terminal order
-        terminals = f"N{index} F{index}" if first == gate else f"F{index} N{index}"
-        bulk = " 0" if model != "cap_cmim" else ""
-        lines += [f"X{index} {terminals}{bulk} {model} {parameters}",
+        # N is the gate's side of the copy and F the other, and a bulk terminal goes to ground
+        other = terminals[1] if terminals[0] == gate else terminals[0]
+        nodes = {gate: f"N{index}", other: f"F{index}", **{bulk: "0" for bulk in terminals[2:]}}
+        lines += [trim.copy_instance(path, name, nodes, label=f"X{index}"),
                   f"VN{index} N{index} 0 dc 0 ac 1", f"VF{index} F{index} 0 dc 0 ac 0"]
         names.append(index)
     # first run drives each near side, the second each far side
@@ -97,7 +88,7 @@ def input_resistance(corner, code, name, feeds):
     load and G's own wiring stay in place. The impedance is V(G) over the sum of the currents that
     Cdc and the choke push into G, each from its own Y-parameters and the node voltages at its ends.
     """
-    nodes = [(instance(path, label)[:2], gate) for path, label, gate in GATE_FEEDS]
+    nodes = [(trim.instance(path, label)[0][:2], gate) for path, label, gate in GATE_FEEDS]
     probes = sorted({node for pair, _ in nodes for node in pair})
     body = corner.levels(code, pd=1) + f"""
 * 50 OHM SOURCE AND LOAD

@@ -141,6 +141,25 @@ def trial_controls(previous_code, trial_code, vdd):
     return drivers("CONTROL WAVES", {node: _pwl(events, vdd) for node, events in waves.items()})
 
 
+def instance(path, name):
+    """Nodes, model and parameters of instance NAME as written in a netlist file."""
+    match = re.search(rf"^{re.escape(name)}\s+(.*)$", Path(path).read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise SimulationError(f"no instance {name} in {Path(path).name}")
+    words = match.group(1).split()
+    parameters = [word for word in words if "=" in word]
+    fixed = [word for word in words if "=" not in word]
+    if len(fixed) < 2 or words[:len(fixed)] != fixed:
+        raise SimulationError(f"instance {name} in {Path(path).name} is not 'nodes model parameters'")
+    return fixed[:-1], fixed[-1], " ".join(parameters)
+
+
+def copy_instance(path, name, nodes, label=None):
+    """Instance NAME of a netlist file, written again on other NODES (a map from its own)."""
+    own, model, parameters = instance(path, name)
+    return " ".join([label or name, *(nodes.get(node, node) for node in own), model, parameters]).strip()
+
+
 def figure(output, name):
     match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
     if not match:

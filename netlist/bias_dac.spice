@@ -71,10 +71,12 @@ XO0L O0M VBP VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 XO0U O0S VBP O0M VDD sg13_lv_pmos w=24u l=1u ng=1
 XO0S IOUT C0B O0S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 XO0D VSS C0T O0S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-* Fixed leg of 2 units with its switch held on
-XOFL OFM VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2
-XOFU OFS VBP OFM VDD sg13_lv_pmos w=48u l=1u ng=2
-XOFS IOUT VSS OFS VDD sg13_lv_pmos w=3u l=0.13u ng=1
+* Fixed leg of 4 units with its switch held on. With I_delta's 8 units the codes span 12 to
+* 43 units, which covers slow MOS with fast passives at 85 C (about 40 units) and fast MOS
+* with slow passives at -20 C (about 17 units).
+XOFL OFM VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4
+XOFU OFS VBP OFM VDD sg13_lv_pmos w=96u l=1u ng=4
+XOFS IOUT VSS OFS VDD sg13_lv_pmos w=6u l=0.13u ng=1
 
 * ISUB GATE LINE
 * The subtraction array has its own gate line, so PD can park it at VDD and save its current
@@ -104,7 +106,7 @@ XS0U S0S VBPS S0M VDD sg13_lv_pmos w=24u l=1u ng=1
 XS0S ISUB C0B S0S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 XS0D VSS C0T S0S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 * Fixed leg, as in IOUT
-XSFL SFM VBPS VDD VDD sg13_lv_pmos w=12u l=2u ng=2
-XSFU SFS VBPS SFM VDD sg13_lv_pmos w=48u l=1u ng=2
-XSFS ISUB VSS SFS VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XSFL SFM VBPS VDD VDD sg13_lv_pmos w=24u l=2u ng=4
+XSFU SFS VBPS SFM VDD sg13_lv_pmos w=96u l=1u ng=4
+XSFS ISUB VSS SFS VDD sg13_lv_pmos w=6u l=0.13u ng=1
 .ends bias_dac

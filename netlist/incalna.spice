@@ -5,19 +5,21 @@
 + SEL_HI TRACK_LO TRACK_HI STROBE PD CMP
 
 * INPUT MATCH
-* Lg resonates the input near 3.9 GHz, and 0.28 nH on chip plus the 0.1 nH VSS_RF bond wire set R_in_eq
-XLG RFIN GA coil l=4n
+* Lg resonates the input near 3.9 GHz, and 0.26 nH on chip plus the 0.1 nH VSS_RF bond wire set R_in_eq
+XLG RFIN GA coil l=3.45n
 * 3 kohm across Lg takes the input Q down above 10 GHz, so mu stays above 1 with the package
 XRLG RFIN GA VSS rppd w=1u l=11.4u
 XCDC GA G cap_cmim w=60u l=60u
 * Ls and the core return through their own pad, because a VSS wire shared with the output
 * and decoupling return couples the output back into the input loop and pulled mu under 1
 * for VSS wires above 0.1 nH
-XLS S VSS_RF coil l=0.28n
+XLS S VSS_RF coil l=0.26n
 
 * OUTPUT MATCH
-* 5 nH puts more of the drain's Miller part into the input, which widens the input match
-XLD VDD D coil l=5n
+* Ld and Cout put the drain resonance near 3 GHz, at the band's lower edge, where the drain's Miller part
+* still widens the input match, and 1.7 kohm across Ld takes its Q down to flatten the gain
+XLD VDD D coil l=4.4n
+XRLD VDD D VSS rppd w=2u l=13.3u b=0
 XCOUT D DO cap_cmim w=18u l=18u
 * 2 kohm from the pad to VSS gives the port real loss below the band, because Cout
 * alone leaves |S22| near 1 there and mu only just above 1
@@ -41,8 +43,10 @@ XCDMP1 VDMP VSS cap_cmim w=75u l=75u
 XCDMP2 VDMP VSS cap_cmim w=75u l=75u
 
 * ESTIMATED WIRE LOADS
-CW_G G VSS 15f
-CW_D D VSS 20f
+* The extracted core carries its own wiring on G and D, so only the routes from its edge to
+* Cdc and to Ld and Cout are left here.
+CW_G G VSS 5f
+CW_D D VSS 8f
 CW_RD RD VSS 10f
 CW_BIAS BIAS VSS 20f
 .ends incalna
