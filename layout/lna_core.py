@@ -6,6 +6,8 @@ import pya
 
 # PROCESS NUMBERS
 PITCH = 0.51                # finger pitch of the kit's nmos cell
+CONTACT = 0.16
+CONTACT_PITCH = 0.37
 VIA = 0.19
 VIA_PITCH = 0.41
 WIDE_VIA_PITCH = 0.48
@@ -23,6 +25,16 @@ M2_FINGERS = 16             # each half
 # Sides of the tie ring that carry ptap1 cells
 RING_SIDES = ("bottom", "top", "left", "right")
 
+# Contacted spans of the M1 and M2 strips, from the bottom of the finger.
+# Each net is contacted on its own part of the finger only, so that the
+# strips of S and X (X and D in M2) never face each other along the finger,
+# and the spans stop short of the gate and CAS bars. The diffusion left
+# uncontacted adds under 0.1 ohm to S, even at the silicided poly's 7 ohm/sq.
+S_SPAN = (0.44, 2.08)
+X1_SPAN = (2.66, 3.56)
+X2_SPAN = (0.07, 3.19)
+D_SPAN = (3.81, 6.56)
+
 gds_path = globals().get("gds", "build/gds/lna_core.gds")
 
 layout = pya.Layout()
@@ -31,11 +43,11 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("lna_core")
 
 LAYERS = {
-    "poly": (5, 0), "cont": (6, 0),
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
-    "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
+    "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
 }
-PIN_LAYERS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2)}
+PIN_LAYERS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2)}
 
 
 def layer(name):
@@ -57,9 +69,9 @@ def label(name, text, x1, y1, x2, y2):
     top.shapes(pin).insert(pya.DText(text, pya.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
 
 
-def steps(low, high, pitch=VIA_PITCH):
-    """Centres of vias in a line that fits between low and high."""
-    count = int((high - low - VIA) / pitch + 1e-6) + 1
+def steps(low, high, pitch=VIA_PITCH, size=VIA):
+    """Centres of cuts in a line that fits between low and high."""
+    count = int((high - low - size) / pitch + 1e-6) + 1
     first = snap((low + high) / 2 - (count - 1) * pitch / 2)
     return [first + i * pitch for i in range(count)]
 
@@ -72,6 +84,15 @@ def via_array(name, x1, y1, x2, y2):
             rect(name, x - half, y - half, x + half, y + half)
 
 
+def via_stack(x, y, low, high):
+    """Vias from metal low up to metal high at (x, y), with pads between."""
+    half = VIA / 2
+    for level in range(low, high):
+        rect(f"via{level}", x - half, y - half, x + half, y + half)
+        if level > low:
+            rect(f"m{level}", x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+
+
 def pcell(name, x, y, **params):
     cell = layout.create_cell(name, "SG13_dev", params)
     if cell is None:
@@ -80,13 +101,29 @@ def pcell(name, x, y, **params):
     return cell
 
 
+def bare_pcell(name, x, y, **params):
+    """The kit's PCell with only its diffusion and poly, for strips contacted here."""
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"SG13_dev has no PCell {name}; set KLAYOUT_PATH to the kit's klayout folder")
+    bare = layout.create_cell(f"{name}_{params['ng']}x{params['ws']}")
+    for kept in ("activ", "poly"):
+        bare.shapes(layer(kept)).insert(cell.shapes(layer(kept)))
+    layout.delete_cell(cell.cell_index())
+    top.insert(pya.DCellInstArray(bare.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
 class Island:
     """One diffusion island of the kit's nmos, fingers along y."""
 
-    def __init__(self, x, y, fingers, width):
+    def __init__(self, x, y, fingers, width, contacted=True):
         self.x, self.y, self.width = x, y, width
         self.fingers = fingers
-        pcell("nmos", x, y, w=f"{fingers * width:g}u", ws=f"{width:g}u", l="0.13u", ng=str(fingers))
+        params = dict(w=f"{fingers * width:g}u", ws=f"{width:g}u", l="0.13u", ng=str(fingers))
+        if contacted:
+            pcell("nmos", x, y, **params)
+        else:
+            bare_pcell("nmos", x, y, **params)
 
     @property
     def right(self):
@@ -105,6 +142,20 @@ class Island:
         rect("m1", x - 0.125, centres[0] - 0.145, x + 0.125, centres[-1] + 0.145)
         for y in centres:
             rect("via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    def contacted_strip(self, k, span):
+        """Contacts, Metal1 and a Via1 and Via2 column on strip k over span only."""
+        x = self.strip(k)
+        low, high = self.y + span[0], self.y + span[1]
+        for y in steps(low, high, CONTACT_PITCH, CONTACT):
+            rect("cont", x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+        rect("m1", x - 0.105, low - 0.05, x + 0.105, high + 0.05)
+        centres = steps(low, high)
+        rect("m2", x - 0.105, centres[0] - 0.145, x + 0.105, centres[-1] + 0.145)
+        for y in centres:
+            for cut in ("via1", "via2"):
+                rect(cut, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        return centres[0] - VIA / 2, centres[-1] + VIA / 2
 
     def gate_bar(self, first, last, y):
         """Poly bar over gates first..last with a contact on each gate, bottom edge at y."""
@@ -127,14 +178,14 @@ class Island:
 # ROW 1: M1 LEFT HALF, MR MB MB MR, M1 RIGHT HALF
 centre = Island(-(0.30 + 6 * PITCH) / 2, ROW1_Y, 6, ROW1_W)
 m1_length = 0.30 + (M1_FINGERS + 2) * PITCH
-m1_left = Island(centre.x - ISLAND_GAP - m1_length, ROW1_Y, M1_FINGERS + 2, ROW1_W)
-m1_right = Island(centre.right + ISLAND_GAP, ROW1_Y, M1_FINGERS + 2, ROW1_W)
+m1_left = Island(centre.x - ISLAND_GAP - m1_length, ROW1_Y, M1_FINGERS + 2, ROW1_W, contacted=False)
+m1_right = Island(centre.right + ISLAND_GAP, ROW1_Y, M1_FINGERS + 2, ROW1_W, contacted=False)
 
 # ROW 2: M2 LEFT HALF, MRC, M2 RIGHT HALF
 replica = Island(-(0.30 + 3 * PITCH) / 2, ROW2_Y, 3, ROW2_W)
 m2_length = 0.30 + (M2_FINGERS + 2) * PITCH
-m2_left = Island(m1_left.right - m2_length, ROW2_Y, M2_FINGERS + 2, ROW2_W)
-m2_right = Island(m1_right.x, ROW2_Y, M2_FINGERS + 2, ROW2_W)
+m2_left = Island(m1_left.right - m2_length, ROW2_Y, M2_FINGERS + 2, ROW2_W, contacted=False)
+m2_right = Island(m1_right.x, ROW2_Y, M2_FINGERS + 2, ROW2_W, contacted=False)
 
 # Heights of the horizontal runs
 row1_top = ROW1_Y + ROW1_W
@@ -142,49 +193,53 @@ row2_top = ROW2_Y + ROW2_W
 gate_bar_low = ROW1_Y - 0.46                # poly bars under M1 (0.30 tall)
 gate_bar_high = row1_top + 0.16             # poly bars over M1
 cas_bar = row2_top + 0.16                   # poly bars over M2 and MRC
-ring_bottom_contact = ROW1_Y - 0.87
-ring_top_contact = row2_top + 0.71
-ring_low = (ROW1_Y - 1.36, ROW1_Y - 0.66)   # Metal1 of the tie ring, bottom side
+ring_low = (ROW1_Y - 1.80, ROW1_Y - 1.10)   # Metal1 of the tie ring, bottom side
 ring_high = (row2_top + 0.66, row2_top + 1.35)
+ring_bottom_contact = ring_low[0] + 0.49
+ring_top_contact = row2_top + 0.71
 ring_left = m1_left.x - 1.65
 ring_right = m1_right.right + 1.65
 
 # M1: SOURCE, DRAIN AND DOUBLE-CONTACTED GATE
 # Strips alternate S and X with S at both ends, and each half ends on a dummy
 # finger whose outer strip is S as well, so the dummy is shorted.
+s_cuts, x1_cuts = [], []
 for half in (m1_left, m1_right):
     last = M1_FINGERS + 2
     for k in range(last + 1):
         if k % 2 == 1 or k in (0, last):
-            half.strip_vias(k, 0.15, 1.80)
+            s_cuts.append(half.contacted_strip(k, S_SPAN))
         else:
-            half.strip_vias(k, 2.15, 3.95)
+            x1_cuts.append(half.contacted_strip(k, X1_SPAN))
     half.gate_bar(1, M1_FINGERS, gate_bar_low)
     half.gate_bar(1, M1_FINGERS, gate_bar_high)
     for j in (0, M1_FINGERS + 1):
         half.dummy_to_ring(j, ring_bottom_contact)
-    rect("m2", half.x, ROW1_Y + 0.10, half.right, ROW1_Y + 1.85)
-    via_array("via2", half.x + 0.10, ROW1_Y + 0.20, half.right - 0.10, ROW1_Y + 1.75)
 
-# G: Metal1 bars on both ends of the fingers, joined by a strap at the outer
-# end of each half, and a Metal2 bar under the whole row that joins the halves.
-strap = 0.50
-strap_gap = 0.26             # from the widened end strip
+# G: Metal1 bars on both ends of the fingers, joined by a narrow strap at the
+# outer end of each half. A short Metal2 bar joins the halves under the centre
+# island, and the port is a Metal5 pad over its middle. A Metal2 bar along the
+# whole row would halve the bars' resistance but adds 3 fF, 1 fF of it to S.
+strap = 0.30
+strap_gap = 0.26             # from the end strip
 bar_low, bar_high = ROW1_Y - 0.44, row1_top + 0.44
 left_bar_end = m1_left.gate(M1_FINGERS) + 0.13
 right_bar_end = m1_right.gate(1) - 0.13
 for x1, x2 in ((m1_left.x - strap_gap - strap, left_bar_end), (right_bar_end, m1_right.right + strap_gap + strap)):
     rect("m1", x1, bar_low, x2, bar_low + 0.26)
     rect("m1", x1, bar_high - 0.26, x2, bar_high)
-    via_array("via1", x1 + 0.05, bar_low + 0.03, x2 - 0.05, bar_low + 0.23)
 rect("m1", m1_left.x - strap_gap - strap, bar_low, m1_left.x - strap_gap, bar_high)
 rect("m1", m1_right.right + strap_gap, bar_low, m1_right.right + strap_gap + strap, bar_high)
-g_x1, g_x2 = m1_left.x - strap_gap - strap, m1_right.right + strap_gap + strap
-rect("m2", g_x1, ROW1_Y - 0.46, g_x2, ROW1_Y - 0.16)
-label("m2", "G", g_x1, ROW1_Y - 0.46, g_x1 + 0.50, ROW1_Y - 0.16)
+rect("m2", left_bar_end - 1.0, ROW1_Y - 0.46, right_bar_end + 1.0, ROW1_Y - 0.16)
+via_array("via1", left_bar_end - 0.95, bar_low + 0.03, left_bar_end - 0.05, bar_low + 0.23)
+via_array("via1", right_bar_end + 0.05, bar_low + 0.03, right_bar_end + 0.95, bar_low + 0.23)
+via_stack(0.0, ROW1_Y - 0.31, 2, 5)
+label("m5", "G", -0.25, ROW1_Y - 0.46, 0.25, ROW1_Y - 0.16)
 
 # S: Metal3 over the lower half of row 1
-label("m3", "S", m1_left.x, ROW1_Y + 0.10, m1_right.right, ROW1_Y + 1.85)
+s_low = min(cut[0] for cut in s_cuts) - 0.05
+s_high = max(cut[1] for cut in s_cuts) + 0.05
+label("m3", "S", m1_left.strip(0) - 0.15, s_low, m1_right.strip(M1_FINGERS + 2) + 0.15, s_high)
 
 # CENTRE ISLAND
 # Strips XR VSS BIAS VSS XR between gates RG BIAS BIAS RG, dummies at both
@@ -248,46 +303,43 @@ label("m2", "RD", rd_x1, row2_top + 0.05, rd_x2, row2_top + 0.55)
 
 # M2: X BELOW, D ABOVE, CAS BAR ON TOP
 # Strips alternate X and D with X at both ends and on the dummies' outer strips.
+x2_cuts, d_cuts = [], []
 for half in (m2_left, m2_right):
     last = M2_FINGERS + 2
     for k in range(last + 1):
         if k % 2 == 1 or k in (0, last):
-            half.strip_vias(k, 0.20, 3.20)
+            x2_cuts.append(half.contacted_strip(k, X2_SPAN))
         else:
-            half.strip_vias(k, 3.70, 6.85)
+            d_cuts.append(half.contacted_strip(k, D_SPAN))
     half.gate_bar(1, M2_FINGERS, cas_bar)
     for j in (0, M2_FINGERS + 1):
         half.dummy_to_ring(j, ring_top_contact)
-    rect("m2", half.x, ROW2_Y + 3.60, half.right, ROW2_Y + 6.90)
 replica.gate_bar(1, 1, cas_bar)
 for j in (0, 2):
     replica.dummy_to_ring(j, ring_top_contact)
 cas_x1, cas_x2 = m2_left.gate(1) - 0.13, m2_right.gate(M2_FINGERS) + 0.13
 label("m1", "CAS", cas_x1, cas_bar + 0.02, cas_x2, cas_bar + 0.28)
 
-# X: one Metal2 plate a side, from the top half of M1 to the bottom half of
-# M2, and a Metal3 bridge over the centre column. The plate is drawn for the
-# left side and mirrored.
+# X: Metal3 over the top half of M1 and the bottom half of M2 on each side,
+# one wide link between them over the upper gate bar, and a bridge over the
+# centre column. The plates stop at the vias, away from the gate bars.
+x1_low = min(cut[0] for cut in x1_cuts) - 0.05
+x1_high = max(cut[1] for cut in x1_cuts) + 0.05
+x2_low = min(cut[0] for cut in x2_cuts) - 0.05
+x2_high = max(cut[1] for cut in x2_cuts) + 0.05
 x_inner = centre.x - 0.55
-outer = m1_left.x + 0.50
-row2_outer = m2_left.x
+outer = m1_left.strip(2) - 0.15
+row2_outer = m2_left.strip(0) - 0.15
 for sign in (1, -1):
-    top.shapes(layer("m2")).insert(pya.DPolygon([
-        pya.DPoint(sign * outer, ROW1_Y + 2.10), pya.DPoint(sign * x_inner, ROW1_Y + 2.10),
-        pya.DPoint(sign * x_inner, ROW2_Y + 3.30), pya.DPoint(sign * row2_outer, ROW2_Y + 3.30),
-        pya.DPoint(sign * row2_outer, row1_top - 0.10), pya.DPoint(sign * outer, row1_top - 0.10),
-    ]))
-bridge = 5.50
-rect("m3", -bridge, ROW2_Y + 0.30, bridge, ROW2_Y + 3.10)
-via_array("via2", -bridge + 0.10, ROW2_Y + 0.40, x_inner - 0.10, ROW2_Y + 3.00)
-via_array("via2", -x_inner + 0.10, ROW2_Y + 0.40, bridge - 0.10, ROW2_Y + 3.00)
+    rect("m3", sign * outer, x1_low, sign * x_inner, x1_high)
+    rect("m3", sign * row2_outer, x2_low, sign * x_inner, x2_high)
+    rect("m3", sign * row2_outer, x1_high - 0.10, sign * x_inner, x2_low + 0.10)
+rect("m3", x_inner, x2_low, -x_inner, x2_high)
 
-# D: Metal3 bridge over the top half of M2
-rect("m3", -bridge, ROW2_Y + 3.80, bridge, ROW2_Y + 6.80)
-for half in (m2_left, m2_right):
-    x1, x2 = max(half.x, -bridge), min(half.right, bridge)
-    via_array("via2", x1 + 0.10, ROW2_Y + 3.90, x2 - 0.10, ROW2_Y + 6.70)
-label("m3", "D", -bridge, ROW2_Y + 3.80, bridge, ROW2_Y + 6.80)
+# D: Metal3 over the top half of M2
+d_low = min(cut[0] for cut in d_cuts) - 0.05
+d_high = max(cut[1] for cut in d_cuts) + 0.05
+label("m3", "D", row2_outer, d_low, -row2_outer, d_high)
 
 # SUBSTRATE TIE RING
 # A ptap1 on each listed side, and a Metal1 frame that carries VSS whatever
@@ -320,7 +372,7 @@ if "png" in globals():
     view = pya.LayoutView()
     view.load_layout(gds_path, "sg13g2", False)
     view.load_layer_props(pya.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
-    shown = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (14, 0)}
+    shown = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (14, 0)}
     for properties in view.each_layer():
         if (properties.source_layer, properties.source_datatype) not in shown:
             properties.visible = False
