@@ -79,7 +79,7 @@ class Corner:
             f".include {ROOT / 'benches' / 'package.spice'}",
             "* 1 Gohm from every node to ground (1.3 nA at most, against 0.6 uA for 1 % of gm at RD)",
             "* lets the operating point converge at -20 C, where nodes between parked devices float",
-            ".option reltol=1e-4 method=gear rshunt=1e9 itl1=300",
+            ".option reltol=1e-4 method=gear rshunt=1e9 itl1=300 trtol=3",
             "",
             "* SUPPLY AND REFERENCE",
             "VBOARD BOARD_VDD 0 {vdd}",

@@ -6,7 +6,7 @@
 
 * INPUT MATCH
 * Lg resonates the input near 3.9 GHz, and 0.26 nH on chip plus the 0.1 nH VSS_RF bond wire set R_in_eq
-XLG RFIN GA coil l=3.45n
+XLG RFIN GA coil l=3.65n
 * 3 kohm across Lg takes the input Q down above 10 GHz, so mu stays above 1 with the package
 XRLG RFIN GA VSS rppd w=1u l=11.4u
 XCDC GA G cap_cmim w=60u l=60u
@@ -16,11 +16,11 @@ XCDC GA G cap_cmim w=60u l=60u
 XLS S VSS_RF coil l=0.26n
 
 * OUTPUT MATCH
-* Ld and Cout put the drain resonance near 3 GHz, at the band's lower edge, where the drain's Miller part
-* still widens the input match, and 1.7 kohm across Ld takes its Q down to flatten the gain
-XLD VDD D coil l=4.4n
-XRLD VDD D VSS rppd w=2u l=13.3u b=0
-XCOUT D DO cap_cmim w=18u l=18u
+* Ld and Cout put the drain resonance near 3 GHz, at the band's lower edge, where the drain's
+* Miller part still widens the input match. 1.7 kohm across Ld lowers its Q to flatten the gain.
+XLD VDD D coil l=4.5n
+XRLD VDD D VSS rppd w=2u l=13.4u b=0
+XCOUT D DO cap_cmim w=17.5u l=17.5u
 * 2 kohm from the pad to VSS gives the port real loss below the band, because Cout
 * alone leaves |S22| near 1 there and mu only just above 1
 XRSH RFOUT VSS VSS rppd w=1u l=7.7u

@@ -1,0 +1,52 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RULES = ROOT / "layout" / "rules.py"
+FAULT = ROOT / "tests" / "faults" / "tie_ring_short_side.patch"
+CORE_GDS = ROOT / "build" / "gds" / "lna_core.gds"
+
+
+def rules(gds):
+    result = subprocess.run([sys.executable, str(RULES), str(gds)],
+                            capture_output=True, text=True, timeout=300)
+    found = re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)
+    return result.returncode, {name: float(value) for name, value in found}
+
+
+def draw(script, gds):
+    """Build a core GDS from a layout script with the kit's PCells."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit))
+    result = subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-r", str(script)],
+                            capture_output=True, text=True, timeout=300, env=environment)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert gds.stat().st_size > 0
+
+
+# DRAWN CORE
+def test_core_meets_both_rules():
+    # make builds the GDS before the tests, and a missing one must fail here
+    code, figures = rules(CORE_GDS)
+    assert code == 0
+    assert figures["lu_b_violations"] == 0
+    assert 0 < figures["lu_b_tie_distance_max_um"] <= 20
+    assert figures["wide_space_violations"] == 0
+
+
+def test_tie_ring_fault_breaks_lu_b(tmp_path):
+    shutil.copytree(ROOT / "layout", tmp_path / "layout")
+    applied = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    gds = tmp_path / "lna_core.gds"
+    draw(tmp_path / "layout" / "lna_core.py", gds)
+    code, figures = rules(gds)
+    assert code == 1
+    assert figures["lu_b_violations"] > 0
+    # the far half of M1 lies 24 to 41 um from the one tie left
+    assert 24 <= figures["lu_b_tie_distance_max_um"] <= 45
