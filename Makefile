@@ -26,10 +26,15 @@ test: pytest signoff
 pytest: venv cosim gds
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs even when one fails, and any failure fails the target.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: venv cosim gds
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@failed=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; signoff run $$config || failed=1; \
+	done; exit $$failed
 
 # LONGER RUNS
 iip3: venv cosim

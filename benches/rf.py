@@ -53,7 +53,7 @@ wrdata noise.txt inoise_spectrum
 
 def feed_admittances(corner):
     """Y-parameters at R_IN_HZ of each gate feed alone, at the corner, from its gate side."""
-    lines, names = ["* GATE FEEDS ALONE"], []
+    lines = ["* GATE FEEDS ALONE"]
     for index, (path, name, gate) in enumerate(GATE_FEEDS):
         terminals = trim.instance(path, name)[0]
         if gate not in terminals[:2]:
@@ -63,22 +63,22 @@ def feed_admittances(corner):
         nodes = {gate: f"N{index}", other: f"F{index}", **{bulk: "0" for bulk in terminals[2:]}}
         lines += [trim.copy_instance(path, name, nodes, label=f"X{index}"),
                   f"VN{index} N{index} 0 dc 0 ac 1", f"VF{index} F{index} 0 dc 0 ac 0"]
-        names.append(index)
+    indices = range(len(GATE_FEEDS))
     # first run drives each near side, the second each far side
     control = [".control", f"ac lin 1 {R_IN_HZ:g} {R_IN_HZ:g}"]
-    for index in names:
+    for index in indices:
         control += [f"let yn{index}r = real(-i(vn{index}))", f"let yn{index}i = imag(-i(vn{index}))",
                     f"print yn{index}r yn{index}i", f"alter vn{index} acmag = 0",
                     f"alter vf{index} acmag = 1"]
     control.append(f"ac lin 1 {R_IN_HZ:g} {R_IN_HZ:g}")
-    for index in names:
+    for index in indices:
         control += [f"let yf{index}r = real(-i(vn{index}))", f"let yf{index}i = imag(-i(vn{index}))",
                     f"print yf{index}r yf{index}i"]
     control.append(".endc")
     output = corner.run("feeds", "\n".join(lines + control) + "\n")
     value = lambda key: trim.figure(output, key)  # noqa: E731
     return [(complex(value(f"yn{i}r"), value(f"yn{i}i")), complex(value(f"yf{i}r"), value(f"yf{i}i")))
-            for i in names]
+            for i in indices]
 
 
 def input_resistance(corner, code, name, feeds):
@@ -89,7 +89,9 @@ def input_resistance(corner, code, name, feeds):
     Cdc and the choke push into G, each from its own Y-parameters and the node voltages at its ends.
     """
     nodes = [(trim.instance(path, label)[0][:2], gate) for path, label, gate in GATE_FEEDS]
-    probes = sorted({node for pair, _ in nodes for node in pair})
+    probes = sorted({node.lower() for pair, _ in nodes for node in pair})
+    measures = "".join(f"let {n}_r = real(v(xdut.{n}))\nlet {n}_i = imag(v(xdut.{n}))\nprint {n}_r {n}_i\n"
+                       for n in probes)
     body = corner.levels(code, pd=1) + f"""
 * 50 OHM SOURCE AND LOAD
 VSRC SOURCE 0 dc 0 ac 1
@@ -97,16 +99,15 @@ RSRC SOURCE RFIN {SOURCE_OHMS:g}
 RLOAD RFOUT 0 50
 .control
 ac lin 1 {R_IN_HZ:g} {R_IN_HZ:g}
-""" + "".join(f"let {n.lower()}_r = real(v(xdut.{n.lower()}))\nlet {n.lower()}_i = imag(v(xdut.{n.lower()}))\n"
-              f"print {n.lower()}_r {n.lower()}_i\n" for n in probes) + ".endc\n"
+{measures}.endc
+"""
     output = corner.run(name, body)
-    volts = {n: complex(trim.figure(output, f"{n.lower()}_r"), trim.figure(output, f"{n.lower()}_i"))
-             for n in probes}
+    volts = {n: complex(trim.figure(output, f"{n}_r"), trim.figure(output, f"{n}_i")) for n in probes}
     currents = []
     for ((first, second), gate), (y_near, y_far) in zip(nodes, feeds):
         far = second if first == gate else first
-        currents.append(measure.branch_current(y_near, y_far, volts[gate], volts[far]))
-    return float(measure.impedance_into(volts["G"], currents).real)
+        currents.append(measure.branch_current(y_near, y_far, volts[gate.lower()], volts[far.lower()]))
+    return float(measure.impedance_into(volts["g"], currents).real)
 
 
 def operating_point(corner, code):

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reading it against the specification and the kit's
 model files, and by hand calculation. A second reading of the plan added the package ground case
-(C1). Each finding below names the case that fails, how much it matters, what we changed and the
-run or test that now shows it.
+(C1). The first cut was then read and re-run, and the plans for the drawn core, the model and the
+logic reviewed, which gave R11 to R17. Each finding below names the case that fails, how much it
+matters, what we changed and the run or test that now shows it. R15 and R16 belong to the model,
+which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -88,3 +90,56 @@ run or test that now shows it.
        (benches/package.spice). VSS carries the rest, with 0.08 to 0.12 nH allowed.
      - Benches rf_vss_low and rf_vss_high with rows s11_vss_low, s21_vss_high and
        stability_vss_high at every corner.
+   * - R11
+     - The input resistance that the calibration is for was never shown. With Lg, its damping and
+       Cdc taken off, 45 to 53 ohm was left at M1's gate, the most at ff_cold, where the loop's
+       target is about 72 mS.
+     - blocks own row, false claim
+     - Bench rf prints r_in_eq_ohm (and r_in_eq_uncal_ohm at the reset code), and a row of our
+       own holds it at 50 ohm or less. The coils were retuned on the extracted core (Ls coil
+       0.26 nH, Lg 3.65 nH). incalna/sizing.py derives W, Ls and Lg from the bounds and prints
+       its R_in_eq beside the circuit's.
+     - Row r_in_eq at every corner (bench rf, extracted core), row r_in_core of
+       signoff/lna_core.toml, tests/test_sizing.py.
+   * - R12
+     - The gain peaked near 2.9 GHz, below the band, and fell 6.6 to 7.2 dB across it. S22 was
+       -2.2 dB, and S21 and S22 trade on a shunt-inductor output.
+     - margin, blocks stretch row s22
+     - Drain resonance moved to the band's lower edge (3.05 GHz) with 1.7 kohm rppd across Ld.
+       S21 on the schematic is 11.6 dB or more. S22 stays listed with its best figure after
+       three recorded attempts.
+     - Rows s21 and s22 at every corner, figures rf.s21_ripple_db and rf.s21_2g4_db.
+   * - R13
+     - The schematic left 0.76 dB of S11 and 0.96 dB of S21 margin, and the drawn core adds
+       capacitance at G, S, X and D.
+     - margin
+     - The core was redrawn with each strip contacted only over its own part of the finger,
+       which cut its wiring from 152 to 64 fF, and the coils outside the core were retuned on
+       the extraction. Only the wire loads that the extraction covers were taken off.
+     - Rows nf, s11, s21, stability and r_in_eq on the extracted core at every corner.
+   * - R14
+     - The comparator's kick drops both holds by about 0.2 V and shrinks the held difference by
+       about 30 %.
+     - watch
+     - None. The decision stays right, and gate-capacitance mismatch of the input pair is in the
+       mismatch run.
+     - Row settle_mismatch, cal.code in each sample (11 to 14 at tt).
+   * - R15
+     - A model without the cascode node X reads 1.9 to 2.6 dB high at 4 GHz.
+     - blocks row model
+     - The model holds X with M2's gm and gds and the capacitance at X. Not built yet.
+     - Pending row incalna:spec:model.
+   * - R16
+     - A circuit fault cannot move s21_error_db, because the model is fitted again from the same
+       operating point.
+     - blocks the fault requirement
+     - The model prints its own in-band S21 minimum, held by a row of our own, and the fault is
+       aimed at that row. Not built yet.
+     - Pending row fault_circuit_model.
+   * - R17
+     - A substrate-tie ring with one side missing still leaves every N+ area within about 15 um
+       of a tie, so that fault fails nothing.
+     - blocks the layout fault
+     - The fault cuts the ring back to one short side, which the kit's deck fails on LU.b, and
+       a test runs our own LU.b script on the same GDS.
+     - The [[fault]] of signoff/lna_core.toml, tests/test_core_layout.py.

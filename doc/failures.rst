@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with the run that showed it. Runs named as
+Each failure met while building and drawing the amplifier, with the run that showed it. Runs named as
 ``signoff sim`` are of signoff/incalna.toml at the corner given. Scratch runs were made outside the
 project while a block was designed and are not kept.
 
@@ -129,3 +129,104 @@ Bench faults found on the way
 - ``ngspice vlnggen`` names its output after the first ``*.v`` file, which gives ``.so`` for
   SystemVerilog sources, and exits 0 when Verilator fails. The Makefile renames the library and
   checks that it exists.
+
+Input resistance above Rs at ff_cold
+------------------------------------
+
+- Symptom: once bench rf printed it, r_in_eq_ohm read 48.9 ohm at tt and 50.9 ohm at ff_cold on
+  the first cut, and 52.4 and 52.9 ohm at the two hot crossings with bcs passives.
+- Cause: the loop holds gm at 32/R_delta, so low rppd raises the target to 71 mS, and
+  R_in_eq = gm Ls/Cgs follows it. The first cut had 0.38 nH of Ls in all.
+- Fix: Ls coil 0.26 nH, and the coils and drain load retuned on the extracted core, whose gate
+  wiring adds to Cgs. r_in_eq_ohm is now 40.6 to 44.9 ohm at the four corners.
+- Run: ``signoff sim ... rf`` at the four corners before, ``make crossings`` at commit 2c309d0,
+  and ``signoff run signoff/incalna.toml`` after.
+
+S22 attempt 1: drain resonance inside the band
+----------------------------------------------
+
+- Symptom: with Ld at 2.5 to 3.5 nH, Cout 18 to 24 um and 0.5 to 1.6 kohm of rppd across Ld, S22
+  improved to -5.3 to -6.0 dB, but S11 rose to between -5.6 and -6.3 dB for every Lg from 3.6 to
+  5.2 nH and every Ls coil from 0.20 to 0.38 nH, with S21 at 10.3 to 11.2 dB (schematic).
+- Cause: with the drain resonant in the band the Miller part of Cgd no longer widens the input
+  match. The input's reactance then spans about 97 ohm across the band against 82 ohm on the
+  first cut, which no Lg centres within -7 dB at both edges.
+- Fix: none in this form. The resonance was kept at the band's lower edge (attempt 3).
+- Run: scratch S-parameter sweeps of the calibrated top level at the four corners.
+
+S22 attempt 2: extra gate-source capacitance
+--------------------------------------------
+
+- Symptom: a cmim from G to S (8 and 11 um square) with the drain resonant at 3.5 nH brought S11
+  back to -7.6 and -8.1 dB, but S21 fell to 9.4 to 9.7 dB, below its row, and 8.2 dB with the
+  larger capacitor.
+- Cause: the added capacitance lowers the input Q but also gm over the gate's capacitance, which
+  sets the gain at 5 GHz.
+- Fix: none. Not adopted.
+- Run: scratch S-parameter sweeps at the four corners.
+
+S22 attempt 3: damped drain at the band's lower edge
+----------------------------------------------------
+
+- Symptom: the kept design, with Ld 4.5 nH, 1.7 kohm rppd across it and Cout 17.5 um, gives S22
+  of -3.0 to -3.6 dB on the extracted core. Taking out the 5 ohm series damping as well added
+  0.3 to 0.5 dB of S21 but pulled mu down to 0.94 to 0.96.
+- Cause: the shunt-inductor load with a series-capacitor L-match maps a high drain resistance
+  to 50 ohm at one frequency only. A lumped estimate gives about -7 dB of S22 at best while S21
+  holds 10 dB, and the layout's margin leaves less.
+- Fix: S21, S11 and r_in_eq were held and S22 taken as far as they allow. The stretch row stays
+  listed in signoff/pending with its best figure.
+- Run: a Nelder-Mead search over Lg, Ls, Ld, Cout and the damping resistor on the extracted core
+  (scratch), then ``signoff run signoff/incalna.toml``.
+
+Wiring capacitance of the first drawn core
+------------------------------------------
+
+- Symptom: with the first extraction of the core, S21 fell to 9.60 dB, S11 rose to -6.99 dB and
+  mu to 1.012 with the schematic's tuning. Magic gave 43 fF on G (22 fF of it to VSS), 41 fF from
+  S to X and 34 fF from X to D.
+- Cause: the kit's transistor cell contacts every source and drain strip over the full finger,
+  so the Metal1 strips of S and X, and of X and D, ran side by side the whole length of both
+  rows. A long Metal2 gate bar added 3 fF on G. Setting single coupling capacitors to zero in a
+  scratch copy showed each of G to VSS, G to S and G to X cost about 0.2 dB of S21 at 5 GHz.
+- Fix: each strip is contacted only over its own part of the finger, away from the gate bars,
+  and each net leaves on its own side through Metal2 stubs to a Metal3 plate. The wiring fell
+  from 152 to 64 fF (G 23, S 12, X 20, D 10 fF). The partial contacts add series resistance that
+  a capacitance-only extraction does not see, estimated at 0.1 to 0.3 ohm on S and about 0.4 ohm
+  on X and D.
+- Run: ``signoff extract signoff/lna_core.toml lna_core`` before and after, and ``signoff sim
+  ... rf --corner tt`` with the core's layout key.
+
+Core dummies in LVS
+-------------------
+
+- Symptom: the schematic's two dummies, with every terminal on VSS, did not match the drawn
+  dummies.
+- Cause: each drawn dummy finger closes a diffusion island, so its outer strip sits on the net
+  of the strip beside it (S, X, XR or RD). Only a dummy with all its terminals on one net is
+  dropped in the comparison.
+- Fix: netlist/lna_core.spice lists five dummies on those nets, as drawn.
+- Run: ``signoff run signoff/lna_core.toml --only drc,lvs,pex``.
+
+Trim transient stopped at a code edge
+-------------------------------------
+
+- Symptom: with the redrawn core, the second comparison of the trim search at tt stopped with
+  "Timestep too small" at 2.4 ns, at node xpkg.vdd_w, as the code lines switched.
+- Cause: a step-size collapse at the DAC's steering edge, which moved with small changes of the
+  circuit. The same deck ran with a tighter truncation-error setting or a larger gmin.
+- Fix: the rf bench decks run with trtol=3, which costs about 10 % of run time and adds no
+  conductance.
+- Run: ``signoff sim ... rf --corner tt``, trial1.log.
+
+DAC range at slow transistors with fast passives
+------------------------------------------------
+
+- Symptom: at the crossing ss, 1.14 V, 85 C, bcs the trim search ended at 11111 with the
+  comparator low at every trial, and the cal bench at 11101.
+- Cause: slow transistors at 85 C need the most current of any case, and the low rppd raises the
+  gm target to about 70 mS, which asks for about 40 units against the 41 that code 11111 gave.
+- Fix: the fixed legs of IOUT and ISUB are 4 units, not 2, so the codes span 12 to 43 units.
+  Every code moved down by two (13 at tt), and ff with slow passives at -20 C still keeps five
+  codes above the bottom.
+- Run: ``make crossings`` at commit 2c309d0, and again after the change (doc/crossings.rst).

@@ -22,12 +22,12 @@ WIDE_BAND_LOW = 2e9
 WIDE_BAND_HIGH = 6e9
 GM_TARGET = 0.064  # 32 / R_delta, with R_delta = 2 x 250 ohm in gm_sensor
 FAST_GM_FACTOR = 500.0 / 446.0  # R_delta at bcs and -20 C
-M1_CURRENT = 6.9e-3  # tt with the code held, 7.25 mA in all against the 9 mA row
+M1_CURRENT = 6.9e-3  # tt with the code held, 7.3 mA in all against the 9 mA row
 FINGER_WIDTH = 4e-6
 CASCODE_FINGER_WIDTH = 7e-6  # M2 at 7/8 of M1's width, half its finger count
 MOST_FINGERS = 160
 CIRCUIT_FINGERS = 64
-CIRCUIT_LS_TOTAL = 0.33e-9
+CIRCUIT_LS_TOTAL = 0.36e-9  # 0.26 nH coil and the 0.1 nH VSS_RF downbonds
 M1_WIDTH = CIRCUIT_FINGERS * FINGER_WIDTH
 RF_GROUND_INDUCTANCE = 0.1e-9  # VSS_RF downbonds, in series with the Ls coil
 COIL_STEP = 0.01e-9

@@ -157,6 +157,21 @@ class Island:
                 rect(cut, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
         return centres[0] - VIA / 2, centres[-1] + VIA / 2
 
+    def alternate_strips(self, outer_span, inner_span):
+        """Contact the strips of a half whose fingers run between dummies.
+
+        The outer net takes the odd strips and both end strips, so each end dummy is shorted,
+        and the inner net takes the rest. Returns the via extents of both nets' strips.
+        """
+        outer, inner = [], []
+        last = self.fingers
+        for k in range(last + 1):
+            if k % 2 == 1 or k in (0, last):
+                outer.append(self.contacted_strip(k, outer_span))
+            else:
+                inner.append(self.contacted_strip(k, inner_span))
+        return outer, inner
+
     def gate_bar(self, first, last, y):
         """Poly bar over gates first..last with a contact on each gate, bottom edge at y."""
         for j in range(first, last + 1):
@@ -205,12 +220,9 @@ ring_right = m1_right.right + 1.65
 # finger whose outer strip is S as well, so the dummy is shorted.
 s_cuts, x1_cuts = [], []
 for half in (m1_left, m1_right):
-    last = M1_FINGERS + 2
-    for k in range(last + 1):
-        if k % 2 == 1 or k in (0, last):
-            s_cuts.append(half.contacted_strip(k, S_SPAN))
-        else:
-            x1_cuts.append(half.contacted_strip(k, X1_SPAN))
+    outer, inner = half.alternate_strips(S_SPAN, X1_SPAN)
+    s_cuts += outer
+    x1_cuts += inner
     half.gate_bar(1, M1_FINGERS, gate_bar_low)
     half.gate_bar(1, M1_FINGERS, gate_bar_high)
     for j in (0, M1_FINGERS + 1):
@@ -305,12 +317,9 @@ label("m2", "RD", rd_x1, row2_top + 0.05, rd_x2, row2_top + 0.55)
 # Strips alternate X and D with X at both ends and on the dummies' outer strips.
 x2_cuts, d_cuts = [], []
 for half in (m2_left, m2_right):
-    last = M2_FINGERS + 2
-    for k in range(last + 1):
-        if k % 2 == 1 or k in (0, last):
-            x2_cuts.append(half.contacted_strip(k, X2_SPAN))
-        else:
-            d_cuts.append(half.contacted_strip(k, D_SPAN))
+    outer, inner = half.alternate_strips(X2_SPAN, D_SPAN)
+    x2_cuts += outer
+    d_cuts += inner
     half.gate_bar(1, M2_FINGERS, cas_bar)
     for j in (0, M2_FINGERS + 1):
         half.dummy_to_ring(j, ring_top_contact)

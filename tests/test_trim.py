@@ -90,3 +90,21 @@ def test_report_fails_on_a_failed_run(capsys):
         trim.report("rf", broken)
     assert stop.value.code == 1
     assert "rf: trial4: ngspice failed" in capsys.readouterr().err
+
+
+# NETLIST INSTANCES
+def test_instance_reads_nodes_model_and_parameters(tmp_path):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text("* block\nXRCH BIAS_MID G VSS rhigh w=1u l=14.7u\nXLS S VSS_RF coil l=0.26n\n")
+    assert trim.instance(netlist, "XRCH") == (["BIAS_MID", "G", "VSS"], "rhigh", "w=1u l=14.7u")
+    assert trim.instance(netlist, "XLS") == (["S", "VSS_RF"], "coil", "l=0.26n")
+    copied = trim.copy_instance(netlist, "XRCH", {"G": "N0", "VSS": "0"}, label="X0")
+    assert copied == "X0 BIAS_MID N0 0 rhigh w=1u l=14.7u"
+
+
+@pytest.mark.parametrize("text", ["XRCH rhigh\n", "XRCH A w=1u B rhigh\n", "* no such device\n"])
+def test_instance_rejects_missing_or_garbled_lines(tmp_path, text):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(text)
+    with pytest.raises(trim.SimulationError):
+        trim.instance(netlist, "XRCH")

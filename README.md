@@ -29,64 +29,79 @@ calibration logic is SystemVerilog, run in ngspice through d_cosim and Verilator
 
 | Block | File | Contents |
 |---|---|---|
-| lna_core | netlist/lna_core.spice | M1 (64 x 4 um), M2 cascode, MR and MRC replica, MB mirror diode, dummies |
+| lna_core | netlist/lna_core.spice, layout/lna_core.py | M1 (64 x 4 um), M2 cascode, MR and MRC replica, MB mirror diode, dummies; drawn |
 | bias_mirror | netlist/bias_mirror.spice | rhigh gate choke from BIAS_MID, bias and cascode decoupling |
 | bias_dac | netlist/bias_dac.spice | VREF to unit current, 5-bit PMOS array and fixed leg to IOUT, matched ISUB array |
 | gm_sensor | netlist/gm_sensor.spice | I_delta source, R_delta halves, replica gate switches, current copies into RD, R_L, VM, two track-and-holds |
 | strongarm | netlist/strongarm.spice | StrongARM latch, NAND latch, output buffer |
 | coil | netlist/coil.spice | lumped coil with a Q of 10 at 4 GHz |
-| top | netlist/incalna.spice | coils, Cdc, Cout, damping, decoupling, estimated wire loads |
+| top | netlist/incalna.spice | coils, Cdc, Cout, drain and output damping, decoupling, estimated wire loads |
 | sar_logic | rtl/sar_logic.sv | power-good synchroniser, sequencer, SAR register |
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), calibrated, with the package
-of benches/package.spice, from one `signoff run signoff/incalna.toml` at the four locked corners.
-Bench rf is the transistor-level trim search followed by S-parameters and .noise. Bench cal is the
-whole circuit from power-up with sar_logic in co-simulation.
+The figures below come from one `signoff run signoff/incalna.toml` at commit 72c9560, at the four
+locked corners, calibrated, with the package of benches/package.spice. lna_core is simulated from
+its extraction (Magic, capacitance only) and the other blocks from their schematics, which is what
+"extracted core" means here. Bench rf is the transistor-level trim search followed by S-parameters,
+.noise and the gate's input resistance. Bench cal is the whole circuit from power-up with sar_logic
+in co-simulation.
 
 | Row | Limit | Worst (corner) | Bench |
 |---|---|---|---|
-| NF, 3 to 5 GHz | <= 5 dB | 2.21 dB (ss_hot) | rf |
-| S11, 3 to 5 GHz | <= -7 dB | -7.76 dB (ss_hot) | rf |
-| S21, 3 to 5 GHz | >= 10 dB | 10.96 dB (ss_cold) | rf |
+| NF, 3 to 5 GHz | <= 5 dB | 2.20 dB (ss_hot) | rf |
+| S11, 3 to 5 GHz | <= -7 dB | -7.65 dB (ss_hot) | rf |
+| S21, 3 to 5 GHz | >= 10 dB | 10.59 dB (ss_hot) | rf |
 | mu, 0.1 to 20 GHz | >= 1 | 1.045 (ss_hot) | rf |
-| S21 spread at 4 GHz, calibrated | <= 2 dB | 0.69 dB (uncalibrated 1.65 dB) | rf |
+| R_in_eq at M1's gate, 3.9 GHz (own row) | <= 50 ohm | 44.9 ohm (ff_cold) | rf |
+| S21 spread at 4 GHz, calibrated | <= 2 dB | 0.76 dB (uncalibrated 1.77 dB) | rf |
 | Settling after power-good | <= 48 cycles | 35 cycles (every corner and 8 mismatch samples) | cal |
-| Supply current, code held, 1.2 V | <= 9 mA | 7.25 mA (tt) | cal |
-| Gain of a 4 GHz tone, whole circuit | >= 10 dB | 14.39 dB (ss_hot), 14.85 dB at tt | cal |
-| S11 with a 0.08 nH VSS wire | <= -7 dB | -7.66 dB (ss_hot) | rf_vss_low |
-| S21 with a 0.12 nH VSS wire | >= 10 dB | 10.94 dB (ss_cold) | rf_vss_high |
+| Supply current, code held, 1.2 V | <= 9 mA | 7.29 mA (tt) | cal |
+| Gain of a 4 GHz tone, whole circuit | >= 10 dB | 13.87 dB (ss_hot), 14.38 dB at tt | cal |
+| S11 with a 0.08 nH VSS wire | <= -7 dB | -7.55 dB (ss_hot) | rf_vss_low |
+| S21 with a 0.12 nH VSS wire | >= 10 dB | 10.57 dB (ss_hot) | rf_vss_high |
 | mu with a 0.12 nH VSS wire | >= 1 | 1.045 (ss_hot) | rf_vss_high |
-| IIP3 at 4 GHz (stretch) | >= -10 dBm | -0.56 dBm (tt only) | iip3 |
-| S22, 3 to 5 GHz (stretch) | <= -10 dB | -2.18 dB (ss_cold), missed | rf |
+| IIP3 at 4 GHz (stretch) | >= -10 dBm | -0.18 dBm (tt only) | iip3 |
+| S22, 3 to 5 GHz (stretch) | <= -10 dB | -2.99 dB (ss_cold), missed | rf |
 
-| Corner | Code (rf) | Code (cal) | NF max | S11 max | S21 min | S21 at 4 GHz | M1 current | gm error |
-|---|---|---|---|---|---|---|---|---|
-| tt | 15 | 15 | 1.92 dB | -8.57 dB | 11.30 dB | 14.94 dB | 6.88 mA | +1.8 % |
-| ss_hot | 21 | 20 | 2.21 dB | -7.76 dB | 11.03 dB | 14.55 dB | 6.69 mA | +3.0 % |
-| ss_cold | 19 | 19 | 1.68 dB | -7.96 dB | 10.96 dB | 14.60 dB | 5.42 mA | +0.8 % |
-| ff_cold | 10 | 10 | 1.70 dB | -8.26 dB | 11.45 dB | 15.24 dB | 7.16 mA | -0.9 % |
+| Corner | Code (rf) | Code (cal) | NF max | S11 max | S21 min | S21 at 4 GHz | Ripple | S21 at 2.4 GHz | M1 current | gm error | R_in_eq (reset code) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 13 | 13 | 1.88 dB | -8.16 dB | 10.94 dB | 14.44 dB | 5.98 dB | 13.23 dB | 6.85 mA | -4.7 % | 43.6 ohm (45.0) |
+| ss_hot | 19 | 18 | 2.20 dB | -7.65 dB | 10.59 dB | 14.01 dB | 5.90 dB | 13.39 dB | 6.66 mA | -4.5 % | 41.8 ohm (40.8) |
+| ss_cold | 17 | 17 | 1.66 dB | -7.67 dB | 10.59 dB | 14.12 dB | 6.01 dB | 13.39 dB | 5.36 mA | -5.7 % | 40.6 ohm (40.2) |
+| ff_cold | 8 | 8 | 1.63 dB | -8.50 dB | 11.18 dB | 14.77 dB | 5.99 dB | 12.79 dB | 7.14 mA | -6.4 % | 44.9 ohm (49.2) |
 
-The trim search of bench rf and the logic in bench cal land on the same code, 15, at tt, and at
-ss_cold and ff_cold. At ss_hot they differ by one code (21 and 20), where the comparison of bit 0
-sits within a millivolt of the threshold. The gm error is that of M1's operating point against
-32/R_delta, with R_delta taken from its own drop. The replica's RD node stays between 0.81 and
-0.88 V in every comparison, within 0.08 V of VM. In the mismatch run at tt the code spreads from 12
-to 17, and the tone gain from 14.71 to 14.93 dB.
+R_in_eq is the real part of the impedance into M1's gate at 3.9 GHz with Ls, the cascode and the
+drain load in place and the choke, Cdc and Lg taken off G. The gm error compares M1's
+transconductance, from its drain current over its gate-source voltage at 10 MHz with the cascode in
+place, against 32/R_delta, with R_delta taken from its own drop. It reads 4 to 6 % low because the
+replica's chord, also cascoded, reads 3 to 4 % above M1's gm scaled by 32 (replica_ratio of the core
+bench). At ss_hot the trim search and the logic differ by one code, where bit 0 is decided within a
+millivolt. In the mismatch run at tt the code spreads from 11 to 14 and the tone gain from 14.17 to
+14.41 dB.
 
-The S11, S21 and NF curves at the four corners are in doc/rf_corners.png (`make plots`, from the
-rf folders of the same run).
+`signoff run signoff/lna_core.toml` at the same commit gives SIGNOFF PASS for the drawn core:
+zero DRC errors, LVS matched, and its own row, the real part into G at 3.9 GHz with M1 at each
+corner's own 32/R_delta, at most 47.1 ohm (ff_cold) against 50 ohm. The core is 43.2 x 15.6 um, and
+its extracted wiring is 23 fF on G, 12 fF on S, 20 fF on X and 10 fF on D.
+
+On the schematic alone (`signoff sim signoff/incalna.toml rf --schematic`, same commit) S21 is
+11.61 dB or more, so the drawn core costs about 1 dB at 5 GHz. The coils are tuned to the extracted
+core, so the schematic's input match sits off it (S11 -5.98 dB at ss_hot there).
+
+The S11, S21 and NF curves of the four corners are in doc/rf_corners.png (`make plots`, from the rf
+folders of the same run), and the drawn core in doc/lna_core_layout.png (`make layout-png`).
 
 ![S-parameters and NF at the four corners](doc/rf_corners.png)
 
-Each bench prints its CPU seconds: rf about 21 s a corner, cal about 60 s a run (13 runs), iip3
-about 130 s at tt. CI (`.ci/run` on a clean clone, 8 cores, empty HOME) took 2 min 51 s
-of wall time, of which the sign-off benches took 140 s and the tests 1 s.
+![The drawn core](doc/lna_core_layout.png)
+
+Each bench prints its CPU seconds: rf about 38 s a corner, cal about 88 s a run (13 runs), iip3
+about 265 s at tt. CI_TIME_LINE
 
 The rows that are not met or not built yet are listed in signoff/pending: the Verilog-A model, the
-logic's self-checking bench, reset test and stock flow, the drawn core, the planted faults, the
-runs at the range crossings, and the S22 stretch row.
+logic's self-checking bench, reset test and stock flow, the model's and the logic's planted faults,
+and the S22 stretch row. The runs at the range crossings are in doc/crossings.rst.
 
 ## Ports
 
@@ -114,11 +129,20 @@ The plan's numbers were first estimates. Where the design differs:
   MB are 2 fingers of the same 4 um, exactly 1/32.
 - The loop holds gm_M1 = 32/R_delta with R_delta = 2 x 250 ohm rppd, so the target is 64 mS at tt
   and M1 draws 6.9 mA there.
-- Ls (0.28 nH coil plus 0.1 nH of VSS_RF downbonds), Lg (4.0 nH) and Ld (5.0 nH) come from an
-  S-parameter search around the values of incalna/sizing.py. The script prints Lg 3.8 nH, a loaded
-  Q of 1.06 and R_in_eq on Cin of 56 ohm, both past their bounds, because it takes the drain as a
-  resistive 120 ohm load. In the circuit the Miller gain at X is 1.3 to 1.8 across the band, and
-  S11 meets its row at every corner.
+- Ls (0.26 nH coil plus 0.1 nH of VSS_RF downbonds), Lg (3.65 nH), Ld (4.5 nH with 1.7 kohm rppd
+  across it) and Cout (17.5 um cmim) come from a search on the S-parameters of the extracted core
+  at the four corners, holding S21, S11, R_in_eq and mu together. incalna/sizing.py derives 248 um,
+  0.29 nH and 4.03 nH from the bounds and prints 53 ohm of R_in_eq on Cin for the circuit's sizes,
+  against the 43.6 ohm that bench rf reads at tt, because it takes the drain as a resistive 120 ohm
+  load and leaves out the core's wiring at G.
+- The drain resonance sits at the band's lower edge (S21 peaks near 3.05 GHz), not inside the
+  band. Moved further in, the Miller part of Cgd no longer widened the input match and S11 missed
+  its row. The in-band ripple fell from about 7 dB to 6 dB, and S21 at 2.4 GHz from 15.5 to 13 dB.
+- The DAC's fixed legs are 4 units, so the codes span 12 to 43 units with I_delta's 8. With 2
+  units, slow transistors with fast passives at 85 C railed the code at 11111.
+- The core contacts each source and drain strip only over its own part of the finger. The kit's
+  transistor cell contacts the full finger, which put 41 fF between S and X and 34 fF between X
+  and D and cost about 1 dB of S21 at 5 GHz.
 - Ls and the core return through their own pad, VSS_RF. On a shared VSS wire the output return fed
   back into the input loop, and the amplifier held only for 0.08 to 0.10 nH of package ground.
 - Damping parts keep mu above 1 with the package: 3 kohm across Lg, 5 ohm in series with Cout,
@@ -131,7 +155,8 @@ The plan's numbers were first estimates. Where the design differs:
   step is common mode.
 
 The rf bench adds 1 Gohm from every node to ground (ngspice's rshunt) so that the operating point
-of the parked sensor converges at -20 C. That is at most 1.3 nA a node.
+of the parked sensor converges at -20 C. That is at most 1.3 nA a node. Its decks also run with
+trtol=3, because the time step collapsed at a DAC steering edge with the drawn core.
 
 ## Use
 
@@ -139,14 +164,17 @@ On a fresh machine with the tools below, from the project root:
 
 ```
 make          # Python environment, co-simulation build, rf and cal at typical; prints the table
-make test     # pytest, then signoff run on signoff/incalna.toml, exactly as CI runs it
+make test     # pytest, then signoff run on each configuration in signoff/, exactly as CI runs it
 ```
 
-`make iip3` runs the two-tone bench at typical, and `make sizing` prints the sizing bounds with
-their margins. `.ci/run` installs what it needs and calls `make test`.
+`make gds` builds build/gds/lna_core.gds from layout/lna_core.py (make and make test build it too,
+and no GDS is committed). `make iip3` runs the two-tone bench at typical, `make sizing` derives
+the input device and coils from the bounds and prints each with its margin, and `make crossings`
+runs benches rf and cal at the four range crossings and tabulates them (doc/crossings.rst).
+`.ci/run` installs what it needs and calls `make test`.
 
 The project needs these tools on the path: ngspice 45 with XSPICE d_cosim, Verilator, a C++
-compiler, Python 3.11, and the sign-off command `signoff`, with the IHP SG13G2 kit under
+compiler, Python 3.11, KLayout 0.30 with the kit's PCells, and the sign-off command `signoff`, with the IHP SG13G2 kit under
 PDK_ROOT. `signoff run` is the project's sign-off. Its last line gives the verdict, and only
 SIGNOFF PASS is signed off. Items that are not met yet are listed, with their reasons, in
 signoff/pending, which CI prints.
@@ -155,3 +183,4 @@ signoff/pending, which CI prints.
 
 - doc/design_review.rst: review findings, their fixes and the runs that cover them.
 - doc/failures.rst: design failures met on the way, with cause, fix and run.
+- doc/crossings.rst: the runs at the crossings of the supply, temperature and process ranges.
