@@ -41,45 +41,47 @@ fails the run only when no missed row appears in its output.
 Results
 -------
 
-The table is the output of ``make crossings`` at commit 2c309d0, pasted unchanged. Run the target
-again and replace it after any change to the circuit or the benches.
+The table is the output of ``make crossings`` run at commit 2802cb7, with the core simulated from
+its extraction, pasted unchanged. Run the target again and replace it after any change to the
+circuit or the benches.
 
 =====================  ======  ========  ============  ==========  ==========  ===========
 Figure                 Unit    Limit     ss_cold_high  ff_hot_low  ss_hot_bcs  ff_cold_wcs
 =====================  ======  ========  ============  ==========  ==========  ===========
-Code (rf)                                17 (10001)    15 (01111)  31 (11111)  7 (00111)
-RD least               V                 0.8812        0.7509      0.8377      0.7547
-RD most                V                 0.9104        0.7996      0.8842      0.8321
-gm error               %                 -3.57         -4.62       -4.31       -3.91
-NF worst               dB      ≤ 5       1.662         2.252       2.235       1.708
-S11 worst              dB      ≤ -7      -7.893        -8.377      -8.844      -8.005
-S21 worst              dB      ≥ 10      11.12         11.4        11.81       10.7
+Code (rf)                                15 (01111)    13 (01101)  29 (11101)  5 (00101)
+RD least               V                 0.864         0.7595      0.8454      0.7465
+RD most                V                 0.8995        0.7964      0.8864      0.837
+gm error               %                 -4.15         -4.51       -4.24       -4.35
+NF worst               dB      ≤ 5       1.644         2.17        2.163       1.672
+S11 worst              dB      ≤ -7      -7.695        -8.627      -7.938      -8.289
+S21 worst              dB      ≥ 10      10.71         11.09       11.41       10.43
 mu least                       ≥ 1       1.046         1.0552      1.0552      1.046
-Gate input resistance  ohm     ≤ 50      45.86         52.44 MISS  52.94 MISS  44.83
+Gate input resistance  ohm     ≤ 50      41.22         46.02       46.38       40.63
 Settling               cycles  ≤ 48      35            35          35          35
-IDD                    mA      ≤ 9 (tt)  5.606         9.376       9.435       5.934
-Code (cal)                               16 (10000)    15 (01111)  29 (11101)  7 (00111)
-Tone gain at 4 GHz     dB      ≥ 10      14.55         14.96       15.29       14.27
+IDD                    mA      ≤ 9 (tt)  5.636         9.434       9.488       5.97
+Code (cal)                               14 (01110)    13 (01101)  27 (11011)  5 (00101)
+Tone gain at 4 GHz     dB      ≥ 10      14.08         14.48       14.72       13.91
 =====================  ======  ========  ============  ==========  ==========  ===========
 
-Every run finished. NF, S11, S21, mu, settling and the tone gain hold at all four crossings. The
-least S21 margin is 0.7 dB, at ff_cold_wcs.
+Every run finished and nothing missed. The least S21 margin is 0.43 dB, at ff_cold_wcs, and the
+gate's input resistance stays at or below 46.4 ohm. The code keeps two codes below the top of the
+DAC at ss_hot_bcs (rf 29, cal 27) and five above the bottom at ff_cold_wcs.
 
-What missed
------------
+Where the trim search and the logic differ by one or two codes, a bit was decided within a few
+millivolts of the threshold. The two benches start each comparison from different states: the
+trim search from an operating point at the previous code, the logic from the comparison before.
 
-- The gate's input resistance is 52.4 ohm at ff_hot_low and 52.9 ohm at ss_hot_bcs, against
-  50 ohm. Both crossings have bcs passives, and the loop holds gm at 32/R_delta, so the low rppd
-  raises the gm target to 70.3 mS from the 58.7 mS of the two wcs crossings. R_in_eq follows gm
-  with Ls fixed at 0.28 nH plus the VSS_RF bond wire. These runs cannot separate the res corner
-  from temperature, because both hot crossings are also the bcs ones. rppd moves only about 1.8 %
-  over temperature against 10 % for the res corner, so the res corner is the likely cause. A
-  smaller Ls, with Lg retuned, is the remedy.
-- At ss_hot_bcs the rf bench's trim search ended at the rail, 11111. The comparator stayed low at
-  every trial, and at 11111 RD's two levels were 0.8842 V and 0.8837 V, so the target lies at the
-  top of the DAC's range (slow transistors at 85 C asked for the most current of any crossing). The
-  cal bench, with the logic in the loop, stopped at 11101 there, two codes lower. M1's gm
-  still sat 4.3 % under its target, in line with the other crossings, so the range just reaches
-  the target but leaves no margin for mismatch.
-- IDD is 9.4 mA at both hot crossings. It is not a limit there, but it shows the current that
-  the bcs target asks for.
+Earlier misses
+--------------
+
+The first run, at commit 2c309d0 on the schematic core, missed twice, and both were mended:
+
+- The gate's input resistance read 52.4 ohm at ff_hot_low and 52.9 ohm at ss_hot_bcs. Both have
+  bcs passives, so the loop's gm target is about 70 mS there. The coils were retuned on the drawn
+  core with Ls at 0.26 nH, and the same crossings now read 46.0 and 46.4 ohm.
+- At ss_hot_bcs the trim search railed at 11111 and the logic stopped at 11101, because slow
+  transistors at 85 C with the bcs target ask for the most current of any case. The DAC's fixed
+  legs grew from 2 to 4 units, and the code now lands at 29 and 27.
+
+IDD is 9.4 to 9.5 mA at both hot crossings. It is held to 9 mA only at the typical corner, but it
+shows the current that the bcs target asks for.
