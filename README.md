@@ -47,22 +47,22 @@ its extraction (Magic, capacitance only) and the other blocks from their schemat
 .noise and the gate's input resistance. Bench cal is the whole circuit from power-up with sar_logic
 in co-simulation.
 
-| Row | Limit | Worst (corner) | Bench |
-|---|---|---|---|
-| NF, 3 to 5 GHz | <= 5 dB | 2.20 dB (ss_hot) | rf |
-| S11, 3 to 5 GHz | <= -7 dB | -7.65 dB (ss_hot) | rf |
-| S21, 3 to 5 GHz | >= 10 dB | 10.59 dB (ss_hot) | rf |
-| mu, 0.1 to 20 GHz | >= 1 | 1.045 (ss_hot) | rf |
-| R_in_eq at M1's gate, 3.9 GHz (own row) | <= 50 ohm | 44.9 ohm (ff_cold) | rf |
-| S21 spread at 4 GHz, calibrated | <= 2 dB | 0.76 dB (uncalibrated 1.77 dB) | rf |
-| Settling after power-good | <= 48 cycles | 35 cycles (every corner and 8 mismatch samples) | cal |
-| Supply current, code held, 1.2 V | <= 9 mA | 7.29 mA (tt) | cal |
-| Gain of a 4 GHz tone, whole circuit | >= 10 dB | 13.87 dB (ss_hot), 14.38 dB at tt | cal |
-| S11 with a 0.08 nH VSS wire | <= -7 dB | -7.55 dB (ss_hot) | rf_vss_low |
-| S21 with a 0.12 nH VSS wire | >= 10 dB | 10.57 dB (ss_hot) | rf_vss_high |
-| mu with a 0.12 nH VSS wire | >= 1 | 1.045 (ss_hot) | rf_vss_high |
-| IIP3 at 4 GHz (stretch) | >= -10 dBm | -0.18 dBm (tt only) | iip3 |
-| S22, 3 to 5 GHz (stretch) | <= -10 dB | -2.99 dB (ss_cold), missed | rf |
+| Row | Limit | Worst (corner) | Bench | Netlist |
+|---|---|---|---|---|
+| NF, 3 to 5 GHz | <= 5 dB | 2.20 dB (ss_hot) | rf | extracted core |
+| S11, 3 to 5 GHz | <= -7 dB | -7.65 dB (ss_hot) | rf | extracted core |
+| S21, 3 to 5 GHz | >= 10 dB | 10.59 dB (ss_hot) | rf | extracted core |
+| mu, 0.1 to 20 GHz | >= 1 | 1.045 (ss_hot) | rf | extracted core |
+| R_in_eq at M1's gate, 3.9 GHz (own row) | <= 50 ohm | 44.9 ohm (ff_cold) | rf | extracted core |
+| S21 spread at 4 GHz, calibrated | <= 2 dB | 0.76 dB (uncalibrated 1.77 dB) | rf | extracted core |
+| Settling after power-good | <= 48 cycles | 35 cycles (every corner and 8 mismatch samples) | cal | extracted core |
+| Supply current, code held, 1.2 V | <= 9 mA | 7.29 mA (tt) | cal | extracted core |
+| Gain of a 4 GHz tone, whole circuit | >= 10 dB | 13.87 dB (ss_hot), 14.38 dB at tt | cal | extracted core |
+| S11 with a 0.08 nH VSS wire | <= -7 dB | -7.55 dB (ss_hot) | rf_vss_low | extracted core |
+| S21 with a 0.12 nH VSS wire | >= 10 dB | 10.57 dB (ss_hot) | rf_vss_high | extracted core |
+| mu with a 0.12 nH VSS wire | >= 1 | 1.045 (ss_hot) | rf_vss_high | extracted core |
+| IIP3 at 4 GHz (stretch) | >= -10 dBm | -0.18 dBm (tt only) | iip3 | extracted core |
+| S22, 3 to 5 GHz (stretch) | <= -10 dB | -2.99 dB (ss_cold), missed | rf | extracted core |
 
 | Corner | Code (rf) | Code (cal) | NF max | S11 max | S21 min | S21 at 4 GHz | Ripple | S21 at 2.4 GHz | M1 current | gm error | R_in_eq (reset code) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
