@@ -97,7 +97,8 @@ folders of the same run), and the drawn core in doc/lna_core_layout.png (`make l
 ![The drawn core](doc/lna_core_layout.png)
 
 Each bench prints its CPU seconds: rf about 38 s a corner, cal about 88 s a run (13 runs), iip3
-about 265 s at tt. CI_TIME_LINE
+about 265 s at tt. CI (`.ci/run` on a clean clone, 8 cores, empty HOME) took 7 min 19 s of wall time,
+of which `signoff run` on signoff/incalna.toml took about 6 min and on signoff/lna_core.toml 20 s.
 
 The rows that are not met or not built yet are listed in signoff/pending: the Verilog-A model, the
 logic's self-checking bench, reset test and stock flow, the model's and the logic's planted faults,
