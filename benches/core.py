@@ -92,7 +92,7 @@ RFEED GATE_SOURCE G 1meg
 IIN 0 G dc 0 ac 1
 VRD RD 0 {RD_VOLTS:g}
 IBIAS VDD BIAS {bias_amps:.6g}
-XCB BIAS 0 cap_cmim w=40u l=40u
+{trim.copy_instance(MIRROR, "XCB", {"VSS": "0"})}
 
 * SOURCE DEGENERATION
 {trim.copy_instance(TOP, "XLS", {"VSS_RF": "S_SENSE"})}

@@ -11,10 +11,11 @@ SOURCE_OHMS = 50.0
 R_IN_HZ = 3.9e9
 GM_HZ = 10e6
 
-# The branches that feed M1's gate from outside the core, as (file, instance, the gate's node there)
+# The branches that feed M1's gate from outside the core, as (file, instance)
+GATE = "G"
 GATE_FEEDS = (
-    (trim.ROOT / "netlist" / "incalna.spice", "XCDC", "G"),
-    (trim.ROOT / "netlist" / "bias_mirror.spice", "XRCH", "G"),
+    (trim.ROOT / "netlist" / "incalna.spice", "XCDC"),
+    (trim.ROOT / "netlist" / "bias_mirror.spice", "XRCH"),
 )
 
 
@@ -52,15 +53,16 @@ wrdata noise.txt inoise_spectrum
 
 
 def feed_admittances(corner):
-    """Y-parameters at R_IN_HZ of each gate feed alone, at the corner, from its gate side."""
-    lines = ["* GATE FEEDS ALONE"]
-    for index, (path, name, gate) in enumerate(GATE_FEEDS):
+    """Each gate feed alone at R_IN_HZ and the corner: its far node and its Y-parameters from G."""
+    lines, far_nodes = ["* GATE FEEDS ALONE"], []
+    for index, (path, name) in enumerate(GATE_FEEDS):
         terminals = trim.instance(path, name)[0]
-        if gate not in terminals[:2]:
-            raise trim.SimulationError(f"{name} in {path.name} does not touch {gate}")
+        if GATE not in terminals[:2]:
+            raise trim.SimulationError(f"{name} in {path.name} does not touch {GATE}")
         # N is the gate's side of the copy and F the other, and a bulk terminal goes to ground
-        other = terminals[1] if terminals[0] == gate else terminals[0]
-        nodes = {gate: f"N{index}", other: f"F{index}", **{bulk: "0" for bulk in terminals[2:]}}
+        far = terminals[1] if terminals[0] == GATE else terminals[0]
+        far_nodes.append(far)
+        nodes = {GATE: f"N{index}", far: f"F{index}", **{bulk: "0" for bulk in terminals[2:]}}
         lines += [trim.copy_instance(path, name, nodes, label=f"X{index}"),
                   f"VN{index} N{index} 0 dc 0 ac 1", f"VF{index} F{index} 0 dc 0 ac 0"]
     indices = range(len(GATE_FEEDS))
@@ -77,8 +79,8 @@ def feed_admittances(corner):
     control.append(".endc")
     output = corner.run("feeds", "\n".join(lines + control) + "\n")
     value = lambda key: trim.figure(output, key)  # noqa: E731
-    return [(complex(value(f"yn{i}r"), value(f"yn{i}i")), complex(value(f"yf{i}r"), value(f"yf{i}i")))
-            for i in indices]
+    return [(far, complex(value(f"yn{i}r"), value(f"yn{i}i")), complex(value(f"yf{i}r"), value(f"yf{i}i")))
+            for i, far in zip(indices, far_nodes)]
 
 
 def input_resistance(corner, code, name, feeds):
@@ -88,8 +90,7 @@ def input_resistance(corner, code, name, feeds):
     load and G's own wiring stay in place. The impedance is V(G) over the sum of the currents that
     Cdc and the choke push into G, each from its own Y-parameters and the node voltages at its ends.
     """
-    nodes = [(trim.instance(path, label)[0][:2], gate) for path, label, gate in GATE_FEEDS]
-    probes = sorted({node.lower() for pair, _ in nodes for node in pair})
+    probes = sorted({GATE.lower(), *(far.lower() for far, _, _ in feeds)})
     measures = "".join(f"let {n}_r = real(v(xdut.{n}))\nlet {n}_i = imag(v(xdut.{n}))\nprint {n}_r {n}_i\n"
                        for n in probes)
     body = corner.levels(code, pd=1) + f"""
@@ -103,11 +104,9 @@ ac lin 1 {R_IN_HZ:g} {R_IN_HZ:g}
 """
     output = corner.run(name, body)
     volts = {n: complex(trim.figure(output, f"{n}_r"), trim.figure(output, f"{n}_i")) for n in probes}
-    currents = []
-    for ((first, second), gate), (y_near, y_far) in zip(nodes, feeds):
-        far = second if first == gate else first
-        currents.append(measure.branch_current(y_near, y_far, volts[gate.lower()], volts[far.lower()]))
-    return float(measure.impedance_into(volts["g"], currents).real)
+    gate = volts[GATE.lower()]
+    currents = [measure.branch_current(y_near, y_far, gate, volts[far.lower()]) for far, y_near, y_far in feeds]
+    return float(measure.impedance_into(gate, currents).real)
 
 
 def operating_point(corner, code):
