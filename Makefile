@@ -96,9 +96,12 @@ cosim-noclock: $(COSIM_LIBRARY)
 	grep -E '^[a-z_]+ = ' $(COSIM_DIR)/noclock/deck.log
 
 # PLOTS FOR THE DOCUMENTS
-# Made from the rf folders of the last whole sign-off run.
+# Made from the rf folders and the typical cal folder of the last whole sign-off run.
+PLOT_RUN := build/signoff/incalna/spec
+
 plots: venv
-	$(PYTHON) -m incalna.plots build/signoff/incalna/spec/rf doc/rf_corners.png
+	$(PYTHON) -m incalna.plots rf $(PLOT_RUN)/rf doc/rf_corners.png
+	$(PYTHON) -m incalna.plots cal $(PLOT_RUN)/cal/tt doc/calibration.png
 
 # CORE LAYOUT
 # The kit's PCells load only with KLAYOUT_PATH on its klayout folder. The

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -40,13 +41,47 @@ def s_parameter_plot(run_folder, output):
     plt.close(figure)
 
 
+def calibration_plot(run_folder, output):
+    """Code, the two held levels and the supply current of one cal run against time."""
+    columns = measure.read_columns(Path(run_folder) / "calibration.txt", 11)
+    time, pgood, done, *bits, hold_lo, hold_hi, supply = columns
+    vdd = max(np.max(pgood), 1e-3)
+    code = sum((level > vdd / 2).astype(int) << (4 - index) for index, level in enumerate(bits))
+    keep = time <= 5.3e-6
+    microseconds = time[keep] * 1e6
+
+    figure, (codes, holds, current) = plt.subplots(3, 1, figsize=(7, 5.4), sharex=True)
+    codes.step(microseconds, code[keep], where="post", label="code")
+    codes.plot(microseconds, 31 * (pgood[keep] > vdd / 2), "--", linewidth=0.8, label="PGOOD")
+    codes.plot(microseconds, 31 * (done[keep] > vdd / 2), ":", linewidth=0.8, label="DONE")
+    codes.set_ylabel("code")
+    codes.set_ylim(-1, 33)
+    codes.legend(fontsize=7, loc="center right")
+    codes.set_title("Calibration from power-up at tt, extracted core, logic in co-simulation", fontsize=9)
+    holds.plot(microseconds, hold_lo[keep], label="hold LO")
+    holds.plot(microseconds, hold_hi[keep], label="hold HI")
+    holds.set_ylabel("V")
+    holds.set_ylim(0.55, 0.95)
+    holds.legend(fontsize=7)
+    current.plot(microseconds, -1e3 * supply[keep])
+    current.set_ylabel("supply (mA)")
+    current.set_xlabel("time (us)")
+    for axis in (codes, holds, current):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m incalna.plots")
-    parser.add_argument("run_folder", help="the rf bench's folder of a sign-off run")
+    parser.add_argument("kind", choices=("rf", "cal"))
+    parser.add_argument("run_folder", help="the rf bench's folder, or one corner's cal folder, of a sign-off run")
     parser.add_argument("output")
     arguments = parser.parse_args(argv)
+    plot = {"rf": s_parameter_plot, "cal": calibration_plot}[arguments.kind]
     try:
-        s_parameter_plot(arguments.run_folder, arguments.output)
+        plot(arguments.run_folder, arguments.output)
     except measure.MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
