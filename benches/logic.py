@@ -1,0 +1,144 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from incalna import logic  # noqa: E402
+from incalna.measure import MeasureError  # noqa: E402
+from incalna.trim import FATAL, SimulationError, cpu_seconds  # noqa: E402
+
+LIBRARY = ROOT / "build" / "cosim" / "sar_logic_cosim.so"
+SOURCES = [ROOT / "rtl" / "sar_logic.sv", ROOT / "rtl" / "sar_logic_cosim.sv"]
+SOURCE_OHMS = 1000.0       # CLK, PGOOD and CMP each come from a driver of this resistance
+PIN_FARADS = 20e-15
+CODE_OHMS = 16000.0        # bit 0 leg of the comparator's code ladder, halved for each bit up
+
+
+def clock_source(case):
+    if case.clocked:
+        return (f"PULSE(0 {{vdd}} {logic.FIRST_EDGE_NS:g}n 1n 1n "
+                f"{logic.PERIOD_NS / 2 - 1:g}n {logic.PERIOD_NS:g}n)")
+    return "DC {vdd}" if case.clock == "high" else "DC 0"
+
+
+def pgood_source(case):
+    points = ["0 0"]
+    rise = logic.PGOOD_RISE_NS
+    points += [f"{rise:g}n 0", f"{rise + 1:g}n {{vdd}}"]
+    if case.drop:
+        fall, again = logic.DROP_FALL_NS, logic.DROP_RISE_NS
+        points += [f"{fall:g}n {{vdd}}", f"{fall + 1:g}n 0", f"{again:g}n 0", f"{again + 1:g}n {{vdd}}"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def deck(case, vdd):
+    """Deck of one case: sar_logic in co-simulation against a latched comparator model."""
+    lsb = vdd / (2 ** logic.BITS - 1)
+    threshold = (case.target + 0.5) * lsb
+    ladder = "\n".join(
+        f"RLADDER{bit} code{bit}_pin level {CODE_OHMS / 2 ** bit:g}" for bit in range(logic.BITS))
+    digital_outputs = " ".join(logic.OUTPUTS)
+    output_pins = " ".join(f"{name}_pin" for name in logic.OUTPUTS)
+    loads = "\n".join(f"C{name.upper()} {name}_pin 0 {PIN_FARADS:g}" for name in logic.OUTPUTS)
+    waves = " ".join(f"v({name}_pin)" for name in logic.WAVES[1:])
+    return f"""incalna calibration logic, case {case.name}
+
+.param vdd={vdd:g}
+
+* DRIVERS
+VCLK clk_source 0 {clock_source(case)}
+RCLK clk_source clk_pin {SOURCE_OHMS:g}
+CCLK clk_pin 0 {PIN_FARADS:g}
+VPGOOD pgood_source 0 {pgood_source(case)}
+RPGOOD pgood_source pgood_pin {SOURCE_OHMS:g}
+CPGOOD pgood_pin 0 {PIN_FARADS:g}
+
+* LOGIC
+* XSPICE bridges and gates default to 1 ns, so every delay is set.
+AINPUT [cmp_pin pgood_pin clk_pin] [cmp pgood clk] input_bridge
+.model input_bridge adc_bridge in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=20p fall_delay=20p
+ALOGIC [cmp pgood clk] [{digital_outputs}] sar
+.model sar d_cosim simulation="{LIBRARY}" delay=300p
+AOUTPUT [{digital_outputs}] [{output_pins}] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
+{loads}
+
+* COMPARATOR MODEL
+* The code ladder puts code/31 of the supply on LEVEL. The sense bridge is high above
+* target + 0.5 LSB and unknown only within 0.1 LSB of it, which no settled code reaches.
+* The latch takes its decision at the rise of STROBE and holds it, as the StrongARM
+* with its NAND latch does.
+{ladder}
+CLEVEL level 0 {PIN_FARADS:g}
+ASENSE [level] [above] sense_bridge
+.model sense_bridge adc_bridge in_low={threshold - 0.1 * lsb:.6g} in_high={threshold + 0.1 * lsb:.6g}
++ rise_delay=50p fall_delay=50p
+ASTROBE [strobe_pin] [strobe_edge] strobe_bridge
+.model strobe_bridge adc_bridge in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=20p fall_delay=20p
+ALATCH above strobe_edge NULL NULL cmp_state cmp_state_bar latch
+.model latch d_dff clk_delay=100p set_delay=100p reset_delay=100p ic=0 rise_delay=50p fall_delay=50p
+ACMP [cmp_state] [cmp_drive] output_bridge
+RCMP cmp_drive cmp_pin {SOURCE_OHMS:g}
+CCMP cmp_pin 0 {PIN_FARADS:g}
+
+.control
+save {waves}
+tran 10n {case.stop_ns:g}n
+set wr_singlescale
+set wr_vecnames
+wrdata {case.name}.txt {waves}
+.endc
+
+.end
+"""
+
+
+def simulate(case, vdd, work):
+    (work / f"{case.name}.sp").write_text(deck(case, vdd))
+    result = subprocess.run(["ngspice", "-b", f"{case.name}.sp"], cwd=work,
+                            capture_output=True, text=True, timeout=600)
+    output = result.stdout + result.stderr
+    (work / f"{case.name}.log").write_text(output)
+    fatal = FATAL.search(output)
+    if result.returncode != 0 or fatal:
+        line = fatal.group(0) if fatal else f"exit code {result.returncode}"
+        raise SimulationError(f"{case.name}: ngspice failed ({line}); see {case.name}.log")
+    return logic.read_waves(work / f"{case.name}.txt")
+
+
+def check_library():
+    if not LIBRARY.is_file():
+        raise SimulationError(f"{LIBRARY} is missing: run make cosim")
+    for source in SOURCES:
+        if source.stat().st_mtime > LIBRARY.stat().st_mtime:
+            raise SimulationError(f"{LIBRARY} is older than {source.name}: run make cosim")
+
+
+def main():
+    try:
+        work = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"logic: sign-off variable {missing} is not set", file=sys.stderr)
+        return 1
+    try:
+        check_library()
+        results = []
+        for case in logic.all_cases():
+            result = logic.judge(case, simulate(case, vdd, work), vdd)
+            print(result.line())
+            results.append(result)
+    except (SimulationError, MeasureError, subprocess.TimeoutExpired) as failure:
+        print(f"logic: {failure}", file=sys.stderr)
+        return 1
+    for line in logic.summary(results):
+        print(line)
+    print(f"cpu_s = {cpu_seconds():.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -101,8 +101,37 @@ about 265 s at tt. CI (`.ci/run` on a clean clone, 8 cores, empty HOME) took 7 m
 of which `signoff run` on signoff/incalna.toml took about 6 min and on signoff/lna_core.toml 20 s.
 
 The rows that are not met or not built yet are listed in signoff/pending: the Verilog-A model, the
-logic's self-checking bench, reset test and stock flow, the model's and the logic's planted faults,
-and the S22 stretch row. The runs at the range crossings are in doc/crossings.rst.
+logic's stock flow, the model's planted fault and the S22 stretch row. The runs at the range
+crossings are in doc/crossings.rst.
+
+## Calibration logic
+
+sar_logic is checked by two command benches that stand at one corner, because they simulate the
+RTL alone.
+
+Bench logic runs sar_logic in co-simulation (the Verilator library of `make cosim`) against a
+comparator model. The model converts the code pins to code/31 of the supply on a resistor ladder,
+compares that with a target plus half a step, and latches the result at the rise of STROBE, as the
+StrongARM and its NAND latch do. CLK (10 MHz) and PGOOD come from 1 kohm sources with 1 ns edges.
+Each case fails on a wrong final code, a DONE rise outside cycle 36 after the last rise of PGOOD,
+a wrong PD level at the end, or any output off its reset level while PGOOD is low.
+
+| Cases | Expected |
+|---|---|
+| targets 0 to 31 | code equal to the target |
+| target -1, target 32 | code 0, code 31 |
+| PGOOD falls during the strobe of bit 2, low across three edges, rises again | outputs at reset while low, code 13 and DONE in cycle 36 after the new rise |
+| no clock, held low or held high | DONE and PD low, code 10000 throughout |
+
+Bench reset runs sar_logic in Icarus (benches/reset_tb.sv) with PGOOD low and the clock stopped
+from time zero, then running, through a whole run, a fall of PGOOD during a comparison, the clock
+stopped low and high, and a release without a clock. It counts output bits that are x or z at
+each check. Note that PGOOD must be driven by an assignment at time zero in such a test, because
+the reset is edge-triggered in RTL and a declaration initializer makes no event.
+
+With `signoff sim` at tt (`make logic`), bench logic gives 0 failures in 37 cases and bench reset
+0 unknown outputs in 150 checks. The planted fault tests/faults/trial_bit_kept_on_high.patch
+inverts the SAR decision, and bench logic then fails 35 of the 37 cases.
 
 ## Ports
 
@@ -169,16 +198,17 @@ make test     # pytest, then signoff run on each configuration in signoff/, exac
 ```
 
 `make gds` builds build/gds/lna_core.gds from layout/lna_core.py (make and make test build it too,
-and no GDS is committed). `make iip3` runs the two-tone bench at typical, `make sizing` derives
-the input device and coils from the bounds and prints each with its margin, and `make crossings`
-runs benches rf and cal at the four range crossings and tabulates them (doc/crossings.rst).
+and no GDS is committed). `make iip3` runs the two-tone bench at typical, `make logic` runs the
+logic's two benches, `make sizing` derives the input device and coils from the bounds and prints
+each with its margin, and `make crossings` runs benches rf and cal at the four range crossings and
+tabulates them (doc/crossings.rst).
 `.ci/run` installs what it needs and calls `make test`.
 
-The project needs these tools on the path: ngspice 45 with XSPICE d_cosim, Verilator, a C++
-compiler, Python 3.11, KLayout 0.30 with the kit's PCells, and the sign-off command `signoff`, with the IHP SG13G2 kit under
-PDK_ROOT. `signoff run` is the project's sign-off. Its last line gives the verdict, and only
-SIGNOFF PASS is signed off. Items that are not met yet are listed, with their reasons, in
-signoff/pending, which CI prints.
+The project needs these tools on the path: ngspice 45 with XSPICE d_cosim, Verilator, Icarus
+Verilog 13, a C++ compiler, Python 3.11, KLayout 0.30 with the kit's PCells, and the sign-off
+command `signoff`, with the IHP SG13G2 kit under PDK_ROOT. `signoff run` is the project's sign-off.
+Its last line gives the verdict, and only SIGNOFF PASS is signed off. Items that are not met yet
+are listed, with their reasons, in signoff/pending, which CI prints.
 
 ## Documents
 
