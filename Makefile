@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/incalna.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all venv table test pytest signoff iip3 sizing crossings plots clean gds layout-png
+.PHONY: all venv table test pytest signoff iip3 flow sizing crossings plots clean gds layout-png
 
 # WHOLE CIRCUIT AT TYPICAL
 all: gds table
@@ -39,6 +39,10 @@ signoff: venv cosim gds
 # LONGER RUNS
 iip3: venv cosim
 	$(SIM) iip3 --corner tt
+
+# STOCK FLOW OF THE LOGIC
+flow: venv
+	$(SIM) flow --corner tt
 
 sizing: venv
 	$(PYTHON) -m incalna.sizing $(SIZING_ARGS)

@@ -36,7 +36,7 @@ calibration logic is SystemVerilog, run in ngspice through d_cosim and Verilator
 | strongarm | netlist/strongarm.spice | StrongARM latch, NAND latch, output buffer |
 | coil | netlist/coil.spice | lumped coil with a Q of 10 at 4 GHz |
 | top | netlist/incalna.spice | coils, Cdc, Cout, drain and output damping, decoupling, estimated wire loads |
-| sar_logic | rtl/sar_logic.sv | power-good synchroniser, sequencer, SAR register |
+| sar_logic | rtl/sar_logic.sv, flow/ | power-good synchroniser, sequencer, SAR register; stock OpenROAD flow set-up |
 
 ## Results
 
@@ -100,8 +100,16 @@ Each bench prints its CPU seconds: rf about 38 s a corner, cal about 88 s a run 
 about 265 s at tt. CI (`.ci/run` on a clean clone, 8 cores, empty HOME) took 7 min 19 s of wall time,
 of which `signoff run` on signoff/incalna.toml took about 6 min and on signoff/lna_core.toml 20 s.
 
+Bench flow runs the stock OpenROAD flow on sar_logic for the kit's standard cells, at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate and the 10 MHz clock,
+and reads the router's violation count and each corner's worst slack from the flow's reports. It
+leaves 0 route violations, 49.01 ns of setup slack (slow, at the outputs, which must settle within
+half a cycle) and 0.122 ns of hold slack (fast), and takes about 46 s on two cores. Its constraints
+are in flow/constraint.sdc. CMP is taken as settled 40 ns after the edge that fires STROBE, and
+PGOOD as asynchronous, because it only clears the synchroniser.
+
 The rows that are not met or not built yet are listed in signoff/pending: the Verilog-A model, the
-logic's self-checking bench, reset test and stock flow, the model's and the logic's planted faults,
+logic's self-checking bench and reset test, the model's and the logic's planted faults,
 and the S22 stretch row. The runs at the range crossings are in doc/crossings.rst.
 
 ## Ports
@@ -169,13 +177,13 @@ make test     # pytest, then signoff run on each configuration in signoff/, exac
 ```
 
 `make gds` builds build/gds/lna_core.gds from layout/lna_core.py (make and make test build it too,
-and no GDS is committed). `make iip3` runs the two-tone bench at typical, `make sizing` derives
-the input device and coils from the bounds and prints each with its margin, and `make crossings`
-runs benches rf and cal at the four range crossings and tabulates them (doc/crossings.rst).
+and no GDS is committed). `make iip3` runs the two-tone bench at typical, `make flow` runs the
+stock flow on sar_logic, `make sizing` derives the input device and coils from the bounds and
+prints each with its margin, and `make crossings` runs benches rf and cal at the four range crossings and tabulates them (doc/crossings.rst).
 `.ci/run` installs what it needs and calls `make test`.
 
 The project needs these tools on the path: ngspice 45 with XSPICE d_cosim, Verilator, a C++
-compiler, Python 3.11, KLayout 0.30 with the kit's PCells, and the sign-off command `signoff`, with the IHP SG13G2 kit under
+compiler, Python 3.11, KLayout 0.30 with the kit's PCells, OpenROAD and Yosys with OpenROAD-flow-scripts under FLOW_HOME, and the sign-off command `signoff`, with the IHP SG13G2 kit under
 PDK_ROOT. `signoff run` is the project's sign-off. Its last line gives the verdict, and only
 SIGNOFF PASS is signed off. Items that are not met yet are listed, with their reasons, in
 signoff/pending, which CI prints.
