@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/incalna.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all venv table test pytest signoff iip3 sizing crossings plots clean gds layout-png logic
+.PHONY: all venv table test pytest signoff iip3 logic flow sizing crossings plots clean gds layout-png
 
 # WHOLE CIRCUIT AT TYPICAL
 all: gds table
@@ -44,6 +44,10 @@ iip3: venv cosim
 logic: venv cosim
 	$(SIM) logic --corner tt
 	$(SIM) reset --corner tt
+
+# STOCK FLOW OF THE LOGIC
+flow: venv
+	$(SIM) flow --corner tt
 
 sizing: venv
 	$(PYTHON) -m incalna.sizing $(SIZING_ARGS)
