@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/incalna.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all venv table test pytest signoff iip3 sizing crossings plots clean gds layout-png
+.PHONY: all venv table test pytest signoff iip3 sizing crossings plots clean gds layout-png model
 
 # WHOLE CIRCUIT AT TYPICAL
 all: gds table
@@ -23,13 +23,13 @@ $(PYTHON): requirements.txt
 # TESTS AND SIGN-OFF, AS CI RUNS THEM
 test: pytest signoff
 
-pytest: venv cosim gds
+pytest: venv cosim gds model
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs even when one fails, and any failure fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: venv cosim gds
+signoff: venv cosim gds model
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	@failed=0; for config in $(CONFIGS); do \
@@ -66,6 +66,15 @@ crossings: venv cosim gds
 
 clean:
 	rm -rf build
+
+# VERILOG-A MODEL
+MODEL_OSDI := build/model/incalna_lna.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/incalna_lna.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 COSIM_DIR := build/cosim
 COSIM_LIBRARY := $(COSIM_DIR)/sar_logic_cosim.so
