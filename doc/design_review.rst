@@ -5,8 +5,7 @@ The plan was reviewed before design work by reading it against the specification
 model files, and by hand calculation. A second reading of the plan added the package ground case
 (C1). The first cut was then read and re-run, and the plans for the drawn core, the model and the
 logic reviewed, which gave R11 to R17. Each finding below names the case that fails, how much it
-matters, what we changed and the run or test that now shows it. R15 and R16 belong to the model,
-which is not built yet.
+matters, what we changed and the run or test that now shows it. R15 and R16 belong to the model.
 
 .. list-table::
    :header-rows: 1
@@ -127,15 +126,17 @@ which is not built yet.
    * - R15
      - A model without the cascode node X reads 1.9 to 2.6 dB high at 4 GHz.
      - blocks row model
-     - The model holds X with M2's gm and gds and the capacitance at X. Not built yet.
-     - Pending row incalna:spec:model.
+     - The model holds X with M2's gm and gds and the capacitance at X, and CAS with its
+       decoupling. It reads 0.21 to 0.28 dB high.
+     - Row model at every corner.
    * - R16
      - A circuit fault cannot move s21_error_db, because the model is fitted again from the same
        operating point.
      - blocks the fault requirement
      - The model prints its own in-band S21 minimum, held by a row of our own, and the fault is
-       aimed at that row. Not built yet.
-     - Pending row fault_circuit_model.
+       aimed at that row.
+     - The [[fault]] of tests/faults/r_delta_long.patch on row model_s21_min (8.33 dB at
+       ss_hot).
    * - R17
      - A substrate-tie ring with one side missing still leaves every N+ area within about 15 um
        of a tie, so that fault fails nothing.

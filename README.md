@@ -97,12 +97,55 @@ folders of the same run), and the drawn core in doc/lna_core_layout.png (`make l
 ![The drawn core](doc/lna_core_layout.png)
 
 Each bench prints its CPU seconds: rf about 38 s a corner, cal about 88 s a run (13 runs), iip3
-about 265 s at tt. CI (`.ci/run` on a clean clone, 8 cores, empty HOME) took 7 min 19 s of wall time,
+about 265 s at tt, model about 34 s a corner. CI (`.ci/run` on a clean clone, 8 cores, empty HOME) took 7 min 19 s of wall time,
 of which `signoff run` on signoff/incalna.toml took about 6 min and on signoff/lna_core.toml 20 s.
 
-The rows that are not met or not built yet are listed in signoff/pending: the Verilog-A model, the
-logic's self-checking bench, reset test and stock flow, the model's and the logic's planted faults,
-and the S22 stretch row. The runs at the range crossings are in doc/crossings.rst.
+The rows that are not met or not built yet are listed in signoff/pending: the logic's
+self-checking bench, reset test and stock flow, the logic's planted fault, and the S22 stretch row.
+The runs at the range crossings are in doc/crossings.rst.
+
+## Verilog-A model
+
+model/incalna_lna.va is the small-signal two-port from RFIN to RFOUT at one corner and code, and
+`make model` compiles it with OpenVAF to build/model/incalna_lna.osdi. It holds the input series
+network (Lg with its loss and the rppd across it, Cdc, the choke), M1 between G, S and the cascode
+node X, Ls and the VSS_RF downbond, M2 from X to D with its gate on CAS, CAS with its own
+decoupling, and the output network as drawn at the top level (Ld with its loss and its rppd, Cout,
+the 5 ohm series and 2 kohm shunt rppd). Each transistor is a transconductance, a body
+transconductance, an output conductance and a transcapacitance, which makes the drain current lag
+the gate as the channel charge does. The equations are the same as in incalna/model.py, which the
+tests run against the compiled model.
+
+Bench model (benches/model.py) fits the model at each corner from block runs:
+
+- the trim search gives the code, and the whole circuit's operating point at that code with the
+  sensor down gives the core's node voltages;
+- the extracted lna_core alone, held at those voltages, gives its four-port Y-parameters on G, S,
+  D and CAS from 1 to 10 GHz, and a least-squares fit gives the 20 core values (the fit fails the
+  run above 3 % on any entry);
+- the rppd, rhigh and cmim parts, with sizes read from the netlists, give their values at the
+  corner from their own Y-parameters at 4 GHz, and the coils, wire loads and downbond are read
+  from the netlists.
+
+The compiled model then runs in an sp analysis between 50 ohm ports and is compared with the
+whole circuit's S21 at 4 GHz at the same code. signoff judges s21_error_db, the magnitude of the
+difference, because a negative figure would meet the row's lone maximum by its sign. The signed
+difference is printed as s21_error_signed_db.
+
+CAS is a node of the model and not AC ground. It swings by about a quarter of X at 4 GHz through
+its 3.8 pF decoupling, and grounding it put the model 0.84 dB high at tt.
+
+| Corner | Code | Model S21 at 4 GHz | Transistors | s21_error_db | Model S21 min, 3 to 5 GHz | gm1 | Cgs | Cgd1 | gm2 | Core fit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 13 | 14.69 dB | 14.44 dB | 0.24 dB | 11.07 dB | 65.2 mS | 187 fF | 125 fF | 59.6 mS | 0.70 % |
+| ss_hot | 19 | 14.22 dB | 14.01 dB | 0.21 dB | 10.70 dB | 59.6 mS | 183 fF | 123 fF | 54.8 mS | 0.68 % |
+| ss_cold | 17 | 14.34 dB | 14.12 dB | 0.22 dB | 10.71 dB | 58.9 mS | 188 fF | 124 fF | 54.2 mS | 0.68 % |
+| ff_cold | 8 | 15.05 dB | 14.77 dB | 0.28 dB | 11.32 dB | 70.6 mS | 194 fF | 127 fF | 64.3 mS | 0.72 % |
+
+The model reads 0.2 to 0.3 dB high at every corner. It takes VDD, the choke's far end and the far
+side of the CAS decoupling as AC ground, so the package's VDD and VSS wires are left out. The planted fault of R_delta's halves drawn 11 um long instead of
+7.43 um (tests/faults/r_delta_long.patch) takes the code to 2 at ss_hot. The model's in-band
+minimum there falls to 8.33 dB against the row of 10 dB, while s21_error_db stays at 0.17 dB.
 
 ## Ports
 
@@ -175,7 +218,7 @@ runs benches rf and cal at the four range crossings and tabulates them (doc/cros
 `.ci/run` installs what it needs and calls `make test`.
 
 The project needs these tools on the path: ngspice 45 with XSPICE d_cosim, Verilator, a C++
-compiler, Python 3.11, KLayout 0.30 with the kit's PCells, and the sign-off command `signoff`, with the IHP SG13G2 kit under
+compiler, Python 3.11, KLayout 0.30 with the kit's PCells, OpenVAF (OpenVAF-reloaded), and the sign-off command `signoff`, with the IHP SG13G2 kit under
 PDK_ROOT. `signoff run` is the project's sign-off. Its last line gives the verdict, and only
 SIGNOFF PASS is signed off. Items that are not met yet are listed, with their reasons, in
 signoff/pending, which CI prints.
