@@ -230,3 +230,34 @@ DAC range at slow transistors with fast passives
   Every code moved down by two (13 at tt), and ff with slow passives at -20 C still keeps five
   codes above the bottom.
 - Run: ``make crossings`` at commit 2c309d0, and again after the change (doc/crossings.rst).
+
+Model high with the cascode gate grounded
+-----------------------------------------
+
+- Symptom: with CAS taken as AC ground, the fitted model read 0.84 dB above the transistors' S21
+  at 4 GHz at tt, and the core fit could not tell M2's Cgd from the drain capacitance to ground.
+- Cause: CAS is decoupled by 3.8 pF through 2 kohm, and at 4 GHz it swings by about a quarter of
+  X, which feeds back through M2's gate.
+- Fix: the core is fitted as a four-port on G, S, D and CAS, and the model holds CAS with its own
+  decoupling. It now reads 0.21 to 0.28 dB high.
+- Run: ``signoff sim signoff/incalna.toml model --corner tt``, before and after.
+
+Compiled model wrong for a node pair written twice
+--------------------------------------------------
+
+- Symptom: the compiled model's AC response differed from the same equations evaluated in
+  incalna/model.py.
+- Cause: OpenVAF-reloaded gave wrong AC results where one node pair had contributions in both
+  directions, such as I(x, d) and I(d, x).
+- Fix: every node pair is written once, in one direction, and a comment in the model says why.
+- Run: tests/test_model.py, which compares the compiled model with the equations.
+
+Unknown outputs in the reset test
+---------------------------------
+
+- Symptom: with PGOOD set low by a declaration initializer, Icarus showed every output of
+  sar_logic as x until the first clock edge (66 unknown outputs counted).
+- Cause: the reset is edge-triggered in the RTL, and an initializer makes no event, so the
+  asynchronous reset never acted.
+- Fix: the testbench drives PGOOD low by an assignment at time zero. The RTL is unchanged.
+- Run: bench reset with the initializer variant of benches/reset_tb.sv.

@@ -40,12 +40,13 @@ calibration logic is SystemVerilog, run in ngspice through d_cosim and Verilator
 
 ## Results
 
-The figures below come from one `signoff run signoff/incalna.toml` at commit 72c9560, at the four
-locked corners, calibrated, with the package of benches/package.spice. lna_core is simulated from
+The figures below come from one `signoff run signoff/incalna.toml` at commit 407e42d, which ended
+SIGNOFF PASS, at the four locked corners, calibrated, with the package of benches/package.spice. lna_core is simulated from
 its extraction (Magic, capacitance only) and the other blocks from their schematics, which is what
 "extracted core" means here. Bench rf is the transistor-level trim search followed by S-parameters,
 .noise and the gate's input resistance. Bench cal is the whole circuit from power-up with sar_logic
-in co-simulation.
+in co-simulation. Bench model fits the Verilog-A model at each corner and runs it. doc/datasheet.rst
+gives the same figures with the ports and the calibration sequence.
 
 | Row | Limit | Worst (corner) | Bench | Netlist |
 |---|---|---|---|---|
@@ -61,6 +62,13 @@ in co-simulation.
 | S11 with a 0.08 nH VSS wire | <= -7 dB | -7.55 dB (ss_hot) | rf_vss_low | extracted core |
 | S21 with a 0.12 nH VSS wire | >= 10 dB | 10.57 dB (ss_hot) | rf_vss_high | extracted core |
 | mu with a 0.12 nH VSS wire | >= 1 | 1.045 (ss_hot) | rf_vss_high | extracted core |
+| Model against transistors, S21 at 4 GHz | <= 1 dB | 0.28 dB (ff_cold) | model | model against extracted core |
+| Model's S21, 3 to 5 GHz (own row) | >= 10 dB | 10.70 dB (ss_hot) | model | model |
+| Logic bench failures | 0 | 0 of 37 cases | logic | RTL in co-simulation |
+| Unknown outputs after reset | 0 | 0 in 150 checks | reset | RTL in Icarus |
+| Route violations, stock flow | 0 | 0 | flow | routed sar_logic |
+| Setup slack, slow and fast, 5 % derate | >= 0 ns | 49.01 ns (slow) | flow | routed sar_logic |
+| Hold slack, slow and fast, 5 % derate | >= 0 ns | 0.122 ns (fast) | flow | routed sar_logic |
 | IIP3 at 4 GHz (stretch) | >= -10 dBm | -0.18 dBm (tt only) | iip3 | extracted core |
 | S22, 3 to 5 GHz (stretch) | <= -10 dB | -2.99 dB (ss_cold), missed | rf | extracted core |
 
@@ -82,17 +90,21 @@ millivolt. In the mismatch run at tt the code spreads from 11 to 14 and the tone
 
 `signoff run signoff/lna_core.toml` at the same commit gives SIGNOFF PASS for the drawn core:
 zero DRC errors, LVS matched, and its own row, the real part into G at 3.9 GHz with M1 at each
-corner's own 32/R_delta, at most 47.1 ohm (ff_cold) against 50 ohm. The core is 43.2 x 15.6 um, and
+corner's own 32/R_delta, at most 47.6 ohm (ff_cold) against 50 ohm. The core is 43.2 x 15.6 um, and
 its extracted wiring is 23 fF on G, 12 fF on S, 20 fF on X and 10 fF on D.
 
-On the schematic alone (`signoff sim signoff/incalna.toml rf --schematic`, same commit) S21 is
-11.61 dB or more, so the drawn core costs about 1 dB at 5 GHz. The coils are tuned to the extracted
-core, so the schematic's input match sits off it (S11 -5.98 dB at ss_hot there).
+On the schematic alone (`signoff sim signoff/incalna.toml rf --schematic` at 72c9560, with the same
+circuit) S21 is 11.61 dB or more, so the drawn core costs about 1 dB at 5 GHz. The coils are tuned
+to the extracted core, so the schematic's input match sits off it (S11 -5.98 dB at ss_hot there).
 
-The S11, S21 and NF curves of the four corners are in doc/rf_corners.png (`make plots`, from the rf
-folders of the same run), and the drawn core in doc/lna_core_layout.png (`make layout-png`).
+The S11, S21 and NF curves of the four corners are in doc/rf_corners.png and the calibration
+transient at tt in doc/calibration.png. `make plots` makes both from the rf folders and the tt cal
+folder of the same run (build/signoff/incalna/spec). The drawn core is in doc/lna_core_layout.png
+(`make layout-png`).
 
 ![S-parameters and NF at the four corners](doc/rf_corners.png)
+
+![Calibration from power-up at tt](doc/calibration.png)
 
 ![The drawn core](doc/lna_core_layout.png)
 
@@ -111,6 +123,19 @@ PGOOD as asynchronous, because it only clears the synchroniser.
 The one row not met is the S22 stretch row, listed in signoff/pending with its best figure.
 The runs at the range crossings are in doc/crossings.rst.
 
+The planted faults are patches in tests/faults, each run by signoff on a copy of the project. In
+the same two runs each was caught:
+
+| Fault | Aimed at | Figure under the fault |
+|---|---|---|
+| comparator inputs swapped | row s21 | 7.31 dB at ss_cold (code railed) |
+| R_delta's halves drawn 11 um instead of 7.43 um, gm target down by a third | row model_s21_min | 8.33 dB at ss_hot, under 10 dB at three corners |
+| trial bit kept on a high CMP and cleared on a low one | row logic_bench | 35 failures of 37 cases |
+| tie ring cut back to one short side | DRC of lna_core | 3 LU.b errors |
+
+Under the R_delta fault the model is fitted again at the faulty operating point, so s21_error_db
+stays small (0.17 dB at ss_hot on a patched copy) while the model's own in-band minimum falls.
+
 ## Verilog-A model
 
 model/incalna_lna.va is the small-signal two-port from RFIN to RFOUT at one corner and code, and
@@ -120,8 +145,10 @@ node X, Ls and the VSS_RF downbond, M2 from X to D with its gate on CAS, CAS wit
 decoupling, and the output network as drawn at the top level (Ld with its loss and its rppd, Cout,
 the 5 ohm series and 2 kohm shunt rppd). Each transistor is a transconductance, a body
 transconductance, an output conductance and a transcapacitance, which makes the drain current lag
-the gate as the channel charge does. The equations are the same as in incalna/model.py, which the
-tests run against the compiled model.
+the gate as the channel charge does. Without the transcapacitance the core fit misses the
+extracted core's Y-parameters by up to 2.5 % at tt, with it by 0.70 % (a scratch refit of the tt
+data of the sign-off run at 407e42d). The equations are the same as in incalna/model.py, which
+the tests run against the compiled model.
 
 Bench model (benches/model.py) fits the model at each corner from block runs:
 
@@ -150,9 +177,7 @@ its 3.8 pF decoupling, and grounding it put the model 0.84 dB high at tt.
 | ff_cold | 8 | 15.05 dB | 14.77 dB | 0.28 dB | 11.32 dB | 70.6 mS | 194 fF | 127 fF | 64.3 mS | 0.72 % |
 
 The model reads 0.2 to 0.3 dB high at every corner. It takes VDD, the choke's far end and the far
-side of the CAS decoupling as AC ground, so the package's VDD and VSS wires are left out. The planted fault of R_delta's halves drawn 11 um long instead of
-7.43 um (tests/faults/r_delta_long.patch) takes the code to 2 at ss_hot. The model's in-band
-minimum there falls to 8.33 dB against the row of 10 dB, while s21_error_db stays at 0.17 dB.
+side of the CAS decoupling as AC ground, so the package's VDD and VSS wires are left out.
 
 ## Calibration logic
 
@@ -179,9 +204,8 @@ stopped low and high, and a release without a clock. It counts output bits that 
 each check. Note that PGOOD must be driven by an assignment at time zero in such a test, because
 the reset is edge-triggered in RTL and a declaration initializer makes no event.
 
-With `signoff sim` at tt (`make logic`), bench logic gives 0 failures in 37 cases and bench reset
-0 unknown outputs in 150 checks. The planted fault tests/faults/trial_bit_kept_on_high.patch
-inverts the SAR decision, and bench logic then fails 35 of the 37 cases.
+Bench logic gives 0 failures in 37 cases and bench reset 0 unknown outputs in 150 checks (`make
+logic` runs both).
 
 ## Ports
 
