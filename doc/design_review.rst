@@ -128,15 +128,16 @@ matters, what we changed and the run or test that now shows it. R15 and R16 belo
      - blocks row model
      - The model holds X with M2's gm and gds and the capacitance at X, and CAS with its
        decoupling. It reads 0.21 to 0.28 dB high.
-     - Row model at every corner.
+     - Row model at every corner, bench model (``signoff run signoff/incalna.toml`` at 407e42d:
+       0.21 to 0.28 dB).
    * - R16
      - A circuit fault cannot move s21_error_db, because the model is fitted again from the same
        operating point.
      - blocks the fault requirement
      - The model prints its own in-band S21 minimum, held by a row of our own, and the fault is
        aimed at that row.
-     - The [[fault]] of tests/faults/r_delta_long.patch on row model_s21_min (8.33 dB at
-       ss_hot).
+     - The [[fault]] of tests/faults/r_delta_long.patch on row model_s21_min, caught in the same
+       run (8.33 dB at ss_hot, under 10 dB at three corners).
    * - R17
      - A substrate-tie ring with one side missing still leaves every N+ area within about 15 um
        of a tie, so that fault fails nothing.
