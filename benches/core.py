@@ -29,14 +29,7 @@ class CoreCorner(trim.Corner):
     """A corner whose decks hold the core alone, not the whole amplifier."""
 
     def head(self, title):
-        return "\n".join([
-            f"lna_core {title} at {self.name}",
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".include {trim.ROOT / 'netlist' / 'coil.spice'}",
-            ".option reltol=1e-4 method=gear",
-            "",
-        ])
+        return self.block_head(title, [trim.ROOT / "netlist" / "coil.spice"])
 
 
 def chord_gm(drive, current, points=CHORD_POINTS):

@@ -9,14 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from incalna import flow_reports  # noqa: E402
-from incalna.flow_reports import ReportError  # noqa: E402
+from incalna import flow_reports, trim  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
 NUM_CORES = 2
 
 
-class FlowError(Exception):
+class FlowError(trim.SimulationError):
     pass
 
 
@@ -58,10 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        figures = main()
-    except (FlowError, ReportError) as failure:
-        print(f"flow: {failure}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    trim.report("flow", main)

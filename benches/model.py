@@ -44,13 +44,7 @@ class BlockCorner(trim.Corner):
     """A corner whose decks hold single blocks, or the compiled model, rather than the amplifier."""
 
     def head(self, title):
-        return "\n".join([
-            f"incalna {title} at {self.name}",
-            f".include {self.header}",
-            f".include {self.netlist}",
-            ".option reltol=1e-4 method=gear",
-            "",
-        ])
+        return self.block_head(title)
 
 
 # OPERATING POINT
@@ -171,16 +165,7 @@ def passive_values(block):
 # COMPILED MODEL
 def model_network(block, values, name="model"):
     """S-parameters of the compiled model with VALUES, 50 ohm ports."""
-    body = model.model_card("lna", values) + f"""
-NLNA RFIN RFOUT lna
-VP1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
-VP2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
-.control
-sp lin 41 3e9 5e9
-let Rbase = 50
-wrs2p {name}.s2p
-.endc
-"""
+    body = model.model_card("lna", values) + "\nNLNA RFIN RFOUT lna\n" + block.sp_ports(name, 41, 3e9, 5e9)
     block.run(name, body)
     return measure.load_network(block.work / f"{name}.s2p")
 

@@ -21,16 +21,7 @@ GATE_FEEDS = (
 
 def s_parameters(corner, code, name):
     """S-parameters from 0.1 to 20 GHz in 50 MHz steps with the code held and the sensor down."""
-    body = corner.levels(code, pd=1) + f"""
-* PORTS
-VP1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
-VP2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
-.control
-sp lin 399 0.1e9 20e9
-let Rbase = 50
-wrs2p {name}.s2p
-.endc
-"""
+    body = corner.levels(code, pd=1) + corner.sp_ports(name, 399, 0.1e9, 20e9)
     corner.run(name, body)
     return measure.load_network(corner.work / f"{name}.s2p")
 

@@ -3,6 +3,8 @@ import math
 import re
 from pathlib import Path
 
+from incalna.measure import MeasureError
+
 PLATFORM = "ihp-sg13g2"
 DESIGN = "sar_logic"
 VARIANT = "base"
@@ -12,7 +14,7 @@ AGREEMENT_NS = 1e-3    # the corner report has four decimals, the metrics full p
 CHECKS = {"max": "setup", "min": "hold"}
 
 
-class ReportError(Exception):
+class ReportError(MeasureError):
     pass
 
 

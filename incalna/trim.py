@@ -95,6 +95,30 @@ class Corner:
             "",
         ])
 
+    def block_head(self, title, includes=()):
+        """Head of a deck that holds single blocks rather than the whole amplifier."""
+        return "\n".join([
+            f"incalna {title} at {self.name}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            *(f".include {path}" for path in includes),
+            ".option reltol=1e-4 method=gear",
+            "",
+        ])
+
+    def sp_ports(self, name, points, start, stop):
+        """Port sources on RFIN and RFOUT and an sp sweep written to NAME.s2p."""
+        return f"""
+* PORTS
+VP1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
+VP2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
+.control
+sp lin {points} {start:g} {stop:g}
+let Rbase = 50
+wrs2p {name}.s2p
+.endc
+"""
+
     def levels(self, code, pd, sel_hi=0, track_lo=0, track_hi=0, strobe=0):
         """Static control levels, through the logic's output resistance."""
         values = {f"CODE{bit}": (code >> bit) & 1 for bit in range(BITS)}
