@@ -109,8 +109,10 @@ folder of the same run (build/signoff/incalna/spec). The drawn core is in doc/ln
 ![The drawn core](doc/lna_core_layout.png)
 
 Each bench prints its CPU seconds: rf about 38 s a corner, cal about 88 s a run (13 runs), iip3
-about 265 s at tt, model about 34 s a corner. CI (`.ci/run` on a clean clone, 8 cores, empty HOME) took 7 min 19 s of wall time,
-of which `signoff run` on signoff/incalna.toml took about 6 min and on signoff/lna_core.toml 20 s.
+about 265 s at tt, model about 34 s a corner, and flow about 46 s of wall time on two cores. CI
+(`.ci/run` on a clean clone of 158d72e, 8 cores, empty HOME) took 7 min 47 s of wall time, of which
+`signoff run` on signoff/incalna.toml took about 6.5 min (faults 97 s) and on
+signoff/lna_core.toml about 20 s. It gave the same figures as the run at 407e42d.
 
 Bench flow runs the stock OpenROAD flow on sar_logic for the kit's standard cells, at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate and the 10 MHz clock,
