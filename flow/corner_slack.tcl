@@ -1,6 +1,6 @@
 # WORST SLACK BY CORNER
 # The flow's own metrics give only the worst over all corners, so each corner's
-# setup and hold tables are written as well, from the same session and parasitics.
+# setup and hold tables are written as well, in the same OpenROAD run with the same parasitics.
 set report $::env(REPORTS_DIR)/6_corner_slack.rpt
 close [open $report w]
 foreach corner $::env(CORNERS) {
