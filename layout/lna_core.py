@@ -172,6 +172,15 @@ class Island:
                 inner.append(self.contacted_strip(k, inner_span))
         return outer, inner
 
+    def device_half(self, outer_span, inner_span, bar_ys, dummy_contact):
+        """Strips, gate bars and both end dummies of one half of a split device."""
+        outer, inner = self.alternate_strips(outer_span, inner_span)
+        for y in bar_ys:
+            self.gate_bar(1, self.fingers - 2, y)
+        for j in (0, self.fingers - 1):
+            self.dummy_to_ring(j, dummy_contact)
+        return outer, inner
+
     def gate_bar(self, first, last, y):
         """Poly bar over gates first..last with a contact on each gate, bottom edge at y."""
         for j in range(first, last + 1):
@@ -220,13 +229,9 @@ ring_right = m1_right.right + 1.65
 # finger whose outer strip is S as well, so the dummy is shorted.
 s_cuts, x1_cuts = [], []
 for half in (m1_left, m1_right):
-    outer, inner = half.alternate_strips(S_SPAN, X1_SPAN)
+    outer, inner = half.device_half(S_SPAN, X1_SPAN, (gate_bar_low, gate_bar_high), ring_bottom_contact)
     s_cuts += outer
     x1_cuts += inner
-    half.gate_bar(1, M1_FINGERS, gate_bar_low)
-    half.gate_bar(1, M1_FINGERS, gate_bar_high)
-    for j in (0, M1_FINGERS + 1):
-        half.dummy_to_ring(j, ring_bottom_contact)
 
 # G: Metal1 bars on both ends of the fingers, joined by a narrow strap at the
 # outer end of each half. A short Metal2 bar joins the halves under the centre
@@ -317,12 +322,9 @@ label("m2", "RD", rd_x1, row2_top + 0.05, rd_x2, row2_top + 0.55)
 # Strips alternate X and D with X at both ends and on the dummies' outer strips.
 x2_cuts, d_cuts = [], []
 for half in (m2_left, m2_right):
-    outer, inner = half.alternate_strips(X2_SPAN, D_SPAN)
+    outer, inner = half.device_half(X2_SPAN, D_SPAN, (cas_bar,), ring_top_contact)
     x2_cuts += outer
     d_cuts += inner
-    half.gate_bar(1, M2_FINGERS, cas_bar)
-    for j in (0, M2_FINGERS + 1):
-        half.dummy_to_ring(j, ring_top_contact)
 replica.gate_bar(1, 1, cas_bar)
 for j in (0, 2):
     replica.dummy_to_ring(j, ring_top_contact)
