@@ -6,9 +6,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from incalna import logic  # noqa: E402
+from incalna import logic, trim  # noqa: E402
 from incalna.measure import MeasureError  # noqa: E402
-from incalna.trim import FATAL, SimulationError, cpu_seconds  # noqa: E402
+from incalna.trim import SimulationError, cpu_seconds  # noqa: E402
 
 LIBRARY = ROOT / "build" / "cosim" / "sar_logic_cosim.so"
 SOURCES = [ROOT / "rtl" / "sar_logic.sv", ROOT / "rtl" / "sar_logic_cosim.sv"]
@@ -97,15 +97,7 @@ wrdata {case.name}.txt {waves}
 
 
 def simulate(case, vdd, work):
-    (work / f"{case.name}.sp").write_text(deck(case, vdd))
-    result = subprocess.run(["ngspice", "-b", f"{case.name}.sp"], cwd=work,
-                            capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    (work / f"{case.name}.log").write_text(output)
-    fatal = FATAL.search(output)
-    if result.returncode != 0 or fatal:
-        line = fatal.group(0) if fatal else f"exit code {result.returncode}"
-        raise SimulationError(f"{case.name}: ngspice failed ({line}); see {case.name}.log")
+    trim.run_deck(work, case.name, deck(case, vdd), timeout=600)
     return logic.read_waves(work / f"{case.name}.txt")
 
 

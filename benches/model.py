@@ -92,35 +92,6 @@ def core_admittances(block, volts):
 
 
 # PASSIVES
-def passive_admittances(block, parts):
-    """Y11 and Y12 of each part alone at PASSIVE_HZ, its bulk on ground."""
-    lines = ["* PARTS ALONE"]
-    for k, (path, name, _) in enumerate(parts):
-        # by position, because a far end may share its net with the bulk (XRSH to VSS)
-        terminals, cell, parameters = trim.instance(path, name)
-        nodes = [f"N{k}", f"F{k}"] + ["0"] * (len(terminals) - 2)
-        lines += [" ".join([f"X{k}", *nodes, cell, parameters]),
-                  f"VN{k} N{k} 0 dc 0 ac 1", f"VF{k} F{k} 0 dc 0 ac 0"]
-    control = [".control", f"ac lin 1 {PASSIVE_HZ:g} {PASSIVE_HZ:g}"]
-    control += [f"print real(-i(vn{k})) imag(-i(vn{k}))" for k in range(len(parts))]
-    for k in range(len(parts)):
-        control += [f"alter vn{k} acmag = 0", f"alter vf{k} acmag = 1"]
-    control.append(f"ac lin 1 {PASSIVE_HZ:g} {PASSIVE_HZ:g}")
-    control += [f"print real(-i(vn{k})) imag(-i(vn{k}))" for k in range(len(parts))]
-    control.append(".endc")
-    output = block.run("passives", "\n".join(lines + control) + "\n")
-
-    result = []
-    for k in range(len(parts)):
-        real = re.findall(rf"^real\(-i\(vn{k}\)\)\s*=\s*(\S+)", output, re.MULTILINE)
-        imag = re.findall(rf"^imag\(-i\(vn{k}\)\)\s*=\s*(\S+)", output, re.MULTILINE)
-        if len(real) != 2 or len(imag) != 2:
-            raise trim.SimulationError(f"passives: no Y-parameters of {parts[k][1]} in the output")
-        y_near, y_mutual = (complex(float(r), float(i)) for r, i in zip(real, imag))
-        result.append((y_near, y_mutual))
-    return result
-
-
 def netlist_values():
     """Coils, package downbond and wire loads, read from the netlists."""
     loss = re.search(r"^R1\s+\S+\s+\S+\s+\{([0-9.eE+-]+)\*l\}", COIL.read_text(), re.MULTILINE)
@@ -149,7 +120,9 @@ def passive_values(block):
     parts = RESISTORS + CAPACITORS
     values = {}
     bulk = {"g": 0.0, "d": 0.0}
-    for (path, name, key), (y_near, y_mutual) in zip(parts, passive_admittances(block, parts)):
+    admittances = trim.part_admittances(block, "passives", [(path, name, 0) for path, name, _ in parts],
+                                        PASSIVE_HZ)
+    for (path, name, key), (y_near, y_mutual) in zip(parts, admittances):
         if (path, name, key) in CAPACITORS:
             values[key] = model.capacitor(y_near, y_mutual, PASSIVE_HZ)
             continue

@@ -45,33 +45,16 @@ wrdata noise.txt inoise_spectrum
 
 def feed_admittances(corner):
     """Each gate feed alone at R_IN_HZ and the corner: its far node and its Y-parameters from G."""
-    lines, far_nodes = ["* GATE FEEDS ALONE"], []
-    for index, (path, name) in enumerate(GATE_FEEDS):
+    parts, far_nodes = [], []
+    for path, name in GATE_FEEDS:
         terminals = trim.instance(path, name)[0]
         if GATE not in terminals[:2]:
             raise trim.SimulationError(f"{name} in {path.name} does not touch {GATE}")
-        # N is the gate's side of the copy and F the other, and a bulk terminal goes to ground
-        far = terminals[1] if terminals[0] == GATE else terminals[0]
-        far_nodes.append(far)
-        nodes = {GATE: f"N{index}", far: f"F{index}", **{bulk: "0" for bulk in terminals[2:]}}
-        lines += [trim.copy_instance(path, name, nodes, label=f"X{index}"),
-                  f"VN{index} N{index} 0 dc 0 ac 1", f"VF{index} F{index} 0 dc 0 ac 0"]
-    indices = range(len(GATE_FEEDS))
-    # first run drives each near side, the second each far side
-    control = [".control", f"ac lin 1 {R_IN_HZ:g} {R_IN_HZ:g}"]
-    for index in indices:
-        control += [f"let yn{index}r = real(-i(vn{index}))", f"let yn{index}i = imag(-i(vn{index}))",
-                    f"print yn{index}r yn{index}i", f"alter vn{index} acmag = 0",
-                    f"alter vf{index} acmag = 1"]
-    control.append(f"ac lin 1 {R_IN_HZ:g} {R_IN_HZ:g}")
-    for index in indices:
-        control += [f"let yf{index}r = real(-i(vn{index}))", f"let yf{index}i = imag(-i(vn{index}))",
-                    f"print yf{index}r yf{index}i"]
-    control.append(".endc")
-    output = corner.run("feeds", "\n".join(lines + control) + "\n")
-    value = lambda key: trim.figure(output, key)  # noqa: E731
-    return [(far, complex(value(f"yn{i}r"), value(f"yn{i}i")), complex(value(f"yf{i}r"), value(f"yf{i}i")))
-            for i, far in zip(indices, far_nodes)]
+        near = terminals.index(GATE)
+        far_nodes.append(terminals[1 - near])
+        parts.append((path, name, near))
+    admittances = trim.part_admittances(corner, "feeds", parts, R_IN_HZ)
+    return [(far, y_near, y_far) for far, (y_near, y_far) in zip(far_nodes, admittances)]
 
 
 def input_resistance(corner, code, name, feeds):

@@ -57,18 +57,7 @@ class Corner:
 
     def run(self, name, body):
         """Write deck NAME.sp around BODY, run ngspice on it and return its output."""
-        deck = self.work / f"{name}.sp"
-        deck.write_text(self.head(name) + body + "\n.end\n")
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=self.work, capture_output=True, text=True
-        )
-        output = result.stdout + result.stderr
-        (self.work / f"{name}.log").write_text(output)
-        fatal = FATAL.search(output)
-        if result.returncode != 0 or fatal:
-            line = fatal.group(0) if fatal else f"exit code {result.returncode}"
-            raise SimulationError(f"{name}: ngspice failed ({line}); see {name}.log")
-        return output
+        return run_deck(self.work, name, self.head(name) + body + "\n.end\n")
 
     def head(self, title):
         return "\n".join([
@@ -124,6 +113,50 @@ wrs2p {name}.s2p
         values = {f"CODE{bit}": (code >> bit) & 1 for bit in range(BITS)}
         values.update(PD=pd, SEL_HI=sel_hi, TRACK_LO=track_lo, TRACK_HI=track_hi, STROBE=strobe)
         return drivers("CONTROL LEVELS", {node: "{vdd}" if level else "0" for node, level in values.items()})
+
+
+def run_deck(work, name, text, timeout=None):
+    """Write deck NAME.sp in WORK, run ngspice on it and return its output, which NAME.log keeps."""
+    (work / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True,
+                            text=True, timeout=timeout)
+    output = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(output)
+    fatal = FATAL.search(output)
+    if result.returncode != 0 or fatal:
+        line = fatal.group(0) if fatal else f"exit code {result.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({line}); see {name}.log")
+    return output
+
+
+def part_admittances(corner, name, parts, frequency):
+    """Y-parameters of two-terminal parts, each alone at FREQUENCY and the corner.
+
+    PARTS holds (file, instance, near), where near (0 or 1) names the terminal driven first. Any
+    further terminal (a bulk) goes to ground. Each part gives (Y11, Y12) from its near side.
+    """
+    lines = ["* PARTS ALONE"]
+    for k, (path, label, near) in enumerate(parts):
+        # by position, because a far end may share its net with the bulk (XRSH to VSS)
+        terminals, cell, parameters = instance(path, label)
+        nodes = [f"N{k}", f"F{k}"] if near == 0 else [f"F{k}", f"N{k}"]
+        nodes += ["0"] * (len(terminals) - 2)
+        lines += [" ".join([f"X{k}", *nodes, cell, parameters]),
+                  f"VN{k} N{k} 0 dc 0 ac 1", f"VF{k} F{k} 0 dc 0 ac 0"]
+    # first run drives each near side, the second each far side
+    control = [".control"]
+    for side in ("n", "f"):
+        control.append(f"ac lin 1 {frequency:g} {frequency:g}")
+        for k in range(len(parts)):
+            control += [f"let y{side}{k}r = real(-i(vn{k}))", f"let y{side}{k}i = imag(-i(vn{k}))",
+                        f"print y{side}{k}r y{side}{k}i"]
+            if side == "n":
+                control += [f"alter vn{k} acmag = 0", f"alter vf{k} acmag = 1"]
+    control.append(".endc")
+    output = corner.run(name, "\n".join(lines + control) + "\n")
+    value = lambda key: figure(output, key)  # noqa: E731
+    return [(complex(value(f"yn{k}r"), value(f"yn{k}i")), complex(value(f"yf{k}r"), value(f"yf{k}i")))
+            for k in range(len(parts))]
 
 
 def drivers(title, sources):
