@@ -110,14 +110,14 @@ folder of the same run (build/signoff/incalna/spec). The drawn core is in doc/ln
 
 Each bench prints its CPU seconds: rf about 38 s a corner, cal about 88 s a run (13 runs), iip3
 about 265 s at tt, model about 34 s a corner, and flow about 46 s of wall time on two cores. CI
-(`.ci/run` on a clean clone of 158d72e, 8 cores, empty HOME) took 7 min 47 s of wall time, of which
-`signoff run` on signoff/incalna.toml took about 6.5 min (faults 97 s) and on
+(`.ci/run` on a clean clone of 75e255a, 8 cores, empty HOME) took 7 min 44 s of wall time, of which
+`signoff run` on signoff/incalna.toml took about 6.5 min (faults 96 s) and on
 signoff/lna_core.toml about 20 s. It gave the same figures as the run at 407e42d.
 
 Bench flow runs the stock OpenROAD flow on sar_logic for the kit's standard cells, at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate and the 10 MHz clock,
-and reads the router's violation count and each corner's worst slack from the flow's reports. It
-leaves 0 route violations, 49.01 ns of setup slack (slow, at the outputs, which must settle within
+and reads the router's violation count and each corner's worst slack from the flow's reports. In
+the run at 407e42d it leaves 0 route violations, 49.01 ns of setup slack (slow, at the outputs, which must settle within
 half a cycle) and 0.122 ns of hold slack (fast), and takes about 46 s on two cores. Its constraints
 are in flow/constraint.sdc. CMP is taken as settled 40 ns after the edge that fires STROBE, and
 PGOOD as asynchronous, because it only clears the synchroniser.
@@ -206,8 +206,8 @@ stopped low and high, and a release without a clock. It counts output bits that 
 each check. Note that PGOOD must be driven by an assignment at time zero in such a test, because
 the reset is edge-triggered in RTL and a declaration initializer makes no event.
 
-Bench logic gives 0 failures in 37 cases and bench reset 0 unknown outputs in 150 checks (`make
-logic` runs both).
+In the run at 407e42d bench logic gives 0 failures in 37 cases and bench reset 0 unknown outputs
+in 150 checks (`make logic` runs both).
 
 ## Ports
 
