@@ -7,7 +7,7 @@ SIM := signoff sim $(CONFIG)
 # WHOLE CIRCUIT AT TYPICAL
 all: gds table
 
-table: venv cosim
+table: venv cosim gds model
 	$(SIM) rf --corner tt
 	$(SIM) cal --corner tt --samples 0
 	@cat build/signoff/incalna.sim.cal/spec/table.md 2>/dev/null || true
@@ -57,13 +57,14 @@ sizing: venv
 # and run folder are copied to build/crossings before the next run starts.
 CROSSING_CONFIG := crossings/incalna.toml
 CROSSINGS := ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := rf cal margin
 CROSSING_DIR := build/crossings
 
-crossings: venv cosim gds
+crossings: venv cosim gds model
 	rm -rf $(CROSSING_DIR)
 	mkdir -p $(CROSSING_DIR)/runs
 	for corner in $(CROSSINGS); do \
-		for bench in rf cal; do \
+		for bench in $(CROSSING_BENCHES); do \
 			options=; [ $$bench = cal ] && options="--samples 0"; \
 			{ signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner $$options 2>&1; \
 				echo "signoff sim exit status $$?"; } | tee $(CROSSING_DIR)/$${bench}_$$corner.log; \

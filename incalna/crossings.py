@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-BENCHES = ("rf", "cal")
+BENCHES = ("rf", "cal", "margin")
 STATUS = re.compile(r"^signoff sim exit status (\d+)\s*$", re.MULTILINE)
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)=(\S+)$")
 MISSED = re.compile(r"^row \S+, missed on ", re.MULTILINE)
@@ -31,7 +31,7 @@ ROWS = (
     Row("rf", "code", "Code (rf)", form="code"),
     Row("rf", "rd_min_v", "RD least", "V"),
     Row("rf", "rd_max_v", "RD most", "V"),
-    Row("rf", "gm_error_pct", "gm error", "%", ".3g"),
+    Row("rf", "gm_error_pct", "gm error", "%", ".3g", minimum=-2, maximum=2),
     Row("rf", "nf_max_db", "NF worst", "dB", maximum=5),
     Row("rf", "s11_max_db", "S11 worst", "dB", maximum=-7),
     Row("rf", "s21_min_db", "S21 worst", "dB", minimum=10),
@@ -41,6 +41,9 @@ ROWS = (
     Row("cal", "idd_ma", "IDD", "mA", maximum=9, judged=False),
     Row("cal", "code", "Code (cal)", form="code"),
     Row("cal", "tran_gain_db", "Tone gain at 4 GHz", "dB", minimum=10),
+    Row("margin", "code_vref_low", "Code, VREF 1 % low", form="code"),
+    Row("margin", "code_vref_high", "Code, VREF 1 % high", form="code"),
+    Row("margin", "code_margin_steps", "Code margin", "steps", ".4g", minimum=2),
 )
 
 
@@ -177,7 +180,7 @@ def tabulate(folder, corners):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Tabulate the rf and cal runs at the range crossings.")
+    parser = argparse.ArgumentParser(description="Tabulate the bench runs at the range crossings.")
     parser.add_argument("folder", type=Path)
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--commit", default="")

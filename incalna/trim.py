@@ -40,6 +40,8 @@ class Corner:
     vdd: float
     temp: float
     vss_wire: str = ""    # package VSS inductance, when not the package's nominal
+    vref: float | None = None    # VREF in volts, when not the corner's
+    deck_prefix: str = ""    # keeps the decks of several runs in one folder apart
 
     @classmethod
     def from_environment(cls):
@@ -57,6 +59,7 @@ class Corner:
 
     def run(self, name, body):
         """Write deck NAME.sp around BODY, run ngspice on it and return its output."""
+        name = self.deck_prefix + name
         return run_deck(self.work, name, self.head(name) + body + "\n.end\n")
 
     def head(self, title):
@@ -74,7 +77,7 @@ class Corner:
             "* SUPPLY AND REFERENCE",
             "VBOARD BOARD_VDD 0 {vdd}",
             "XPKG BOARD_VDD VDD VSS VSS_RF package" + (f" lvss={self.vss_wire}" if self.vss_wire else ""),
-            "VVREF VREF_SOURCE 0 {vref}",
+            "VVREF VREF_SOURCE 0 " + ("{vref}" if self.vref is None else f"{self.vref:.6g}"),
             "RVREF VREF_SOURCE VREF 1k",
             "",
             "XDUT RFIN RFOUT VDD VSS VSS_RF VREF CODE4 CODE3 CODE2 CODE1 CODE0",

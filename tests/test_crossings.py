@@ -27,7 +27,7 @@ def test_figures_are_read_with_their_sign():
     assert run.fault is None
     assert run.figures["s11_max_db"] == pytest.approx(-7.8926)
     assert run.figures["r_in_eq_ohm"] == pytest.approx(45.864)
-    assert run.figures["gm_error_pct"] == pytest.approx(-3.5694)
+    assert run.figures["gm_error_pct"] == pytest.approx(-1.4082)
     assert run.figures["code"] == 17
 
 
@@ -43,6 +43,10 @@ def test_known_answer():
     assert cells(table, "Settling")[3] == "7"
     assert cells(table, "IDD")[2:] == ["≤ 9 (tt)", "8.413"]
     assert cells(table, "Tone gain at 4 GHz")[3] == "12.32"
+    assert cells(table, "gm error")[2:] == ["≥ -2 ≤ 2", "-1.41"]
+    assert cells(table, "Code, VREF 1 % low")[3] == "27 (11011)"
+    assert cells(table, "Code, VREF 1 % high")[3] == "25 (11001)"
+    assert cells(table, "Code margin")[1:] == ["steps", "≥ 2", "4"]
 
 
 def test_main_writes_the_table_and_passes(tmp_path, capsys):
@@ -61,14 +65,16 @@ def test_misses_are_marked_in_their_own_column(corners):
     assert failures == []
     poor = 3 + corners.index("poor")
     good = 3 + corners.index("good")
-    for label in ("NF worst", "S21 worst", "mu least", "Gate input resistance", "Settling",
-                  "Tone gain at 4 GHz"):
+    for label in ("gm error", "NF worst", "S21 worst", "mu least", "Gate input resistance", "Settling",
+                  "Tone gain at 4 GHz", "Code margin"):
         assert cells(table, label)[poor].endswith("MISS"), label
         assert not cells(table, label)[good].endswith("MISS"), label
     assert cells(table, "mu least")[poor] == "0.9987 MISS"
+    assert cells(table, "gm error")[poor] == "-3.57 MISS"
+    assert cells(table, "Code margin")[poor] == "1 MISS"
     assert sorted(misses) == sorted(f"{figure} at poor" for figure in (
-        "rf.nf_max_db", "rf.s21_min_db", "rf.mu_min", "rf.r_in_eq_ohm", "cal.settle_cycles",
-        "cal.tran_gain_db"))
+        "rf.gm_error_pct", "rf.nf_max_db", "rf.s21_min_db", "rf.mu_min", "rf.r_in_eq_ohm",
+        "cal.settle_cycles", "cal.tran_gain_db", "margin.code_margin_steps"))
 
 
 def test_typical_only_row_is_printed_not_judged():
@@ -85,10 +91,13 @@ def test_code_at_a_rail_is_shown_in_binary():
 @pytest.mark.parametrize("figure, value, miss", [
     ("s11_max_db", -7.1, False), ("s11_max_db", -6.9, True), ("s11_max_db", 7.5, True),
     ("s21_min_db", 10.2, False), ("s21_min_db", 9.8, True), ("s21_min_db", -12.0, True),
+    ("gm_error_pct", -1.9, False), ("gm_error_pct", -2.1, True),
+    ("gm_error_pct", 1.9, False), ("gm_error_pct", 2.1, True),
+    ("code_margin_steps", 2, False), ("code_margin_steps", 1, True), ("code_margin_steps", 0, True),
 ])
 def test_limit_sides(figure, value, miss):
     row = next(row for row in crossings.ROWS if row.figure == figure)
-    run = crossings.Run("rf", "x", f"rf x: {figure}={value}\nsignoff sim exit status 0\n")
+    run = crossings.Run(row.bench, "x", f"{row.bench} x: {figure}={value}\nsignoff sim exit status 0\n")
     text, missed, failed = crossings.judge(row, run)
     assert (missed, failed) == (miss, False)
 
@@ -102,10 +111,14 @@ def test_limit_sides(figure, value, miss):
     ("crashed", "rf", "RUN FAILED (2)"),
     ("failed", "cal", "RUN UNFINISHED"),
     ("absent", "rf", "NO LOG"),
+    ("missing", "margin", "NO FIGURE"),
+    ("garbled", "margin", "GARBLED LINE"),
+    ("failed", "margin", "RUN FAILED"),
+    ("absent", "margin", "NO LOG"),
 ])
 def test_failures_fail(corner, bench, cell):
     table, _, failures = crossings.tabulate(CASES, ["good", corner])
-    label = "Gate input resistance" if bench == "rf" else "Settling"
+    label = {"rf": "Gate input resistance", "cal": "Settling", "margin": "Code margin"}[bench]
     assert cells(table, label)[4] == cell
     assert cells(table, label)[3] not in ("NO FIGURE", "GARBLED LINE")
     assert any(failure.startswith(bench) and f"at {corner}:" in failure for failure in failures)
@@ -126,8 +139,10 @@ def test_failed_run_keeps_the_message():
 
 def test_missing_figure_fails_only_that_cell():
     table, _, failures = crossings.tabulate(CASES, ["missing"])
-    assert failures == ["rf.r_in_eq_ohm at missing: no figure"]
+    assert failures == ["rf.r_in_eq_ohm at missing: no figure",
+                        "margin.code_margin_steps at missing: no figure"]
     assert cells(table, "S21 worst")[3] == "11.12"
+    assert cells(table, "Code, VREF 1 % high")[3] == "25 (11001)"
 
 
 def test_figures_printed_twice_fail():
@@ -150,8 +165,26 @@ def test_main_fails_after_writing_the_table(tmp_path, capsys):
     assert "failed: rf at garbled: garbled line: s11_max_db=-7.89 26" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("broken, line", [
+    ("absent", "failed: margin at good: no log"),
+    ("garbled", "failed: margin at good: garbled line: code_margin_steps="),
+])
+def test_broken_margin_log_fails_main(tmp_path, capsys, broken, line):
+    for log in CASES.glob("*_good.log"):
+        shutil.copy(log, tmp_path)
+    (tmp_path / "margin_good.log").unlink()
+    if broken == "garbled":
+        text = (CASES / "margin_garbled.log").read_text().replace("garbled", "good")
+        (tmp_path / "margin_good.log").write_text(text)
+    assert crossings.main([str(tmp_path), "good"]) == 1
+    assert line in capsys.readouterr().out
+    assert cells((tmp_path / "crossings.rst").read_text(), "Code margin")[3] in ("NO LOG", "GARBLED LINE")
+
+
 def test_misses_alone_pass(tmp_path, capsys):
     for log in CASES.glob("*_poor.log"):
         shutil.copy(log, tmp_path)
     assert crossings.main([str(tmp_path), "poor"]) == 0
-    assert "missed: rf.s21_min_db at poor" in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert "missed: rf.s21_min_db at poor" in output
+    assert "missed: margin.code_margin_steps at poor" in output

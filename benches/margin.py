@@ -1,0 +1,60 @@
+import dataclasses
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from incalna import trim  # noqa: E402
+
+TOP_CODE = 2 ** trim.BITS - 1
+VREF_SPREAD = 0.01
+SIDES = (("low", 1 - VREF_SPREAD), ("high", 1 + VREF_SPREAD))
+
+
+def corner_vref():
+    text = os.environ.get("SIGNOFF_VREF")
+    if text is None:
+        raise trim.SimulationError("sign-off variable 'SIGNOFF_VREF' is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise trim.SimulationError(f"SIGNOFF_VREF {text!r} is not a number") from None
+
+
+def rail_margin(codes):
+    """Fewest DAC steps between any of CODES and the nearer rail."""
+    steps = []
+    for code in codes:
+        if code != int(code) or not 0 <= code <= TOP_CODE:
+            raise trim.SimulationError(f"code {code} is not a DAC code")
+        steps.append(min(code, TOP_CODE - code))
+    if not steps:
+        raise trim.SimulationError("no code to judge")
+    return min(steps)
+
+
+def main():
+    corner = trim.Corner.from_environment()
+    vref = corner_vref()
+
+    # ONE TRIM SEARCH AT EACH END OF VREF
+    figures = {}
+    for side, scale in SIDES:
+        run = dataclasses.replace(corner, vref=scale * vref, deck_prefix=f"vref_{side}_")
+        code, trials = trim.search(run)
+        for bit, trial, levels in trials:
+            print(f"vref {run.vref:.4f} bit {bit} trial {trial:05b}: hold_lo {levels['hold_lo']:.4f} "
+                  f"hold_hi {levels['hold_hi']:.4f} cmp {int(levels['high'])}")
+        figures[f"vref_{side}_v"] = run.vref
+        figures[f"code_vref_{side}"] = code
+
+    return {
+        **figures,
+        "code_margin_steps": rail_margin([figures["code_vref_low"], figures["code_vref_high"]]),
+        "cpu_s": trim.cpu_seconds(),
+    }
+
+
+if __name__ == "__main__":
+    trim.report("margin", main)
