@@ -53,9 +53,12 @@ RPD PD_OUT PD 200
 CDONE DONE 0 5f
 CCMP CMP 0 5f
 
+* SAVED VECTORS
+* XLS carries M1's source current, and MR's too while PD is low, because MR's source sits on S.
+.save v(RF_SOURCE) v(RFOUT) v(PGOOD_PIN) v(DONE) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
++ v(xdut.hold_lo) v(xdut.hold_hi) i(VBOARD) l.xdut.xls.l1#branch
+
 * MEASURES
-.meas tran t_pgood when v(PGOOD_PIN)={vdd/2} rise=1
-.meas tran t_done when v(DONE)={vdd/2} rise=1
 .meas tran idd_a avg i(VBOARD) from=5.3u to=5.5u
 .meas tran code4_v find v(CODE4) at=5.52u
 .meas tran code3_v find v(CODE3) at=5.52u
@@ -68,6 +71,7 @@ tran 0.5n 5.52u
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(RF_SOURCE) v(RFOUT)
+wrdata settling.txt v(PGOOD_PIN) v(DONE) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) l.xdut.xls.l1#branch
 wrdata calibration.txt v(PGOOD_PIN) v(DONE) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(xdut.hold_lo) v(xdut.hold_hi) i(VBOARD)
 rusage cputime
 .endc

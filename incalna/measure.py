@@ -194,6 +194,17 @@ def logged_value(log, name):
     return float(matches[-1])
 
 
+def measured_value(log, name):
+    """Value of the measure NAME, failing if ngspice reported that measure as failed anywhere.
+
+    A failed measure keeps the value of an earlier run, so a value in the log alone proves nothing.
+    """
+    failure = rf"(?im)^.*\b{name}\b.*\bfailed\b|^\s*error: measure\s+{name}\b"
+    if re.search(failure, log):
+        raise MeasureError(f"measure {name} failed")
+    return logged_value(log, name)
+
+
 def read_columns(path, count):
     """Columns of a wrdata table written with wr_singlescale and wr_vecnames."""
     path = Path(path)
