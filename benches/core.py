@@ -90,6 +90,7 @@ IBIAS VDD BIAS {bias_amps:.6g}
 * SOURCE DEGENERATION
 {trim.copy_instance(TOP, "XLS", {"VSS_RF": "S_SENSE"})}
 VSENSE S_SENSE VSS_RF 0
+{trim.copy_instance(TOP, "XRSB", {"VSS": "0"})}
 LRF VSS_RF VSS_RF_WIRE {VSS_RF_WIRE}
 RRF VSS_RF_WIRE 0 0.05
 
@@ -102,18 +103,22 @@ RLOAD RFOUT 0 50
 {trim.copy_instance(MIRROR, "XCC", {"VSS": "0"})}
 
 * RG is held at M1's gate bias, which is the replica's LO phase
-XDUT G S D CAS GATE_SOURCE RD BIAS VSS_RF lna_core
+XDUT G S D CAS GATE_SOURCE RD BIAS SB VSS_RF lna_core
 """
 
 
 def sweep(corner, name, gate_volts, bias_amps, start, stop, extra=""):
-    """Gate sweep: gate drive, M1's gate-source voltage and current, replica drive and current."""
+    """Gate sweep: gate drive, M1's gate-source voltage and current, replica drive and current.
+
+    MR's source is M1's own S, so the coil carries both devices and M1's share is the coil's
+    current less the replica's.
+    """
     body = core_circuit(gate_volts, bias_amps) + f"""
 .control
 dc VGATE {start:.6f} {stop:.6f} {SWEEP_STEP_V:g}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(g)-v(s) i(vsense) v(gate_source)-v(vss_rf) i(vrd)
+wrdata {name}.txt v(g)-v(s) i(vsense)+i(vrd) v(gate_source)-v(s) i(vrd)
 {extra}.endc
 """
     output = corner.run(name, body)

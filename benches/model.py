@@ -67,7 +67,7 @@ def core_admittances(block, volts):
     """Four-port Y-parameters of the extracted core on G, S, D and CAS, held at VOLTS."""
     lines = ["* CORE AT ITS OPERATING POINT"]
     lines += [f"V{node} {node} 0 dc {volts[node]:.7f} ac 0" for node in CORE_NODES]
-    lines.append("XDUT G S D CAS RG RD BIAS 0 lna_core")
+    lines.append("XDUT G S D CAS RG RD BIAS 0 0 lna_core")
     currents = " ".join(f"i(v{port.lower()})" for port in CORE_PORTS)
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for k, port in enumerate(CORE_PORTS):

@@ -97,6 +97,7 @@ IGATE 0 xdut.g dc 0 ac 1u
 .control
 op
 print l.xdut.xls.l1#branch v(xdut.bias) v(xdut.xsensor.bias_hi) @n.xdut.xsensor.xds.nsg13_lv_pmos[ids]
+print v(xdut.g) v(xdut.bias_mid)
 ac lin 1 {GM_HZ:g} {GM_HZ:g}
 let gm = real(l.xdut.xls.l1#branch / (v(xdut.g) - v(xdut.s)))
 print gm
@@ -113,6 +114,8 @@ print gm
         "gm_m1_ms": 1e3 * gm,
         "gm_target_ms": 1e3 * target,
         "gm_error_pct": 100 * (gm / target - 1),
+        # M1's gate leakage across the choke, which puts G under the centre of the replica's chord
+        "gate_drop_mv": 1e3 * (value("v(xdut.bias_mid)") - value("v(xdut.g)")),
     }
 
 

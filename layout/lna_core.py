@@ -14,12 +14,14 @@ WIDE_VIA_PITCH = 0.48
 GRID = 0.005
 
 # FLOORPLAN
-ROW1_Y = 0.0                # 4 um fingers: M1, MR, MB
+ROW1_Y = 0.0                # 4 um fingers: M1 with MR at its centre
 ROW1_W = 4.0
-ROW2_Y = 5.4                # 7 um fingers: M2, MRC
+ROW2_Y = 5.4                # 7 um fingers: M2, MRC; MB (4 um) at the left end
 ROW2_W = 7.0
-ISLAND_GAP = 0.6            # between the M1 halves and the centre island
+ROW2_GAP = 1.365            # between MRC and the M2 halves
+MB_GAP = 1.5                # between MB and the left M2 half
 M1_FINGERS = 32             # each half
+MR_FINGERS = 2
 M2_FINGERS = 16             # each half
 
 # Sides of the tie ring that carry ptap1 cells
@@ -143,8 +145,8 @@ class Island:
         for y in centres:
             rect("via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
-    def contacted_strip(self, k, span):
-        """Contacts, Metal1 and a Via1 and Via2 column on strip k over span only."""
+    def contacted_strip(self, k, span, plate=True):
+        """Contacts, Metal1 and a Via1 column on strip k over span only, and Via2 up to a plate."""
         x = self.strip(k)
         low, high = self.y + span[0], self.y + span[1]
         for y in steps(low, high, CONTACT_PITCH, CONTACT):
@@ -153,7 +155,7 @@ class Island:
         centres = steps(low, high)
         rect("m2", x - 0.105, centres[0] - 0.145, x + 0.105, centres[-1] + 0.145)
         for y in centres:
-            for cut in ("via1", "via2"):
+            for cut in ("via1", "via2") if plate else ("via1",):
                 rect(cut, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
         return centres[0] - VIA / 2, centres[-1] + VIA / 2
 
@@ -199,54 +201,64 @@ class Island:
         rect("m1", x - 0.13, contact_y - 0.05, x + 0.13, contact_y + 0.21)
 
 
-# ROW 1: M1 LEFT HALF, MR MB MB MR, M1 RIGHT HALF
-centre = Island(-(0.30 + 6 * PITCH) / 2, ROW1_Y, 6, ROW1_W)
-m1_length = 0.30 + (M1_FINGERS + 2) * PITCH
-m1_left = Island(centre.x - ISLAND_GAP - m1_length, ROW1_Y, M1_FINGERS + 2, ROW1_W, contacted=False)
-m1_right = Island(centre.right + ISLAND_GAP, ROW1_Y, M1_FINGERS + 2, ROW1_W, contacted=False)
+# ROW 1: DUMMY, M1 LEFT HALF, MR, M1 RIGHT HALF, DUMMY
+row_fingers = 2 * M1_FINGERS + MR_FINGERS + 2
+row = Island(-(0.30 + row_fingers * PITCH) / 2, ROW1_Y, row_fingers, ROW1_W, contacted=False)
+mr_gates = (M1_FINGERS + 1, M1_FINGERS + MR_FINGERS)
+xr_strip = M1_FINGERS + 2   # on the centre line
 
-# ROW 2: M2 LEFT HALF, MRC, M2 RIGHT HALF
+# ROW 2: MB, M2 LEFT HALF, MRC, M2 RIGHT HALF
 replica = Island(-(0.30 + 3 * PITCH) / 2, ROW2_Y, 3, ROW2_W)
 m2_length = 0.30 + (M2_FINGERS + 2) * PITCH
-m2_left = Island(m1_left.right - m2_length, ROW2_Y, M2_FINGERS + 2, ROW2_W, contacted=False)
-m2_right = Island(m1_right.x, ROW2_Y, M2_FINGERS + 2, ROW2_W, contacted=False)
+m2_left = Island(replica.x - ROW2_GAP - m2_length, ROW2_Y, M2_FINGERS + 2, ROW2_W, contacted=False)
+m2_right = Island(replica.right + ROW2_GAP, ROW2_Y, M2_FINGERS + 2, ROW2_W, contacted=False)
+mb = Island(m2_left.x - MB_GAP - (0.30 + 4 * PITCH), ROW2_Y + ROW2_W - ROW1_W, 4, ROW1_W)
 
 # Heights of the horizontal runs
 row1_top = ROW1_Y + ROW1_W
 row2_top = ROW2_Y + ROW2_W
 gate_bar_low = ROW1_Y - 0.46                # poly bars under M1 (0.30 tall)
 gate_bar_high = row1_top + 0.16             # poly bars over M1
-cas_bar = row2_top + 0.16                   # poly bars over M2 and MRC
+cas_bar = row2_top + 0.16                   # poly bars over M2, MRC and MB
 ring_low = (ROW1_Y - 1.80, ROW1_Y - 1.10)   # Metal1 of the tie ring, bottom side
 ring_high = (row2_top + 0.66, row2_top + 1.35)
 ring_bottom_contact = ring_low[0] + 0.49
 ring_top_contact = row2_top + 0.71
-ring_left = m1_left.x - 1.65
-ring_right = m1_right.right + 1.65
+ring_left = row.x - 1.65
+ring_right = row.right + 1.65
 
-# M1: SOURCE, DRAIN AND DOUBLE-CONTACTED GATE
-# Strips alternate S and X with S at both ends, and each half ends on a dummy
-# finger whose outer strip is S as well, so the dummy is shorted.
+# M1 AND MR: SOURCE, DRAIN AND DOUBLE-CONTACTED GATE
+# Strips alternate S and X, and each end dummy sits between two S strips. MR's
+# drain XR takes the X strip on the centre line, contacted like the X strips
+# but with no Via2, because the X plate passes over it.
 s_cuts, x1_cuts = [], []
-for half in (m1_left, m1_right):
-    outer, inner = half.device_half(S_SPAN, X1_SPAN, (gate_bar_low, gate_bar_high), ring_bottom_contact)
-    s_cuts += outer
-    x1_cuts += inner
+for k in range(row.fingers + 1):
+    if k == xr_strip:
+        xr_cuts = row.contacted_strip(k, X1_SPAN, plate=False)
+    elif k % 2 == 1 or k in (0, row.fingers):
+        s_cuts.append(row.contacted_strip(k, S_SPAN))
+    else:
+        x1_cuts.append(row.contacted_strip(k, X1_SPAN))
+for y in (gate_bar_low, gate_bar_high):
+    row.gate_bar(1, mr_gates[0] - 1, y)
+    row.gate_bar(mr_gates[1] + 1, row.fingers - 2, y)
+for j in (0, row.fingers - 1):
+    row.dummy_to_ring(j, ring_bottom_contact)
 
 # G: Metal1 bars on both ends of the fingers, joined by a narrow strap at the
-# outer end of each half. A short Metal2 bar joins the halves under the centre
-# island, and the port is a Metal5 pad over its middle. A Metal2 bar along the
-# whole row would halve the bars' resistance but adds 3 fF, 1 fF of it to S.
+# outer end of each half. A short Metal2 bar joins the halves under MR, and
+# the port is a Metal5 pad over its middle. A Metal2 bar along the whole row
+# would halve the bars' resistance but adds 3 fF, 1 fF of it to S.
 strap = 0.30
 strap_gap = 0.26             # from the end strip
 bar_low, bar_high = ROW1_Y - 0.44, row1_top + 0.44
-left_bar_end = m1_left.gate(M1_FINGERS) + 0.13
-right_bar_end = m1_right.gate(1) - 0.13
-for x1, x2 in ((m1_left.x - strap_gap - strap, left_bar_end), (right_bar_end, m1_right.right + strap_gap + strap)):
+left_bar_end = row.gate(mr_gates[0] - 1) + 0.13
+right_bar_end = row.gate(mr_gates[1] + 1) - 0.13
+for x1, x2 in ((row.x - strap_gap - strap, left_bar_end), (right_bar_end, row.right + strap_gap + strap)):
     rect("m1", x1, bar_low, x2, bar_low + 0.26)
     rect("m1", x1, bar_high - 0.26, x2, bar_high)
-rect("m1", m1_left.x - strap_gap - strap, bar_low, m1_left.x - strap_gap, bar_high)
-rect("m1", m1_right.right + strap_gap, bar_low, m1_right.right + strap_gap + strap, bar_high)
+rect("m1", row.x - strap_gap - strap, bar_low, row.x - strap_gap, bar_high)
+rect("m1", row.right + strap_gap, bar_low, row.right + strap_gap + strap, bar_high)
 rect("m2", left_bar_end - 1.0, ROW1_Y - 0.46, right_bar_end + 1.0, ROW1_Y - 0.16)
 via_array("via1", left_bar_end - 0.95, bar_low + 0.03, left_bar_end - 0.05, bar_low + 0.23)
 via_array("via1", right_bar_end + 0.05, bar_low + 0.03, right_bar_end + 0.95, bar_low + 0.23)
@@ -256,58 +268,23 @@ label("m5", "G", -0.25, ROW1_Y - 0.46, 0.25, ROW1_Y - 0.16)
 # S: Metal3 over the lower half of row 1
 s_low = min(cut[0] for cut in s_cuts) - 0.05
 s_high = max(cut[1] for cut in s_cuts) + 0.05
-label("m3", "S", m1_left.strip(0) - 0.15, s_low, m1_right.strip(M1_FINGERS + 2) + 0.15, s_high)
+label("m3", "S", row.strip(0) - 0.15, s_low, row.strip(row.fingers) + 0.15, s_high)
 
-# CENTRE ISLAND
-# Strips XR VSS BIAS VSS XR between gates RG BIAS BIAS RG, dummies at both
-# ends with their outer strips on XR.
-for k in (0, 1, 5, 6):
-    centre.strip_vias(k, 2.15, 3.95)
-for k in (2, 4):
-    x = centre.strip(k)
-    rect("m1", x - 0.08, ring_low[1], x + 0.08, ROW1_Y)
-for j in (0, 5):
-    centre.dummy_to_ring(j, ring_bottom_contact)
+# RG: MR's gates joined between the G bars, out above the right-hand bar to a
+# stack, and up in Metal4 past MRC
+row.gate_bar(*mr_gates, gate_bar_high)
+rg_run = (row1_top + 0.64, row1_top + 0.94)
+rg_x = 1.40
+rect("m1", row.gate(mr_gates[0]) - 0.13, bar_high - 0.26, row.gate(mr_gates[1]) + 0.13, rg_run[1])
+rect("m1", row.gate(mr_gates[0]) - 0.13, rg_run[0], rg_x + 0.30, rg_run[1])
+via_stack(rg_x, (rg_run[0] + rg_run[1]) / 2, 1, 4)
+label("m4", "RG", rg_x - 0.15, rg_run[0] - 0.10, rg_x + 0.15, row2_top + 0.55)
 
-# RG: contacts on gates 1 and 4, joined in Metal1 over the island
-rg_bar = (row1_top + 0.18, row1_top + 0.44)
-for j in (1, 4):
-    x = centre.gate(j)
-    rect("poly", x - 0.15, gate_bar_high, x + 0.15, gate_bar_high + 0.30)
-    rect("cont", x - 0.08, gate_bar_high + 0.07, x + 0.08, gate_bar_high + 0.23)
-rect("m1", centre.gate(1) - 0.13, rg_bar[0], centre.gate(4) + 0.13, rg_bar[1])
-
-# BIAS: the diode's gates are carried past the RG bar to a contact, and its
-# drain strip climbs to it in Metal2.
-bias_poly = row1_top + 0.68
-for j in (2, 3):
-    x = centre.gate(j)
-    rect("poly", x - 0.065, row1_top + 0.18, x + 0.065, bias_poly)
-rect("poly", centre.gate(2) - 0.065, bias_poly, centre.gate(3) + 0.065, bias_poly + 0.30)
-bias_x = centre.strip(3)
-rect("cont", bias_x - 0.08, bias_poly + 0.07, bias_x + 0.08, bias_poly + 0.23)
-rect("m1", bias_x - 0.125, bias_poly - 0.06, bias_x + 0.125, bias_poly + 0.32)
-rect("via1", bias_x - 0.095, bias_poly + 0.055, bias_x + 0.095, bias_poly + 0.245)
-centre.strip_vias(3, 3.40, 3.70)
-rect("m2", bias_x - 0.105, ROW1_Y + 3.40, bias_x + 0.105, bias_poly + 0.30)
-
-# RG and BIAS leave in Metal4 through stacked vias
-rg_x = centre.gate(1) + 0.215
-stacks = {"RG": (rg_x, rg_bar[0] + 0.12), "BIAS": (bias_x, bias_poly + 0.15)}
-rect("via1", rg_x - 0.095, rg_bar[0] + 0.035, rg_x + 0.095, rg_bar[0] + 0.225)
-rect("m2", rg_x - 0.145, row1_top - 0.05, rg_x + 0.145, rg_bar[1] + 0.02)
-for name, (x, y) in stacks.items():
-    rect("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect("m3", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
-    rect("via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    label("m4", name, x - 0.15, y - 0.25, x + 0.15, row2_top + 0.55)
-
-# XR: both ends of the centre island up to the replica cascode's source
-xr_bar = (row1_top + 1.25, row1_top + 1.65)
-rect("m2", centre.strip(0) - 0.10, ROW1_Y + 2.15, centre.strip(1) + 0.10, xr_bar[1])
-rect("m2", centre.strip(5) - 0.10, ROW1_Y + 2.15, centre.strip(6) + 0.10, xr_bar[1])
-rect("m2", centre.strip(0) - 0.10, xr_bar[0], centre.strip(6) + 0.10, xr_bar[1])
-rect("m2", replica.strip(0) - 0.10, xr_bar[0], replica.strip(1) + 0.10, ROW2_Y + 3.30)
+# XR: up from MR's drain strip in Metal2 to the replica cascode's source
+xr_bend = (row1_top + 0.60, row1_top + 1.00)
+rect("m2", -0.105, xr_cuts[0], 0.105, xr_bend[1])
+rect("m2", replica.strip(0) - 0.10, xr_bend[0], 0.105, xr_bend[1])
+rect("m2", replica.strip(0) - 0.10, xr_bend[0], replica.strip(1) + 0.10, ROW2_Y + 3.30)
 for k in (0, 1):
     replica.strip_vias(k, 0.20, 3.20)
 
@@ -331,26 +308,37 @@ for j in (0, 2):
 cas_x1, cas_x2 = m2_left.gate(1) - 0.13, m2_right.gate(M2_FINGERS) + 0.13
 label("m1", "CAS", cas_x1, cas_bar + 0.02, cas_x2, cas_bar + 0.28)
 
-# X: Metal3 over the top half of M1 and the bottom half of M2 on each side,
-# one wide link between them over the upper gate bar, and a bridge over the
-# centre column. The plates stop at the vias, away from the gate bars.
+# X: Metal3 over the top half of M1 along the whole row, over the bottom half
+# of each M2 half, and one wide link between them over the upper gate bar.
+# The plates stop at the vias, away from the gate bars.
 x1_low = min(cut[0] for cut in x1_cuts) - 0.05
 x1_high = max(cut[1] for cut in x1_cuts) + 0.05
 x2_low = min(cut[0] for cut in x2_cuts) - 0.05
 x2_high = max(cut[1] for cut in x2_cuts) + 0.05
-x_inner = centre.x - 0.55
-outer = m1_left.strip(2) - 0.15
+x_inner = m2_left.right + 0.05
 row2_outer = m2_left.strip(0) - 0.15
+rect("m3", row.strip(2) - 0.15, x1_low, row.strip(row.fingers - 2) + 0.15, x1_high)
 for sign in (1, -1):
-    rect("m3", sign * outer, x1_low, sign * x_inner, x1_high)
     rect("m3", sign * row2_outer, x2_low, sign * x_inner, x2_high)
     rect("m3", sign * row2_outer, x1_high - 0.10, sign * x_inner, x2_low + 0.10)
-rect("m3", x_inner, x2_low, -x_inner, x2_high)
 
 # D: Metal3 over the top half of M2
 d_low = min(cut[0] for cut in d_cuts) - 0.05
 d_high = max(cut[1] for cut in d_cuts) + 0.05
 label("m3", "D", row2_outer, d_low, -row2_outer, d_high)
+
+# MB: MIRROR DIODE
+# Strips SB SB BIAS SB SB, so both end dummies are shorted on SB. The gates
+# are joined over the island, where the drain strip meets them.
+mb.gate_bar(1, 2, cas_bar)
+for j in (0, 3):
+    mb.dummy_to_ring(j, ring_top_contact)
+rect("m1", mb.strip(2) - 0.08, row2_top - 0.10, mb.strip(2) + 0.08, cas_bar + 0.10)
+label("m1", "BIAS", mb.gate(1) - 0.13, cas_bar + 0.02, mb.gate(2) + 0.13, cas_bar + 0.28)
+sb_bar = (mb.y - 0.56, mb.y - 0.30)
+for k in (0, 1, 3, 4):
+    rect("m1", mb.strip(k) - 0.08, sb_bar[0], mb.strip(k) + 0.08, mb.y + 0.10)
+label("m1", "SB", mb.strip(0) - 0.08, sb_bar[0], mb.strip(4) + 0.08, sb_bar[1])
 
 # SUBSTRATE TIE RING
 # A ptap1 on each listed side, and a Metal1 frame that carries VSS whatever
@@ -390,5 +378,5 @@ if "png" in globals():
     view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1400, 520)
+    view.save_image(png, 1200, 490)
     print(f"wrote {png}")

@@ -2,7 +2,7 @@
 .subckt bias_dac VREF CODE4 CODE3 CODE2 CODE1 CODE0 PD IOUT ISUB VBP VDD VSS
 
 * Every PMOS source is a composite of a 6u/2u long device under a 24u/1u cascode, both gated
-* from VBP. One such pair is one unit (8.1 uA at tt) and a weight of N is N fingers of each.
+* from VBP. One such pair is one unit (9.2 uA at tt) and a weight of N is N fingers of each.
 * The cascode holds the long device near 0.15 V, so the current moves under 0.5 % between
 * 0.35 V and 0.65 V of headroom at every corner.
 * Each source is steered to its output or dumped to VSS, never switched off. Switching a
@@ -11,9 +11,11 @@
 * The off-side switch pulls its node only to a PMOS threshold above VSS, near the IOUT level.
 
 * REFERENCE
-* 0.22 V across 6.7 kohm gives 33 uA. W/L 12u/1u puts VGS near 0.38 V there at tt.
+* 0.21 V across 5.6 kohm gives 37 uA. W/L 12u/1u puts VGS near 0.39 V there at tt.
+* The unit sits 14 % above the 8.1 uA that 6.7 kohm gave, so that the codes keep two steps from
+* either rail from slow MOS with fast passives at 85 C to fast MOS with slow passives at -20 C.
 XNREF VBP VREF XS VSS sg13_lv_nmos w=12u l=1u ng=3
-XRREF XS VSS VSS rppd w=2u l=51u b=0
+XRREF XS VSS VSS rppd w=2u l=42.8u b=0
 * 4 units, so the LSB is a quarter of the reference
 XPREFL PREF VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4
 * Diode closed on the cascode drain
@@ -73,10 +75,17 @@ XO0S IOUT C0B O0S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 XO0D VSS C0T O0S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 * Fixed leg of 4 units with its switch held on. With I_delta's 8 units the codes span 12 to
 * 43 units, which covers slow MOS with fast passives at 85 C (about 40 units) and fast MOS
-* with slow passives at -20 C (about 17 units).
+* with slow passives at -20 C (about 14.5 units) with VREF 1 % off either way.
 XOFL OFM VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4
 XOFU OFS VBP OFM VDD sg13_lv_pmos w=96u l=1u ng=4
 XOFS IOUT VSS OFS VDD sg13_lv_pmos w=6u l=0.13u ng=1
+* Half a unit, steered into IOUT once PD is high. The search keeps the largest code whose gm is
+* under the target, so the held code reads up to a step low. This leg turns that into half a
+* step either side. It is dumped to VSS during the search, so ISUB needs no copy of it.
+XOHL OHM VBP VDD VDD sg13_lv_pmos w=3u l=2u ng=1
+XOHU OHS VBP OHM VDD sg13_lv_pmos w=12u l=1u ng=1
+XOHS IOUT PDB OHS VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XOHD VSS PDI OHS VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 
 * ISUB GATE LINE
 * The subtraction array has its own gate line, so PD can park it at VDD and save its current

@@ -2,8 +2,11 @@
 .subckt bias_mirror BIAS BIAS_MID G CAS VDD VSS
 
 * GATE CHOKE
-* about 22 kohm of rhigh costs under 0.05 dB of NF at the series-resonant gate
-XRCH BIAS_MID G VSS rhigh w=1u l=14.7u
+* About 4.9 kohm of rhigh. M1's gate leaks about 40 nA, which dropped 0.9 mV across the 22 kohm
+* choke and put M1's gate under the centre of the replica's chord, 1.2 % of gm. Here it drops
+* 0.2 mV, for 0.16 dB of NF and 0.09 dB of S21 at tt. A 32-times copy in MR's gate took 20 ns
+* to settle against the 100 ns phase.
+XRCH BIAS_MID G VSS rhigh w=1u l=3.2u
 
 * BIAS DECOUPLING
 XCB BIAS VSS cap_cmim w=40u l=40u

@@ -1,7 +1,7 @@
 * Replica gm sensor: chord source, replica gate switches, drain load and track-and-holds
 .subckt gm_sensor VBP BIAS BIAS_MID RG RD HOLD_LO HOLD_HI SEL_HI TRACK_LO TRACK_HI PD VDD VSS
 
-* The I_delta sources use the bias_dac composite unit (6u/2u under 24u/1u, 8.1 uA at tt).
+* The I_delta sources use the bias_dac composite unit (6u/2u under 24u/1u, 9.2 uA at tt).
 * Each has a series PMOS of the same size, held on in the main source.
 
 * INPUT INVERTERS
@@ -41,7 +41,7 @@ XEHIP ENHIB ENHI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XEHIN ENHIB ENHI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * I_DELTA SOURCE
-* 8 units, 65 uA at tt
+* 8 units, 74 uA at tt
 XDL DM VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=8
 XDU DS VBP DM VDD sg13_lv_pmos w=192u l=1u ng=8
 XDS DR VSS DS VDD sg13_lv_pmos w=12u l=0.13u ng=2

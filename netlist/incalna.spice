@@ -14,6 +14,8 @@ XCDC GA G cap_cmim w=60u l=60u
 * and decoupling return couples the output back into the input loop and pulled mu under 1
 * for VSS wires above 0.1 nH
 XLS S VSS_RF coil l=0.26n
+* 32 times the coil's 0.654 ohm under MB, so the mirror diode sees M1's source drop
+XRSB SB VSS_RF VSS rppd w=10u l=0.535u b=0
 
 * OUTPUT MATCH
 * Ld and Cout put the drain resonance near 3 GHz, at the band's lower edge, where the drain's
@@ -28,7 +30,7 @@ XRSH RFOUT VSS VSS rppd w=1u l=7.7u
 XROUT DO RFOUT VSS rppd w=40u l=0.5u
 
 * CORE AND BIAS
-XCORE G S D CAS RG RD BIAS VSS_RF lna_core
+XCORE G S D CAS RG RD BIAS SB VSS_RF lna_core
 XMIRROR BIAS BIAS_MID G CAS VDD VSS bias_mirror
 XDAC VREF CODE4 CODE3 CODE2 CODE1 CODE0 PD BIAS RD VBP VDD VSS bias_dac
 XSENSOR VBP BIAS BIAS_MID RG RD HOLD_LO HOLD_HI SEL_HI TRACK_LO TRACK_HI PD VDD VSS gm_sensor

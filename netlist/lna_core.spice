@@ -1,5 +1,5 @@
 * LNA core: input device, cascode, gm replica and bias mirror diode
-.subckt lna_core G S D CAS RG RD BIAS VSS
+.subckt lna_core G S D CAS RG RD BIAS SB VSS
 
 * SIGNAL PATH
 * 64 x 4 um: Cgd is 0.4 fF/um and its Miller part widens the input match, so the narrower
@@ -9,21 +9,27 @@ XM1 X G S VSS sg13_lv_nmos w=256u l=0.13u ng=64
 XM2 D CAS X VSS sg13_lv_nmos w=224u l=0.13u ng=32
 
 * REPLICA AND MIRROR
-* 2 fingers of M1's own 4 um, so MR and MB are exactly 1/32 of M1
-XMR XR RG VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-* one 7 um finger of M2's 32
+* 2 fingers of M1's own 4 um, so MR and MB are exactly 1/32 of M1.
+* MR sits at the centre of M1's row and shares its source strips, so its source is M1's own S,
+* 4.5 mV above VSS_RF on the Ls coil. A 32-times resistor copy matched that level too, but it
+* degenerated the replica's chord by gm*R = 4 % and put M1's gm 3.7 % above its target.
+XMR XR RG S VSS sg13_lv_nmos w=8u l=0.13u ng=2
+* One 7 um finger of M2's 32, so XR swings with the chord as X swings with M1's signal. Its drain
+* sits at RD, 0.3 V under D, and DIBL holds XR 13 mV under X at the chord's centre. Widening MRC to
+* lift XR shrank its swing and moved the gm error by about -0.7 % per um.
 XMRC RD CAS XR VSS sg13_lv_nmos w=7u l=0.13u ng=1
-XMB BIAS BIAS VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+* MB's source returns through SB and a 32-times copy of the Ls coil's resistance at the top level
+XMB BIAS BIAS SB VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * DUMMIES
 * Every diffusion island ends on a dummy finger with its gate on VSS and its outer strip on
 * the net of the strip beside it, so each dummy is shorted and loads only that net.
-* one finger at each end of M1's two halves
-XD1 S VSS S VSS sg13_lv_nmos w=16u l=0.13u ng=4
+* both ends of M1's row
+XD1 S VSS S VSS sg13_lv_nmos w=8u l=0.13u ng=2
 * one at each end of M2's two halves
 XD2 X VSS X VSS sg13_lv_nmos w=28u l=0.13u ng=4
-* both ends of the MR MB MB MR island
-XD3 XR VSS XR VSS sg13_lv_nmos w=8u l=0.13u ng=2
+* both ends of MB's island
+XD3 SB VSS SB VSS sg13_lv_nmos w=8u l=0.13u ng=2
 * the two ends of MRC's island
 XD4 XR VSS XR VSS sg13_lv_nmos w=7u l=0.13u ng=1
 XD5 RD VSS RD VSS sg13_lv_nmos w=7u l=0.13u ng=1
