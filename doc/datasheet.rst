@@ -9,8 +9,11 @@ successive-approximation loop trims a 5-bit bias DAC until a 1/32 replica of M1 
 conductance of an rppd resistor, R_delta. The code is then held and the replica powered down,
 which holds the match, the gain and the noise figure over process, supply and temperature.
 
-The drawn core (M1, the cascode M2, the replica and the mirror diode) is 43.2 x 15.6 um. The
-coils are lumped models with a Q of 10 outside the core.
+The drawn core (M1, the cascode M2, the replica and the mirror diode) is 38.3 x 15.6 um. The
+replica sits at the centre of M1's row on M1's own source strips, so it shares M1's source, its
+centroid and its neighbours. The search keeps the largest code whose gm is under the target, and
+a half-unit DAC leg that PD steers in afterwards rounds the held current to within half a step.
+The coils are lumped models with a Q of 10 outside the core.
 
 Ports
 -----
@@ -115,18 +118,18 @@ reset code for the bias to settle. Each bit then takes five clock cycles:
      - STROBE fires the StrongARM, and a high CMP (replica gm above 1/R_delta) clears the bit
 
 Bit 4 is tried at the 10th clock edge after PGOOD rises, and DONE and PD rise at the 35th, which
-starts cycle 36. Without a clock the code stays at 10000, the uncalibrated typical bias. A fall of
+starts cycle 36. PD parks the replica and brings in the DAC's half-unit rounding leg. Without a clock the code stays at 10000, the uncalibrated typical bias. A fall of
 PGOOD at any point resets the loop, and a new rise starts it afresh.
 
 .. image:: calibration.png
 
 The transient is bench cal at tt in the run below (extracted core, the other blocks schematic,
-sar_logic in co-simulation). The code settles to 13 and the supply current to 7.29 mA.
+sar_logic in co-simulation). The code settles to 10 and the supply current to 7.92 mA.
 
 Results
 -------
 
-Every figure below is from one ``signoff run signoff/incalna.toml`` at commit 407e42d, calibrated,
+Every figure below is from one ``signoff run signoff/incalna.toml`` at commit 7960885, calibrated,
 with the package of benches/package.spice, and the core's own row from ``signoff run
 signoff/lna_core.toml`` at the same commit. Both ended SIGNOFF PASS. "Extracted core" means that
 lna_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their
@@ -143,17 +146,17 @@ schematics.
      - Netlist
    * - NF, 3 to 5 GHz
      - <= 5 dB
-     - 2.20 dB (ss_hot)
+     - 2.32 dB (ss_hot)
      - rf
      - extracted core
    * - S11, 3 to 5 GHz
      - <= -7 dB
-     - -7.65 dB (ss_hot)
+     - -8.14 dB (ss_cold)
      - rf
      - extracted core
    * - S21, 3 to 5 GHz
      - >= 10 dB
-     - 10.59 dB (ss_hot)
+     - 10.78 dB (ss_hot)
      - rf
      - extracted core
    * - mu, 0.1 to 20 GHz
@@ -163,37 +166,47 @@ schematics.
      - extracted core
    * - R_in_eq at M1's gate, 3.9 GHz (own row)
      - <= 50 ohm
-     - 44.9 ohm (ff_cold)
+     - 46.6 ohm (ff_cold)
      - rf
+     - extracted core
+   * - gm error at the held code (own row)
+     - -2 to +2 %
+     - +0.80 % (ss_cold)
+     - rf
+     - extracted core
+   * - Code margin, VREF 0.6 V +- 1 % (own row)
+     - >= 2 steps
+     - 5 steps (ff_cold)
+     - margin
      - extracted core
    * - S21 spread at 4 GHz, calibrated
      - <= 2 dB
-     - 0.76 dB (uncalibrated 1.77 dB)
+     - 0.79 dB (uncalibrated 1.66 dB)
      - rf
      - extracted core
    * - Settling after power-good
      - <= 48 cycles
-     - 35 cycles (every corner and 8 mismatch samples)
+     - 35 cycles (30 to 35 at the corners and in 8 mismatch samples)
      - cal
      - extracted core
    * - Supply current, code held, 1.2 V
      - <= 9 mA
-     - 7.29 mA (tt)
+     - 7.92 mA (tt)
      - cal
      - extracted core
    * - Gain of a 4 GHz tone, whole circuit
      - >= 10 dB
-     - 13.87 dB (ss_hot), 14.38 dB at tt
+     - 14.09 dB (ss_hot), 14.50 dB at tt
      - cal
      - extracted core
    * - S11 with a 0.08 nH VSS wire
      - <= -7 dB
-     - -7.55 dB (ss_hot)
+     - -8.03 dB (ss_cold)
      - rf_vss_low
      - extracted core
    * - S21 with a 0.12 nH VSS wire
      - >= 10 dB
-     - 10.57 dB (ss_hot)
+     - 10.76 dB (ss_hot)
      - rf_vss_high
      - extracted core
    * - mu with a 0.12 nH VSS wire
@@ -203,12 +216,12 @@ schematics.
      - extracted core
    * - Model against transistors, S21 at 4 GHz
      - <= 1 dB
-     - 0.28 dB (ff_cold)
+     - 0.29 dB (ff_cold)
      - model
      - model against extracted core
    * - Model's S21, 3 to 5 GHz (own row)
      - >= 10 dB
-     - 10.70 dB (ss_hot)
+     - 10.90 dB (ss_hot)
      - model
      - model
    * - Logic bench failures
@@ -238,17 +251,17 @@ schematics.
      - routed sar_logic
    * - R_in into G, M1 at its gm target (lna_core row)
      - <= 50 ohm
-     - 47.6 ohm (ff_cold)
+     - 47.3 ohm (ff_cold)
      - core
      - extracted core alone
    * - IIP3 at 4 GHz, tt (stretch)
      - >= -10 dBm
-     - -0.18 dBm
+     - -0.55 dBm
      - iip3
      - extracted core
    * - S22, 3 to 5 GHz (stretch)
      - <= -10 dB
-     - -2.99 dB (ss_cold), missed
+     - -3.04 dB (ss_cold), missed
      - rf
      - extracted core
 
@@ -264,42 +277,54 @@ schematics.
      - Model S21 at 4 GHz
      - Model S21 min
      - R_in_eq
+     - gm error
    * - tt
-     - 13
-     - 1.88 dB
-     - -8.16 dB
-     - 10.94 dB
-     - 14.44 dB
-     - 14.69 dB
-     - 11.07 dB
-     - 43.6 ohm
+     - 10
+     - 2.00 dB
+     - -8.75 dB
+     - 11.12 dB
+     - 14.58 dB
+     - 14.84 dB
+     - 11.26 dB
+     - 44.8 ohm
+     - +0.62 %
    * - ss_hot
-     - 19
-     - 2.20 dB
-     - -7.65 dB
-     - 10.59 dB
-     - 14.01 dB
-     - 14.22 dB
-     - 10.70 dB
-     - 41.8 ohm
+     - 16
+     - 2.32 dB
+     - -8.17 dB
+     - 10.78 dB
+     - 14.17 dB
+     - 14.39 dB
+     - 10.90 dB
+     - 42.9 ohm
+     - +0.76 %
    * - ss_cold
-     - 17
-     - 1.66 dB
-     - -7.67 dB
-     - 10.59 dB
-     - 14.12 dB
-     - 14.34 dB
-     - 10.71 dB
-     - 40.6 ohm
+     - 14
+     - 1.72 dB
+     - -8.14 dB
+     - 10.89 dB
+     - 14.38 dB
+     - 14.60 dB
+     - 11.02 dB
+     - 42.0 ohm
+     - +0.80 %
    * - ff_cold
-     - 8
-     - 1.63 dB
-     - -8.50 dB
-     - 11.18 dB
-     - 14.77 dB
-     - 15.05 dB
-     - 11.32 dB
-     - 44.9 ohm
+     - 6
+     - 1.76 dB
+     - -8.79 dB
+     - 11.42 dB
+     - 14.96 dB
+     - 15.25 dB
+     - 11.57 dB
+     - 46.6 ohm
+     - +0.75 %
+
+Settling is the last cycle after PGOOD's rise at which the code differs from its final value or
+M1's current, averaged over the cycle, lies more than half a DAC step from its final value. It
+reads 35 at tt, ss_hot and ff_cold, 30 at ss_cold, and 30 or 35 in the eight mismatch samples
+(codes 8 to 11 at tt), 30 where bit 0 stays set. A code that ends on a rail would read the run's
+whole length of 51 cycles. With VREF at 0.594 and 0.606 V the trim search gives codes 10 and 9 at
+tt, 16 and 16 at ss_hot, 14 and 13 at ss_cold, and 6 and 5 at ff_cold.
 
 .. image:: rf_corners.png
 
@@ -308,7 +333,7 @@ transient from its cal folder at tt. ``make plots`` makes both from build/signof
 after a whole ``signoff run signoff/incalna.toml``.
 
 The model is fitted at each corner from the extracted core's four-port Y-parameters at the
-calibrated operating point and from the passives' own Y-parameters, and reads 0.21 to 0.28 dB
+calibrated operating point and from the passives' own Y-parameters, and reads 0.22 to 0.29 dB
 above the transistors at 4 GHz. It leaves out the package's VDD and VSS wires.
 
 Rows not met
@@ -324,7 +349,7 @@ Rows not met
      - Reason
    * - S22, 3 to 5 GHz (stretch)
      - <= -10 dB
-     - -2.99 to -3.59 dB by corner
+     - -3.04 to -3.63 dB by corner
      - The shunt-inductor output trades its match against S21 at the 5 GHz edge. Three attempts
        are recorded in failures.rst, and the row stays in signoff/pending.
 
@@ -334,5 +359,7 @@ Layout
 .. image:: lna_core_layout.png
 
 The drawn core is made by layout/lna_core.py (``make gds``, picture by ``make layout-png``). In the
-lna_core run it has zero DRC errors and matches its schematic in LVS. Its extracted wiring is 23 fF
-on G, 12 fF on S, 20 fF on X and 10 fF on D.
+lna_core run it has zero DRC errors and matches its schematic in LVS. Its extracted wiring is
+22.6 fF on G, 10.7 fF on S, 18.2 fF on X and 9.7 fF on D. M1's 64 fingers and the replica's two
+share one diffusion row, with the replica's pair at its centre, and the mirror diode has an
+island of its own beside the cascode row.

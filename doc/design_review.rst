@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reading it against the specification and the kit's
 model files, and by hand calculation. A second reading of the plan added the package ground case
 (C1). The first cut was then read and re-run, and the plans for the drawn core, the model and the
-logic reviewed, which gave R11 to R17. Each finding below names the case that fails, how much it
-matters, what we changed and the run or test that now shows it. R15 and R16 belong to the model.
+logic reviewed, which gave R11 to R17. The built IP was read and re-run as a whole, which gave
+R18 to R24. Each finding below names the case that fails, how much it matters, what we changed
+and the run or test that now shows it. R15 and R16 belong to the model. R20, R21 and R23 are
+planned next and have no fix in the design yet.
 
 .. list-table::
    :header-rows: 1
@@ -145,3 +147,56 @@ matters, what we changed and the run or test that now shows it. R15 and R16 belo
      - The fault cuts the ring back to one short side, which the kit's deck fails on LU.b, and
        a test runs our own LU.b script on the same GDS.
      - The [[fault]] of signoff/lna_core.toml, tests/test_core_layout.py.
+   * - R18
+     - The settling rows could not fail: the figure was the time from PGOOD to DONE, which
+       sar_logic raises on the 35th edge whatever CMP says, so a railed code read 35 too.
+     - blocks rows settle and settle_mismatch
+     - Settling is read from the code pins and M1's current (incalna/settling.py). A code on a
+       rail, or no DONE, reads the run's length of 51 cycles. The comparator-swap fault has a
+       second entry aimed at row settle.
+     - Rows settle and settle_mismatch, the [[fault]] comparator_swap_settle,
+       tests/test_settling.py.
+   * - R19
+     - ``make`` stopped on a clean clone, because signoff needs the compiled model and only
+       ``make test`` built it. CI ran only ``make test``.
+     - blocks the two-command set-up
+     - Target table depends on the model and the core's GDS, and .ci/run runs ``make`` and then
+       ``make test``.
+     - .ci/run on a clean clone.
+   * - R20
+     - No RF pads, ESD or bond wires. With a 1 nH RF wire, a 50 fF pad and the kit's ESD diodes
+       S11 reads -6.4 dB at ss_hot and ff_cold.
+     - blocks a product, costs row s11
+     - Planned next: the pad frame in every RF bench, with the input network redesigned around
+       it.
+     - None yet.
+   * - R21
+     - M1's capacitance differs by a third between the kit's model forms, and the extracted core
+       in RF mode reads S11 -4.93 dB at ss_hot, against 0.65 dB of S11 margin.
+     - margin
+     - Planned next: a bench of the RF rows in the kit's other forms, and the form that is signed
+       off stated in the datasheet.
+     - None yet.
+   * - R22
+     - The replica was not matched to M1 at DC: M1's source 4.5 mV above VSS_RF on the coil, G
+       0.9 mV under BIAS_MID across the choke, XR under X. gm_error_pct read -4.5 to -6.4 %.
+     - margin
+     - MR sits at the centre of M1's row on its source strips, MB over a 32-times copy of the
+       coil's resistance, the choke is 4.9 kohm, and a half-step DAC leg after the search turns
+       truncation into rounding. MRC stays an exact copy of M2, because a wider one moved the
+       error away from zero (failures.rst). A row of our own holds the error within 2 %.
+     - Row gm_error at every corner (bench rf), the core bench's replica_ratio, the [[fault]] of
+       tests/faults/replica_source_to_ring.patch.
+   * - R23
+     - The gain peaks near 3.1 GHz and gives 2.4 GHz 2.3 to 2.8 dB more than 5 GHz. Nothing
+       measures compression or a 2.4 GHz blocker.
+     - margin
+     - Planned next: the output centred in the band and the input freed from the drain, with
+       compression and blocker benches.
+     - None yet.
+   * - R24
+     - At the ss_hot_bcs crossing the code was 29 of 31, and VREF 11 mV low railed it.
+     - watch
+     - The DAC unit is 14 % larger, so the codes keep two steps from either rail with VREF 1 %
+       off. Bench margin runs the trim search at 0.594 and 0.606 V.
+     - Row code_margin at every corner, the margin row of doc/crossings.rst.

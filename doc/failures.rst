@@ -261,3 +261,79 @@ Unknown outputs in the reset test
   asynchronous reset never acted.
 - Fix: the testbench drives PGOOD low by an assignment at time zero. The RTL is unchanged.
 - Run: bench reset with the initializer variant of benches/reset_tb.sv.
+
+Settling rows that could not fail
+---------------------------------
+
+- Symptom: cal.settle_cycles read 35 at every corner and in all eight mismatch samples, and 35
+  as well with the comparator's inputs swapped, where the code railed to 00000.
+- Cause: the figure was the time from PGOOD to DONE, and sar_logic raises DONE on the 35th edge
+  whatever CMP says.
+- Fix: benches/cal_post.py reads settling from the analog side (incalna/settling.py): the last
+  cycle after PGOOD at which the code pins differ from their final value, or M1's current,
+  averaged over the cycle, is more than half a DAC step from its final value. A final code on a
+  rail, or a run without DONE, reads the run's whole length of 51 cycles, and the reason goes to
+  stderr. The comparator-swap fault has a second entry aimed at row settle.
+- Run: ``signoff sim ... cal --corner tt --samples 0`` on a patched copy printed 51 with the
+  reason "the code ends on a rail (00000)", where the old reading gave 35.
+
+Replica and M1 at different DC levels
+-------------------------------------
+
+- Symptom: gm_error_pct read -4.7, -4.5, -5.7 and -6.4 % at the four corners.
+- Cause: three DC differences between MR and M1, each confirmed in a scratch run of the tt
+  operating point with the sensor in its LO and HI phases at code 13:
+
+  - M1's source sat 4.48 mV above VSS_RF on the Ls coil's 0.65 ohm, while MR's source was on
+    VSS_RF. Moving MR's source to S alone took the error at a fixed code from -4.17 to -1.29 %.
+  - G sat 0.90 mV under BIAS_MID, from about 40 nA of M1's gate leakage across the 22 kohm
+    choke. Taking the choke down to about 1 kohm as well left -0.14 %.
+  - XR sat 7.8 mV under X in the LO phase and 35.3 mV under it in the HI phase. The swing is
+    MRC's own response to the chord's current step, as X swings with M1's signal, and the
+    offset of about 13 mV at the chord's centre is DIBL, because MRC's drain is at RD.
+
+- Fix: MR is drawn at the centre of M1's row and shares its source strips, so its source is S.
+  MB's source returns through a 20.9 ohm rppd, 32 times the coil's resistance. The choke is
+  4.9 kohm, which leaves a 0.2 mV drop. MRC stays an exact 1/32 copy of M2.
+- Attempts that were dropped:
+
+  - A 20.9 ohm rppd under MR in place of the shared source matched the DC level, but it
+    degenerated the replica's chord by gm_MR·R = 4 %, so the loop put M1's gm 3.7 % above its
+    target (scratch run at tt, code 13).
+  - A 32-times copy of the choke in series with MR's gate (0.70 Mohm of rhigh) copied the
+    drop, but the gate then took about 20 ns to settle against the 100 ns phase, and the trim
+    search ended at code 21 with a gm error of +10.3 % (``signoff sim ... rf --corner tt``).
+  - MRC at 8, 9 and 10 um, to lift XR to X's level, moved the error at a fixed code to -0.95,
+    -1.61 and -2.17 %, because a wider MRC swings less than M2 does. A bench source lifting
+    MRC's gate by 13 mV centred XR on X and gave -0.54 %, against -0.14 % without it (scratch
+    runs at tt).
+
+- Run: ``signoff run signoff/incalna.toml`` after the change reads +0.62 to +0.80 % at the four
+  corners, and the core bench's replica_ratio is 0.996 to 0.997 (1.032 to 1.041 before).
+
+Held code a step low
+--------------------
+
+- Symptom: with the replica matched, the held code still left M1's gm up to one step (2.4 % of
+  gm at tt, more at ff_cold) under its target.
+- Cause: a high CMP clears the trial bit, so the search keeps the largest code whose gm is still
+  under the target. The held code truncates rather than rounds.
+- Fix: a half-unit leg of the DAC is steered into IOUT once PD is high, so the held current
+  lies within half a step of the target either way.
+- Run: the op deck of bench rf at tt with codes 9, 10 and 11, which read -1.83, +0.62 and
+  +2.99 % with the leg in (scratch, from the decks of the run above).
+
+DAC range with the replica matched
+----------------------------------
+
+- Symptom: before the change, the trim search at the ss_hot_bcs crossing with VREF 1 % low
+  ended at code 30, one step from the top rail. Matching the replica raises M1's gm by about
+  5 %, and so its current by about 8 %, which would have railed that crossing.
+- Cause: the codes spanned 12 to 43 units of 8.1 uA, and slow transistors with fast passives at
+  85 C asked for about 41 of them.
+- Fix: the DAC's reference rppd went from 6.7 to 5.6 kohm, so the unit is 9.2 uA at tt, 14 %
+  larger, and I_delta grows with it. The fixed leg stays at 4 units, and the half-unit leg lies
+  outside the search.
+- Run: ``signoff sim crossings/incalna.toml margin --corner ss_hot_bcs`` before (codes 30 and 28),
+  and the same bench on the schematic core after, at the two outer crossings (ss_hot_bcs 28 and
+  28, ff_cold_wcs 3 and 2), before ``make crossings`` on the extracted core.

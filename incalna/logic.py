@@ -1,10 +1,9 @@
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
-from incalna.measure import MeasureError, is_number
+from incalna.measure import MeasureError, read_named_table
 
 BITS = 5
 RESET_CODE = 0b10000
@@ -96,23 +95,12 @@ def all_cases():
 # WAVEFORMS
 def read_waves(path):
     """Named columns of a wrdata table written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: table not found")
-    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not rows:
-        raise MeasureError(f"{path}: empty table")
-    names = [re.sub(r"^v\((\w+)_pin\)$", r"\1", name) for name in rows.pop(0)]
-    if names != list(WAVES):
-        raise MeasureError(f"{path}: columns {' '.join(names)}, expected {' '.join(WAVES)}")
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(WAVES) or not all(is_number(token) for token in row):
-            raise MeasureError(f"{path}: garbled line {number}: '{' '.join(row)}'")
-    table = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(table)) or not np.all(np.diff(table[:, 0]) > 0):
-        raise MeasureError(f"{path}: non-finite values or time not increasing")
+    def check(header):
+        names = [re.sub(r"^v\((\w+)_pin\)$", r"\1", name) for name in header]
+        if names != list(WAVES):
+            raise MeasureError(f"{path}: columns {' '.join(names)}, expected {' '.join(WAVES)}")
+
+    _, table = read_named_table(path, check)
     return {name: table[:, index] for index, name in enumerate(WAVES)}
 
 

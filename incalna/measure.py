@@ -205,6 +205,31 @@ def measured_value(log, name):
     return logged_value(log, name)
 
 
+def read_named_table(path, check_names=None):
+    """Header and rows of a wrdata table written with wr_singlescale and wr_vecnames.
+
+    CHECK_NAMES, when given, sees the header before any row is read and raises on a wrong one.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: table not found")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path}: empty table")
+    names = rows.pop(0)
+    if check_names:
+        check_names(names)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(names) or not all(is_number(token) for token in row):
+            raise MeasureError(f"{path}: garbled line {number}: '{' '.join(row)}'")
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)) or not np.all(np.diff(data[:, 0]) > 0):
+        raise MeasureError(f"{path}: non-finite values or time not increasing")
+    return names, data
+
+
 def read_columns(path, count):
     """Columns of a wrdata table written with wr_singlescale and wr_vecnames."""
     path = Path(path)

@@ -1,9 +1,8 @@
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from incalna.measure import MeasureError, cycles_between, is_number
+from incalna.measure import MeasureError, cycles_between, read_named_table
 
 # M1 carries 32 times MB's current, and MB carries the DAC's IOUT plus I_delta. Beside the code,
 # the held current holds the DAC's fixed leg of 4 units and its half-unit leg, which PD steers
@@ -31,30 +30,16 @@ class Settling:
 
 def read_table(path, columns=COLUMNS):
     """Time and the named columns of a wrdata table written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: table not found")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty table")
+    def check(names):
+        header = [name.lower() for name in names]
+        if not header or header[0] != "time":
+            raise MeasureError(f"{path}: no header naming time and the vectors")
+        missing = [name for name in columns if name.lower() not in header]
+        if missing:
+            raise MeasureError(f"{path}: no column {', '.join(missing)}")
 
-    header = [name.lower() for name in lines[0]]
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: no header naming time and the vectors")
-    missing = [name for name in columns if name.lower() not in header]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-
-    rows = lines[1:]
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(header) or not all(is_number(token) for token in row):
-            raise MeasureError(f"{path}: garbled line {number}: '{' '.join(row)}'")
-    data = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(data)) or not np.all(np.diff(data[:, 0]) > 0):
-        raise MeasureError(f"{path}: non-finite values or time not increasing")
-
+    names, data = read_named_table(path, check)
+    header = [name.lower() for name in names]
     table = {"time": data[:, 0]}
     for name in columns:
         table[name] = data[:, header.index(name.lower())]

@@ -20,8 +20,8 @@ calibration logic is SystemVerilog, run in ngspice through d_cosim and Verilator
                       │
  I_delta ─► BIAS_HI ─ R_delta/2 ─ BIAS_MID ─ R_delta/2 ─ BIAS ◄─ IOUT ─ bias_dac ◄─ VREF, CODE
                                                           │
-                                                   MB diode (1/32 of M1)
- MR gate ◄─ BIAS (LO phase) or BIAS_HI (HI phase)
+                                       MB diode (1/32 of M1) ─ SB ─ 32 x R(Ls) ─ VSS_RF
+ MR gate ◄─ BIAS (LO phase) or BIAS_HI (HI phase);  MR source on S, inside M1's row
  MR under MRC ─ RD ◄─ ISUB and I_delta copies;  RD ─ R_L ─ VM
  RD ─ hold LO, hold HI ─ strongarm ─ CMP ─► sar_logic ◄─ CLK, PGOOD
  sar_logic ─► CODE[4:0], SEL_HI, TRACK_LO, TRACK_HI, STROBE, PD, DONE
@@ -29,73 +29,82 @@ calibration logic is SystemVerilog, run in ngspice through d_cosim and Verilator
 
 | Block | File | Contents |
 |---|---|---|
-| lna_core | netlist/lna_core.spice, layout/lna_core.py | M1 (64 x 4 um), M2 cascode, MR and MRC replica, MB mirror diode, dummies; drawn |
-| bias_mirror | netlist/bias_mirror.spice | rhigh gate choke from BIAS_MID, bias and cascode decoupling |
-| bias_dac | netlist/bias_dac.spice | VREF to unit current, 5-bit PMOS array and fixed leg to IOUT, matched ISUB array |
+| lna_core | netlist/lna_core.spice, layout/lna_core.py | M1 (64 x 4 um) with MR at the centre of its row, M2 cascode with MRC, MB mirror diode, dummies; drawn |
+| bias_mirror | netlist/bias_mirror.spice | 4.9 kohm rhigh gate choke from BIAS_MID, bias and cascode decoupling |
+| bias_dac | netlist/bias_dac.spice | VREF to unit current, 5-bit PMOS array, fixed leg and half-unit rounding leg to IOUT, matched ISUB array |
 | gm_sensor | netlist/gm_sensor.spice | I_delta source, R_delta halves, replica gate switches, current copies into RD, R_L, VM, two track-and-holds |
 | strongarm | netlist/strongarm.spice | StrongARM latch, NAND latch, output buffer |
 | coil | netlist/coil.spice | lumped coil with a Q of 10 at 4 GHz |
-| top | netlist/incalna.spice | coils, Cdc, Cout, drain and output damping, decoupling, estimated wire loads |
+| top | netlist/incalna.spice | coils, Cdc, Cout, MB's source resistor, drain and output damping, decoupling, estimated wire loads |
 | sar_logic | rtl/sar_logic.sv, flow/ | power-good synchroniser, sequencer, SAR register; stock OpenROAD flow set-up |
 
 ## Results
 
-The figures below come from one `signoff run signoff/incalna.toml` at commit 407e42d, which ended
+The figures below come from one `signoff run signoff/incalna.toml` at commit 7960885, which ended
 SIGNOFF PASS, at the four locked corners, calibrated, with the package of benches/package.spice. lna_core is simulated from
 its extraction (Magic, capacitance only) and the other blocks from their schematics, which is what
 "extracted core" means here. Bench rf is the transistor-level trim search followed by S-parameters,
-.noise and the gate's input resistance. Bench cal is the whole circuit from power-up with sar_logic
-in co-simulation. Bench model fits the Verilog-A model at each corner and runs it. doc/datasheet.rst
+.noise, the gate's input resistance and M1's operating point. Bench cal is the whole circuit from
+power-up with sar_logic in co-simulation. Bench margin repeats the trim search with VREF 1 % low
+and 1 % high. Bench model fits the Verilog-A model at each corner and runs it. doc/datasheet.rst
 gives the same figures with the ports and the calibration sequence.
 
 | Row | Limit | Worst (corner) | Bench | Netlist |
 |---|---|---|---|---|
-| NF, 3 to 5 GHz | <= 5 dB | 2.20 dB (ss_hot) | rf | extracted core |
-| S11, 3 to 5 GHz | <= -7 dB | -7.65 dB (ss_hot) | rf | extracted core |
-| S21, 3 to 5 GHz | >= 10 dB | 10.59 dB (ss_hot) | rf | extracted core |
+| NF, 3 to 5 GHz | <= 5 dB | 2.32 dB (ss_hot) | rf | extracted core |
+| S11, 3 to 5 GHz | <= -7 dB | -8.14 dB (ss_cold) | rf | extracted core |
+| S21, 3 to 5 GHz | >= 10 dB | 10.78 dB (ss_hot) | rf | extracted core |
 | mu, 0.1 to 20 GHz | >= 1 | 1.045 (ss_hot) | rf | extracted core |
-| R_in_eq at M1's gate, 3.9 GHz (own row) | <= 50 ohm | 44.9 ohm (ff_cold) | rf | extracted core |
-| S21 spread at 4 GHz, calibrated | <= 2 dB | 0.76 dB (uncalibrated 1.77 dB) | rf | extracted core |
-| Settling after power-good | <= 48 cycles | 35 cycles (every corner and 8 mismatch samples) | cal | extracted core |
-| Supply current, code held, 1.2 V | <= 9 mA | 7.29 mA (tt) | cal | extracted core |
-| Gain of a 4 GHz tone, whole circuit | >= 10 dB | 13.87 dB (ss_hot), 14.38 dB at tt | cal | extracted core |
-| S11 with a 0.08 nH VSS wire | <= -7 dB | -7.55 dB (ss_hot) | rf_vss_low | extracted core |
-| S21 with a 0.12 nH VSS wire | >= 10 dB | 10.57 dB (ss_hot) | rf_vss_high | extracted core |
+| R_in_eq at M1's gate, 3.9 GHz (own row) | <= 50 ohm | 46.6 ohm (ff_cold) | rf | extracted core |
+| gm error at the held code (own row) | -2 to +2 % | +0.80 % (ss_cold), +0.62 % at tt | rf | extracted core |
+| Code margin, VREF 0.6 V +- 1 % (own row) | >= 2 steps | 5 steps (ff_cold) | margin | extracted core |
+| S21 spread at 4 GHz, calibrated | <= 2 dB | 0.79 dB (uncalibrated 1.66 dB) | rf | extracted core |
+| Settling after power-good | <= 48 cycles | 35 cycles (tt, ss_hot, ff_cold and four of 8 mismatch samples) | cal | extracted core |
+| Supply current, code held, 1.2 V | <= 9 mA | 7.92 mA (tt) | cal | extracted core |
+| Gain of a 4 GHz tone, whole circuit | >= 10 dB | 14.09 dB (ss_hot), 14.50 dB at tt | cal | extracted core |
+| S11 with a 0.08 nH VSS wire | <= -7 dB | -8.03 dB (ss_cold) | rf_vss_low | extracted core |
+| S21 with a 0.12 nH VSS wire | >= 10 dB | 10.76 dB (ss_hot) | rf_vss_high | extracted core |
 | mu with a 0.12 nH VSS wire | >= 1 | 1.045 (ss_hot) | rf_vss_high | extracted core |
-| Model against transistors, S21 at 4 GHz | <= 1 dB | 0.28 dB (ff_cold) | model | model against extracted core |
-| Model's S21, 3 to 5 GHz (own row) | >= 10 dB | 10.70 dB (ss_hot) | model | model |
+| Model against transistors, S21 at 4 GHz | <= 1 dB | 0.29 dB (ff_cold) | model | model against extracted core |
+| Model's S21, 3 to 5 GHz (own row) | >= 10 dB | 10.90 dB (ss_hot) | model | model |
 | Logic bench failures | 0 | 0 of 37 cases | logic | RTL in co-simulation |
 | Unknown outputs after reset | 0 | 0 in 150 checks | reset | RTL in Icarus |
 | Route violations, stock flow | 0 | 0 | flow | routed sar_logic |
 | Setup slack, slow and fast, 5 % derate | >= 0 ns | 49.01 ns (slow) | flow | routed sar_logic |
 | Hold slack, slow and fast, 5 % derate | >= 0 ns | 0.122 ns (fast) | flow | routed sar_logic |
-| IIP3 at 4 GHz (stretch) | >= -10 dBm | -0.18 dBm (tt only) | iip3 | extracted core |
-| S22, 3 to 5 GHz (stretch) | <= -10 dB | -2.99 dB (ss_cold), missed | rf | extracted core |
+| IIP3 at 4 GHz (stretch) | >= -10 dBm | -0.55 dBm (tt only) | iip3 | extracted core |
+| S22, 3 to 5 GHz (stretch) | <= -10 dB | -3.04 dB (ss_cold), missed | rf | extracted core |
 
-| Corner | Code (rf) | Code (cal) | NF max | S11 max | S21 min | S21 at 4 GHz | Ripple | S21 at 2.4 GHz | M1 current | gm error | R_in_eq (reset code) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13 | 13 | 1.88 dB | -8.16 dB | 10.94 dB | 14.44 dB | 5.98 dB | 13.23 dB | 6.85 mA | -4.7 % | 43.6 ohm (45.0) |
-| ss_hot | 19 | 18 | 2.20 dB | -7.65 dB | 10.59 dB | 14.01 dB | 5.90 dB | 13.39 dB | 6.66 mA | -4.5 % | 41.8 ohm (40.8) |
-| ss_cold | 17 | 17 | 1.66 dB | -7.67 dB | 10.59 dB | 14.12 dB | 6.01 dB | 13.39 dB | 5.36 mA | -5.7 % | 40.6 ohm (40.2) |
-| ff_cold | 8 | 8 | 1.63 dB | -8.50 dB | 11.18 dB | 14.77 dB | 5.99 dB | 12.79 dB | 7.14 mA | -6.4 % | 44.9 ohm (49.2) |
+| Corner | Code (rf) | Code (cal) | Codes at VREF -1 %, +1 % | Settling | NF max | S11 max | S21 min | S21 at 4 GHz | Ripple | S21 at 2.4 GHz | M1 current | gm error | R_in_eq (reset code) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10 | 10 | 10, 9 | 35 | 2.00 dB | -8.75 dB | 11.12 dB | 14.58 dB | 5.95 dB | 13.47 dB | 7.47 mA | +0.62 % | 44.8 ohm (47.8) |
+| ss_hot | 16 | 16 | 16, 16 | 35 | 2.32 dB | -8.17 dB | 10.78 dB | 14.17 dB | 5.87 dB | 13.63 dB | 7.29 mA | +0.76 % | 42.9 ohm (42.9) |
+| ss_cold | 14 | 13 | 14, 13 | 30 | 1.72 dB | -8.14 dB | 10.89 dB | 14.38 dB | 5.98 dB | 13.75 dB | 5.97 mA | +0.80 % | 42.0 ohm (42.8) |
+| ff_cold | 6 | 6 | 6, 5 | 35 | 1.76 dB | -8.79 dB | 11.42 dB | 14.96 dB | 5.94 dB | 13.11 dB | 8.00 mA | +0.75 % | 46.6 ohm (52.5) |
 
 R_in_eq is the real part of the impedance into M1's gate at 3.9 GHz with Ls, the cascode and the
 drain load in place and the choke, Cdc and Lg taken off G. The gm error compares M1's
 transconductance, from its drain current over its gate-source voltage at 10 MHz with the cascode in
-place, against 32/R_delta, with R_delta taken from its own drop. It reads 4 to 6 % low because the
-replica's chord, also cascoded, reads 3 to 4 % above M1's gm scaled by 32 (replica_ratio of the core
-bench). At ss_hot the trim search and the logic differ by one code, where bit 0 is decided within a
-millivolt. In the mismatch run at tt the code spreads from 11 to 14 and the tone gain from 14.17 to
-14.41 dB.
+place, against 32/R_delta, with R_delta taken from its own drop. The replica shares M1's source
+strips and so its source, and the core bench's replica_ratio (the replica's chord times 32 over
+M1's, at the same gate voltage) reads 0.996 to 0.997. The search keeps the largest code whose gm is
+under the target, and the half-unit leg that follows it rounds that to within half a step, about
+1.2 % of gm at tt. At ss_cold the trim search and the logic differ by one code, where bit 0 is
+decided within a millivolt. In the mismatch run at tt the code spreads from 8 to 11 and the tone
+gain from 14.18 to 14.60 dB.
+
+Settling is the last clock cycle after PGOOD's rise at which the code differs from its final value
+or M1's current, averaged over the cycle, lies more than half a DAC step from its final value. A
+run whose code ends on a rail, or that never raises DONE, reads its whole length of 51 cycles. The
+code last moves at edge 30 when bit 0 stays set and at edge 35 when it is cleared, which gives
+the 30 and 35 of the table. The half-unit leg comes in with PD at edge 35 and moves M1's current
+by just under half a step, and the gate's 4.9 kohm choke settles it within the next cycle.
 
 `signoff run signoff/lna_core.toml` at the same commit gives SIGNOFF PASS for the drawn core:
 zero DRC errors, LVS matched, and its own row, the real part into G at 3.9 GHz with M1 at each
-corner's own 32/R_delta, at most 47.6 ohm (ff_cold) against 50 ohm. The core is 43.2 x 15.6 um, and
-its extracted wiring is 23 fF on G, 12 fF on S, 20 fF on X and 10 fF on D.
-
-On the schematic alone (`signoff sim signoff/incalna.toml rf --schematic` at 72c9560, with the same
-circuit) S21 is 11.61 dB or more, so the drawn core costs about 1 dB at 5 GHz. The coils are tuned
-to the extracted core, so the schematic's input match sits off it (S11 -5.98 dB at ss_hot there).
+corner's own 32/R_delta, at most 47.3 ohm (ff_cold) against 50 ohm. The core is 38.3 x 15.6 um, and
+its extracted wiring is 22.6 fF on G, 10.7 fF on S, 18.2 fF on X and 9.7 fF on D. The schematic
+alone was not run again for this table.
 
 The S11, S21 and NF curves of the four corners are in doc/rf_corners.png and the calibration
 transient at tt in doc/calibration.png. `make plots` makes both from the rf folders and the tt cal
@@ -108,16 +117,15 @@ folder of the same run (build/signoff/incalna/spec). The drawn core is in doc/ln
 
 ![The drawn core](doc/lna_core_layout.png)
 
-Each bench prints its CPU seconds: rf about 38 s a corner, cal about 88 s a run (13 runs), iip3
-about 265 s at tt, model about 34 s a corner, and flow about 46 s of wall time on two cores. CI
-(`.ci/run` on a clean clone of 75e255a, 8 cores, empty HOME) took 7 min 44 s of wall time, of which
-`signoff run` on signoff/incalna.toml took about 6.5 min (faults 96 s) and on
-signoff/lna_core.toml about 20 s. It gave the same figures as the run at 407e42d.
+Each bench prints its CPU seconds: rf about 50 s a corner, cal about 115 s a run (13 runs), margin
+about 80 s a corner, iip3 about 270 s at tt, model about 50 s a corner, and flow about 46 s of wall
+time on two cores. In the run at 7960885 the rows took 417 s and the faults 475 s of wall time on
+8 cores. CI_TIME
 
 Bench flow runs the stock OpenROAD flow on sar_logic for the kit's standard cells, at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate and the 10 MHz clock,
 and reads the router's violation count and each corner's worst slack from the flow's reports. In
-the run at 407e42d it leaves 0 route violations, 49.01 ns of setup slack (slow, at the outputs, which must settle within
+the run at 7960885 it leaves 0 route violations, 49.01 ns of setup slack (slow, at the outputs, which must settle within
 half a cycle) and 0.122 ns of hold slack (fast), and takes about 46 s on two cores. Its constraints
 are in flow/constraint.sdc. CMP is taken as settled 40 ns after the edge that fires STROBE, and
 PGOOD as asynchronous, because it only clears the synchroniser.
@@ -130,10 +138,12 @@ the same two runs each was caught:
 
 | Fault | Aimed at | Figure under the fault |
 |---|---|---|
-| comparator inputs swapped | row s21 | 7.31 dB at ss_cold (code railed) |
-| R_delta's halves drawn 11 um instead of 7.43 um, gm target down by a third | row model_s21_min | 8.33 dB at ss_hot, under 10 dB at three corners |
+| comparator inputs swapped | row s21 | 8.11 dB at ss_hot (code railed) |
+| comparator inputs swapped | row settle | 51 cycles at every corner (code railed) |
+| R_delta's halves drawn 11 um instead of 7.43 um, gm target down by a third | row model_s21_min | 8.54 dB at ss_hot, under 10 dB at three corners |
+| MR's source strips joined to the tie ring instead of S | row gm_error | -4.0 to -6.4 % at the four corners |
 | trial bit kept on a high CMP and cleared on a low one | row logic_bench | 35 failures of 37 cases |
-| tie ring cut back to one short side | DRC of lna_core | 3 LU.b errors |
+| tie ring cut back to one short side | DRC of lna_core | 1 LU.b error |
 
 Under the R_delta fault the model is fitted again at the faulty operating point, so s21_error_db
 stays small (0.17 dB at ss_hot on a patched copy) while the model's own in-band minimum falls.
@@ -234,7 +244,20 @@ The plan's numbers were first estimates. Where the design differs:
   Miller part widens the input capacitance, so a wider device lost S21 at the 5 GHz edge. MR and
   MB are 2 fingers of the same 4 um, exactly 1/32.
 - The loop holds gm_M1 = 32/R_delta with R_delta = 2 x 250 ohm rppd, so the target is 64 mS at tt
-  and M1 draws 6.9 mA there.
+  and M1 draws 7.5 mA there.
+- MR sits at the centre of M1's row and shares its source strips, so its source is M1's own S,
+  about 4.5 mV above VSS_RF on the Ls coil. A 32-times resistor under MR matched the DC level as
+  well, but it degenerated the replica's chord by 4 % and put M1's gm 3.7 % over its target. MB
+  is a DC mirror, so it has its own island and returns through a 20.9 ohm rppd, 32 times the
+  coil's resistance.
+- The gate choke is 4.9 kohm of rhigh, not the plan's 10 kohm or more. M1's gate leaks about
+  40 nA, and the 22 kohm choke of the first cut held G 0.9 mV under the centre of the replica's
+  chord, 1.2 % of gm. A 32-times copy of the choke in MR's gate settled too slowly for a 100 ns
+  phase. The smaller choke cost 0.16 dB of NF at tt in a scratch run.
+- MRC stays an exact 1/32 copy of M2, so XR swings with the chord as X swings with M1's signal.
+  Its drain sits at RD, 0.3 V under D, and DIBL holds XR about 13 mV under X at the chord's
+  centre. Every way of lifting it that we tried moved the gm error away from zero
+  (doc/failures.rst).
 - Ls (0.26 nH coil plus 0.1 nH of VSS_RF downbonds), Lg (3.65 nH), Ld (4.5 nH with 1.7 kohm rppd
   across it) and Cout (17.5 um cmim) come from a search on the S-parameters of the extracted core
   at the four corners, holding S21, S11, R_in_eq and mu together. incalna/sizing.py derives 248 um,
@@ -245,7 +268,12 @@ The plan's numbers were first estimates. Where the design differs:
   band. Moved further in, the Miller part of Cgd no longer widened the input match and S11 missed
   its row. The in-band ripple fell from about 7 dB to 6 dB, and S21 at 2.4 GHz from 15.5 to 13 dB.
 - The DAC's fixed legs are 4 units, so the codes span 12 to 43 units with I_delta's 8. With 2
-  units, slow transistors with fast passives at 85 C railed the code at 11111.
+  units, slow transistors with fast passives at 85 C railed the code at 11111. The unit is
+  9.2 uA at tt, 14 % above the first cut's, because the matched replica asks about 8 % more
+  current and VREF 1 % low asks about 5 % more again.
+- A half-unit leg of the DAC is steered into IOUT once PD rises. The search keeps the largest
+  code whose gm is under the target, so without it the held gm reads up to a step (2.4 % at tt)
+  low.
 - The core contacts each source and drain strip only over its own part of the finger. The kit's
   transistor cell contacts the full finger, which put 41 fF between S and X and 34 fF between X
   and D and cost about 1 dB of S21 at 5 GHz.
@@ -277,8 +305,8 @@ make test     # pytest, then signoff run on each configuration in signoff/, exac
 and no GDS is committed). `make iip3` runs the two-tone bench at typical, `make logic` runs the
 logic's two benches, `make flow` runs the stock flow on sar_logic, `make sizing` derives the input
 device and coils from the bounds and prints each with its margin, and `make crossings` runs benches
-rf and cal at the four range crossings and tabulates them (doc/crossings.rst). `.ci/run` installs
-what it needs and calls `make test`.
+rf, cal and margin at the four range crossings and tabulates them (doc/crossings.rst). `.ci/run`
+installs what it needs and calls `make` and then `make test`.
 
 The project needs these tools on the path: ngspice 45 with XSPICE d_cosim, Verilator, Icarus
 Verilog 13, a C++ compiler, Python 3.11, KLayout 0.30 with the kit's PCells, OpenVAF
