@@ -6,8 +6,8 @@ from incalna.measure import MeasureError, cycles_between, read_named_table
 
 # M1 carries 32 times MB's current, and MB carries the DAC's IOUT plus I_delta. Beside the code,
 # the held current holds the DAC's fixed leg of 4 units and its half-unit leg, which PD steers
-# into IOUT (netlist/bias_dac.spice), and I_delta's 8 units (netlist/gm_sensor.spice).
-OFFSET_UNITS = 12.5
+# into IOUT (netlist/bias_dac.spice), and I_delta's 7 units (netlist/gm_sensor.spice).
+OFFSET_UNITS = 11.5
 TOP_CODE = 31
 
 PGOOD = "v(PGOOD_PIN)"

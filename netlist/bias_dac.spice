@@ -73,9 +73,9 @@ XO0L O0M VBP VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 XO0U O0S VBP O0M VDD sg13_lv_pmos w=24u l=1u ng=1
 XO0S IOUT C0B O0S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 XO0D VSS C0T O0S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-* Fixed leg of 4 units with its switch held on. With I_delta's 8 units the codes span 12 to
-* 43 units, which covers slow MOS with fast passives at 85 C (about 40 units) and fast MOS
-* with slow passives at -20 C (about 14.5 units) with VREF 1 % off either way.
+* Fixed leg of 4 units with its switch held on. With I_delta's 7 units the codes span 11 to
+* 42 units, which covers slow MOS with fast passives at 85 C (about 38 units) and fast MOS
+* with slow passives at -20 C (about 14 units) with VREF 1 % off either way.
 XOFL OFM VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4
 XOFU OFS VBP OFM VDD sg13_lv_pmos w=96u l=1u ng=4
 XOFS IOUT VSS OFS VDD sg13_lv_pmos w=6u l=0.13u ng=1

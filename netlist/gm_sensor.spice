@@ -41,9 +41,10 @@ XEHIP ENHIB ENHI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XEHIN ENHIB ENHI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * I_DELTA SOURCE
-* 8 units, 74 uA at tt
-XDL DM VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=8
-XDU DS VBP DM VDD sg13_lv_pmos w=192u l=1u ng=8
+* 7 units, 64 uA at tt. With the DAC's larger unit an eighth unit lifted the source's drain
+* above RD, and at 1.14 V and 85 C the copies then ran 3 % above it.
+XDL DM VBP VDD VDD sg13_lv_pmos w=42u l=2u ng=7
+XDU DS VBP DM VDD sg13_lv_pmos w=168u l=1u ng=7
 XDS DR VSS DS VDD sg13_lv_pmos w=12u l=0.13u ng=2
 * 3.1 kohm drops 0.2 V, which lifts this drain to the RD level. The copies then see the same
 * headroom as the main source, and their ratio holds where 0.3 V less headroom would cost 1 %.
@@ -70,12 +71,12 @@ XCOFF VBPC PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * I_DELTA COPIES INTO RD
 * Together with ISUB this one carries the replica's DC current
-XAL AM VBPC VDD VDD sg13_lv_pmos w=48u l=2u ng=8
-XAU AS VBPC AM VDD sg13_lv_pmos w=192u l=1u ng=8
+XAL AM VBPC VDD VDD sg13_lv_pmos w=42u l=2u ng=7
+XAU AS VBPC AM VDD sg13_lv_pmos w=168u l=1u ng=7
 XAS RD VSS AS VDD sg13_lv_pmos w=12u l=0.13u ng=2
 * HI phase only. It is steered to VSS in LO, not switched off, so that VBP sees no kick.
-XBL BM VBPC VDD VDD sg13_lv_pmos w=48u l=2u ng=8
-XBU BS VBPC BM VDD sg13_lv_pmos w=192u l=1u ng=8
+XBL BM VBPC VDD VDD sg13_lv_pmos w=42u l=2u ng=7
+XBU BS VBPC BM VDD sg13_lv_pmos w=168u l=1u ng=7
 XBS RD ENHIB BS VDD sg13_lv_pmos w=12u l=0.13u ng=2
 XBD VSS ENHI BS VDD sg13_lv_pmos w=12u l=0.13u ng=2
 
