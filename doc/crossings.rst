@@ -25,8 +25,8 @@ ff_cold_wcs   ff       1.26 V  -20 C        wcs
 Running them
 ------------
 
-``make crossings`` runs bench rf and then bench cal (without mismatch) at each crossing in turn,
-one ngspice at a time, which takes about 8 minutes. Every ``signoff sim`` empties its own folder,
+``make crossings`` runs bench rf, bench cal (without mismatch) and bench margin at each crossing in
+turn, one ngspice at a time, which takes about 16 minutes. Every ``signoff sim`` empties its own folder,
 so the target keeps each run's output in build/crossings/BENCH_CORNER.log and copies its run folder
 to build/crossings/runs/BENCH_CORNER. incalna/crossings.py then writes the table below to
 build/crossings/crossings.rst and prints it.
@@ -41,31 +41,41 @@ fails the run only when no missed row appears in its output.
 Results
 -------
 
-The table is the output of ``make crossings`` run at commit 2802cb7, with the core simulated from
-its extraction, pasted unchanged. Run the target again and replace it after any change to the
-circuit or the benches.
+The table is the output of ``make crossings`` run at commit 714ed47, with the core simulated from
+its extraction, pasted unchanged (the run was made with edits to the documents only, hence
+"dirty"). Run the target again and replace it after any change to the circuit or the benches.
+
+.. code-block:: text
+
+   Run at commit 714ed47-dirty.
 
 =====================  ======  ========  ============  ==========  ==========  ===========
 Figure                 Unit    Limit     ss_cold_high  ff_hot_low  ss_hot_bcs  ff_cold_wcs
 =====================  ======  ========  ============  ==========  ==========  ===========
-Code (rf)                                15 (01111)    13 (01101)  29 (11101)  5 (00101)
-RD least               V                 0.864         0.7595      0.8454      0.7465
-RD most                V                 0.8995        0.7964      0.8864      0.837
-gm error               %                 -4.15         -4.51       -4.24       -4.35
-NF worst               dB      ≤ 5       1.644         2.17        2.163       1.672
-S11 worst              dB      ≤ -7      -7.695        -8.627      -7.938      -8.289
-S21 worst              dB      ≥ 10      10.71         11.09       11.41       10.43
+Code (rf)                                13 (01101)    12 (01100)  27 (11011)  4 (00100)
+RD least               V                 0.8717        0.7792      0.8549      0.7489
+RD most                V                 0.9021        0.8173      0.8874      0.8571
+gm error               %       ≥ -2 ≤ 2  1             1.06        0.374       1.29
+NF worst               dB      ≤ 5       1.714         2.401       2.405       1.737
+S11 worst              dB      ≤ -7      -8.13         -8.761      -8.702      -8.617
+S21 worst              dB      ≥ 10      10.94         11.19       11.46       10.68
 mu least                       ≥ 1       1.046         1.0552      1.0552      1.046
-Gate input resistance  ohm     ≤ 50      41.22         46.02       46.38       40.63
-Settling               cycles  ≤ 48      35            35          35          35
-IDD                    mA      ≤ 9 (tt)  5.636         9.434       9.488       5.97
-Code (cal)                               14 (01110)    13 (01101)  27 (11011)  5 (00101)
-Tone gain at 4 GHz     dB      ≥ 10      14.08         14.48       14.72       13.91
+Gate input resistance  ohm     ≤ 50      42.36         47.27       47.35       41.85
+Settling               cycles  ≤ 48      35            30          34          35
+IDD                    mA      ≤ 9 (tt)  6.051         10.01       10.36       6.468
+Code (cal)                               12 (01100)    11 (01011)  25 (11001)  4 (00100)
+Tone gain at 4 GHz     dB      ≥ 10      14.22         14.44       14.72       14.09
+Code, VREF 1 % low                       13 (01101)    12 (01100)  28 (11100)  4 (00100)
+Code, VREF 1 % high                      12 (01100)    12 (01100)  27 (11011)  4 (00100)
+Code margin            steps   ≥ 2       12            12          3           4
 =====================  ======  ========  ============  ==========  ==========  ===========
 
-Every run finished and nothing missed. The least S21 margin is 0.43 dB, at ff_cold_wcs, and the
-gate's input resistance stays at or below 46.4 ohm. The code keeps two codes below the top of the
-DAC at ss_hot_bcs (rf 29, cal 27) and five above the bottom at ff_cold_wcs.
+0 misses, 0 failures.
+
+Every run finished and nothing missed. The gm error stays within 0.37 to 1.29 %, the least S21
+margin is 0.68 dB at ff_cold_wcs, and the gate's input resistance stays at or below 47.4 ohm.
+With VREF 1 % off either way the code keeps three steps below the top of the DAC at ss_hot_bcs
+and four above the bottom at ff_cold_wcs.
 
 Where the trim search and the logic differ by one or two codes, a bit was decided within a few
 millivolts of the threshold. The two benches start each comparison from different states: the
@@ -83,5 +93,10 @@ The first run, at commit 2c309d0 on the schematic core, missed twice, and both w
   transistors at 85 C with the bcs target ask for the most current of any case. The DAC's fixed
   legs grew from 2 to 4 units, and the code now lands at 29 and 27.
 
-IDD is 9.4 to 9.5 mA at both hot crossings. It is held to 9 mA only at the typical corner, but it
+The run at 2802cb7, before the replica was matched to M1, read a gm error of -4.15 to -4.51 %
+at the four crossings and the code 29 at ss_hot_bcs. A run at 102d922, with the larger DAC unit
+and I_delta still at 8 units, read +3.59 % at ff_hot_low and +2.56 % at ss_hot_bcs, because the
+I_delta copies into RD ran 3 % high there (doc/failures.rst). I_delta now has 7 units.
+
+IDD is 10.0 to 10.4 mA at both hot crossings. It is held to 9 mA only at the typical corner, but it
 shows the current that the bcs target asks for.

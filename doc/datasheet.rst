@@ -124,12 +124,12 @@ PGOOD at any point resets the loop, and a new rise starts it afresh.
 .. image:: calibration.png
 
 The transient is bench cal at tt in the run below (extracted core, the other blocks schematic,
-sar_logic in co-simulation). The code settles to 10 and the supply current to 7.92 mA.
+sar_logic in co-simulation). The code settles to 11 and the supply current to 7.78 mA.
 
 Results
 -------
 
-Every figure below is from one ``signoff run signoff/incalna.toml`` at commit 7960885, calibrated,
+Every figure below is from the ``signoff run signoff/incalna.toml`` of CI at commit 714ed47, calibrated,
 with the package of benches/package.spice, and the core's own row from ``signoff run
 signoff/lna_core.toml`` at the same commit. Both ended SIGNOFF PASS. "Extracted core" means that
 lna_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their
@@ -146,17 +146,17 @@ schematics.
      - Netlist
    * - NF, 3 to 5 GHz
      - <= 5 dB
-     - 2.32 dB (ss_hot)
+     - 2.33 dB (ss_hot)
      - rf
      - extracted core
    * - S11, 3 to 5 GHz
      - <= -7 dB
-     - -8.14 dB (ss_cold)
+     - -8.11 dB (ss_cold)
      - rf
      - extracted core
    * - S21, 3 to 5 GHz
      - >= 10 dB
-     - 10.78 dB (ss_hot)
+     - 10.75 dB (ss_hot)
      - rf
      - extracted core
    * - mu, 0.1 to 20 GHz
@@ -166,22 +166,22 @@ schematics.
      - extracted core
    * - R_in_eq at M1's gate, 3.9 GHz (own row)
      - <= 50 ohm
-     - 46.6 ohm (ff_cold)
+     - 46.3 ohm (ff_cold)
      - rf
      - extracted core
    * - gm error at the held code (own row)
      - -2 to +2 %
-     - +0.80 % (ss_cold)
+     - -0.56 % (ff_cold)
      - rf
      - extracted core
    * - Code margin, VREF 0.6 V +- 1 % (own row)
      - >= 2 steps
-     - 5 steps (ff_cold)
+     - 7 steps (ff_cold)
      - margin
      - extracted core
    * - S21 spread at 4 GHz, calibrated
      - <= 2 dB
-     - 0.79 dB (uncalibrated 1.66 dB)
+     - 0.76 dB (uncalibrated 1.68 dB)
      - rf
      - extracted core
    * - Settling after power-good
@@ -191,22 +191,22 @@ schematics.
      - extracted core
    * - Supply current, code held, 1.2 V
      - <= 9 mA
-     - 7.92 mA (tt)
+     - 7.78 mA (tt)
      - cal
      - extracted core
    * - Gain of a 4 GHz tone, whole circuit
      - >= 10 dB
-     - 14.09 dB (ss_hot), 14.50 dB at tt
+     - 13.97 dB (ss_hot), 14.45 dB at tt
      - cal
      - extracted core
    * - S11 with a 0.08 nH VSS wire
      - <= -7 dB
-     - -8.03 dB (ss_cold)
+     - -8.00 dB (ss_cold)
      - rf_vss_low
      - extracted core
    * - S21 with a 0.12 nH VSS wire
      - >= 10 dB
-     - 10.76 dB (ss_hot)
+     - 10.73 dB (ss_hot)
      - rf_vss_high
      - extracted core
    * - mu with a 0.12 nH VSS wire
@@ -221,7 +221,7 @@ schematics.
      - model against extracted core
    * - Model's S21, 3 to 5 GHz (own row)
      - >= 10 dB
-     - 10.90 dB (ss_hot)
+     - 10.87 dB (ss_hot)
      - model
      - model
    * - Logic bench failures
@@ -256,12 +256,12 @@ schematics.
      - extracted core alone
    * - IIP3 at 4 GHz, tt (stretch)
      - >= -10 dBm
-     - -0.55 dBm
+     - -0.43 dBm
      - iip3
      - extracted core
    * - S22, 3 to 5 GHz (stretch)
      - <= -10 dB
-     - -3.04 dB (ss_cold), missed
+     - -3.03 dB (ss_cold), missed
      - rf
      - extracted core
 
@@ -279,52 +279,53 @@ schematics.
      - R_in_eq
      - gm error
    * - tt
-     - 10
-     - 2.00 dB
-     - -8.75 dB
-     - 11.12 dB
-     - 14.58 dB
-     - 14.84 dB
-     - 11.26 dB
-     - 44.8 ohm
-     - +0.62 %
+     - 11
+     - 2.01 dB
+     - -8.71 dB
+     - 11.06 dB
+     - 14.53 dB
+     - 14.78 dB
+     - 11.20 dB
+     - 44.6 ohm
+     - -0.50 %
    * - ss_hot
-     - 16
-     - 2.32 dB
-     - -8.17 dB
-     - 10.78 dB
-     - 14.17 dB
-     - 14.39 dB
-     - 10.90 dB
-     - 42.9 ohm
-     - +0.76 %
+     - 17
+     - 2.33 dB
+     - -8.15 dB
+     - 10.75 dB
+     - 14.14 dB
+     - 14.36 dB
+     - 10.87 dB
+     - 42.8 ohm
+     - +0.20 %
    * - ss_cold
-     - 14
+     - 15
      - 1.72 dB
-     - -8.14 dB
-     - 10.89 dB
-     - 14.38 dB
-     - 14.60 dB
-     - 11.02 dB
-     - 42.0 ohm
-     - +0.80 %
+     - -8.11 dB
+     - 10.84 dB
+     - 14.32 dB
+     - 14.55 dB
+     - 10.96 dB
+     - 41.7 ohm
+     - -0.20 %
    * - ff_cold
-     - 6
-     - 1.76 dB
-     - -8.79 dB
-     - 11.42 dB
-     - 14.96 dB
-     - 15.25 dB
-     - 11.57 dB
-     - 46.6 ohm
-     - +0.75 %
+     - 7
+     - 1.77 dB
+     - -8.78 dB
+     - 11.36 dB
+     - 14.90 dB
+     - 15.19 dB
+     - 11.51 dB
+     - 46.3 ohm
+     - -0.56 %
 
 Settling is the last cycle after PGOOD's rise at which the code differs from its final value or
 M1's current, averaged over the cycle, lies more than half a DAC step from its final value. It
-reads 35 at tt, ss_hot and ff_cold, 30 at ss_cold, and 30 or 35 in the eight mismatch samples
-(codes 8 to 11 at tt), 30 where bit 0 stays set. A code that ends on a rail would read the run's
-whole length of 51 cycles. With VREF at 0.594 and 0.606 V the trim search gives codes 10 and 9 at
-tt, 16 and 16 at ss_hot, 14 and 13 at ss_cold, and 6 and 5 at ff_cold.
+reads 35 at ss_hot and 30 at tt, ss_cold and ff_cold, and 30 or 35 in the eight mismatch samples
+(codes 9 to 13 at tt): 30 where bit 0 stays set, 35 where it is cleared. A code that ends on a
+rail would read the run's whole length of 51 cycles. With VREF at 0.594 and 0.606 V the trim
+search gives codes 12 and 11 at tt, 17 and 16 at ss_hot, 16 and 14 at ss_cold, and 8 and 7 at
+ff_cold.
 
 .. image:: rf_corners.png
 
@@ -349,7 +350,7 @@ Rows not met
      - Reason
    * - S22, 3 to 5 GHz (stretch)
      - <= -10 dB
-     - -3.04 to -3.63 dB by corner
+     - -3.03 to -3.62 dB by corner
      - The shunt-inductor output trades its match against S21 at the 5 GHz edge. Three attempts
        are recorded in failures.rst, and the row stays in signoff/pending.
 

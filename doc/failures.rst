@@ -308,8 +308,9 @@ Replica and M1 at different DC levels
     MRC's gate by 13 mV centred XR on X and gave -0.54 %, against -0.14 % without it (scratch
     runs at tt).
 
-- Run: ``signoff run signoff/incalna.toml`` after the change reads +0.62 to +0.80 % at the four
-  corners, and the core bench's replica_ratio is 0.996 to 0.997 (1.032 to 1.041 before).
+- Run: ``signoff run signoff/incalna.toml`` at 7960885 read +0.62 to +0.80 % at the four corners,
+  and CI at 714ed47, after the I_delta change below, -0.56 to +0.20 %. The core bench's
+  replica_ratio is 0.996 to 0.997 (1.032 to 1.041 before).
 
 Held code a step low
 --------------------
@@ -332,8 +333,27 @@ DAC range with the replica matched
 - Cause: the codes spanned 12 to 43 units of 8.1 uA, and slow transistors with fast passives at
   85 C asked for about 41 of them.
 - Fix: the DAC's reference rppd went from 6.7 to 5.6 kohm, so the unit is 9.2 uA at tt, 14 %
-  larger, and I_delta grows with it. The fixed leg stays at 4 units, and the half-unit leg lies
-  outside the search.
+  larger. I_delta went from 8 to 7 units, which keeps it near its old 64 uA (see the next
+  entry), so the codes span 11 to 42 units. The fixed leg stays at 4 units, and the half-unit
+  leg lies outside the search.
 - Run: ``signoff sim crossings/incalna.toml margin --corner ss_hot_bcs`` before (codes 30 and 28),
   and the same bench on the schematic core after, at the two outer crossings (ss_hot_bcs 28 and
   28, ff_cold_wcs 3 and 2), before ``make crossings`` on the extracted core.
+
+I_delta copies off their ratio at 1.14 V and 85 C
+-------------------------------------------------
+
+- Symptom: with the larger DAC unit and I_delta still at 8 units, ``make crossings`` at 102d922
+  read gm_error_pct +3.59 % at ff_hot_low and +2.56 % at ss_hot_bcs, against -0.8 to +0.8 % at
+  the other crossings and the corners. The trial logs showed bit 2 at ff_hot_low decided on
+  0.8 mV between the RD levels, where the replica's chord lay 3 % above its target.
+- Cause: I_delta's main source drops its current through 3.1 kohm, which lifts its drain to RD's
+  level. With 14 % more current the drain sat 45 mV above RD at ff_hot_low and 20 mV above at
+  ss_hot_bcs, 0.22 to 0.28 V under VDD, and the composite sources lose current fast with
+  headroom there. The copies into RD ran 2.7 and 3.0 % above I_delta (0.2 % at tt), so the HI
+  level read as if the replica's gm were 3 % lower.
+- Fix: I_delta is 7 units of the larger unit, 64 uA at tt as before, so the 3.1 kohm lifts its
+  drain by 0.2 V again.
+- Run: scratch operating points of the crossings' decks in the LO and HI phases, then
+  ``signoff sim crossings/incalna.toml rf`` at ff_hot_low (+1.06 %) and ss_hot_bcs (+0.37 %)
+  after the change.

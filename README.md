@@ -40,7 +40,7 @@ calibration logic is SystemVerilog, run in ngspice through d_cosim and Verilator
 
 ## Results
 
-The figures below come from one `signoff run signoff/incalna.toml` at commit 7960885, which ended
+The figures below come from the `signoff run signoff/incalna.toml` of CI at commit 714ed47, which ended
 SIGNOFF PASS, at the four locked corners, calibrated, with the package of benches/package.spice. lna_core is simulated from
 its extraction (Magic, capacitance only) and the other blocks from their schematics, which is what
 "extracted core" means here. Bench rf is the transistor-level trim search followed by S-parameters,
@@ -51,36 +51,36 @@ gives the same figures with the ports and the calibration sequence.
 
 | Row | Limit | Worst (corner) | Bench | Netlist |
 |---|---|---|---|---|
-| NF, 3 to 5 GHz | <= 5 dB | 2.32 dB (ss_hot) | rf | extracted core |
-| S11, 3 to 5 GHz | <= -7 dB | -8.14 dB (ss_cold) | rf | extracted core |
-| S21, 3 to 5 GHz | >= 10 dB | 10.78 dB (ss_hot) | rf | extracted core |
+| NF, 3 to 5 GHz | <= 5 dB | 2.33 dB (ss_hot) | rf | extracted core |
+| S11, 3 to 5 GHz | <= -7 dB | -8.11 dB (ss_cold) | rf | extracted core |
+| S21, 3 to 5 GHz | >= 10 dB | 10.75 dB (ss_hot) | rf | extracted core |
 | mu, 0.1 to 20 GHz | >= 1 | 1.045 (ss_hot) | rf | extracted core |
-| R_in_eq at M1's gate, 3.9 GHz (own row) | <= 50 ohm | 46.6 ohm (ff_cold) | rf | extracted core |
-| gm error at the held code (own row) | -2 to +2 % | +0.80 % (ss_cold), +0.62 % at tt | rf | extracted core |
-| Code margin, VREF 0.6 V +- 1 % (own row) | >= 2 steps | 5 steps (ff_cold) | margin | extracted core |
-| S21 spread at 4 GHz, calibrated | <= 2 dB | 0.79 dB (uncalibrated 1.66 dB) | rf | extracted core |
-| Settling after power-good | <= 48 cycles | 35 cycles (tt, ss_hot, ff_cold and four of 8 mismatch samples) | cal | extracted core |
-| Supply current, code held, 1.2 V | <= 9 mA | 7.92 mA (tt) | cal | extracted core |
-| Gain of a 4 GHz tone, whole circuit | >= 10 dB | 14.09 dB (ss_hot), 14.50 dB at tt | cal | extracted core |
-| S11 with a 0.08 nH VSS wire | <= -7 dB | -8.03 dB (ss_cold) | rf_vss_low | extracted core |
-| S21 with a 0.12 nH VSS wire | >= 10 dB | 10.76 dB (ss_hot) | rf_vss_high | extracted core |
+| R_in_eq at M1's gate, 3.9 GHz (own row) | <= 50 ohm | 46.3 ohm (ff_cold) | rf | extracted core |
+| gm error at the held code (own row) | -2 to +2 % | -0.56 % (ff_cold), -0.50 % at tt | rf | extracted core |
+| Code margin, VREF 0.6 V +- 1 % (own row) | >= 2 steps | 7 steps (ff_cold) | margin | extracted core |
+| S21 spread at 4 GHz, calibrated | <= 2 dB | 0.76 dB (uncalibrated 1.68 dB) | rf | extracted core |
+| Settling after power-good | <= 48 cycles | 35 cycles (ss_hot and five of 8 mismatch samples), 30 elsewhere | cal | extracted core |
+| Supply current, code held, 1.2 V | <= 9 mA | 7.78 mA (tt) | cal | extracted core |
+| Gain of a 4 GHz tone, whole circuit | >= 10 dB | 13.97 dB (ss_hot), 14.45 dB at tt | cal | extracted core |
+| S11 with a 0.08 nH VSS wire | <= -7 dB | -8.00 dB (ss_cold) | rf_vss_low | extracted core |
+| S21 with a 0.12 nH VSS wire | >= 10 dB | 10.73 dB (ss_hot) | rf_vss_high | extracted core |
 | mu with a 0.12 nH VSS wire | >= 1 | 1.045 (ss_hot) | rf_vss_high | extracted core |
 | Model against transistors, S21 at 4 GHz | <= 1 dB | 0.29 dB (ff_cold) | model | model against extracted core |
-| Model's S21, 3 to 5 GHz (own row) | >= 10 dB | 10.90 dB (ss_hot) | model | model |
+| Model's S21, 3 to 5 GHz (own row) | >= 10 dB | 10.87 dB (ss_hot) | model | model |
 | Logic bench failures | 0 | 0 of 37 cases | logic | RTL in co-simulation |
 | Unknown outputs after reset | 0 | 0 in 150 checks | reset | RTL in Icarus |
 | Route violations, stock flow | 0 | 0 | flow | routed sar_logic |
 | Setup slack, slow and fast, 5 % derate | >= 0 ns | 49.01 ns (slow) | flow | routed sar_logic |
 | Hold slack, slow and fast, 5 % derate | >= 0 ns | 0.122 ns (fast) | flow | routed sar_logic |
-| IIP3 at 4 GHz (stretch) | >= -10 dBm | -0.55 dBm (tt only) | iip3 | extracted core |
-| S22, 3 to 5 GHz (stretch) | <= -10 dB | -3.04 dB (ss_cold), missed | rf | extracted core |
+| IIP3 at 4 GHz (stretch) | >= -10 dBm | -0.43 dBm (tt only) | iip3 | extracted core |
+| S22, 3 to 5 GHz (stretch) | <= -10 dB | -3.03 dB (ss_cold), missed | rf | extracted core |
 
 | Corner | Code (rf) | Code (cal) | Codes at VREF -1 %, +1 % | Settling | NF max | S11 max | S21 min | S21 at 4 GHz | Ripple | S21 at 2.4 GHz | M1 current | gm error | R_in_eq (reset code) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10 | 10 | 10, 9 | 35 | 2.00 dB | -8.75 dB | 11.12 dB | 14.58 dB | 5.95 dB | 13.47 dB | 7.47 mA | +0.62 % | 44.8 ohm (47.8) |
-| ss_hot | 16 | 16 | 16, 16 | 35 | 2.32 dB | -8.17 dB | 10.78 dB | 14.17 dB | 5.87 dB | 13.63 dB | 7.29 mA | +0.76 % | 42.9 ohm (42.9) |
-| ss_cold | 14 | 13 | 14, 13 | 30 | 1.72 dB | -8.14 dB | 10.89 dB | 14.38 dB | 5.98 dB | 13.75 dB | 5.97 mA | +0.80 % | 42.0 ohm (42.8) |
-| ff_cold | 6 | 6 | 6, 5 | 35 | 1.76 dB | -8.79 dB | 11.42 dB | 14.96 dB | 5.94 dB | 13.11 dB | 8.00 mA | +0.75 % | 46.6 ohm (52.5) |
+| tt | 11 | 11 | 12, 11 | 30 | 2.01 dB | -8.71 dB | 11.06 dB | 14.53 dB | 5.95 dB | 13.39 dB | 7.34 mA | -0.50 % | 44.6 ohm (47.1) |
+| ss_hot | 17 | 16 | 17, 16 | 35 | 2.33 dB | -8.15 dB | 10.75 dB | 14.14 dB | 5.87 dB | 13.59 dB | 7.22 mA | +0.20 % | 42.8 ohm (42.4) |
+| ss_cold | 15 | 15 | 16, 14 | 30 | 1.72 dB | -8.11 dB | 10.84 dB | 14.32 dB | 5.98 dB | 13.68 dB | 5.87 mA | -0.20 % | 41.7 ohm (42.2) |
+| ff_cold | 7 | 7 | 8, 7 | 30 | 1.77 dB | -8.78 dB | 11.36 dB | 14.90 dB | 5.94 dB | 13.03 dB | 7.84 mA | -0.56 % | 46.3 ohm (51.7) |
 
 R_in_eq is the real part of the impedance into M1's gate at 3.9 GHz with Ls, the cascode and the
 drain load in place and the choke, Cdc and Lg taken off G. The gm error compares M1's
@@ -89,9 +89,9 @@ place, against 32/R_delta, with R_delta taken from its own drop. The replica sha
 strips and so its source, and the core bench's replica_ratio (the replica's chord times 32 over
 M1's, at the same gate voltage) reads 0.996 to 0.997. The search keeps the largest code whose gm is
 under the target, and the half-unit leg that follows it rounds that to within half a step, about
-1.2 % of gm at tt. At ss_cold the trim search and the logic differ by one code, where bit 0 is
-decided within a millivolt. In the mismatch run at tt the code spreads from 8 to 11 and the tone
-gain from 14.18 to 14.60 dB.
+1.2 % of gm at tt. At ss_hot the trim search and the logic differ by one code, where bit 0 is
+decided within a millivolt. In the mismatch run at tt the code spreads from 9 to 13 and the tone
+gain from 14.12 to 14.66 dB.
 
 Settling is the last clock cycle after PGOOD's rise at which the code differs from its final value
 or M1's current, averaged over the cycle, lies more than half a DAC step from its final value. A
@@ -119,13 +119,17 @@ folder of the same run (build/signoff/incalna/spec). The drawn core is in doc/ln
 
 Each bench prints its CPU seconds: rf about 50 s a corner, cal about 115 s a run (13 runs), margin
 about 80 s a corner, iip3 about 270 s at tt, model about 50 s a corner, and flow about 46 s of wall
-time on two cores. In the run at 7960885 the rows took 417 s and the faults 475 s of wall time on
-8 cores. CI_TIME
+time on two cores. CI (`.ci/run` on a clean clone of 714ed47, 8 cores, empty HOME, with `make
+crossings` running beside it on one core) took 20 min 20 s of wall time. `make` took about 4 min
+of that, and `signoff run` on signoff/incalna.toml about 16 min, of which the rows took 474 s and
+the faults 469 s. The faults cost the most, because the comparator fault reruns bench cal at
+every corner for row settle and the replica fault rebuilds the core and reruns bench rf at every
+corner. signoff/lna_core.toml took about 20 s.
 
 Bench flow runs the stock OpenROAD flow on sar_logic for the kit's standard cells, at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate and the 10 MHz clock,
 and reads the router's violation count and each corner's worst slack from the flow's reports. In
-the run at 7960885 it leaves 0 route violations, 49.01 ns of setup slack (slow, at the outputs, which must settle within
+the CI run at 714ed47 it leaves 0 route violations, 49.01 ns of setup slack (slow, at the outputs, which must settle within
 half a cycle) and 0.122 ns of hold slack (fast), and takes about 46 s on two cores. Its constraints
 are in flow/constraint.sdc. CMP is taken as settled 40 ns after the edge that fires STROBE, and
 PGOOD as asynchronous, because it only clears the synchroniser.
@@ -138,10 +142,10 @@ the same two runs each was caught:
 
 | Fault | Aimed at | Figure under the fault |
 |---|---|---|
-| comparator inputs swapped | row s21 | 8.11 dB at ss_hot (code railed) |
+| comparator inputs swapped | row s21 | 7.71 dB at ss_hot (code railed) |
 | comparator inputs swapped | row settle | 51 cycles at every corner (code railed) |
-| R_delta's halves drawn 11 um instead of 7.43 um, gm target down by a third | row model_s21_min | 8.54 dB at ss_hot, under 10 dB at three corners |
-| MR's source strips joined to the tie ring instead of S | row gm_error | -4.0 to -6.4 % at the four corners |
+| R_delta's halves drawn 11 um instead of 7.43 um, gm target down by a third | row model_s21_min | 8.56 dB at ss_cold, under 10 dB at three corners |
+| MR's source strips joined to the tie ring instead of S | row gm_error | -4.6 to -6.4 % at the four corners |
 | trial bit kept on a high CMP and cleared on a low one | row logic_bench | 35 failures of 37 cases |
 | tie ring cut back to one short side | DRC of lna_core | 1 LU.b error |
 
@@ -183,10 +187,14 @@ its 3.8 pF decoupling, and grounding it put the model 0.84 dB high at tt.
 
 | Corner | Code | Model S21 at 4 GHz | Transistors | s21_error_db | Model S21 min, 3 to 5 GHz | gm1 | Cgs | Cgd1 | gm2 | Core fit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13 | 14.69 dB | 14.44 dB | 0.24 dB | 11.07 dB | 65.2 mS | 187 fF | 125 fF | 59.6 mS | 0.70 % |
-| ss_hot | 19 | 14.22 dB | 14.01 dB | 0.21 dB | 10.70 dB | 59.6 mS | 183 fF | 123 fF | 54.8 mS | 0.68 % |
-| ss_cold | 17 | 14.34 dB | 14.12 dB | 0.22 dB | 10.71 dB | 58.9 mS | 188 fF | 124 fF | 54.2 mS | 0.68 % |
-| ff_cold | 8 | 15.05 dB | 14.77 dB | 0.28 dB | 11.32 dB | 70.6 mS | 194 fF | 127 fF | 64.3 mS | 0.72 % |
+| tt | 11 | 14.78 dB | 14.53 dB | 0.25 dB | 11.20 dB | 68.1 mS | 188 fF | 125 fF | 62.3 mS | 0.72 % |
+| ss_hot | 17 | 14.36 dB | 14.14 dB | 0.22 dB | 10.87 dB | 62.6 mS | 184 fF | 123 fF | 57.6 mS | 0.70 % |
+| ss_cold | 15 | 14.55 dB | 14.32 dB | 0.23 dB | 10.96 dB | 62.4 mS | 189 fF | 125 fF | 57.4 mS | 0.70 % |
+| ff_cold | 7 | 15.19 dB | 14.90 dB | 0.29 dB | 11.51 dB | 75.1 mS | 195 fF | 127 fF | 68.2 mS | 0.74 % |
+
+These are from the CI run at 714ed47. gm1 is the model's fitted intrinsic transconductance, which is
+higher than bench rf's gm, because bench rf takes the drain current over the gate-source voltage
+with X free to move.
 
 The model reads 0.2 to 0.3 dB high at every corner. It takes VDD, the choke's far end and the far
 side of the CAS decoupling as AC ground, so the package's VDD and VSS wires are left out.
@@ -216,7 +224,7 @@ stopped low and high, and a release without a clock. It counts output bits that 
 each check. Note that PGOOD must be driven by an assignment at time zero in such a test, because
 the reset is edge-triggered in RTL and a declaration initializer makes no event.
 
-In the run at 407e42d bench logic gives 0 failures in 37 cases and bench reset 0 unknown outputs
+In the runs at 407e42d and 714ed47 bench logic gives 0 failures in 37 cases and bench reset 0 unknown outputs
 in 150 checks (`make logic` runs both).
 
 ## Ports
@@ -267,10 +275,12 @@ The plan's numbers were first estimates. Where the design differs:
 - The drain resonance sits at the band's lower edge (S21 peaks near 3.05 GHz), not inside the
   band. Moved further in, the Miller part of Cgd no longer widened the input match and S11 missed
   its row. The in-band ripple fell from about 7 dB to 6 dB, and S21 at 2.4 GHz from 15.5 to 13 dB.
-- The DAC's fixed legs are 4 units, so the codes span 12 to 43 units with I_delta's 8. With 2
+- The DAC's fixed legs are 4 units, so the codes span 11 to 42 units with I_delta's 7. With 2
   units, slow transistors with fast passives at 85 C railed the code at 11111. The unit is
   9.2 uA at tt, 14 % above the first cut's, because the matched replica asks about 8 % more
-  current and VREF 1 % low asks about 5 % more again.
+  current and VREF 1 % low asks about 5 % more again. I_delta went from 8 units to 7 and stays
+  near 64 uA, because with more current its source's drain rose above RD and the copies ran 3 %
+  over it at 1.14 V and 85 C.
 - A half-unit leg of the DAC is steered into IOUT once PD rises. The search keeps the largest
   code whose gm is under the target, so without it the held gm reads up to a step (2.4 % at tt)
   low.
