@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from incalna.measure import MeasureError, read_named_table
+from incalna.measure import MeasureError, read_named_table, rising_crossings
 
 BITS = 5
 RESET_CODE = 0b10000
@@ -102,13 +102,6 @@ def read_waves(path):
 
     _, table = read_named_table(path, check)
     return {name: table[:, index] for index, name in enumerate(WAVES)}
-
-
-def rising_crossings(time, values, level):
-    above = values > level
-    starts = np.nonzero(~above[:-1] & above[1:])[0]
-    return np.array([np.interp(level, values[index:index + 2], time[index:index + 2])
-                     for index in starts])
 
 
 def level_at(waves, name, time, vdd):

@@ -230,6 +230,14 @@ def read_named_table(path, check_names=None):
     return names, data
 
 
+def rising_crossings(time, values, level):
+    """Times at which VALUES rises through LEVEL, interpolated between samples."""
+    above = values > level
+    starts = np.nonzero(~above[:-1] & above[1:])[0]
+    return np.array([np.interp(level, values[index:index + 2], time[index:index + 2])
+                     for index in starts])
+
+
 def read_columns(path, count):
     """Columns of a wrdata table written with wr_singlescale and wr_vecnames."""
     path = Path(path)

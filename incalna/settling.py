@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from incalna.measure import MeasureError, cycles_between, read_named_table
+from incalna.measure import MeasureError, cycles_between, read_named_table, rising_crossings
 
 # M1 carries 32 times MB's current, and MB carries the DAC's IOUT plus I_delta. Beside the code,
 # the held current holds the DAC's fixed leg of 4 units and its half-unit leg, which PD steers
@@ -48,13 +48,11 @@ def read_table(path, columns=COLUMNS):
 
 def rise_time(time, values, level):
     """First upward crossing of LEVEL, interpolated, or None when there is none."""
-    above = np.asarray(values) > level
-    if above[0]:
+    values = np.asarray(values)
+    if values[0] > level:
         raise MeasureError(f"the signal starts above {level:g}, so its rise cannot be timed")
-    if not above.any():
-        return None
-    index = int(np.argmax(above))
-    return float(np.interp(level, values[index - 1:index + 1], time[index - 1:index + 1]))
+    rises = rising_crossings(time, values, level)
+    return float(rises[0]) if rises.size else None
 
 
 def code_at(table, times, vdd):
