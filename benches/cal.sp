@@ -71,8 +71,7 @@ tran 0.5n 5.52u
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(RF_SOURCE) v(RFOUT)
-wrdata settling.txt v(PGOOD_PIN) v(DONE) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) l.xdut.xls.l1#branch
-wrdata calibration.txt v(PGOOD_PIN) v(DONE) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(xdut.hold_lo) v(xdut.hold_hi) i(VBOARD)
+wrdata calibration.txt v(PGOOD_PIN) v(DONE) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(xdut.hold_lo) v(xdut.hold_hi) i(VBOARD) l.xdut.xls.l1#branch
 rusage cputime
 .endc
 .end

@@ -27,7 +27,7 @@ def main():
     code = sum(1 << bit for bit, level in enumerate(bits) if level > 0.5 * vdd)
 
     # SETTLING
-    table = settling.read_table(work / "settling.txt")
+    table = settling.read_table(work / "calibration.txt")
     settled = settling.settling(table, vdd, TONE_START_NS * 1e-9, CLOCK_NS * 1e-9)
     if settled.code != code:
         raise measure.MeasureError(f"code {settled.code} at the tone's start but {code} after it")

@@ -43,8 +43,9 @@ def s_parameter_plot(run_folder, output):
 
 def calibration_plot(run_folder, output):
     """Code, the two held levels and the supply current of one cal run against time."""
-    columns = measure.read_columns(Path(run_folder) / "calibration.txt", 11)
-    time, pgood, done, *bits, hold_lo, hold_hi, supply = columns
+    # the last column, M1's current, is bench cal's settling figure and is not drawn
+    columns = measure.read_columns(Path(run_folder) / "calibration.txt", 12)
+    time, pgood, done, *bits, hold_lo, hold_hi, supply = columns[:11]
     vdd = max(np.max(pgood), 1e-3)
     code = sum((level > vdd / 2).astype(int) << (4 - index) for index, level in enumerate(bits))
     keep = time <= 5.3e-6

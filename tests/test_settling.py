@@ -176,7 +176,7 @@ def post(folder, code):
 
 
 def test_post_prints_the_run_length_for_a_railed_code(tmp_path):
-    write_run(tmp_path / "settling.txt", changes=((15, 24), (35, 31)))
+    write_run(tmp_path / "calibration.txt", changes=((15, 24), (35, 31)))
     result = post(tmp_path, 31)
     assert result.returncode == 0, result.stderr
     assert "settle_cycles = 51\n" in result.stdout
@@ -186,7 +186,7 @@ def test_post_prints_the_run_length_for_a_railed_code(tmp_path):
 
 
 def test_post_fails_when_the_table_and_the_measures_disagree(tmp_path):
-    write_run(tmp_path / "settling.txt")
+    write_run(tmp_path / "calibration.txt")
     result = post(tmp_path, 13)
     assert result.returncode == 1
     assert "settle_cycles" not in result.stdout
