@@ -199,4 +199,5 @@ planned next and have no fix in the design yet.
      - watch
      - The DAC unit is 14 % larger, so the codes keep two steps from either rail with VREF 1 %
        off. Bench margin runs the trim search at 0.594 and 0.606 V.
-     - Row code_margin at every corner, the margin row of doc/crossings.rst.
+     - Row code_margin at every corner, the [[fault]] comparator_swap_margin, the margin row
+       of doc/crossings.rst.

@@ -119,11 +119,11 @@ folder of the same run (build/signoff/incalna/spec). The drawn core is in doc/ln
 
 Each bench prints its CPU seconds: rf about 50 s a corner, cal about 115 s a run (13 runs), margin
 about 80 s a corner, iip3 about 270 s at tt, model about 50 s a corner, and flow about 46 s of wall
-time on two cores. CI (`.ci/run` on a clean clone of 714ed47, 8 cores, empty HOME, with `make
-crossings` running beside it on one core) took 20 min 20 s of wall time. `make` took about 4 min
-of that, and `signoff run` on signoff/incalna.toml about 16 min, of which the rows took 474 s and
-the faults 469 s. The faults cost the most, because the comparator fault reruns bench cal at
-every corner for row settle and the replica fault rebuilds the core and reruns bench rf at every
+time on two cores. CI (`.ci/run` on a clean clone of 0a0a312, 8 cores, empty HOME) took 18 min 12 s
+of wall time and gave the same row figures as the run at 714ed47. `make` took about 4 min of
+that, and `signoff run` on signoff/incalna.toml about 14 min, of which the rows took 401 s and the
+faults 425 s. The faults cost the most, because the comparator fault reruns benches cal and
+margin at every corner and the replica fault rebuilds the core and reruns bench rf at every
 corner. signoff/lna_core.toml took about 20 s.
 
 Bench flow runs the stock OpenROAD flow on sar_logic for the kit's standard cells, at the slow
@@ -138,12 +138,13 @@ The one row not met is the S22 stretch row, listed in signoff/pending with its b
 The runs at the range crossings are in doc/crossings.rst.
 
 The planted faults are patches in tests/faults, each run by signoff on a copy of the project. In
-the same two runs each was caught:
+the CI run at 0a0a312 each was caught:
 
 | Fault | Aimed at | Figure under the fault |
 |---|---|---|
 | comparator inputs swapped | row s21 | 7.71 dB at ss_hot (code railed) |
 | comparator inputs swapped | row settle | 51 cycles at every corner (code railed) |
+| comparator inputs swapped | row code_margin | 0 steps at every corner (code railed) |
 | R_delta's halves drawn 11 um instead of 7.43 um, gm target down by a third | row model_s21_min | 8.56 dB at ss_cold, under 10 dB at three corners |
 | MR's source strips joined to the tie ring instead of S | row gm_error | -4.6 to -6.4 % at the four corners |
 | trial bit kept on a high CMP and cleared on a low one | row logic_bench | 35 failures of 37 cases |
