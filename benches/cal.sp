@@ -5,7 +5,8 @@ incalna calibration from power-up with the logic in co-simulation, then a 4 GHz 
 
 * SUPPLY AND REFERENCE RAMPS
 VBOARD BOARD_VDD 0 PWL(0 0 200n {vdd})
-XPKG BOARD_VDD VDD VSS VSS_RF package
+* RFIN and RFOUT are the board's ends of the RF bond wires
+XPKG BOARD_VDD VDD VSS VSS_RF RFIN PAD_RFIN RFOUT PAD_RFOUT package
 VVREF VREF_SOURCE 0 PWL(0 0 200n {vref})
 RVREF VREF_SOURCE VREF 1k
 
@@ -26,7 +27,7 @@ RRF RF_SOURCE RFIN 50
 RLOAD RFOUT 0 50
 
 * AMPLIFIER
-XDUT RFIN RFOUT VDD VSS VSS_RF VREF CODE4 CODE3 CODE2 CODE1 CODE0
+XDUT PAD_RFIN PAD_RFOUT VDD VSS VSS_RF VREF CODE4 CODE3 CODE2 CODE1 CODE0
 + SEL_HI TRACK_LO TRACK_HI STROBE PD CMP incalna
 
 * LOGIC

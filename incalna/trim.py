@@ -40,6 +40,7 @@ class Corner:
     vdd: float
     temp: float
     vss_wire: str = ""    # package VSS inductance, when not the package's nominal
+    rf_wire: str = ""     # RF bond wire inductance, when not the package's nominal
     vref: float | None = None    # VREF in volts, when not the corner's
     deck_prefix: str = ""    # keeps the decks of several runs in one folder apart
 
@@ -76,11 +77,14 @@ class Corner:
             "",
             "* SUPPLY AND REFERENCE",
             "VBOARD BOARD_VDD 0 {vdd}",
-            "XPKG BOARD_VDD VDD VSS VSS_RF package" + (f" lvss={self.vss_wire}" if self.vss_wire else ""),
+            "* RFIN and RFOUT are the board's ends of the RF bond wires",
+            "XPKG BOARD_VDD VDD VSS VSS_RF RFIN PAD_RFIN RFOUT PAD_RFOUT package"
+            + (f" lvss={self.vss_wire}" if self.vss_wire else "")
+            + (f" lwire={self.rf_wire}" if self.rf_wire else ""),
             "VVREF VREF_SOURCE 0 " + ("{vref}" if self.vref is None else f"{self.vref:.6g}"),
             "RVREF VREF_SOURCE VREF 1k",
             "",
-            "XDUT RFIN RFOUT VDD VSS VSS_RF VREF CODE4 CODE3 CODE2 CODE1 CODE0",
+            "XDUT PAD_RFIN PAD_RFOUT VDD VSS VSS_RF VREF CODE4 CODE3 CODE2 CODE1 CODE0",
             "+ SEL_HI TRACK_LO TRACK_HI STROBE PD CMP incalna",
             "* logic input of the next stage",
             "CCMP CMP 0 5f",

@@ -29,6 +29,11 @@ XRSH RFOUT VSS VSS rppd w=1u l=7.7u
 * 5 ohm in series with the output damps the drain at high frequency for mu
 XROUT DO RFOUT VSS rppd w=40u l=0.5u
 
+* PAD FRAME
+XPADIN RFIN VDD VSS rf_pad
+XPADOUT RFOUT VDD VSS rf_pad
+XESD VDD VSS VSS_RF esd_clamp
+
 * CORE AND BIAS
 XCORE G S D CAS RG RD BIAS SB VSS_RF lna_core
 XMIRROR BIAS BIAS_MID G CAS VDD VSS bias_mirror
