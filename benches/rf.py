@@ -122,8 +122,11 @@ print gm
 def main():
     parser = argparse.ArgumentParser(prog="benches/rf.py")
     parser.add_argument("--vss-wire", default="", help="package VSS inductance, such as 0.12n")
+    parser.add_argument("--rf-wire", default="", help="RF bond wire inductance, such as 0.8n")
+    arguments = parser.parse_args()
     corner = trim.Corner.from_environment()
-    corner.vss_wire = parser.parse_args().vss_wire
+    corner.vss_wire = arguments.vss_wire
+    corner.rf_wire = arguments.rf_wire
     code, trials = trim.search(corner)
     for bit, trial, levels in trials:
         print(f"bit {bit} trial {trial:05b}: rd_lo {levels['rd_lo']:.4f} rd_hi {levels['rd_hi']:.4f} "
@@ -144,6 +147,7 @@ def main():
         "s22_max_db": band["s22_max_db"],
         "s21_ripple_db": band["s21_ripple_db"],
         "s21_2g4_db": measure.s21_db_at(calibrated, 2.4e9),
+        "s21_2g4_rejection_db": band["s21_min_db"] - measure.s21_db_at(calibrated, 2.4e9),
         "r_in_eq_ohm": input_resistance(corner, code, "r_in", feeds),
         "r_in_eq_uncal_ohm": input_resistance(corner, trim.RESET_CODE, "r_in_uncal", feeds),
         "mu_min": measure.mu_min(calibrated),

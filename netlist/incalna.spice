@@ -5,29 +5,30 @@
 + SEL_HI TRACK_LO TRACK_HI STROBE PD CMP
 
 * INPUT MATCH
+XLP RFIN VSS coil l=2.29n
+XCP RFIN VSS cap_cmim w=25.8u l=25.8u
 * Lg resonates the input near 3.9 GHz, and 0.26 nH on chip plus the 0.1 nH VSS_RF bond wire set R_in_eq
-XLG RFIN GA coil l=3.65n
-* 3 kohm across Lg takes the input Q down above 10 GHz, so mu stays above 1 with the package
-XRLG RFIN GA VSS rppd w=1u l=11.4u
-XCDC GA G cap_cmim w=60u l=60u
+XLG RFIN GA coil l=3.75n
+XCDC GA G cap_cmim w=60.4u l=60.4u
 * Ls and the core return through their own pad, because a VSS wire shared with the output
 * and decoupling return couples the output back into the input loop and pulled mu under 1
 * for VSS wires above 0.1 nH
-XLS S VSS_RF coil l=0.26n
+XLS S VSS_RF coil l=0.153n
 * 32 times the coil's 0.654 ohm under MB, so the mirror diode sees M1's source drop
 XRSB SB VSS_RF VSS rppd w=10u l=0.535u b=0
 
 * OUTPUT MATCH
 * Ld and Cout put the drain resonance near 3 GHz, at the band's lower edge, where the drain's
 * Miller part still widens the input match. 1.7 kohm across Ld lowers its Q to flatten the gain.
-XLD VDD D coil l=4.5n
-XRLD VDD D VSS rppd w=2u l=13.4u b=0
-XCOUT D DO cap_cmim w=17.5u l=17.5u
+XLD VDD D coil l=2.58n
+XRLD VDD D VSS rppd w=1u l=218u b=0
+XCOUT D DO cap_cmim w=18.5u l=18.5u
 * 2 kohm from the pad to VSS gives the port real loss below the band, because Cout
 * alone leaves |S22| near 1 there and mu only just above 1
-XRSH RFOUT VSS VSS rppd w=1u l=7.7u
+XRSH RFOUT VSS VSS rppd w=1u l=25.9u
 * 5 ohm in series with the output damps the drain at high frequency for mu
-XROUT DO RFOUT VSS rppd w=40u l=0.5u
+XROUT DO RFOUT VSS rppd w=8u l=0.662u
+XLOP RFOUT VSS coil l=30n
 
 * PAD FRAME
 XPADIN RFIN VDD VSS rf_pad
