@@ -138,3 +138,11 @@ $(CORE_GDS): layout/lna_core.py
 
 layout-png: $(CORE_GDS)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(CORE_GDS) -rd png=doc/lna_core_layout.png -r layout/lna_core.py
+
+# MODEL FORMS OF M1 AND M2
+# Every signoff sim empties its own folder, so the ss_hot run replaces the tt run's decks.
+.PHONY: forms
+
+forms: venv gds model
+	$(SIM) forms --corner tt
+	$(SIM) forms --corner ss_hot
