@@ -11,7 +11,7 @@ from incalna.measure import MeasureError  # noqa: E402
 TOP = trim.ROOT / "netlist" / "incalna.spice"
 MIRROR = trim.ROOT / "netlist" / "bias_mirror.spice"
 SENSOR = trim.ROOT / "netlist" / "gm_sensor.spice"
-DRAIN_LOAD = ("XLD", "XRLD", "XCOUT", "XROUT", "XRSH")   # as instantiated at the top level
+DRAIN_LOAD = ("XLD", "XCOUT", "XROUT", "XRSH", "XPADOUT")   # as instantiated at the top level
 VSS_RF_WIRE = "0.1n"
 RD_VOLTS = 0.8           # RD sits near VM, the sensor's mid-rail node
 MIRROR_RATIO = 32        # M1 over MR and MB
@@ -29,7 +29,7 @@ class CoreCorner(trim.Corner):
     """A corner whose decks hold the core alone, not the whole amplifier."""
 
     def head(self, title):
-        return self.block_head(title, [trim.ROOT / "netlist" / "coil.spice"])
+        return self.block_head(title, [trim.ROOT / "netlist" / name for name in ("coil.spice", "rf_pad.spice")])
 
 
 def chord_gm(drive, current, points=CHORD_POINTS):

@@ -13,17 +13,27 @@ from incalna import measure  # noqa: E402
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
+BLOCKER_HZ = 2.4e9
+
+
 def s_parameter_plot(run_folder, output):
-    """S11, S21 and NF of the calibrated amplifier at each corner of one sign-off run."""
-    figure, (gain, noise) = plt.subplots(1, 2, figsize=(9, 3.6))
+    """S11, S21, S22 and NF of the calibrated amplifier at each corner of one sign-off run."""
+    figure, (gain, noise) = plt.subplots(1, 2, figsize=(9, 3.8))
     for corner in CORNERS:
         folder = Path(run_folder) / corner
         network = measure.load_network(folder / "cal.s2p")
         frequency, inoise = measure.load_noise(folder / "noise.txt")
         keep = network.f <= 8e9
-        gain.plot(network.f[keep] / 1e9, measure.db20(network.s[keep, 1, 0]), label=f"S21 {corner}")
-        gain.plot(network.f[keep] / 1e9, measure.db20(network.s[keep, 0, 0]), "--", label=f"S11 {corner}")
+        line, = gain.plot(network.f[keep] / 1e9, measure.db20(network.s[keep, 1, 0]), label=f"S21 {corner}")
+        colour = line.get_color()
+        gain.plot(network.f[keep] / 1e9, measure.db20(network.s[keep, 0, 0]), "--", color=colour,
+                  linewidth=0.8, label=f"S11 {corner}")
+        gain.plot(network.f[keep] / 1e9, measure.db20(network.s[keep, 1, 1]), ":", color=colour,
+                  linewidth=0.8, label=f"S22 {corner}")
+        gain.plot(BLOCKER_HZ / 1e9, measure.s21_db_at(network, BLOCKER_HZ), "o", color=colour, markersize=3)
         noise.plot(frequency / 1e9, measure.nf_db(inoise), label=corner)
+    gain.axvline(BLOCKER_HZ / 1e9, color="0.5", linewidth=0.6)
+    gain.annotate("2.4 GHz", (BLOCKER_HZ / 1e9, 0), fontsize=7, rotation=90, ha="right", va="bottom")
 
     for axis in (gain, noise):
         axis.axvspan(3, 5, color="0.92")
@@ -31,7 +41,7 @@ def s_parameter_plot(run_folder, output):
         axis.grid(True, linewidth=0.3)
     gain.set_ylabel("dB")
     gain.set_title("S-parameters, calibrated, extracted core", fontsize=9)
-    gain.legend(fontsize=6, ncol=2)
+    gain.legend(fontsize=5, ncol=3)
     noise.set_ylabel("NF (dB)")
     noise.set_ylim(0, 5)
     noise.set_title("Noise figure, source at 290 K, extracted core", fontsize=9)
