@@ -357,3 +357,67 @@ I_delta copies off their ratio at 1.14 V and 85 C
 - Run: scratch operating points of the crossings' decks in the LO and HI phases, then
   ``signoff sim crossings/incalna.toml rf`` at ff_hot_low (+1.06 %) and ss_hot_bcs (+0.37 %)
   after the change.
+
+S11 with the pad frame
+----------------------
+
+- Symptom: with the pad frame in the benches (1 nH RF bond wires, 50 fF pads, the kit's ESD
+  diodes on both RF pads) and the matching networks unchanged, S11 read -6.47 dB at tt and
+  -6.25 dB at ss_cold, against the -7 dB row, while S21 held at 10.7 dB or more.
+- Cause: the wire adds 1 nH in series with Lg and the pad puts about 105 fF across the input
+  between them, which moved the input's resonance below the band and raised the resistance that
+  it presents at 5 GHz.
+- Fix: the wire and the pad became the outer section of a two-section input network, with the
+  next entry's search.
+- Run: ``signoff sim signoff/incalna.toml rf --corner tt`` at 11e40a8, and scratch S-parameter
+  runs at the held codes of the four corners.
+
+Flat gain with a single input section
+-------------------------------------
+
+- Symptom: with the pad frame, a search over the old network's parts (Lg with its damping rppd,
+  Cdc, Ls, Ld with its damping rppd, Cout, the series and shunt output rppd) that also asked
+  for at most 3 dB of in-band ripple and 3 dB less gain at 2.4 GHz than in the band held the
+  worst in-band S21 to 8.1 to 9.3 dB, under the 10 dB row. A shunt coil on the output pad
+  changed little. Relaxing the aims bought S21 slowly: 9.8 dB with 4 dB of ripple and 1 dB of
+  rejection, 10.4 dB with 5 dB of ripple and none.
+- Cause: a single series section is a second-order bandpass around M1's input. Flattening it
+  takes loss (damping resistors of 250 to 400 ohm across Lg and Ld), and its skirt at 2.4 GHz is
+  too shallow to give rejection without the loss.
+- Fix: a shunt coil and a cmim on the RFIN pad, resonant with the pad near 3.2 GHz, make the
+  outer section of a staggered two-section input with the series section near 3.9 GHz. The
+  same search then reached S21 of 12.2 dB with 2.8 dB of ripple, 6 dB of rejection and S11 of
+  -9.7 dB at the worst corner, with no damping resistor on either coil.
+- Run: scratch searches (differential evolution, then Nelder-Mead) on the four-corner
+  S-parameters of the circuit with the tuned parts taken out as an eight-port from ngspice at
+  each corner's held code and put back in numpy, which matched ngspice's own S-parameters
+  within 0.05 dB. The kept design was then run in ngspice at the four corners and both wire
+  ends.
+
+S22 attempt 4: output match with the pad frame
+----------------------------------------------
+
+- Symptom: with the two-section input, the output network (Ld, Cout, the series and shunt
+  output rppd, and optionally a shunt coil on the RFOUT pad and a cmim on the drain) was searched
+  for the lowest S22 at a floor on the worst in-band S21, with S11 under -9.6 dB, ripple under
+  2.8 dB and mu over 1.04 held. The worst-corner S22 came to -7.0 dB at an S21 floor of 12.5 dB,
+  -7.9 dB at 12.2 dB, -8.2 dB at 12.0 dB, -9.3 dB at 11.0 dB and -9.5 dB at 10.8 dB.
+- Cause: the drain is a current source loaded by Ld, so the output's real part comes from the
+  shunt rppd on the pad. Lowering it towards 50 ohm matches the port but takes the gain with it,
+  and -10 dB was not reached at any S21 floor with margin on the 10 dB row.
+- Fix: the design keeps S21 at the 12 dB aim and takes S22 as far as that allows, -7.95 dB at
+  ss_cold in ngspice at the held codes (the sign-off figures are in the README). The stretch row
+  stays listed in signoff/pending with its best figure. This is the fourth attempt.
+- Run: the scratch searches of the entry above, and the kept design in ngspice at the four
+  corners.
+
+MB's source copy after the Ls change
+------------------------------------
+
+- Symptom: with the Ls coil taken from 0.26 to 0.18 nH, gm_error_pct read +0.79 % at tt, against
+  -0.50 % before.
+- Cause: the rppd under MB was still 32 times the old coil's 0.654 ohm, so MB's source sat
+  higher than M1's and the mirror no longer copied M1's drop.
+- Fix: the rppd follows the coil. With the 0.16 nH coil it is 12.9 ohm, 32 times 0.402 ohm.
+  The same run with the 0.18 nH coil and its copy read +0.02 %.
+- Run: ``signoff sim signoff/incalna.toml rf --corner tt``, before and after.
