@@ -138,3 +138,12 @@ $(CORE_GDS): layout/lna_core.py
 
 layout-png: $(CORE_GDS)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(CORE_GDS) -rd png=doc/lna_core_layout.png -r layout/lna_core.py
+
+# LINEARITY AT TYPICAL
+.PHONY: p1db blocker
+
+p1db: venv cosim gds model
+	$(SIM) p1db --corner tt
+
+blocker: venv cosim gds model
+	$(SIM) blocker --corner tt
