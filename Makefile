@@ -37,7 +37,7 @@ signoff: venv cosim gds model
 	done; exit $$failed
 
 # LONGER RUNS
-iip3: venv cosim
+iip3: venv cosim gds model
 	$(SIM) iip3 --corner tt
 
 # CALIBRATION LOGIC
@@ -146,3 +146,12 @@ layout-png: $(CORE_GDS)
 forms: venv gds model
 	$(SIM) forms --corner tt
 	$(SIM) forms --corner ss_hot
+
+# LINEARITY AT TYPICAL
+.PHONY: p1db blocker
+
+p1db: venv cosim gds model
+	$(SIM) p1db --corner tt
+
+blocker: venv cosim gds model
+	$(SIM) blocker --corner tt
