@@ -10,16 +10,16 @@ from incalna.measure import MeasureError  # noqa: E402
 TONE_HZ = 4e9
 SOURCE_OHMS = 50.0
 LEVELS_DBM = (-30.0, -18.0, -15.0, -12.0, -9.0, -6.0, -3.0)    # available power
-STEP = "5p"
+STEP = "10p"
 RAMP_NS = 0.5
 
-# G sits behind the 4.9 kohm choke and the 5.4 pF DC block, about 26 ns, but at tt a step from
-# -30 to -10 dBm moved G's mean by under a millivolt, and 1 ns after the ramp the gain was within
-# 0.001 dB of its value 150 ns later. Each level is therefore held 2 ns: the ramp, 0.5 ns for the
-# networks to ring out, and two windows that must agree. The first starts the tone from rest.
-FIRST_HOLD_NS = 2.5
-HOLD_NS = 2.0
-WINDOW_NS = 0.5      # two periods
+# The amplitude step rings the two-section input and the supply wire for a few nanoseconds, and a
+# 0.5 ns window still read 0.08 dB of that at ff_cold. Each level is therefore held 5 ns: the
+# ramp, 2 ns for the networks to ring out, and two windows of five periods that must agree. The
+# first starts the tone from rest.
+FIRST_HOLD_NS = 5.5
+HOLD_NS = 5.0
+WINDOW_NS = 1.25     # five periods
 SETTLED_DB = 0.05
 
 
