@@ -17,27 +17,59 @@ MIRROR = trim.ROOT / "netlist" / "bias_mirror.spice"
 COIL = trim.ROOT / "netlist" / "coil.spice"
 PACKAGE = trim.ROOT / "benches" / "package.spice"
 
+FILES = {"top": TOP, "mirror": MIRROR}
+
 CORE_HZ = np.arange(1, 11) * 1e9
 PASSIVE_HZ = 4e9
+PAD_POINTS, PAD_START, PAD_STOP = 21, 3e9, 5e9    # 4 GHz is a point of the sweep
 COMPARE_HZ = 4e9
 CORE_NODES = ("G", "S", "D", "CAS", "RG", "RD", "BIAS")   # as the top level names them
 CORE_PORTS = ("G", "S", "D", "CAS")
 
-# Resistors and capacitors of the two-port, as (file, instance, model parameter)
+# PARTS OF THE TWO-PORT
+# Each as (file, instance, the two nets it joins there, model parameters), the file named in
+# FILES. The OPTIONAL parts may be left out of the netlist and are then zero in the model, where
+# each is a conductance, a capacitance or a coil with a loss conductance, so that zero is an open.
+COILS = (
+    ("top", "XLP", ("RFIN", "VSS"), "lp", "glp"),
+    ("top", "XLG", ("RFIN", "GA"), "lg", "rlg"),
+    ("top", "XLS", ("S", "VSS_RF"), "ls", "rls"),
+    ("top", "XLD", ("VDD", "D"), "ld", "rld"),
+    ("top", "XLOP", ("RFOUT", "VSS"), "lop", "glop"),
+)
 RESISTORS = (
-    (TOP, "XRLG", "rdamp"),
-    (MIRROR, "XRCH", "rchoke"),
-    (MIRROR, "XRCAS", "rcas"),
-    (TOP, "XRLD", "rdampd"),
-    (TOP, "XROUT", "rout"),
-    (TOP, "XRSH", "rsh"),
+    ("top", "XRLG", ("RFIN", "GA"), "gdamp"),
+    ("mirror", "XRCH", ("BIAS_MID", "G"), "rchoke"),
+    ("mirror", "XRCAS", ("VDD", "CAS"), "rcas"),
+    ("top", "XRLD", ("VDD", "D"), "gdampd"),
+    ("top", "XROUT", ("DO", "RFOUT"), "rout"),
+    ("top", "XRSH", ("RFOUT", "VSS"), "gsh"),
+    ("top", "XRDMP", ("VDD", "VDMP"), "rdmp"),
 )
 CAPACITORS = (
-    (TOP, "XCDC", "cdc"),
-    (TOP, "XCOUT", "cout"),
-    (MIRROR, "XCC", "ccas"),
+    ("top", "XCP", ("RFIN", "VSS"), "cp"),
+    ("top", "XCDC", ("GA", "G"), "cdc"),
+    ("top", "XCOUT", ("D", "DO"), "cout"),
+    ("mirror", "XCC", ("CAS", "VSS"), "ccas"),
+    # capacitors under one parameter add up
+    ("top", "XCDEC1", ("VDD", "VSS"), "cdec"),
+    ("top", "XCDEC2", ("VDD", "VSS"), "cdec"),
+    ("top", "XCDMP1", ("VDMP", "VSS"), "cdmp"),
+    ("top", "XCDMP2", ("VDMP", "VSS"), "cdmp"),
 )
-COILS = (("XLG", "lg", "rlg"), ("XLS", "ls", "rls"), ("XLD", "ld", "rld"))
+OPTIONAL = ("XLP", "XCP", "XRLG", "XRLD", "XRSH", "XLOP")
+WIRE_LOADS = (("CW_G", "cwg"), ("CW_D", "cwd"))
+PAD_CELL = "rf_pad"
+# Pads as (instance, net, model parameters)
+PADS = (("XPADIN", "RFIN", "cpad_in", "gpad_in"), ("XPADOUT", "RFOUT", "cpad_out", "gpad_out"))
+# Package wires as (coil, resistor, the nets at their two ends, model parameters)
+WIRES = (
+    ("LIN", "RIN", ("BOARD_RFIN", "RFIN"), "lwire_in", "rwire_in"),
+    ("LOUT", "ROUT", ("RFOUT", "BOARD_RFOUT"), "lwire_out", "rwire_out"),
+    ("LRF", "RRF", ("VSS_RF", "0"), "lbond", "rbond"),
+    ("LVDD", "RVDD", ("BOARD_VDD", "VDD"), "lvdd", "rvdd"),
+    ("LVSS", "RVSS", ("VSS", "0"), "lvss", "rvss"),
+)
 
 
 class BlockCorner(trim.Corner):
@@ -49,17 +81,35 @@ class BlockCorner(trim.Corner):
 
 # OPERATING POINT
 def operating_point(corner, code):
-    """Node voltages of the core against VSS_RF, whole circuit at the code, sensor down."""
-    probes = " ".join(f"v(xdut.{node.lower()})" for node in CORE_NODES)
+    """Whole circuit at the code with the sensor down: the core's node voltages against VSS_RF, and
+    the DC level of each RF pad against VSS."""
+    nets = top_nets(corner)
+    pads = {net: nets[net] for _, net, _, _ in PADS}
+    probes = [f"v(xdut.{node.lower()})" for node in CORE_NODES]
+    probes += [f"v({net.lower()})" for net in (*pads.values(), nets["VSS"], nets["VSS_RF"])]
     body = trim.TERMINATIONS + corner.levels(code, pd=1) + f"""
 .control
 op
-print {probes} v(vss_rf)
+print {" ".join(probes)}
 .endc
 """
     output = corner.run("op", body)
-    ground = trim.figure(output, re.escape("v(vss_rf)"))
-    return {node: trim.figure(output, re.escape(f"v(xdut.{node.lower()})")) - ground for node in CORE_NODES}
+    level = lambda net: trim.figure(output, re.escape(f"v({net.lower()})"))  # noqa: E731
+    core = {node: trim.figure(output, re.escape(f"v(xdut.{node.lower()})")) - level(nets["VSS_RF"])
+            for node in CORE_NODES}
+    return core, {net: level(deck_net) - level(nets["VSS"]) for net, deck_net in pads.items()}
+
+
+def top_nets(corner, top=TOP):
+    """The deck's net on each pin of the top level, from the whole-circuit deck's head."""
+    match = re.search(r"^XDUT\s((?:.*)(?:\n\+.*)*)", corner.head("nets"), re.MULTILINE)
+    if not match:
+        raise MeasureError("the whole-circuit deck has no XDUT")
+    words = match.group(1).replace("\n+", " ").split()
+    pins = model.subcircuit_pins(Path(top).read_text(), words[-1])
+    if len(pins) != len(words) - 1:
+        raise MeasureError(f"XDUT has {len(words) - 1} nets for the {len(pins)} pins of {words[-1]}")
+    return dict(zip(pins, words[:-1]))
 
 
 # CORE
@@ -92,47 +142,121 @@ def core_admittances(block, volts):
 
 
 # PASSIVES
-def netlist_values():
-    """Coils, package downbond and wire loads, read from the netlists."""
-    loss = re.search(r"^R1\s+\S+\s+\S+\s+\{([0-9.eE+-]+)\*l\}", COIL.read_text(), re.MULTILINE)
+def part(path, name, nets):
+    """Cell and parameters of a part, or None when an optional part is not in the netlist."""
+    if name in OPTIONAL and not re.search(rf"^{re.escape(name)}\s", Path(path).read_text(),
+                                          re.MULTILINE | re.IGNORECASE):
+        return None
+    terminals, cell, parameters = trim.instance(path, name)
+    if {word.upper() for word in terminals[:2]} != set(nets):
+        raise MeasureError(f"{name} joins {' and '.join(terminals[:2])}, not {' and '.join(nets)}")
+    return cell, parameters
+
+
+def netlist_values(files=FILES, coil=COIL, package=PACKAGE):
+    """Coils, wire loads and package wires, read from the netlists, with absent coils at zero."""
+    loss = re.search(r"^R1\s+\S+\s+\S+\s+\{([0-9.eE+-]+)\*l\}", Path(coil).read_text(), re.MULTILINE)
     if not loss:
         raise MeasureError("coil.spice has no loss line of the form R1 A B {factor*l}")
     values = {}
-    for name, inductance, resistance in COILS:
-        _, cell, parameters = trim.instance(TOP, name)
+    for file, name, nets, inductance, resistance in COILS:
+        found = part(files[file], name, nets)
+        if found is None:
+            values[inductance] = values[resistance] = 0.0
+            continue
+        cell, parameters = found
         if cell != "coil":
             raise MeasureError(f"{name} is a {cell}, not a coil")
         values[inductance] = model.parameter(parameters, "l")
         values[resistance] = float(loss.group(1)) * values[inductance]
-    package = PACKAGE.read_text()
-    bond = re.search(r"^\.subckt\s+package\b.*\blrf=(\S+)", package, re.MULTILINE | re.IGNORECASE)
-    bond_loss = re.search(r"^RRF\s+\S+\s+\S+\s+(\S+)", package, re.MULTILINE)
-    if not bond or not bond_loss:
-        raise MeasureError("package.spice gives no VSS_RF downbond")
-    values["lbond"] = model.spice_number(bond.group(1))
-    values["rbond"] = model.spice_number(bond_loss.group(1))
-    for name, key in (("CW_G", "cwg"), ("CW_D", "cwd")):
-        values[key] = model.spice_number(trim.instance(TOP, name)[1])
+        if model.PARAMETERS[resistance] == "S":
+            values[resistance] = 1 / values[resistance]
+    for name, key in WIRE_LOADS:
+        values[key] = model.spice_number(trim.instance(files["top"], name)[1])
+    values.update(wire_values(package))
     return values
 
 
-def passive_values(block):
-    parts = RESISTORS + CAPACITORS
+def wire_values(package=PACKAGE):
+    """Inductance and loss of each package wire at the package's own parameters."""
+    text = Path(package).read_text()
+    defaults = model.subcircuit_parameters(text, "package")
     values = {}
+    for coil_name, resistor_name, ends, inductance, resistance in WIRES:
+        coil_nets, coil_value, _ = trim.instance(package, coil_name)
+        resistor_nets, resistor_value, _ = trim.instance(package, resistor_name)
+        joined = {net.upper() for net in coil_nets} ^ {net.upper() for net in resistor_nets}
+        if len(coil_nets) != 2 or len(resistor_nets) != 2 or joined != set(ends):
+            raise MeasureError(f"{coil_name} and {resistor_name} do not run from {ends[0]} to {ends[1]}")
+        values[inductance] = model.spice_value(coil_value, defaults)
+        values[resistance] = model.spice_value(resistor_value, defaults)
+        if values[inductance] <= 0 or values[resistance] <= 0:
+            raise MeasureError(f"{coil_name} and {resistor_name} read {values[inductance]:g} H "
+                               f"and {values[resistance]:g} ohm")
+    return values
+
+
+def passive_values(block, files=FILES):
+    """Resistors and capacitors from their own Y-parameters at the corner, absent ones at zero,
+    and the bulk capacitance that lands on G and D."""
+    values, present = {}, []
+    for file, name, nets, key in RESISTORS + CAPACITORS:
+        if part(files[file], name, nets) is None:
+            values[key] = 0.0
+        else:
+            present.append((files[file], name, key))
     bulk = {"g": 0.0, "d": 0.0}
-    admittances = trim.part_admittances(block, "passives", [(path, name, 0) for path, name, _ in parts],
+    admittances = trim.part_admittances(block, "passives", [(path, name, 0) for path, name, _ in present],
                                         PASSIVE_HZ)
-    for (path, name, key), (y_near, y_mutual) in zip(parts, admittances):
-        if (path, name, key) in CAPACITORS:
-            values[key] = model.capacitor(y_near, y_mutual, PASSIVE_HZ)
+    capacitor_names = {name for _, name, _, _ in CAPACITORS}
+    for (path, name, key), (y_near, y_mutual) in zip(present, admittances):
+        if name in capacitor_names:
+            values[key] = values.get(key, 0.0) + model.capacitor(y_near, y_mutual, PASSIVE_HZ)
             continue
-        values[key], bulk_c = model.resistor(y_near, y_mutual, PASSIVE_HZ)
+        resistance, bulk_c = model.resistor(y_near, y_mutual, PASSIVE_HZ)
+        values[key] = 1 / resistance if model.PARAMETERS[key] == "S" else resistance
         # half of the bulk capacitance of the choke and of Ld's damping lands on G and D
         if key == "rchoke":
             bulk["g"] += bulk_c
-        elif key == "rdampd":
+        elif key == "gdampd":
             bulk["d"] += bulk_c
     return values, bulk
+
+
+def pad_admittances(block, levels, files=FILES):
+    """Each RF pad alone with its ESD diodes, VDD at the corner's and the pad at its DC level
+    (LEVELS, by net): its admittance to AC ground from PAD_START to PAD_STOP."""
+    lines = ["* PADS ALONE AT THEIR BIAS", f"VSUPPLY SUPPLY 0 dc {block.vdd:.6g} ac 0"]
+    for k, (name, net, _, _) in enumerate(PADS):
+        terminals, cell, parameters = trim.instance(files["top"], name)
+        if cell != PAD_CELL:
+            raise MeasureError(f"{name} is a {cell}, not an {PAD_CELL}")
+        rails = {net: f"P{k}", "VDD": "SUPPLY", "VSS": "0"}
+        if net not in terminals or any(word.upper() not in rails for word in terminals):
+            raise MeasureError(f"{name} joins {' '.join(terminals)}, not {net} and the supplies")
+        lines += [" ".join([f"X{k}", *(rails[word.upper()] for word in terminals), cell, parameters]).strip(),
+                  f"VP{k} P{k} 0 dc {levels[net]:.6f} ac 1"]
+    currents = " ".join(f"i(vp{k})" for k in range(len(PADS)))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"ac lin {PAD_POINTS} {PAD_START:g} {PAD_STOP:g}", f"wrdata pads.txt {currents}", ".endc"]
+    block.run("pads", "\n".join(lines) + "\n")
+
+    table = measure.read_columns(block.work / "pads.txt", 1 + 2 * len(PADS))
+    frequencies = table[0]
+    if not np.allclose(frequencies, np.linspace(PAD_START, PAD_STOP, PAD_POINTS), rtol=1e-6):
+        raise MeasureError("pads.txt holds other frequencies")
+    # a source's current flows into its positive node, so the pad takes its negative
+    return frequencies, [-(table[1 + 2 * k] + 1j * table[2 + 2 * k]) for k in range(len(PADS))]
+
+
+def pad_values(frequencies, admittances):
+    """Capacitance and conductance of each pad at PASSIVE_HZ, and the worst error of that pair
+    over the sweep."""
+    values, errors = {}, []
+    for (_, _, capacitance, conductance), admittance in zip(PADS, admittances):
+        values[capacitance], values[conductance], error = model.shunt(frequencies, admittance, PASSIVE_HZ)
+        errors.append(error)
+    return values, max(errors)
 
 
 # COMPILED MODEL
@@ -148,7 +272,7 @@ def main():
     block = BlockCorner(**dataclasses.asdict(corner))
     code, _ = trim.search(corner)
 
-    volts = operating_point(corner, code)
+    volts, pad_levels = operating_point(corner, code)
     measured = core_admittances(block, volts)
     core, fit_error = model.fit_core(CORE_HZ, measured)
     values = {**netlist_values(), **core}
@@ -156,6 +280,8 @@ def main():
     values.update(passives)
     values["cwg"] += bulk["g"]
     values["cwd"] += bulk["d"]
+    pads, pad_error = pad_values(*pad_admittances(block, pad_levels))
+    values.update(pads)
 
     fitted = model_network(block, values)
     transistors = rf.s_parameters(corner, code, "circuit")
@@ -171,6 +297,8 @@ def main():
         "s21_4g_db": circuit_4g,
         "code": code,
         "core_fit_error_pct": 100 * fit_error,
+        "pad_fit_error_pct": 100 * pad_error,
+        **{f"pad_level_{net.lower()}_mv": 1e3 * level for net, level in pad_levels.items()},
         **model.printed(values),
         "cpu_s": trim.cpu_seconds(),
     }

@@ -1,3 +1,4 @@
+import ast
 import re
 
 import numpy as np
@@ -18,8 +19,14 @@ UNITS = {
     "Sout": ("us", 1e6),
 }
 PARAMETERS = {
+    # supply wires and decoupling
+    "lvdd": "H", "rvdd": "ohm", "lvss": "H", "rvss": "ohm", "cdec": "F", "rdmp": "ohm", "cdmp": "F",
+    # RF bond wires and pads
+    "lwire_in": "H", "rwire_in": "ohm", "cpad_in": "F", "gpad_in": "Sout",
+    "lwire_out": "H", "rwire_out": "ohm", "cpad_out": "F", "gpad_out": "Sout",
     # input network
-    "lg": "H", "rlg": "ohm", "rdamp": "ohm", "cdc": "F", "rchoke": "ohm", "cwg": "F",
+    "lp": "H", "glp": "S", "cp": "F",
+    "lg": "H", "rlg": "ohm", "gdamp": "S", "cdc": "F", "rchoke": "ohm", "cwg": "F",
     # source degeneration and its downbond
     "ls": "H", "rls": "ohm", "lbond": "H", "rbond": "ohm",
     # M1
@@ -31,12 +38,14 @@ PARAMETERS = {
     # cascode gate decoupling
     "ccas": "F", "rcas": "ohm",
     # output network
-    "ld": "H", "rld": "ohm", "rdampd": "ohm", "cwd": "F", "cout": "F", "rout": "ohm", "rsh": "ohm",
+    "ld": "H", "rld": "ohm", "gdampd": "S", "cwd": "F", "cout": "F", "rout": "ohm", "gsh": "S",
+    "lop": "H", "glop": "S",
 }
 
 # ELEMENTS
 # ("c", a, b, name) capacitor, ("g", a, b, name) conductance, ("r", a, b, name) resistor,
-# ("l", a, b, inductance, loss) coil with its series loss, and ("vccs", a, b, p, n, name), a
+# ("l", a, b, inductance, loss) coil with its series loss, ("l_open", a, b, inductance, loss) a coil
+# whose series loss is given as a conductance, open at zero, and ("vccs", a, b, p, n, name), a
 # current NAME * V(p, n) from a to b through the element. ("tc", a, b, p, n, name) is a
 # transcapacitance, a current NAME * dV(p, n)/dt from a to b. Written against the drain current it
 # makes that current lag the gate, as the drain's share of the channel charge does.
@@ -66,26 +75,43 @@ CORE = (
     ("c", "cas", "bulk", "ccb"),
 )
 
-# The two-port. VDD and the choke's far end are AC ground, and the core's VSS is VSS_RF, which
-# returns to board ground through its downbond. CAS is kept as a node with its own decoupling,
-# because it swings by about a quarter of X at 4 GHz, which is worth 0.6 dB of S21 at tt.
+# The two-port runs from the board end of the input bond wire to that of the output wire. The die's
+# VDD and VSS are nodes, each with its package wire to the board, and tied by the decoupling. Each
+# pad with its ESD diodes is a capacitance and a conductance to VSS. The core's VSS is VSS_RF,
+# which returns to board ground through its downbond. CAS is kept as a node with its own
+# decoupling, because it swings by about a quarter of X at 4 GHz, which is worth 0.6 dB of S21 at
+# tt. A part that the netlist leaves out has a zero conductance or capacitance here.
 AMPLIFIER = (
-    ("l", "rfin", "ga", "lg", "rlg"),
-    ("r", "rfin", "ga", "rdamp"),
+    ("l", "vdd", GROUND, "lvdd", "rvdd"),
+    ("l", "vss", GROUND, "lvss", "rvss"),
+    ("c", "vdd", "vss", "cdec"),
+    ("r", "vdd", "vdmp", "rdmp"),
+    ("c", "vdmp", "vss", "cdmp"),
+    ("l", "rfin", "pad_in", "lwire_in", "rwire_in"),
+    ("c", "pad_in", "vss", "cpad_in"),
+    ("g", "pad_in", "vss", "gpad_in"),
+    ("c", "pad_in", "vss", "cp"),
+    ("l_open", "pad_in", "vss", "lp", "glp"),
+    ("l", "pad_in", "ga", "lg", "rlg"),
+    ("g", "pad_in", "ga", "gdamp"),
     ("c", "ga", "g", "cdc"),
-    ("r", "g", GROUND, "rchoke"),
-    ("c", "g", GROUND, "cwg"),
+    ("r", "g", "vss", "rchoke"),
+    ("c", "g", "vss", "cwg"),
     ("l", "s", "vss_rf", "ls", "rls"),
     ("l", "vss_rf", GROUND, "lbond", "rbond"),
     *(tuple("vss_rf" if word == "bulk" else word for word in element) for element in CORE),
-    ("c", "cas", GROUND, "ccas"),
-    ("r", "cas", GROUND, "rcas"),
-    ("l", GROUND, "d", "ld", "rld"),
-    ("r", GROUND, "d", "rdampd"),
-    ("c", "d", GROUND, "cwd"),
+    ("c", "cas", "vss", "ccas"),
+    ("r", "cas", "vdd", "rcas"),
+    ("l", "vdd", "d", "ld", "rld"),
+    ("g", "vdd", "d", "gdampd"),
+    ("c", "d", "vss", "cwd"),
     ("c", "d", "dout", "cout"),
-    ("r", "dout", "rfout", "rout"),
-    ("r", "rfout", GROUND, "rsh"),
+    ("r", "dout", "pad_out", "rout"),
+    ("g", "pad_out", "vss", "gsh"),
+    ("l_open", "pad_out", "vss", "lop", "glop"),
+    ("c", "pad_out", "vss", "cpad_out"),
+    ("g", "pad_out", "vss", "gpad_out"),
+    ("l", "pad_out", "rfout", "lwire_out", "rwire_out"),
 )
 
 # CORE FIT
@@ -104,6 +130,8 @@ CORE_START = {
 # Admittances below this floor are judged against it rather than against their own size
 FIT_FLOOR_S = 1e-3
 FIT_LIMIT = 0.03
+# A pad's admittance may depart from one capacitance and conductance by this much in the band
+SHUNT_FIT_LIMIT = 0.01
 
 
 # SPICE NUMBERS
@@ -126,6 +154,68 @@ def parameter(parameters, name):
     if not match:
         raise MeasureError(f"no {name}= in '{parameters}'")
     return spice_number(match.group(1))
+
+
+OPERATORS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
+             ast.Mult: lambda a, b: a * b, ast.Div: lambda a, b: a / b}
+TOKEN = re.compile(r"(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?[a-z]*|[a-z_]\w*|\S")
+
+
+def spice_value(text, names=None):
+    """A SPICE number, or an expression in braces such as {0.5*lwire/1n} over the parameters NAMES."""
+    text = str(text).strip()
+    if not (text.startswith("{") and text.endswith("}")):
+        return spice_number(text)
+    names = {key.lower(): number for key, number in (names or {}).items()}
+    words = []
+    for token in TOKEN.findall(text[1:-1].lower()):
+        if token[0].isdigit() or token[0] == ".":
+            words.append(repr(spice_number(token)))
+        elif token[0].isalpha() or token[0] == "_":
+            if token not in names:
+                raise MeasureError(f"no parameter {token} for '{text}'")
+            words.append(repr(float(names[token])))
+        elif token in "+-*/()":
+            words.append(token)
+        else:
+            raise MeasureError(f"'{token}' in '{text}' is not arithmetic")
+    try:
+        result = evaluate(ast.parse(" ".join(words), mode="eval").body)
+    except (SyntaxError, ZeroDivisionError) as error:
+        raise MeasureError(f"cannot evaluate '{text}' ({error})") from None
+    if not np.isfinite(result):
+        raise MeasureError(f"'{text}' evaluates to {result}")
+    return result
+
+
+def evaluate(node):
+    if isinstance(node, ast.Constant) and isinstance(node.value, float):
+        return node.value
+    if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+        return OPERATORS[type(node.op)](evaluate(node.left), evaluate(node.right))
+    if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+        return -evaluate(node.operand) if isinstance(node.op, ast.USub) else evaluate(node.operand)
+    raise MeasureError(f"'{ast.unparse(node)}' is not arithmetic")
+
+
+def subcircuit_words(text, name):
+    """Words after the name on the .subckt line of NAME, with its continuation lines."""
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s((?:.*)(?:\n\+.*)*)", text,
+                      re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise MeasureError(f"no subcircuit {name}")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def subcircuit_parameters(text, name):
+    """Default parameters of subcircuit NAME."""
+    pairs = [word.split("=", 1) for word in subcircuit_words(text, name) if "=" in word]
+    return {key.lower(): spice_number(number) for key, number in pairs}
+
+
+def subcircuit_pins(text, name):
+    """Pin names of subcircuit NAME in order, upper case."""
+    return [word.upper() for word in subcircuit_words(text, name) if "=" not in word]
 
 
 # NODAL ANALYSIS
@@ -154,6 +244,9 @@ def admittance_matrix(elements, values, frequency, ports):
             y = 1 / value(values, element[3])
         elif kind == "l":
             y = 1 / (value(values, element[4]) + 1j * omega * value(values, element[3]))
+        elif kind == "l_open":
+            loss = value(values, element[4])
+            y = loss / (1 + 1j * omega * value(values, element[3]) * loss)
         elif kind == "vccs":
             stamp(a, b, element[3], element[4], value(values, element[5]))
             continue
@@ -259,6 +352,36 @@ def capacitor(y_near, y_mutual, frequency):
     if impedance.imag >= 0:
         raise MeasureError(f"capacitor reads {impedance:.4g} ohm")
     return -1 / (2 * np.pi * frequency * impedance.imag)
+
+
+def shunt(frequencies, admittances, frequency, limit=SHUNT_FIT_LIMIT):
+    """Capacitance and conductance to ground from a one-port's admittance at FREQUENCY.
+
+    Returns them with the largest error of that pair over the whole sweep, against the
+    admittance's own size, and raises when that error exceeds LIMIT.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittances = np.asarray(admittances, dtype=complex)
+    if frequencies.ndim != 1 or admittances.shape != frequencies.shape or frequencies.size < 2:
+        raise MeasureError(f"need an admittance at each of two or more frequencies, got "
+                           f"{admittances.shape} against {frequencies.shape}")
+    if not np.all(np.isfinite(admittances)) or not np.all(frequencies > 0):
+        raise MeasureError("need finite admittances at positive frequencies")
+    at = np.flatnonzero(np.isclose(frequencies, frequency, rtol=1e-6, atol=0))
+    if at.size != 1:
+        raise MeasureError(f"{frequency:g} Hz is not a point of the sweep")
+    omega = 2 * np.pi * frequencies
+    capacitance = admittances[at[0]].imag / omega[at[0]]
+    conductance = admittances[at[0]].real
+    if capacitance <= 0 or conductance < 0:
+        raise MeasureError(f"{admittances[at[0]]:.4g} S at {frequency:g} Hz is not a capacitance "
+                           "with loss")
+    error = float(np.max(np.abs(conductance + 1j * omega * capacitance - admittances)
+                         / np.abs(admittances)))
+    if error > limit:
+        raise MeasureError(f"one capacitance and conductance miss the admittance by "
+                           f"{100 * error:.2f} % (limit {100 * limit:g} %)")
+    return capacitance, conductance, error
 
 
 # OUTPUT

@@ -1,0 +1,2 @@
+* No kit: the stand-in pad holds its own diode model
+.temp 27
