@@ -421,3 +421,17 @@ MB's source copy after the Ls change
 - Fix: the rppd follows the coil. With the 0.16 nH coil it is 12.9 ohm, 32 times 0.402 ohm.
   The same run with the 0.18 nH coil and its copy read +0.02 %.
 - Run: ``signoff sim signoff/incalna.toml rf --corner tt``, before and after.
+
+Planted R_delta fault no longer caught with the pad frame
+---------------------------------------------------------
+
+- Symptom: under the planted slip of R_delta's halves drawn 11 um long, which lowers the gm
+  target by a third, the model's in-band S21 read 9.945 dB at ss_cold and 10.04 dB at ss_hot,
+  against the 10 dB row, so the fault was caught by 0.055 dB at one corner. Halving the target
+  (halves drawn 4 um wide) still left 9.80 dB at ss_hot.
+- Cause: the two-section input raised the gain by about 1.5 dB, and the DAC's fixed legs and
+  I_delta keep M1 near 3 mA even at code 00000, so no sensor slip takes the gain far enough.
+- Fix: the model's gain row is now aimed at a slip it sees directly, Cout drawn 6.85 um for
+  16.85 um (-3.8 dB at ss_hot under it), and the halved R_delta is aimed at row code_margin,
+  which it rails to code 00000.
+- Run: ``signoff sim signoff/incalna.toml model`` at ss_cold and ss_hot on patched copies.
