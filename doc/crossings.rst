@@ -41,41 +41,47 @@ fails the run only when no missed row appears in its output.
 Results
 -------
 
-The table is the output of ``make crossings`` run at commit 714ed47, with the core simulated from
-its extraction, pasted unchanged (the run was made with edits to the documents only, hence
-"dirty"). Run the target again and replace it after any change to the circuit or the benches.
+The table is the output of ``make crossings`` run at commit b3ed84b, with the pad frame in every
+bench and the core simulated from its extraction, pasted unchanged. The commits after it changed
+the model, the benches p1db and forms and the planted faults, and none of the decks or netlists
+that this table runs. Run the target again and replace it after any change to the circuit or the
+benches.
 
 .. code-block:: text
 
-   Run at commit 714ed47-dirty.
+   Run at commit b3ed84b.
 
 =====================  ======  ========  ============  ==========  ==========  ===========
 Figure                 Unit    Limit     ss_cold_high  ff_hot_low  ss_hot_bcs  ff_cold_wcs
 =====================  ======  ========  ============  ==========  ==========  ===========
-Code (rf)                                13 (01101)    12 (01100)  27 (11011)  4 (00100)
-RD least               V                 0.8717        0.7792      0.8549      0.7489
-RD most                V                 0.9021        0.8173      0.8874      0.8571
-gm error               %       ≥ -2 ≤ 2  1             1.06        0.374       1.29
-NF worst               dB      ≤ 5       1.714         2.401       2.405       1.737
-S11 worst              dB      ≤ -7      -8.13         -8.761      -8.702      -8.617
-S21 worst              dB      ≥ 10      10.94         11.19       11.46       10.68
-mu least                       ≥ 1       1.046         1.0552      1.0552      1.046
-Gate input resistance  ohm     ≤ 50      42.36         47.27       47.35       41.85
-Settling               cycles  ≤ 48      35            30          34          35
-IDD                    mA      ≤ 9 (tt)  6.051         10.01       10.36       6.468
-Code (cal)                               12 (01100)    11 (01011)  25 (11001)  4 (00100)
-Tone gain at 4 GHz     dB      ≥ 10      14.22         14.44       14.72       14.09
-Code, VREF 1 % low                       13 (01101)    12 (01100)  28 (11100)  4 (00100)
-Code, VREF 1 % high                      12 (01100)    12 (01100)  27 (11011)  4 (00100)
-Code margin            steps   ≥ 2       12            12          3           4
+Code (rf)                                12 (01100)    12 (01100)  27 (11011)  4 (00100)
+RD least               V                 0.8717        0.7753      0.853       0.7434
+RD most                V                 0.9009        0.8125      0.8856      0.8528
+gm error               %       ≥ -2 ≤ 2  -0.912        1.98        1.2         1.88
+NF worst               dB      ≤ 5       1.943         2.683       2.702       1.926
+S11 worst              dB      ≤ -7      -9.764        -9.756      -10.28      -9.637
+S21 worst              dB      ≥ 10      12.28         12.8        12.77       12.2
+mu least                       ≥ 1       1.0533        1.0658      1.064       1.0559
+Gate input resistance  ohm     ≤ 50      27.89         26.41       27.1        27.4
+Settling               cycles  ≤ 48      35            30          35          35
+IDD                    mA      ≤ 9 (tt)  6.061         10.08       10.17       6.492
+Code (cal)                               12 (01100)    11 (01011)  24 (11000)  4 (00100)
+Tone gain at 4 GHz     dB      ≥ 10      14.21         14.83       15.02       14.15
+Code, VREF 1 % low                       13 (01101)    12 (01100)  27 (11011)  4 (00100)
+Code, VREF 1 % high                      12 (01100)    11 (01011)  26 (11010)  3 (00011)
+Code margin            steps   ≥ 2       12            11          4           3
 =====================  ======  ========  ============  ==========  ==========  ===========
 
-0 misses, 0 failures.
+Every run finished and nothing missed. S21 keeps at least 12.2 dB and S11 -9.6 dB or better at
+every crossing, and the gate's input resistance stays near 27 ohm. The code keeps three steps
+above the bottom of the DAC at ff_cold_wcs and four below the top at ss_hot_bcs with VREF 1 % off
+either way.
 
-Every run finished and nothing missed. The gm error stays within 0.37 to 1.29 %, the least S21
-margin is 0.68 dB at ff_cold_wcs, and the gate's input resistance stays at or below 47.4 ohm.
-With VREF 1 % off either way the code keeps three steps below the top of the DAC at ss_hot_bcs
-and four above the bottom at ff_cold_wcs.
+The gm error is the thinnest figure here: +1.98 % at ff_hot_low and +1.88 % at ff_cold_wcs,
+against +1.06 and +1.29 % before the matching networks were retuned. Ld is now 3.0 nH, and its
+lower DC resistance lifts D, and with it X, by about 28 mV at tt and more at the fast crossings,
+while the replica's drain XR stays at RD. The corners read -0.5 to +0.5 % (README), so the row
+holds there with margin, and we keep the crossings on watch.
 
 Where the trim search and the logic differ by one or two codes, a bit was decided within a few
 millivolts of the threshold. The two benches start each comparison from different states: the
