@@ -6,8 +6,8 @@ model files, and by hand calculation. A second reading of the plan added the pac
 (C1). The first cut was then read and re-run, and the plans for the drawn core, the model and the
 logic reviewed, which gave R11 to R17. The built IP was read and re-run as a whole, which gave
 R18 to R24. Each finding below names the case that fails, how much it matters, what we changed
-and the run or test that now shows it. R15 and R16 belong to the model. R20, R21 and R23 are
-planned next and have no fix in the design yet.
+and the run or test that now shows it. R15 and R16 belong to the model. Our own runs with the pad
+frame added P1 to P3.
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +138,8 @@ planned next and have no fix in the design yet.
      - blocks the fault requirement
      - The model prints its own in-band S21 minimum, held by a row of our own, and the fault is
        aimed at that row.
-     - The [[fault]] of tests/faults/r_delta_long.patch on row model_s21_min, caught in the same
-       run (8.33 dB at ss_hot, under 10 dB at three corners).
+     - The [[fault]] of tests/faults/cout_digit_dropped.patch on row model_s21_min (see P1; the
+       long R_delta of the first entry is no longer caught with the pad frame).
    * - R17
      - A substrate-tie ring with one side missing still leaves every N+ area within about 15 um
        of a tie, so that fault fails nothing.
@@ -167,16 +167,23 @@ planned next and have no fix in the design yet.
      - No RF pads, ESD or bond wires. With a 1 nH RF wire, a 50 fF pad and the kit's ESD diodes
        S11 reads -6.4 dB at ss_hot and ff_cold.
      - blocks a product, costs row s11
-     - Planned next: the pad frame in every RF bench, with the input network redesigned around
-       it.
-     - None yet.
+     - Every RF bench carries the pad frame: 1 nH RF bond wires with their loss, 50 fF pads with
+       the kit's diodevdd_2kv and diodevss_2kv (rf_pad), the nmoscl_2 clamp and anti-parallel
+       diodes between VSS and VSS_RF (esd_clamp). The wire, the pad and a shunt resonator on it
+       are the outer section of a two-section input network, and Lg is now 3.63 nH.
+     - Rows nf, s11, s21 and stability with the pad frame, and rows s11_wire_low,
+       s21_wire_low, stability_wire_low, s11_wire_high, s21_wire_high and stability_wire_high
+       with 0.8 and 1.2 nH wires (benches rf, rf_wire_low, rf_wire_high).
    * - R21
      - M1's capacitance differs by a third between the kit's model forms, and the extracted core
        in RF mode reads S11 -4.93 dB at ss_hot, against 0.65 dB of S11 margin.
      - margin
-     - Planned next: a bench of the RF rows in the kit's other forms, and the form that is signed
-       off stated in the datasheet.
-     - None yet.
+     - Rows stay on the extraction's single fingers in rfmode=0. Bench forms prints NF, S11 and
+       S21 at tt and ss_hot with M1 and M2 as one multi-finger device with pre_layout=0 and as
+       single fingers in rfmode=1. The multi-finger form breaks row s11 (about -6.7 dB),
+       because the kit divides the fringe term by the finger count; the RF form holds every row.
+       The datasheet states the form signed off and the spread.
+     - Bench forms and its printed rows, listed in signoff/pending where missed.
    * - R22
      - The replica was not matched to M1 at DC: M1's source 4.5 mV above VSS_RF on the coil, G
        0.9 mV under BIAS_MID across the choke, XR under X. gm_error_pct read -4.5 to -6.4 %.
@@ -191,9 +198,11 @@ planned next and have no fix in the design yet.
      - The gain peaks near 3.1 GHz and gives 2.4 GHz 2.3 to 2.8 dB more than 5 GHz. Nothing
        measures compression or a 2.4 GHz blocker.
      - margin
-     - Planned next: the output centred in the band and the input freed from the drain, with
-       compression and blocker benches.
-     - None yet.
+     - The two-section input and a low drain load without damping give a gain within 3 dB from 3
+       to 5 GHz and 6 dB lower at 2.4 GHz, with S11 under -9 dB. Benches p1db and blocker print
+       the 1 dB compression point and the gain lost under a -20 dBm blocker at 2.4 GHz.
+     - Printed rows s11_aim, s21_aim, s21_ripple_aim, s21_2g4_rejection_aim, p1db and
+       blocker_loss at every corner; doc/failures.rst for the fourth S22 attempt.
    * - R24
      - At the ss_hot_bcs crossing the code was 29 of 31, and VREF 11 mV low railed it.
      - watch
@@ -201,3 +210,27 @@ planned next and have no fix in the design yet.
        off. Bench margin runs the trim search at 0.594 and 0.606 V.
      - Row code_margin at every corner, the [[fault]] comparator_swap_margin, the margin row
        of doc/crossings.rst.
+   * - P1
+     - With the pad frame's higher gain, R_delta's halves drawn long (gm target down by a third)
+       left the model's in-band S21 at 9.945 dB at ss_cold and 10.04 dB at ss_hot, caught by
+       0.055 dB at one corner. Halving the target still left 9.80 dB, because the DAC's fixed
+       legs keep M1 near 3 mA at code 00000.
+     - blocks the fault requirement
+     - The model's gain row takes a slip that it sees directly, Cout drawn 6.85 um for 16.85 um.
+       The halved R_delta is aimed at row code_margin, which it rails.
+     - The [[fault]] entries of tests/faults/cout_digit_dropped.patch and
+       tests/faults/r_delta_narrow.patch.
+   * - P2
+     - With the shunt parts of both pads returning through the one VSS wire, the model with VDD
+       and VSS at AC ground read 0.98 dB above the transistors at tt, against the 1 dB row.
+     - blocks row model
+     - The model holds the package's VDD and VSS wires and the die's decoupling, each read from
+       the netlists.
+     - Row model at every corner, tests/test_model.py.
+   * - P3
+     - The gm error at the fast crossings reads +1.98 % (ff_hot_low) and +1.88 % (ff_cold_wcs)
+       with the retuned networks, against +1.06 and +1.29 % before.
+     - watch
+     - None yet. The corners hold the row with margin, and the crossings are run again after any
+       change to the circuit.
+     - doc/crossings.rst.
