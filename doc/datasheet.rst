@@ -3,8 +3,8 @@ incalna datasheet
 
 incalna is a 3 to 5 GHz ultrawideband low-noise amplifier with start-up bias calibration, in IHP
 SG13G2 on sg13_lv MOS. It is a single cascode stage with inductive source degeneration, matched
-at its input by a gate coil and DC block and at its output by a shunt drain coil and a series
-capacitor. Its input resistance gm·Ls/Cgs follows M1's transconductance, so at start-up a
+at its input by a two-section bandpass network and at its output by a shunt drain coil and a
+series capacitor. Its input resistance gm·Ls/Cgs follows M1's transconductance, so at start-up a
 successive-approximation loop trims a 5-bit bias DAC until a 1/32 replica of M1 has the
 conductance of an rppd resistor, R_delta. The code is then held and the replica powered down,
 which holds the match, the gain and the noise figure over process, supply and temperature.
@@ -14,6 +14,17 @@ replica sits at the centre of M1's row on M1's own source strips, so it shares M
 centroid and its neighbours. The search keeps the largest code whose gm is under the target, and
 a half-unit DAC leg that PD steers in afterwards rounds the held current to within half a step.
 The coils are lumped models with a Q of 10 outside the core.
+
+The IP carries its pad frame. Each RF pad (50 fF) has the kit's diodevdd_2kv and diodevss_2kv, the
+supply has the kit's nmoscl_2 clamp, and anti-parallel diodevss_2kv join VSS and VSS_RF. Each RF
+pad reaches the board through a 1 nH bond wire. At the input the wire, the pad with its diodes, a
+2.8 nH shunt coil and a 0.8 pF cmim form the outer section, tuned near 3.2 GHz, and Lg (3.63 nH),
+Cdc (3.1 pF) and M1's gate with gm·Ls the inner series section, tuned near 3.9 GHz. The inner
+section presents about 28 ohm, which the outer one raises to 50 ohm across the band, and the
+pair holds the gain within 3 dB from 3 to 5 GHz and 6 dB lower at 2.4 GHz. The shunt coil also
+returns RFIN to VSS, so an ESD pulse on the pad does not reach M1's gate through Cdc. The drain
+carries Ld (3.0 nH) with no resistor across it, Cout (0.43 pF), 5.6 ohm in series and 215 ohm from
+the RFOUT pad to VSS.
 
 Ports
 -----
@@ -29,11 +40,13 @@ Ports
    * - RFIN
      - in
      - 50 ohm
-     - DC blocked by Cdc, refers to board ground
+     - pad with 2 kV ESD diodes, 1 nH bond wire (0.8 to 1.2 nH) to the board, DC at VSS
+       through the shunt coil and blocked by Cdc
    * - RFOUT
      - out
      - 50 ohm
-     - DC blocked by Cout, refers to board ground
+     - pad with 2 kV ESD diodes, 1 nH bond wire (0.8 to 1.2 nH) to the board, DC at VSS
+       through 215 ohm and blocked by Cout
    * - VDD
      - supply
      - 1.14 to 1.26 V
@@ -124,16 +137,16 @@ PGOOD at any point resets the loop, and a new rise starts it afresh.
 .. image:: calibration.png
 
 The transient is bench cal at tt in the run below (extracted core, the other blocks schematic,
-sar_logic in co-simulation). The code settles to 11 and the supply current to 7.78 mA.
+sar_logic in co-simulation). The code settles to 11 and the supply current to 7.81 mA.
 
 Results
 -------
 
-Every figure below is from the ``signoff run signoff/incalna.toml`` of CI at commit 714ed47, calibrated,
-with the package of benches/package.spice, and the core's own row from ``signoff run
-signoff/lna_core.toml`` at the same commit. Both ended SIGNOFF PASS. "Extracted core" means that
-lna_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their
-schematics.
+Every figure below is from the ``signoff run signoff/incalna.toml`` of CI at commit f5d64c4,
+calibrated, with the package of benches/package.spice and its 1 nH RF bond wires, and the core's
+own row from ``signoff run signoff/lna_core.toml`` in the same CI run. Both ended SIGNOFF PASS.
+"Extracted core" means that lna_core is simulated from its extraction (Magic, capacitance only)
+and the other blocks, the pads and the ESD cells from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -146,32 +159,32 @@ schematics.
      - Netlist
    * - NF, 3 to 5 GHz
      - <= 5 dB
-     - 2.33 dB (ss_hot)
+     - 2.59 dB (ss_hot)
      - rf
      - extracted core
    * - S11, 3 to 5 GHz
      - <= -7 dB
-     - -8.11 dB (ss_cold)
+     - -9.72 dB (ff_cold)
      - rf
      - extracted core
    * - S21, 3 to 5 GHz
      - >= 10 dB
-     - 10.75 dB (ss_hot)
+     - 12.22 dB (ss_hot)
      - rf
      - extracted core
    * - mu, 0.1 to 20 GHz
      - >= 1
-     - 1.045 (ss_hot)
+     - 1.052 (ss_hot)
      - rf
      - extracted core
    * - R_in_eq at M1's gate, 3.9 GHz (own row)
      - <= 50 ohm
-     - 46.3 ohm (ff_cold)
+     - 28.0 ohm (ss_hot)
      - rf
      - extracted core
    * - gm error at the held code (own row)
      - -2 to +2 %
-     - -0.56 % (ff_cold)
+     - +0.72 % (ss_hot)
      - rf
      - extracted core
    * - Code margin, VREF 0.6 V +- 1 % (own row)
@@ -181,7 +194,7 @@ schematics.
      - extracted core
    * - S21 spread at 4 GHz, calibrated
      - <= 2 dB
-     - 0.76 dB (uncalibrated 1.68 dB)
+     - 1.07 dB (uncalibrated 2.06 dB)
      - rf
      - extracted core
    * - Settling after power-good
@@ -191,37 +204,47 @@ schematics.
      - extracted core
    * - Supply current, code held, 1.2 V
      - <= 9 mA
-     - 7.78 mA (tt)
+     - 7.81 mA (tt)
      - cal
      - extracted core
    * - Gain of a 4 GHz tone, whole circuit
      - >= 10 dB
-     - 13.97 dB (ss_hot), 14.45 dB at tt
+     - 14.00 dB (ss_hot), 14.67 dB at tt
      - cal
+     - extracted core
+   * - S11, S21 and mu with 0.8 nH RF wires (own rows)
+     - <= -7 dB, >= 10 dB, >= 1
+     - -8.80 dB, 12.31 dB, 1.079 (ss_hot)
+     - rf_wire_low
+     - extracted core
+   * - S11, S21 and mu with 1.2 nH RF wires (own rows)
+     - <= -7 dB, >= 10 dB, >= 1
+     - -8.85 dB (ff_cold), 12.08 dB, 1.036 (ss_hot)
+     - rf_wire_high
      - extracted core
    * - S11 with a 0.08 nH VSS wire
      - <= -7 dB
-     - -8.00 dB (ss_cold)
+     - -9.66 dB (ss_hot)
      - rf_vss_low
      - extracted core
    * - S21 with a 0.12 nH VSS wire
      - >= 10 dB
-     - 10.73 dB (ss_hot)
+     - 12.21 dB (ss_hot)
      - rf_vss_high
      - extracted core
    * - mu with a 0.12 nH VSS wire
      - >= 1
-     - 1.045 (ss_hot)
+     - 1.052 (ss_hot)
      - rf_vss_high
      - extracted core
    * - Model against transistors, S21 at 4 GHz
      - <= 1 dB
-     - 0.29 dB (ff_cold)
+     - 0.061 dB (ff_cold)
      - model
      - model against extracted core
    * - Model's S21, 3 to 5 GHz (own row)
      - >= 10 dB
-     - 10.87 dB (ss_hot)
+     - 12.22 dB (ss_hot)
      - model
      - model
    * - Logic bench failures
@@ -251,28 +274,66 @@ schematics.
      - routed sar_logic
    * - R_in into G, M1 at its gm target (lna_core row)
      - <= 50 ohm
-     - 47.3 ohm (ff_cold)
+     - 28.0 ohm (ss_hot)
      - core
      - extracted core alone
    * - IIP3 at 4 GHz, tt (stretch)
      - >= -10 dBm
-     - -0.43 dBm
+     - -1.46 dBm
      - iip3
      - extracted core
    * - S22, 3 to 5 GHz (stretch)
      - <= -10 dB
-     - -3.03 dB (ss_cold), missed
+     - -7.95 dB (ss_cold), missed
      - rf
      - extracted core
 
+The matching networks have aims beyond the specification's limits, printed at every corner and
+gating nothing:
+
 .. list-table::
    :header-rows: 1
+   :widths: 35 15 35 15
+
+   * - Aim
+     - Aim's limit
+     - Worst (corner)
+     - Bench
+   * - S11, 3 to 5 GHz
+     - <= -9 dB
+     - -9.72 dB (ff_cold)
+     - rf
+   * - S21, 3 to 5 GHz
+     - >= 12 dB
+     - 12.22 dB (ss_hot)
+     - rf
+   * - S21 ripple, 3 to 5 GHz
+     - <= 3 dB
+     - 2.79 dB (ff_cold)
+     - rf
+   * - In-band S21 minimum less S21 at 2.4 GHz
+     - >= 3 dB
+     - 6.15 dB (ss_hot)
+     - rf
+   * - Input P1dB at 4 GHz
+     - >= -12 dBm
+     - -14.69 dBm (ff_cold), missed at tt and ff_cold
+     - p1db
+   * - 4 GHz gain lost under a -20 dBm blocker at 2.4 GHz
+     - <= 1 dB
+     - 0.24 dB (ss_hot)
+     - blocker
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 6 9 9 9 9 9 9 9 9 8
 
    * - Corner
      - Code
      - NF max
      - S11 max
      - S21 min
+     - S22 max
      - S21 at 4 GHz
      - Model S21 at 4 GHz
      - Model S21 min
@@ -280,51 +341,55 @@ schematics.
      - gm error
    * - tt
      - 11
-     - 2.01 dB
-     - -8.71 dB
-     - 11.06 dB
-     - 14.53 dB
-     - 14.78 dB
-     - 11.20 dB
-     - 44.6 ohm
-     - -0.50 %
+     - 2.26 dB
+     - -10.24 dB
+     - 12.61 dB
+     - -8.70 dB
+     - 14.70 dB
+     - 14.65 dB
+     - 12.60 dB
+     - 27.7 ohm
+     - +0.12 %
    * - ss_hot
      - 17
-     - 2.33 dB
-     - -8.15 dB
-     - 10.75 dB
-     - 14.14 dB
-     - 14.36 dB
-     - 10.87 dB
-     - 42.8 ohm
-     - +0.20 %
+     - 2.59 dB
+     - -9.72 dB
+     - 12.22 dB
+     - -8.52 dB
+     - 14.12 dB
+     - 14.08 dB
+     - 12.22 dB
+     - 28.0 ohm
+     - +0.72 %
    * - ss_cold
      - 15
-     - 1.72 dB
-     - -8.11 dB
-     - 10.84 dB
-     - 14.32 dB
-     - 14.55 dB
-     - 10.96 dB
-     - 41.7 ohm
-     - -0.20 %
+     - 1.93 dB
+     - -9.76 dB
+     - 12.33 dB
+     - -7.95 dB
+     - 14.26 dB
+     - 14.22 dB
+     - 12.32 dB
+     - 27.8 ohm
+     - +0.18 %
    * - ff_cold
      - 7
-     - 1.77 dB
-     - -8.78 dB
-     - 11.36 dB
-     - 14.90 dB
-     - 15.19 dB
-     - 11.51 dB
-     - 46.3 ohm
-     - -0.56 %
+     - 2.01 dB
+     - -9.72 dB
+     - 12.92 dB
+     - -8.43 dB
+     - 15.18 dB
+     - 15.12 dB
+     - 12.94 dB
+     - 26.5 ohm
+     - +0.21 %
 
 Settling is the last cycle after PGOOD's rise at which the code differs from its final value or
 M1's current, averaged over the cycle, lies more than half a DAC step from its final value. It
 reads 35 at ss_hot and 30 at tt, ss_cold and ff_cold, and 30 or 35 in the eight mismatch samples
-(codes 9 to 13 at tt): 30 where bit 0 stays set, 35 where it is cleared. A code that ends on a
+(codes 8 to 13 at tt): 30 where bit 0 stays set, 35 where it is cleared. A code that ends on a
 rail would read the run's whole length of 51 cycles. With VREF at 0.594 and 0.606 V the trim
-search gives codes 12 and 11 at tt, 17 and 16 at ss_hot, 16 and 14 at ss_cold, and 8 and 7 at
+search gives codes 12 and 11 at tt, 17 and 16 at ss_hot, 16 and 14 at ss_cold, and 7 and 7 at
 ff_cold.
 
 .. image:: rf_corners.png
@@ -334,8 +399,99 @@ transient from its cal folder at tt. ``make plots`` makes both from build/signof
 after a whole ``signoff run signoff/incalna.toml``.
 
 The model is fitted at each corner from the extracted core's four-port Y-parameters at the
-calibrated operating point and from the passives' own Y-parameters, and reads 0.22 to 0.29 dB
-above the transistors at 4 GHz. It leaves out the package's VDD and VSS wires.
+calibrated operating point, from each pad cell's admittance at its bias and from the passives' own
+Y-parameters, and reads 0.04 to 0.06 dB under the transistors at 4 GHz. It holds the RF bond
+wires, the pads with their ESD diodes, the package's VDD and VSS wires and the die's decoupling.
+
+Linearity
+---------
+
+Bench p1db steps a 4 GHz tone from 50 ohm through -30 to -3 dBm of available power in one
+transient, holds each level 5 ns and interpolates the input level at which the gain lies 1 dB
+under its value at -30 dBm. Bench blocker reads the gain of a -40 dBm tone at 4 GHz alone and with
+a -20 dBm blocker at 2.4 GHz. In the CI run at f5d64c4, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Corner
+     - Input P1dB
+     - Small-signal gain
+     - Gain lost under the blocker
+   * - tt
+     - -12.94 dBm
+     - 14.63 dB
+     - 0.23 dB
+   * - ss_hot
+     - -11.59 dBm
+     - 14.05 dB
+     - 0.24 dB
+   * - ss_cold
+     - -11.37 dBm
+     - 14.20 dB
+     - 0.24 dB
+   * - ff_cold
+     - -14.69 dBm
+     - 15.11 dB
+     - 0.23 dB
+
+The output's 1 dB point lies between -0.6 and +1.8 dBm at every corner, so the input point sits
+about the gain below it, and the aim of -12 dBm is missed at tt and ff_cold, where the gain is
+highest. IIP3 at 4 GHz is -1.46 dBm at tt.
+
+Model forms
+-----------
+
+The rows are signed off on the extraction of the drawn core, in which Magic writes M1 and M2 as
+single fingers with pre_layout=0 and rfmode=0, as signoff extracts and simulates them. The kit's
+multi-finger form with pre_layout=0 divides the fringe term cfrw by ng and gives a 64-finger M1
+about a third less gate capacitance, and the kit's RF card (rfmode=1) has a multi-finger scaling
+fault, reported to the kit's maintainers, so it is run on single fingers. Bench forms runs the RF
+decks at the extraction's code with M1 and M2 in both other forms (CI run at f5d64c4):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 16 16 16
+
+   * - Corner
+     - Form
+     - NF max
+     - S11 max
+     - S21 min
+   * - tt
+     - extraction, signed off
+     - 2.26 dB
+     - -10.24 dB
+     - 12.61 dB
+   * - tt
+     - one multi-finger device, pre_layout=0
+     - 2.34 dB
+     - -6.68 dB, breaks the S11 row
+     - 12.63 dB
+   * - tt
+     - single fingers, rfmode=1
+     - 2.35 dB
+     - -9.09 dB
+     - 12.72 dB
+   * - ss_hot
+     - extraction, signed off
+     - 2.59 dB
+     - -9.72 dB
+     - 12.22 dB
+   * - ss_hot
+     - one multi-finger device, pre_layout=0
+     - 2.67 dB
+     - -6.26 dB, breaks the S11 row
+     - 12.91 dB
+   * - ss_hot
+     - single fingers, rfmode=1
+     - 2.68 dB
+     - -8.22 dB
+     - 12.97 dB
+
+NF and S21 hold their rows in every form. The multi-finger post-layout form breaks the S11 row at
+both corners, and the RF form meets it with 1.2 to 2.1 dB of margin.
 
 Rows not met
 ------------
@@ -350,9 +506,20 @@ Rows not met
      - Reason
    * - S22, 3 to 5 GHz (stretch)
      - <= -10 dB
-     - -3.03 to -3.62 dB by corner
-     - The shunt-inductor output trades its match against S21 at the 5 GHz edge. Three attempts
-       are recorded in failures.rst, and the row stays in signoff/pending.
+     - -7.95 to -8.70 dB by corner
+     - The output's real part comes from the 215 ohm on the pad, and a lower one takes S21 under
+       its 12 dB aim. Four attempts are recorded in failures.rst, and the row stays in
+       signoff/pending.
+   * - Input P1dB at 4 GHz (aim, stretch)
+     - >= -12 dBm
+     - -12.94 dBm at tt, -14.69 dBm at ff_cold, -11.37 and -11.59 dBm at the slow corners
+     - The output compresses near 0 dBm under the 1.2 V supply, so the input point falls with
+       the gain. Listed in signoff/pending.
+   * - S11 with M1 and M2 as one multi-finger device, pre_layout=0 (stretch)
+     - <= -7 dB
+     - -6.68 dB at tt, -6.26 dB at ss_hot
+     - That form under-counts M1's gate capacitance by a third. It is not the signed-off form,
+       and the row is listed in signoff/pending.
 
 Layout
 ------

@@ -40,8 +40,8 @@ Stability margin at ff_cold
 
 - Symptom: mu_min = 0.99981 at 2.2 GHz at ff_cold, while the other three corners read 1.0002
   at 0.1 GHz.
-- Cause: two things. Below 1 GHz mu is 1/|S22|, and Cout left the output port almost lossless
-  there. At 2.2 GHz the gain below the band reaches 13.5 dB with |S11| near 0.92, and the shared
+- Cause: two things. Below 1 GHz mu is 1/\|S22\|, and Cout left the output port almost lossless
+  there. At 2.2 GHz the gain below the band reaches 13.5 dB with \|S11\| near 0.92, and the shared
   VSS wire feeds the output back to the input. With that wire set to zero in a scratch copy of
   the package, S12 fell by 8 to 10 dB and the dip disappeared.
 - Fix: 2 kohm rppd from the output pad to VSS and Ld lowered from 4.75 to 4.5 nH. mu is now
