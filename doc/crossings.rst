@@ -78,10 +78,12 @@ above the bottom of the DAC at ff_cold_wcs and four below the top at ss_hot_bcs 
 either way.
 
 The gm error is the thinnest figure here: +1.98 % at ff_hot_low and +1.88 % at ff_cold_wcs,
-against +1.06 and +1.29 % before the matching networks were retuned. Ld is now 3.0 nH, and its
-lower DC resistance lifts D, and with it X, by about 28 mV at tt and more at the fast crossings,
-while the replica's drain XR stays at RD. The corners read -0.5 to +0.5 % (README), so the row
-holds there with margin, and we keep the crossings on watch.
+against +1.06 and +1.29 % before the matching networks were retuned. The held code is the same at
+ff_hot_low, so the shift comes from the operating point rather than the search. One likely part is
+that Ld went from 4.5 to 3.0 nH, whose lower DC resistance lifts D, and with it X, by about 28 mV
+at tt and more at the fast crossings, while the replica's drain XR stays at RD. No run has
+separated it yet. The corners read +0.12 to +0.72 % in the CI run at f5d64c4, so the row holds
+there with margin, and we keep the crossings on watch (design review P3).
 
 Where the trim search and the logic differ by one or two codes, a bit was decided within a few
 millivolts of the threshold. The two benches start each comparison from different states: the
