@@ -435,3 +435,27 @@ Planted R_delta fault no longer caught with the pad frame
   16.85 um (-3.8 dB at ss_hot under it), and the halved R_delta is aimed at row code_margin,
   which it rails to code 00000.
 - Run: ``signoff sim signoff/incalna.toml model`` at ss_cold and ss_hot on patched copies.
+
+Model high with the supply at AC ground
+---------------------------------------
+
+- Symptom: with the pad frame in the model and VDD and VSS taken as AC ground, the model read
+  0.98 dB above the transistors at 4 GHz at tt and 0.97 dB at ss_hot, against the 1 dB row.
+- Cause: the shunt parts at both pads return through the one VSS wire, and the drain coil through
+  the VDD wire. In scratch copies of the circuit deck, the VSS wire at 1 pH raised S21 by 0.66 dB
+  and the VDD wire at 1 pH by 0.41 dB.
+- Fix: the model holds the package's VDD and VSS wires and the die's decoupling, read from the
+  netlists. It then reads 0.04 to 0.06 dB low at the four corners.
+- Run: ``signoff sim signoff/incalna.toml model`` at tt and ss_hot, before and after.
+
+Compression levels that had not settled
+---------------------------------------
+
+- Symptom: with the two-section input, bench p1db stopped at ff_cold, because the gain at
+  -18 dBm moved by 0.085 dB between its two 0.5 ns windows, more than the bench's 0.05 dB.
+- Cause: each amplitude step rings the input network and the supply wire for a few nanoseconds.
+  A scratch transient held at -18 dBm for 40 ns showed the gain wander by about 0.03 dB in 1.5 ns
+  windows, and the 2 ns hold of the first cut left too little of it out.
+- Fix: each level is held 5 ns and read over two windows of five periods, with a 10 ps step. The
+  windows then agree within 0.001 dB at every corner, for about 150 s of CPU a corner.
+- Run: ``signoff sim signoff/incalna.toml p1db --corner ff_cold``, before and after.
