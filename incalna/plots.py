@@ -33,8 +33,9 @@ def s_parameter_plot(run_folder, output):
         gain.plot(BLOCKER_HZ / 1e9, measure.s21_db_at(network, BLOCKER_HZ), "o", color=colour, markersize=3)
         noise.plot(frequency / 1e9, measure.nf_db(inoise), label=corner)
     gain.axvline(BLOCKER_HZ / 1e9, color="0.5", linewidth=0.6)
-    gain.annotate("2.4 GHz", (BLOCKER_HZ / 1e9, -34), fontsize=7, rotation=90, ha="right", va="bottom")
     gain.set_ylim(-35, 20)
+    gain.annotate("2.4 GHz", (BLOCKER_HZ / 1e9, gain.get_ylim()[0] + 1), fontsize=7, rotation=90,
+                  ha="right", va="bottom")
 
     for axis in (gain, noise):
         axis.axvspan(3, 5, color="0.92")
