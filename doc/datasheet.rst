@@ -24,7 +24,8 @@ section presents about 28 ohm, which the outer one raises to 50 ohm across the b
 pair holds the gain within 3 dB from 3 to 5 GHz and 6 dB lower at 2.4 GHz. The shunt coil also
 returns RFIN to VSS, so an ESD pulse on the pad does not reach M1's gate through Cdc. The drain
 carries Ld (3.0 nH) with no resistor across it, Cout (0.43 pF), 5.6 ohm in series and 215 ohm from
-the RFOUT pad to VSS.
+the RFOUT pad to VSS. The resonances are from the scratch search of the networks, and the 28 ohm
+from bench rf in the CI run below (extracted core).
 
 Ports
 -----

@@ -1,5 +1,5 @@
 * The cells of a bench
-* lna_core, extracted by Magic
+* lna_core, typed in the form that Magic's extraction writes
 .subckt lna_core G S D CAS RG RD BIAS SB VSS
 X0 S G x VSS sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u pre_layout=0
 X1 x G S VSS sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u pre_layout=0

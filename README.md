@@ -397,7 +397,8 @@ The plan's numbers were first estimates. Where the design differs:
 - The drain carries Ld (3.0 nH) with no resistor across it, Cout (16.85 um cmim), 5.6 ohm in
   series and 215 ohm from the RFOUT pad to VSS. The drain sees a broad peak of about 120 ohm near
   3.4 GHz, so the input no longer leans on the drain's resonance through Cgd. The 215 ohm sets
-  the output's real part and mu, and costs 1.3 dB of S21.
+  the output's real part and mu, and costs 1.3 dB of S21. The resonances, the drain peak and the
+  cost of the 215 ohm are from the scratch eight-port of the search at the four corners.
 - All the network values come from a search on the four corners' S-parameters with the tuned
   parts taken out of the circuit as an eight-port, then ngspice at both ends of the RF wire's
   range (doc/failures.rst).
