@@ -1,43 +1,56 @@
-incalna calibration from power-up with the logic in co-simulation, then a 4 GHz tone
+incalna calibration of both bands from power-up with the logic in co-simulation, then a tone on each band
 .include ../netlist/incalna.spice
 .include package.spice
 .option reltol=1e-4 method=gear
 
 * SUPPLY AND REFERENCE RAMPS
 VBOARD BOARD_VDD 0 PWL(0 0 200n {vdd})
-* RFIN and RFOUT are the board's ends of the RF bond wires
-XPKG BOARD_VDD VDD VSS VSS_RF RFIN PAD_RFIN RFOUT PAD_RFOUT package
+* The RF nodes are the board's ends of the RF bond wires
+XPKG BOARD_VDD VDD VSS VSS_RF RFIN PAD_RFIN RFOUT PAD_RFOUT RFIN_HB PAD_RFIN_HB RFOUT_HB PAD_RFOUT_HB
++ package
 VVREF VREF_SOURCE 0 PWL(0 0 200n {vref})
 RVREF VREF_SOURCE VREF 1k
 
-* CLOCK AND POWER-GOOD
-* Rising clock edges cross mid-supply at 50.5 ns + k * 100 ns, and PGOOD rises at 400.5 ns.
+* CLOCK, POWER-GOOD AND BAND
+* Rising clock edges cross mid-supply at 50.5 ns + k * 100 ns, and PGOOD rises at 400.5 ns, so
+* DONE comes at 7050.5 ns. BAND rises at 7645 ns, after band 1's tone and just before an edge.
 VCLK CLK_SOURCE 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 RCLK CLK_SOURCE CLK_PIN 1k
 CCLK CLK_PIN 0 5f
 VPGOOD PGOOD_SOURCE 0 PWL(0 0 400n 0 401n {vdd})
 RPGOOD PGOOD_SOURCE PGOOD_PIN 1k
 CPGOOD PGOOD_PIN 0 5f
+VBAND BAND_SOURCE 0 PWL(0 0 7645n 0 7646n {vdd})
+RBAND BAND_SOURCE BAND_PIN 1k
+CBAND BAND_PIN 0 5f
 
-* RF SOURCE AND LOAD
-* The tone starts after the latest settling that the limit allows (48 cycles), so the
-* gain is that of the held code.
-VRF RF_SOURCE 0 dc 0 SIN(0 5m 4e9 5.5u)
+* RF SOURCES AND LOADS
+* Band 1's tone starts after DONE and the latest settling that the limit allows, so its gain is
+* that of the held code. Band 2's tone starts with BAND and runs through the switch.
+VRF RF_SOURCE 0 dc 0 SIN(0 5m 4e9 7.6u)
 RRF RF_SOURCE RFIN 50
 RLOAD RFOUT 0 50
+VRF_HB RF_SOURCE_HB 0 dc 0 SIN(0 5m 7e9 7.645u)
+RRF_HB RF_SOURCE_HB RFIN_HB 50
+RLOAD_HB RFOUT_HB 0 50
 
 * AMPLIFIER
-XDUT PAD_RFIN PAD_RFOUT VDD VSS VSS_RF VREF CODE4 CODE3 CODE2 CODE1 CODE0
-+ SEL_HI TRACK_LO TRACK_HI STROBE PD CMP incalna
+XDUT PAD_RFIN PAD_RFOUT PAD_RFIN_HB PAD_RFOUT_HB VDD VSS VSS_RF VREF
++ CODE4 CODE3 CODE2 CODE1 CODE0 CODE_HB5 CODE_HB4 CODE_HB3 CODE_HB2 CODE_HB1 CODE_HB0
++ SEL_HI TRACK_LO TRACK_HI STROBE PD PD_HB OFF_LB OFF_HB CMP incalna
 
 * LOGIC
-AINPUT [CMP PGOOD_PIN CLK_PIN] [cmp_d pgood_d clk_d] input_bridge
+AINPUT [BAND_PIN CMP PGOOD_PIN CLK_PIN] [band_d cmp_d pgood_d clk_d] input_bridge
 .model input_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p
-ALOGIC [cmp_d pgood_d clk_d] [code4_d code3_d code2_d code1_d code0_d sel_hi_d track_lo_d track_hi_d strobe_d pd_d done_d] sar
+ALOGIC [band_d cmp_d pgood_d clk_d]
++ [code4_d code3_d code2_d code1_d code0_d code_hb5_d code_hb4_d code_hb3_d code_hb2_d code_hb1_d code_hb0_d
++ sel_hi_d track_lo_d track_hi_d strobe_d pd_d pd_hb_d off_lb_d off_hb_d done_d] sar
 .model sar d_cosim simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay=300p
-AOUTPUT [code4_d code3_d code2_d code1_d code0_d sel_hi_d track_lo_d track_hi_d strobe_d pd_d done_d]
-+ [CODE4_OUT CODE3_OUT CODE2_OUT CODE1_OUT CODE0_OUT SEL_HI_OUT TRACK_LO_OUT TRACK_HI_OUT STROBE_OUT PD_OUT DONE]
-+ output_bridge
+AOUTPUT [code4_d code3_d code2_d code1_d code0_d code_hb5_d code_hb4_d code_hb3_d code_hb2_d code_hb1_d code_hb0_d
++ sel_hi_d track_lo_d track_hi_d strobe_d pd_d pd_hb_d off_lb_d off_hb_d done_d]
++ [CODE4_OUT CODE3_OUT CODE2_OUT CODE1_OUT CODE0_OUT CODE_HB5_OUT CODE_HB4_OUT CODE_HB3_OUT CODE_HB2_OUT
++ CODE_HB1_OUT CODE_HB0_OUT SEL_HI_OUT TRACK_LO_OUT TRACK_HI_OUT STROBE_OUT PD_OUT PD_HB_OUT OFF_LB_OUT
++ OFF_HB_OUT DONE] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * LOGIC OUTPUT RESISTANCE
@@ -46,33 +59,54 @@ RCODE3 CODE3_OUT CODE3 200
 RCODE2 CODE2_OUT CODE2 200
 RCODE1 CODE1_OUT CODE1 200
 RCODE0 CODE0_OUT CODE0 200
+RCODE_HB5 CODE_HB5_OUT CODE_HB5 200
+RCODE_HB4 CODE_HB4_OUT CODE_HB4 200
+RCODE_HB3 CODE_HB3_OUT CODE_HB3 200
+RCODE_HB2 CODE_HB2_OUT CODE_HB2 200
+RCODE_HB1 CODE_HB1_OUT CODE_HB1 200
+RCODE_HB0 CODE_HB0_OUT CODE_HB0 200
 RSEL SEL_HI_OUT SEL_HI 200
 RTRACKLO TRACK_LO_OUT TRACK_LO 200
 RTRACKHI TRACK_HI_OUT TRACK_HI 200
 RSTROBE STROBE_OUT STROBE 200
 RPD PD_OUT PD 200
+RPD_HB PD_HB_OUT PD_HB 200
+ROFF_LB OFF_LB_OUT OFF_LB 200
+ROFF_HB OFF_HB_OUT OFF_HB 200
 CDONE DONE 0 5f
 CCMP CMP 0 5f
 
 * SAVED VECTORS
 * XLS carries M1's source current, and MR's too while PD is low, because MR's source sits on S.
-.save v(RF_SOURCE) v(RFOUT) v(PGOOD_PIN) v(DONE) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
-+ v(xdut.hold_lo) v(xdut.hold_hi) i(VBOARD) l.xdut.xls.l1#branch
+* XLD_HB carries Q1's collector current alone, because QR's cascode returns to RD.
+.save v(RF_SOURCE) v(RFOUT) v(RF_SOURCE_HB) v(RFOUT_HB) v(PGOOD_PIN) v(DONE) v(BAND_PIN)
++ v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
++ v(CODE_HB5) v(CODE_HB4) v(CODE_HB3) v(CODE_HB2) v(CODE_HB1) v(CODE_HB0)
++ v(xdut.hold_lo) v(xdut.hold_hi) i(VBOARD) l.xdut.xls.l1#branch l.xdut.xld_hb.l1#branch
 
 * MEASURES
-.meas tran idd_a avg i(VBOARD) from=5.3u to=5.5u
-.meas tran code4_v find v(CODE4) at=5.52u
-.meas tran code3_v find v(CODE3) at=5.52u
-.meas tran code2_v find v(CODE2) at=5.52u
-.meas tran code1_v find v(CODE1) at=5.52u
-.meas tran code0_v find v(CODE0) at=5.52u
+* Supply current with band 1 chosen before BAND rises, and with band 2 chosen at the end
+.meas tran idd_a avg i(VBOARD) from=7.4u to=7.6u
+.meas tran idd_hb_a avg i(VBOARD) from=8.0u to=8.04u
+.meas tran code4_v find v(CODE4) at=8.04u
+.meas tran code3_v find v(CODE3) at=8.04u
+.meas tran code2_v find v(CODE2) at=8.04u
+.meas tran code1_v find v(CODE1) at=8.04u
+.meas tran code0_v find v(CODE0) at=8.04u
+.meas tran code_hb5_v find v(CODE_HB5) at=8.04u
+.meas tran code_hb4_v find v(CODE_HB4) at=8.04u
+.meas tran code_hb3_v find v(CODE_HB3) at=8.04u
+.meas tran code_hb2_v find v(CODE_HB2) at=8.04u
+.meas tran code_hb1_v find v(CODE_HB1) at=8.04u
+.meas tran code_hb0_v find v(CODE_HB0) at=8.04u
 
 .control
-tran 0.5n 5.52u
+tran 0.5n 8.05u
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(RF_SOURCE) v(RFOUT)
-wrdata calibration.txt v(PGOOD_PIN) v(DONE) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(xdut.hold_lo) v(xdut.hold_hi) i(VBOARD) l.xdut.xls.l1#branch
+wrdata tone_hb.txt v(RF_SOURCE_HB) v(RFOUT_HB)
+wrdata calibration.txt v(PGOOD_PIN) v(DONE) v(BAND_PIN) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(CODE_HB5) v(CODE_HB4) v(CODE_HB3) v(CODE_HB2) v(CODE_HB1) v(CODE_HB0) v(xdut.hold_lo) v(xdut.hold_hi) i(VBOARD) l.xdut.xls.l1#branch l.xdut.xld_hb.l1#branch
 rusage cputime
 .endc
 .end

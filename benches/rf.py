@@ -19,68 +19,71 @@ GATE_FEEDS = (
 )
 
 
-def s_parameters(corner, code, name):
-    """S-parameters from 0.1 to 20 GHz in 50 MHz steps with the code held and the sensor down."""
-    body = corner.levels(code, pd=1) + corner.sp_ports(name, 399, 0.1e9, 20e9)
+def s_parameters(corner, code, name, controls=None, stop=20e9):
+    """S-parameters from 0.1 GHz to STOP in 50 MHz steps with the code held and the sensor down."""
+    points = round((stop - 0.1e9) / 50e6) + 1
+    body = (controls or corner.levels(code, pd=1)) + corner.sp_ports(name, points, 0.1e9, stop)
     corner.run(name, body)
     return measure.load_network(corner.work / f"{name}.s2p")
 
 
-def noise(corner, code):
+def noise(corner, code, controls=None, start=3e9, stop=5e9, name="noise", extra=""):
     """Input-referred noise with the source resistor held at 290 K and a noiseless load."""
-    body = corner.levels(code, pd=1) + f"""
+    rf_in, rf_out = corner.port_names(corner.band)
+    body = (controls or corner.levels(code, pd=1)) + f"""
 * SOURCE AT 290 K
 VSRC SOURCE 0 dc 0 ac 1
-RSRC SOURCE RFIN {SOURCE_OHMS:g} dtemp={16.85 - corner.temp:g}
-RLOAD RFOUT 0 50 noisy=0
+RSRC SOURCE {rf_in} {SOURCE_OHMS:g} dtemp={16.85 - corner.temp:g}
+RLOAD {rf_out} 0 50 noisy=0
 .control
-noise v(RFOUT) VSRC lin 41 3e9 5e9
+{extra}noise v({rf_out}) VSRC lin 41 {start:g} {stop:g}
 setplot noise1
-wrdata noise.txt inoise_spectrum
+wrdata {name}.txt inoise_spectrum
 .endc
 """
-    corner.run("noise", body)
-    return measure.load_noise(corner.work / "noise.txt")
+    corner.run(name, body)
+    return measure.load_noise(corner.work / f"{name}.txt")
 
 
-def feed_admittances(corner):
-    """Each gate feed alone at R_IN_HZ and the corner: its far node and its Y-parameters from G."""
+def feed_admittances(corner, feeds=GATE_FEEDS, gate=GATE, frequency=R_IN_HZ):
+    """Each gate feed alone at FREQUENCY and the corner: its far node and its Y-parameters from GATE."""
     parts, far_nodes = [], []
-    for path, name in GATE_FEEDS:
+    for path, name in feeds:
         terminals = trim.instance(path, name)[0]
-        if GATE not in terminals[:2]:
-            raise trim.SimulationError(f"{name} in {path.name} does not touch {GATE}")
-        near = terminals.index(GATE)
+        if gate not in terminals[:2]:
+            raise trim.SimulationError(f"{name} in {path.name} does not touch {gate}")
+        near = terminals.index(gate)
         far_nodes.append(terminals[1 - near])
         parts.append((path, name, near))
-    admittances = trim.part_admittances(corner, "feeds", parts, R_IN_HZ)
+    admittances = trim.part_admittances(corner, "feeds", parts, frequency)
     return [(far, y_near, y_far) for far, (y_near, y_far) in zip(far_nodes, admittances)]
 
 
-def input_resistance(corner, code, name, feeds):
-    """Real part at R_IN_HZ of the impedance into M1's gate, with Cdc, Lg and the choke taken off G.
+def input_resistance(corner, code, name, feeds, gate=GATE, controls=None, frequency=R_IN_HZ):
+    """Real part at FREQUENCY of the impedance into M1's gate, with Cdc, Lg and the choke taken off G.
 
     The deck drives RFIN from 50 ohm at the code with the sensor down. Ls, the cascode, the drain
     load and G's own wiring stay in place. The impedance is V(G) over the sum of the currents that
     Cdc and the choke push into G, each from its own Y-parameters and the node voltages at its ends.
     """
-    probes = sorted({GATE.lower(), *(far.lower() for far, _, _ in feeds)})
+    probes = sorted({gate.lower(), *(far.lower() for far, _, _ in feeds)})
     measures = "".join(f"let {n}_r = real(v(xdut.{n}))\nlet {n}_i = imag(v(xdut.{n}))\nprint {n}_r {n}_i\n"
                        for n in probes)
-    body = corner.levels(code, pd=1) + f"""
+    rf_in, rf_out = corner.port_names(corner.band)
+    body = (controls or corner.levels(code, pd=1)) + f"""
 * 50 OHM SOURCE AND LOAD
 VSRC SOURCE 0 dc 0 ac 1
-RSRC SOURCE RFIN {SOURCE_OHMS:g}
-RLOAD RFOUT 0 50
+RSRC SOURCE {rf_in} {SOURCE_OHMS:g}
+RLOAD {rf_out} 0 50
 .control
-ac lin 1 {R_IN_HZ:g} {R_IN_HZ:g}
+ac lin 1 {frequency:g} {frequency:g}
 {measures}.endc
 """
     output = corner.run(name, body)
     volts = {n: complex(trim.figure(output, f"{n}_r"), trim.figure(output, f"{n}_i")) for n in probes}
-    gate = volts[GATE.lower()]
-    currents = [measure.branch_current(y_near, y_far, gate, volts[far.lower()]) for far, y_near, y_far in feeds]
-    return float(measure.impedance_into(gate, currents).real)
+    node = volts[gate.lower()]
+    currents = [measure.branch_current(y_near, y_far, node, volts[far.lower()]) for far, y_near, y_far in feeds]
+    return float(measure.impedance_into(node, currents).real)
 
 
 def operating_point(corner, code):

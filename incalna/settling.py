@@ -16,6 +16,28 @@ CODE_PINS = ("v(CODE4)", "v(CODE3)", "v(CODE2)", "v(CODE1)", "v(CODE0)")
 M1_CURRENT = "l.xdut.xls.l1#branch"
 COLUMNS = (PGOOD, DONE, *CODE_PINS, M1_CURRENT)
 
+# Q1 carries 16 times QB's current, and QB carries band 2's IOUT alone, because I_delta enters
+# the top of its string and leaves at the foot. Beside the code, that holds the fixed leg of 42
+# steps and the half-step leg (netlist/hbt_bias.spice).
+OFFSET_STEPS_HB = 42.5
+TOP_CODE_HB = 63
+CODE_PINS_HB = tuple(f"v(CODE_HB{bit})" for bit in range(5, -1, -1))
+Q1_CURRENT = "l.xdut.xld_hb.l1#branch"
+COLUMNS_HB = (PGOOD, DONE, *CODE_PINS_HB, Q1_CURRENT)
+
+
+@dataclass(frozen=True)
+class Band:
+    code_pins: tuple
+    current: str
+    offset_steps: float
+    top_code: int
+    device: str
+
+
+BAND_1 = Band(CODE_PINS, M1_CURRENT, OFFSET_UNITS, TOP_CODE, "M1")
+BAND_2 = Band(CODE_PINS_HB, Q1_CURRENT, OFFSET_STEPS_HB, TOP_CODE_HB, "Q1")
+
 
 @dataclass(frozen=True)
 class Settling:
@@ -55,10 +77,10 @@ def rise_time(time, values, level):
     return float(rises[0]) if rises.size else None
 
 
-def code_at(table, times, vdd):
-    """Code on the CODE4..CODE0 pins at TIMES, each pin read against the bridge's thresholds."""
+def code_at(table, times, vdd, pins=CODE_PINS):
+    """Code on PINS (most significant first) at TIMES, each pin read against the bridge's thresholds."""
     code = np.zeros(len(times), dtype=int)
-    for name in CODE_PINS:
+    for name in pins:
         level = np.interp(times, table["time"], table[name])
         undecided = (level > 0.3 * vdd) & (level < 0.7 * vdd)
         if undecided.any():
@@ -84,11 +106,12 @@ def last_true(flags):
     return int(indices[-1]) + 1 if indices.size else 0
 
 
-def settling(table, vdd, window_end, period):
-    """Last clock cycle after PGOOD's rise at which the code or M1's current is off its final value.
+def settling(table, vdd, window_end, period, band=BAND_1, final_current=None):
+    """Last clock cycle after PGOOD's rise at which the code or the device's current is off its final value.
 
     Cycle k runs from (k - 1) periods to k periods after PGOOD's rise, and the last one stops at
-    WINDOW_END, where the tone starts.
+    WINDOW_END, where the tone starts. The final current is that of the last cycle, or
+    FINAL_CURRENT when the device's held state comes after the window.
     """
     time = table["time"]
     if time[-1] < window_end:
@@ -102,17 +125,17 @@ def settling(table, vdd, window_end, period):
     # The logic moves the pins just after each rising clock edge, which comes mid-cycle, so
     # the code is read at each cycle's start, half a period from any edge. A code that changes
     # at the edge inside cycle k is therefore off its final value at the start of cycle k.
-    codes = code_at(table, bounds[:-1], vdd)
-    code = int(code_at(table, np.array([window_end]), vdd)[0])
+    codes = code_at(table, bounds[:-1], vdd, band.code_pins)
+    code = int(code_at(table, np.array([window_end]), vdd, band.code_pins)[0])
 
     # The current is averaged over each cycle rather than sampled, because the logic's edges,
     # the sensor's switches and the strobe put spikes on it that a sample could land on. A
     # spike of a nanosecond moves the average by a hundredth of its height.
-    currents = cycle_means(time, table[M1_CURRENT], bounds)
-    current = float(currents[-1])
+    currents = cycle_means(time, table[band.current], bounds)
+    current = float(currents[-1]) if final_current is None else float(final_current)
     if not current > 0:
-        raise MeasureError(f"M1 ends at {current * 1e3:.4g} mA, which is not a bias current")
-    half_step = current / (code + OFFSET_UNITS) / 2
+        raise MeasureError(f"{band.device} ends at {current * 1e3:.4g} mA, which is not a bias current")
+    half_step = current / (code + band.offset_steps) / 2
 
     code_cycles = last_true(codes != code)
     current_cycles = last_true(np.abs(currents - current) > half_step)
@@ -121,8 +144,8 @@ def settling(table, vdd, window_end, period):
     # not raised DONE may still move. Either counts as unsettled over the whole run.
     reason = None
     t_done = rise_time(time, table[DONE], vdd / 2)
-    if code in (0, TOP_CODE):
-        reason = f"the code ends on a rail ({code:05b})"
+    if code in (0, band.top_code):
+        reason = f"the code ends on a rail ({code:0{len(band.code_pins)}b})"
     elif t_done is None or not t_pgood < t_done <= window_end:
         reason = "DONE does not rise between PGOOD's rise and the tone"
     cycles = run_cycles if reason else max(code_cycles, current_cycles)

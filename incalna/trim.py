@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 BITS = 5
 RESET_CODE = 0b10000
+BITS_HB = 6
+RESET_CODE_HB = 0b100000
 PHASE_NS = 100.0       # one clock cycle of the 10 MHz bench clock
 EDGE_NS = 1.0
 CONTROL_OHMS = 200.0   # output resistance of the logic driving the analog inputs
@@ -41,8 +43,11 @@ class Corner:
     temp: float
     vss_wire: str = ""    # package VSS inductance, when not the package's nominal
     rf_wire: str = ""     # RF bond wire inductance, when not the package's nominal
+    rf_ground: str = ""   # VSS_RF downbond inductance, when not the package's nominal
     vref: float | None = None    # VREF in volts, when not the corner's
     deck_prefix: str = ""    # keeps the decks of several runs in one folder apart
+    band: int = 1            # 1 for 3 to 5 GHz on M1, 2 for 6 to 8 GHz on Q1
+    held_code: int = RESET_CODE    # band 1's code while band 2 is searched
 
     @classmethod
     def from_environment(cls):
@@ -78,18 +83,28 @@ class Corner:
             "* SUPPLY AND REFERENCE",
             "VBOARD BOARD_VDD 0 {vdd}",
             "* RFIN and RFOUT are the board's ends of the RF bond wires",
-            "XPKG BOARD_VDD VDD VSS VSS_RF RFIN PAD_RFIN RFOUT PAD_RFOUT package"
+            "XPKG BOARD_VDD VDD VSS VSS_RF RFIN PAD_RFIN RFOUT PAD_RFOUT RFIN_HB PAD_RFIN_HB RFOUT_HB",
+            "+ PAD_RFOUT_HB package"
             + (f" lvss={self.vss_wire}" if self.vss_wire else "")
-            + (f" lwire={self.rf_wire}" if self.rf_wire else ""),
+            + (f" lwire={self.rf_wire}" if self.rf_wire else "")
+            + (f" lrf={self.rf_ground}" if self.rf_ground else ""),
             "VVREF VREF_SOURCE 0 " + ("{vref}" if self.vref is None else f"{self.vref:.6g}"),
             "RVREF VREF_SOURCE VREF 1k",
             "",
-            "XDUT PAD_RFIN PAD_RFOUT VDD VSS VSS_RF VREF CODE4 CODE3 CODE2 CODE1 CODE0",
-            "+ SEL_HI TRACK_LO TRACK_HI STROBE PD CMP incalna",
+            "XDUT PAD_RFIN PAD_RFOUT PAD_RFIN_HB PAD_RFOUT_HB VDD VSS VSS_RF VREF",
+            "+ CODE4 CODE3 CODE2 CODE1 CODE0 CODE_HB5 CODE_HB4 CODE_HB3 CODE_HB2 CODE_HB1 CODE_HB0",
+            "+ SEL_HI TRACK_LO TRACK_HI STROBE PD PD_HB OFF_LB OFF_HB CMP incalna",
             "* logic input of the next stage",
             "CCMP CMP 0 5f",
+            "* the other band's board ports",
+            f"RSOURCE_IDLE {self.port_names(3 - self.band)[0]} 0 50",
+            f"RLOAD_IDLE {self.port_names(3 - self.band)[1]} 0 50",
             "",
         ])
+
+    @staticmethod
+    def port_names(band):
+        return ("RFIN", "RFOUT") if band == 1 else ("RFIN_HB", "RFOUT_HB")
 
     def block_head(self, title, includes=()):
         """Head of a deck that holds single blocks rather than the whole amplifier."""
@@ -103,11 +118,12 @@ class Corner:
         ])
 
     def sp_ports(self, name, points, start, stop):
-        """Port sources on RFIN and RFOUT and an sp sweep written to NAME.s2p."""
+        """Port sources on the band's RF input and output and an sp sweep written to NAME.s2p."""
+        rf_in, rf_out = self.port_names(self.band)
         return f"""
 * PORTS
-VP1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
-VP2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
+VP1 {rf_in} 0 dc 0 ac 1 portnum 1 z0 50
+VP2 {rf_out} 0 dc 0 ac 0 portnum 2 z0 50
 .control
 sp lin {points} {start:g} {stop:g}
 let Rbase = 50
@@ -115,11 +131,23 @@ wrs2p {name}.s2p
 .endc
 """
 
-    def levels(self, code, pd, sel_hi=0, track_lo=0, track_hi=0, strobe=0):
-        """Static control levels, through the logic's output resistance."""
-        values = {f"CODE{bit}": (code >> bit) & 1 for bit in range(BITS)}
-        values.update(PD=pd, SEL_HI=sel_hi, TRACK_LO=track_lo, TRACK_HI=track_hi, STROBE=strobe)
+    def levels(self, code, pd, sel_hi=0, track_lo=0, track_hi=0, strobe=0, code_hb=RESET_CODE_HB, pd_hb=1):
+        """Static control levels, through the logic's output resistance.
+
+        The band's own core is on and the other powered down, as after DONE.
+        """
+        values = control_values(code, code_hb, pd=pd, pd_hb=pd_hb, sel_hi=sel_hi, track_lo=track_lo,
+                                track_hi=track_hi, strobe=strobe, off_lb=int(self.band != 1),
+                                off_hb=int(self.band != 2))
         return drivers("CONTROL LEVELS", {node: "{vdd}" if level else "0" for node, level in values.items()})
+
+
+def control_values(code, code_hb, **lines):
+    """Levels of every control input of the amplifier: both codes and the named lines."""
+    values = {f"CODE{bit}": (code >> bit) & 1 for bit in range(BITS)}
+    values.update({f"CODE_HB{bit}": (code_hb >> bit) & 1 for bit in range(BITS_HB)})
+    values.update({name.upper(): level for name, level in lines.items()})
+    return values
 
 
 def run_deck(work, name, text, timeout=None):
@@ -189,20 +217,29 @@ def _pwl(events, vdd):
 
 
 TERMINATIONS = "* 50 OHM PORTS\nRSOURCE RFIN 0 50\nRLOAD RFOUT 0 50\n"
+TERMINATIONS_HB = "* 50 OHM PORTS\nRSOURCE RFIN_HB 0 50\nRLOAD RFOUT_HB 0 50\n"
 
 
-def trial_controls(previous_code, trial_code, vdd):
-    """Controls of one bit: track, hold LO, HI phase, hold HI, strobe, as the logic drives them."""
+def trial_controls(previous_code, trial_code, vdd, band=1, held_code=RESET_CODE):
+    """Controls of one bit: track, hold LO, HI phase, hold HI, strobe, as the logic drives them.
+
+    Both cores are on, as during calibration. Band 1 is searched with band 2 at its reset code and
+    replica down, and band 2 with band 1 at HELD_CODE and its replica down.
+    """
     edge = [n * PHASE_NS + 2.0 for n in range(5)]
     waves = {
         "SEL_HI": [(0, 0), (edge[2], 1)],
         "TRACK_LO": [(0, 1), (edge[1], 0)],
         "TRACK_HI": [(0, 1), (edge[3], 0)],
         "STROBE": [(0, 0), (edge[4], 1)],
-        "PD": [(0, 0)],
     }
-    for bit in range(BITS):
-        waves[f"CODE{bit}"] = [(0, (previous_code >> bit) & 1), (edge[0], (trial_code >> bit) & 1)]
+    searched, bits = ("CODE", BITS) if band == 1 else ("CODE_HB", BITS_HB)
+    fixed = control_values(held_code if band == 2 else 0, RESET_CODE_HB, pd=int(band == 2),
+                           pd_hb=int(band == 1), off_lb=0, off_hb=0)
+    searched_nodes = {f"{searched}{bit}" for bit in range(bits)}
+    waves.update({node: [(0, level)] for node, level in fixed.items() if node not in searched_nodes})
+    for bit in range(bits):
+        waves[f"{searched}{bit}"] = [(0, (previous_code >> bit) & 1), (edge[0], (trial_code >> bit) & 1)]
     return drivers("CONTROL WAVES", {node: _pwl(events, vdd) for node, events in waves.items()})
 
 
@@ -234,7 +271,9 @@ def figure(output, name):
 
 def compare(corner, previous_code, trial_code, bit):
     """One comparison on the transistor-level DAC, sensor and comparator; returns CMP and levels."""
-    body = TERMINATIONS + trial_controls(previous_code, trial_code, corner.vdd) + f"""
+    terminations = TERMINATIONS if corner.band == 1 else TERMINATIONS_HB
+    body = terminations + trial_controls(previous_code, trial_code, corner.vdd, corner.band,
+                                         corner.held_code) + f"""
 .control
 tran 0.5n {5 * PHASE_NS:g}n
 meas tran rd_lo find v(xdut.rd) at={PHASE_NS - 5:g}n
@@ -254,10 +293,10 @@ meas tran cmp find v(cmp) at={STROBE_READ_NS:g}n
 
 def search(corner):
     """Successive approximation from the reset code, MSB first; high CMP clears the trial bit."""
-    code = RESET_CODE
-    previous = RESET_CODE
+    bits, code = (BITS, RESET_CODE) if corner.band == 1 else (BITS_HB, RESET_CODE_HB)
+    previous = code
     trials = []
-    for bit in reversed(range(BITS)):
+    for bit in reversed(range(bits)):
         trial = code | (1 << bit)
         levels = compare(corner, previous, trial, bit)
         trials.append((bit, trial, levels))

@@ -1,5 +1,5 @@
 * Gate feed and bias decoupling for the LNA core
-.subckt bias_mirror BIAS BIAS_MID G CAS VDD VSS
+.subckt bias_mirror BIAS BIAS_MID G CAS OFF VDD VSS
 
 * GATE CHOKE
 * About 4.9 kohm of rhigh. M1's gate leaks about 40 nA, which dropped 0.9 mV across the 22 kohm
@@ -16,4 +16,13 @@ XCM BIAS_MID VSS cap_cmim w=40u l=40u
 * CAS draws no DC current and sits at VDD, with 2 kohm and 3.8 pF filtering supply noise off M2's gate
 XRCAS VDD CAS VSS rppd w=1u l=8u
 XCC CAS VSS cap_cmim w=50u l=50u
+
+* CORE POWER-DOWN
+* Holds BIAS at VSS while band 2 is chosen. The DAC and I_delta keep running into the switch, so
+* VBP sees no step when band 1 is chosen again.
+XIOFP OFFB OFF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIOFN OFFB OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDOFP OFFI OFFB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDOFN OFFI OFFB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XOFFN BIAS OFFI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 .ends bias_mirror

@@ -1,5 +1,5 @@
 * Replica gm sensor: chord source, replica gate switches, drain load and track-and-holds
-.subckt gm_sensor VBP BIAS BIAS_MID RG RD HOLD_LO HOLD_HI SEL_HI TRACK_LO TRACK_HI PD VDD VSS
+.subckt gm_sensor VBP BIAS BIAS_MID RG RD HOLD_LO HOLD_HI SEL_HI TRACK_LO TRACK_HI PD PD_HB VDD VSS
 
 * The I_delta sources use the bias_dac composite unit (6u/2u under 24u/1u, 9.2 uA at tt).
 * Each has a series PMOS of the same size, held on in the main source.
@@ -92,6 +92,8 @@ XRL RD VM VSS rppd w=1u l=10.1u b=0
 XR1 VDD VM VSS rppd w=1u l=10.1u b=0
 XR2 VM VB VSS rppd w=1u l=20.3u b=0
 XVMS VB PDB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+* and on again for band 2's search
+XVMS2 VB PDB2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XCVM VM VSS cap_cmim w=26u l=26u
 
 * TRACK AND HOLD
@@ -103,4 +105,25 @@ XCHL HOLD_LO VSS cap_cmim w=20u l=20u
 XTHN RD THI HOLD_HI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XTHP RD THB HOLD_HI VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XCHH HOLD_HI VSS cap_cmim w=20u l=20u
+
+* BAND 2 COPY INTO RD
+* The HI phase of band 2's search pushes a copy of band 2's I_delta into RD, as XB does for band 1.
+* It has its own gate line, parked at VDD while PD_HB is high.
+XIP2P PDB2 PD_HB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIP2N PDB2 PD_HB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDP2P PDI2 PDB2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDP2N PDI2 PDB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEH2P1 EH2M SELB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XEH2P2 ENHI2 PDI2 EH2M VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XEH2N1 ENHI2 SELB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEH2N2 ENHI2 PDI2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEH2IP ENHI2B ENHI2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XEH2IN ENHI2B ENHI2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XC2TN VBP PDB2 VBPC2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XC2TP VBP PDI2 VBPC2 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XC2OFF VBPC2 PDB2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XB2L B2M VBPC2 VDD VDD sg13_lv_pmos w=42u l=2u ng=7
+XB2U B2S VBPC2 B2M VDD sg13_lv_pmos w=168u l=1u ng=7
+XB2S RD ENHI2B B2S VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XB2D VSS ENHI2 B2S VDD sg13_lv_pmos w=12u l=0.13u ng=2
 .ends gm_sensor

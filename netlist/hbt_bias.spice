@@ -1,0 +1,173 @@
+* Band 2 bias: six-bit DAC array, I_delta source and sink, R_delta string, replica base switches
+.subckt hbt_bias VBP CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 PD OFF SEL_HI VBB TOP BOT RB RD VDD VSS
+
+* The array hangs on band 1's reference line VBP. Its unit is a quarter of band 1's unit, a
+* 1.5u/2u device under a 6u/1u cascode (2.3 uA at tt), because an HBT's gm follows its current
+* and one step must move Q1's gm by under 2 %.
+
+* INPUT INVERTERS
+XIC5P C5B CODE5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIC5N C5B CODE5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIC4P C4B CODE4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIC4N C4B CODE4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIC3P C3B CODE3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIC3N C3B CODE3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIC2P C2B CODE2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIC2N C2B CODE2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIC1P C1B CODE1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIC1N C1B CODE1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIC0P C0B CODE0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIC0N C0B CODE0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIPDP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIPDN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIOFFP OFFB OFF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIOFFN OFFB OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XISELP SELB SEL_HI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XISELN SELB SEL_HI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* SWITCH DRIVERS
+XDC5P C5T C5B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDC5N C5T C5B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDC4P C4T C4B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDC4N C4T C4B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDC3P C3T C3B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDC3N C3T C3B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDC2P C2T C2B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDC2N C2T C2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDC1P C1T C1B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDC1N C1T C1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDC0P C0T C0B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDC0N C0T C0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDPDP PDI PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDPDN PDI PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDOFFP OFFI OFFB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDOFFN OFFI OFFB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDSELP SELI SELB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDSELN SELI SELB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* IOUT ARRAY INTO QB
+XO5L O5M VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=32
+XO5U O5S VBP O5M VDD sg13_lv_pmos w=192u l=1u ng=32
+XO5S VBB C5B O5S VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XO5D VSS C5T O5S VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XO4L O4M VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=16
+XO4U O4S VBP O4M VDD sg13_lv_pmos w=96u l=1u ng=16
+XO4S VBB C4B O4S VDD sg13_lv_pmos w=6u l=0.13u ng=1
+XO4D VSS C4T O4S VDD sg13_lv_pmos w=6u l=0.13u ng=1
+XO3L O3M VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=8
+XO3U O3S VBP O3M VDD sg13_lv_pmos w=48u l=1u ng=8
+XO3S VBB C3B O3S VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XO3D VSS C3T O3S VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XO2L O2M VBP VDD VDD sg13_lv_pmos w=6u l=2u ng=4
+XO2U O2S VBP O2M VDD sg13_lv_pmos w=24u l=1u ng=4
+XO2S VBB C2B O2S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XO2D VSS C2T O2S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XO1L O1M VBP VDD VDD sg13_lv_pmos w=3u l=2u ng=2
+XO1U O1S VBP O1M VDD sg13_lv_pmos w=12u l=1u ng=2
+XO1S VBB C1B O1S VDD sg13_lv_pmos w=0.75u l=0.13u ng=1
+XO1D VSS C1T O1S VDD sg13_lv_pmos w=0.75u l=0.13u ng=1
+XO0L O0M VBP VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1
+XO0U O0S VBP O0M VDD sg13_lv_pmos w=6u l=1u ng=1
+XO0S VBB C0B O0S VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XO0D VSS C0T O0S VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+* Fixed leg of 42 quarter units (10.5 units). The codes then span 10.5 to 26.25 units, and QB needs
+* about 15 units at ff_cold and 24 at ss_hot, 25 with VREF 1 % low.
+XOFL OFM VBP VDD VDD sg13_lv_pmos w=63u l=2u ng=42
+XOFU OFS VBP OFM VDD sg13_lv_pmos w=252u l=1u ng=42
+XOFS VBB VSS OFS VDD sg13_lv_pmos w=12u l=0.13u ng=2
+* Half a step, steered into QB once PD is high, so the held code reads within half a step
+XOHL OHM VBP VDD VDD sg13_lv_pmos w=0.75u l=2u ng=1
+XOHU OHS VBP OHM VDD sg13_lv_pmos w=3u l=1u ng=1
+XOHS VBB PDB OHS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XOHD VSS PDI OHS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* ISUB GATE LINE
+* Parked at VDD while PD is high, so the copy into RD draws nothing outside band 2's search
+XGTN VBP PDB VBPS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XGTP VBP PDI VBPS VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XGOFF VBPS PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* ISUB ARRAY INTO RD
+XS5L S5M VBPS VDD VDD sg13_lv_pmos w=48u l=2u ng=32
+XS5U S5S VBPS S5M VDD sg13_lv_pmos w=192u l=1u ng=32
+XS5S RD C5B S5S VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XS5D VSS C5T S5S VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XS4L S4M VBPS VDD VDD sg13_lv_pmos w=24u l=2u ng=16
+XS4U S4S VBPS S4M VDD sg13_lv_pmos w=96u l=1u ng=16
+XS4S RD C4B S4S VDD sg13_lv_pmos w=6u l=0.13u ng=1
+XS4D VSS C4T S4S VDD sg13_lv_pmos w=6u l=0.13u ng=1
+XS3L S3M VBPS VDD VDD sg13_lv_pmos w=12u l=2u ng=8
+XS3U S3S VBPS S3M VDD sg13_lv_pmos w=48u l=1u ng=8
+XS3S RD C3B S3S VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XS3D VSS C3T S3S VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XS2L S2M VBPS VDD VDD sg13_lv_pmos w=6u l=2u ng=4
+XS2U S2S VBPS S2M VDD sg13_lv_pmos w=24u l=1u ng=4
+XS2S RD C2B S2S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XS2D VSS C2T S2S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XS1L S1M VBPS VDD VDD sg13_lv_pmos w=3u l=2u ng=2
+XS1U S1S VBPS S1M VDD sg13_lv_pmos w=12u l=1u ng=2
+XS1S RD C1B S1S VDD sg13_lv_pmos w=0.75u l=0.13u ng=1
+XS1D VSS C1T S1S VDD sg13_lv_pmos w=0.75u l=0.13u ng=1
+XS0L S0M VBPS VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1
+XS0U S0S VBPS S0M VDD sg13_lv_pmos w=6u l=1u ng=1
+XS0S RD C0B S0S VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XS0D VSS C0T S0S VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XSFL SFM VBPS VDD VDD sg13_lv_pmos w=63u l=2u ng=42
+XSFU SFS VBPS SFM VDD sg13_lv_pmos w=252u l=1u ng=42
+XSFS RD VSS SFS VDD sg13_lv_pmos w=12u l=0.13u ng=2
+
+* I_DELTA SOURCE
+* 7 of band 1's units, 64 uA at tt, pushed straight into the top of the string. No level-shift
+* resistor, because the string already sits a VBE up and the copy into RD sees the same headroom.
+XDL DM VBP VDD VDD sg13_lv_pmos w=42u l=2u ng=7
+XDU DS VBP DM VDD sg13_lv_pmos w=168u l=1u ng=7
+XDS TOP VSS DS VDD sg13_lv_pmos w=12u l=0.13u ng=2
+
+* I_DELTA SINK
+* A third copy of the source into an NMOS diode, mirrored 1:1 at the foot of the string, so no
+* current but I_delta crosses either half and Q1's base current stays off the string.
+XNL NM VBP VDD VDD sg13_lv_pmos w=42u l=2u ng=7
+XNU NS VBP NM VDD sg13_lv_pmos w=168u l=1u ng=7
+XNS DN VSS NS VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XNDI DN DN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+XNSK BOT DN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+* Half of I_delta out of RD during the search. The replica's current at the foot of the chord is
+* then matched by ISUB less this sink, and RD stays within 0.1 V of VM.
+XNHS RD PDB RDH VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XNHK RDH DN VSS VSS sg13_lv_nmos w=16u l=2u ng=2
+
+* R_DELTA STRING
+* 2 x 80 ohm, so the chord is 10 mV and the loop holds Q1's gm at 16 / 160 ohm = 100 mS at tt.
+* The chord then exceeds the gm at its centre by under 0.9 % at -20 C.
+XRH1 TOP VBB VSS rppd w=16u l=4.66u b=0
+XRH2 VBB BOT VSS rppd w=16u l=4.66u b=0
+
+* REPLICA BASE
+* LO enable, NOR of SELI and PDI
+XELP1 ELM SELI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XELP2 ENLO PDI ELM VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XELN1 ENLO SELI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XELN2 ENLO PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XELIP ENLOB ENLO VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XELIN ENLOB ENLO VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* HI enable, NOR of SELB and PDI
+XEHP1 EHM SELB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XEHP2 ENHI PDI EHM VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XEHN1 ENHI SELB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEHN2 ENHI PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEHIP ENHIB ENHI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XEHIN ENHIB ENHI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* QR's base current crosses these switches in both phases, so their drop moves the chord's
+* centre and not its width. 8u PMOS keep it near 0.2 mV, about the drop of Q1's base current
+* across the choke.
+XGLP BOT ENLOB RB VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XGLN BOT ENLO RB VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XGHP TOP ENHIB RB VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XGHN TOP ENHI RB VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XGOFFR RB PDI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* CORE POWER-DOWN
+* Holds QB's node at VSS, which takes Q1's base down through the choke. The array and I_delta
+* keep running into the switch, so VBP sees no step when the band is chosen again.
+XOFFN VBB OFFI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+.ends hbt_bias
