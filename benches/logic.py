@@ -12,9 +12,9 @@ from incalna.trim import SimulationError, cpu_seconds  # noqa: E402
 
 LIBRARY = ROOT / "build" / "cosim" / "sar_logic_cosim.so"
 SOURCES = [ROOT / "rtl" / "sar_logic.sv", ROOT / "rtl" / "sar_logic_cosim.sv"]
-SOURCE_OHMS = 1000.0       # CLK, PGOOD and CMP each come from a driver of this resistance
+SOURCE_OHMS = 1000.0       # CLK, PGOOD, BAND and CMP each come from a driver of this resistance
 PIN_FARADS = 20e-15
-CODE_OHMS = 16000.0        # bit 0 leg of the comparator's code ladder, halved for each bit up
+CODE_OHMS = 16000.0        # bit 0 leg of each comparator code ladder, halved for each bit up
 
 
 def clock_source(case):
@@ -29,17 +29,38 @@ def pgood_source(case):
     rise = logic.PGOOD_RISE_NS
     points += [f"{rise:g}n 0", f"{rise + 1:g}n {{vdd}}"]
     if case.drop:
-        fall, again = logic.DROP_FALL_NS, logic.DROP_RISE_NS
+        fall, again = logic.DROPS_NS[case.drop]
         points += [f"{fall:g}n {{vdd}}", f"{fall + 1:g}n 0", f"{again:g}n 0", f"{again + 1:g}n {{vdd}}"]
     return "PWL(" + " ".join(points) + ")"
 
 
+def band_source(case):
+    volts = ("0", "{vdd}")
+    level = case.band
+    points = [f"0 {volts[level]}"]
+    for change in case.band_change_ns:
+        points += [f"{change:g}n {volts[level]}", f"{change + 1:g}n {volts[1 - level]}"]
+        level = 1 - level
+    return "PWL(" + " ".join(points) + ")"
+
+
+def ladder(name, pins, node):
+    """Resistor ladder putting a bus's value over its full scale of the supply on NODE."""
+    bits = len(pins)
+    return "\n".join(f"R{name}{bits - 1 - index} {pin}_pin {node} {CODE_OHMS / 2 ** (bits - 1 - index):g}"
+                     for index, pin in enumerate(pins))
+
+
+def sense(name, level, out, target, bits, vdd):
+    lsb = vdd / (2 ** bits - 1)
+    threshold = (target + 0.5) * lsb
+    return (f"ASENSE{name} [{level}] [{out}] sense_{name.lower()}\n"
+            f".model sense_{name.lower()} adc_bridge in_low={threshold - 0.1 * lsb:.6g} "
+            f"in_high={threshold + 0.1 * lsb:.6g}\n+ rise_delay=50p fall_delay=50p")
+
+
 def deck(case, vdd):
     """Deck of one case: sar_logic in co-simulation against a latched comparator model."""
-    lsb = vdd / (2 ** logic.BITS - 1)
-    threshold = (case.target + 0.5) * lsb
-    ladder = "\n".join(
-        f"RLADDER{bit} code{bit}_pin level {CODE_OHMS / 2 ** bit:g}" for bit in range(logic.BITS))
     digital_outputs = " ".join(logic.OUTPUTS)
     output_pins = " ".join(f"{name}_pin" for name in logic.OUTPUTS)
     loads = "\n".join(f"C{name.upper()} {name}_pin 0 {PIN_FARADS:g}" for name in logic.OUTPUTS)
@@ -55,29 +76,39 @@ CCLK clk_pin 0 {PIN_FARADS:g}
 VPGOOD pgood_source 0 {pgood_source(case)}
 RPGOOD pgood_source pgood_pin {SOURCE_OHMS:g}
 CPGOOD pgood_pin 0 {PIN_FARADS:g}
+VBAND band_source 0 {band_source(case)}
+RBAND band_source band_pin {SOURCE_OHMS:g}
+CBAND band_pin 0 {PIN_FARADS:g}
 
 * LOGIC
 * XSPICE bridges and gates default to 1 ns, so every delay is set.
-AINPUT [cmp_pin pgood_pin clk_pin] [cmp pgood clk] input_bridge
+AINPUT [band_pin cmp_pin pgood_pin clk_pin] [band cmp pgood clk] input_bridge
 .model input_bridge adc_bridge in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=20p fall_delay=20p
-ALOGIC [cmp pgood clk] [{digital_outputs}] sar
+ALOGIC [band cmp pgood clk] [{digital_outputs}] sar
 .model sar d_cosim simulation="{LIBRARY}" delay=300p
 AOUTPUT [{digital_outputs}] [{output_pins}] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
 {loads}
 
 * COMPARATOR MODEL
-* The code ladder puts code/31 of the supply on LEVEL. The sense bridge is high above
-* target + 0.5 LSB and unknown only within 0.1 LSB of it, which no settled code reaches.
-* The latch takes its decision at the rise of STROBE and holds it, as the StrongARM
-* with its NAND latch does.
-{ladder}
+* Each code ladder puts its code over its full scale of the supply on its level node. A
+* sense bridge is high above target + 0.5 LSB and unknown only within 0.1 LSB of it, which
+* no settled code reaches. The comparator sees band 1's level while pd is low and band 2's
+* while pd_hb is low. The latch takes its decision at the rise of STROBE and holds it, as
+* the StrongARM with its NAND latch does.
+{ladder("LADDER", logic.CODE_PINS, "level")}
 CLEVEL level 0 {PIN_FARADS:g}
-ASENSE [level] [above] sense_bridge
-.model sense_bridge adc_bridge in_low={threshold - 0.1 * lsb:.6g} in_high={threshold + 0.1 * lsb:.6g}
-+ rise_delay=50p fall_delay=50p
-ASTROBE [strobe_pin] [strobe_edge] strobe_bridge
-.model strobe_bridge adc_bridge in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=20p fall_delay=20p
+{ladder("LADDERHB", logic.CODE_HB_PINS, "level_hb")}
+CLEVELHB level_hb 0 {PIN_FARADS:g}
+{sense("LB", "level", "above_lb", case.target, logic.BITS, vdd)}
+{sense("HB", "level_hb", "above_hb", case.target_hb, logic.BITS_HB, vdd)}
+ASELECT [pd_pin pd_hb_pin strobe_pin] [pd_sense pd_hb_sense strobe_edge] pin_bridge
+.model pin_bridge adc_bridge in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=20p fall_delay=20p
+APICKLB [above_lb ~pd_sense] picked_lb and_gate
+APICKHB [above_hb ~pd_hb_sense] picked_hb and_gate
+AABOVE [picked_lb picked_hb] above or_gate
+.model and_gate d_and rise_delay=50p fall_delay=50p
+.model or_gate d_or rise_delay=50p fall_delay=50p
 ALATCH above strobe_edge NULL NULL cmp_state cmp_state_bar latch
 .model latch d_dff clk_delay=100p set_delay=100p reset_delay=100p ic=0 rise_delay=50p fall_delay=50p
 ACMP [cmp_state] [cmp_drive] output_bridge

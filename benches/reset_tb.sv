@@ -3,14 +3,18 @@
 module reset_tb;
 
   localparam time PERIOD = 100ns;
-  localparam int  TARGET = 13;          // the comparator model is high above this code
-  localparam int  OUTPUT_BITS = 11;
+  localparam int  TARGET = 13;          // the comparator model is high above these codes
+  localparam int  TARGET_HB = 41;
+  localparam int  OUTPUT_BITS = 20;
+  localparam logic [OUTPUT_BITS-1:0] RESET_OUTPUTS = 20'b10000_100000_0_1_1_0_0_1_0_0_0;
 
   logic       clk;
   logic       pgood;
   logic       cmp;
+  logic       band;
   logic [4:0] code;
-  logic       sel_hi, track_lo, track_hi, strobe, pd, done;
+  logic [5:0] code_hb;
+  logic       sel_hi, track_lo, track_hi, strobe, pd, pd_hb, off_lb, off_hb, done;
   logic       clock_running;
 
   int unknown_outputs;
@@ -28,12 +32,17 @@ module reset_tb;
   end
 
   // COMPARATOR MODEL
-  // Decides at the rise of STROBE and holds the decision, as the latch does.
-  always @(posedge strobe) cmp <= (code > TARGET);
+  // Decides at the rise of STROBE and holds the decision, as the latch does. It reads
+  // band 1's code while pd is low and band 2's while pd_hb is low.
+  always @(posedge strobe) begin
+    if (!pd)         cmp <= (code > TARGET);
+    else if (!pd_hb) cmp <= (code_hb > TARGET_HB);
+    else             cmp <= 1'b0;
+  end
 
   // CHECKS
   function automatic logic [OUTPUT_BITS-1:0] outputs();
-    return {code, sel_hi, track_lo, track_hi, strobe, pd, done};
+    return {code, code_hb, sel_hi, track_lo, track_hi, strobe, pd, pd_hb, off_lb, off_hb, done};
   endfunction
 
   task automatic check(input bit at_reset);
@@ -47,7 +56,7 @@ module reset_tb;
       first_unknown_check = checks;
       $display("first unknown check: %0d at %0t, outputs %b", checks, $time, seen);
     end
-    if (at_reset && seen !== 11'b10000_0_1_1_0_0_0) begin
+    if (at_reset && seen !== RESET_OUTPUTS) begin
       reset_mismatches++;
       $display("off reset at %0t: outputs %b", $time, seen);
     end
@@ -69,6 +78,13 @@ module reset_tb;
     end
   endtask
 
+  task automatic check_run(input string name, input logic expected_band);
+    if (!done || code !== TARGET || code_hb !== TARGET_HB || off_lb !== expected_band
+        || off_hb !== !expected_band)
+      $display("%s ends with code %b, code_hb %b, done %b, off_lb %b, off_hb %b",
+               name, code, code_hb, done, off_lb, off_hb);
+  endtask
+
   // SEQUENCE
   // PGOOD is driven low by an assignment at time zero, not by a declaration initializer.
   // The reset is edge-triggered in RTL, and an initializer makes no event.
@@ -81,26 +97,44 @@ module reset_tb;
     clk = 1'b0;
     pgood = 1'b0;
     cmp = 1'b0;
+    band = 1'b0;
 
     // clock stopped from time zero
     #1 check(1);
     check_still(5, 1);
 
-    // clock running, PGOOD low
+    // clock running, PGOOD low, BAND moving
     clock_running = 1'b1;
-    check_cycles(10, 1);
+    check_cycles(5, 1);
+    band = 1'b1;
+    check_cycles(5, 1);
 
-    // released with the clock running, through DONE
+    // released with the clock running, through DONE, with BAND toggled in both searches
     #(PERIOD / 5) pgood = 1'b1;
-    check_cycles(40, 0);
-    if (!done || code !== TARGET) $display("first run ends with code %b, done %b", code, done);
+    check_cycles(20, 0);
+    band = 1'b0;
+    check_cycles(30, 0);
+    band = 1'b1;
+    check_cycles(22, 0);
+    check_run("first run", 1'b1);
 
-    // PGOOD falls between edges after DONE, and again during the strobe of bit 2
+    // BAND after DONE
+    band = 1'b0;
+    check_cycles(4, 0);
+    check_run("first run after BAND fell", 1'b0);
+
+    // PGOOD falls between edges after DONE, then during band 1's bit 2 strobe
+    // and band 2's bit 3 hold LO
     #(PERIOD / 5) pgood = 1'b0;
     #1 check(1);
     check_cycles(3, 1);
     #(PERIOD / 5) pgood = 1'b1;
     check_cycles(24, 0);
+    #(PERIOD / 5) pgood = 1'b0;
+    #1 check(1);
+    check_cycles(3, 1);
+    #(PERIOD / 5) pgood = 1'b1;
+    check_cycles(48, 0);
     #(PERIOD / 5) pgood = 1'b0;
     #1 check(1);
     check_cycles(10, 1);
@@ -113,14 +147,16 @@ module reset_tb;
     check_still(5, 1);
     clk = 1'b0;
 
-    // released with the clock stopped
+    // released with the clock stopped, BAND moving
     pgood = 1'b1;
+    check_still(5, 1);
+    band = 1'b1;
     check_still(5, 1);
 
     // clock running again, through DONE
     clock_running = 1'b1;
-    check_cycles(40, 0);
-    if (!done || code !== TARGET) $display("second run ends with code %b, done %b", code, done);
+    check_cycles(72, 0);
+    check_run("second run", 1'b1);
 
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("checks = %0d", checks);

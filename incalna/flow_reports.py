@@ -118,6 +118,19 @@ def check_agreement(worst, finish_json):
                               f"differs from {key} = {metrics[key]} ns")
 
 
+def cell_figures(finish_json):
+    """Standard cells of the finished block and their area, fill cells left out."""
+    count_key = "finish__design__instance__count__stdcell"
+    area_key = "finish__design__instance__area__stdcell"
+    metrics = read_metrics(finish_json, [count_key, area_key])
+    count = metrics[count_key]
+    if count <= 0 or count != int(count):
+        raise ReportError(f"{finish_json}: {count_key} is {count}, not a count")
+    if metrics[area_key] <= 0:
+        raise ReportError(f"{finish_json}: {area_key} is {metrics[area_key]}")
+    return {"cells": int(count), "cell_area_um2": metrics[area_key]}
+
+
 # FIGURES
 def flow_figures(work_home):
     logs, reports = stage_folders(work_home)
@@ -127,4 +140,5 @@ def flow_figures(work_home):
         "route_violations": route_violations(logs / "5_2_route.json"),
         "setup_slack_ns": worst["setup"][0],
         "hold_slack_ns": worst["hold"][0],
+        **cell_figures(logs / "6_report.json"),
     }

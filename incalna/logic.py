@@ -6,24 +6,36 @@ import numpy as np
 from incalna.measure import MeasureError, read_named_table, rising_crossings
 
 BITS = 5
+BITS_HB = 6
 RESET_CODE = 0b10000
-DONE_CYCLE = 36            # done rises at edge 35 after pgood, which starts cycle 36
+RESET_CODE_HB = 0b100000
+SEARCH_END_CYCLE = 36      # band 1's search ends at edge 35 after pgood, which starts cycle 36
+DONE_CYCLE = 68            # band 2's search ends and done rises at edge 67
+BAND_LAG_CYCLES = 3        # BAND's level in cycle n reaches off_lb and off_hb in cycle n + 3
 
 PERIOD_NS = 100.0
 FIRST_EDGE_NS = 50.0       # clock source starts rising here, 1 ns edges
 PGOOD_RISE_NS = 320.0      # inside the low half of a cycle
-RUN_AFTER_RISE_NS = 4000.0
+RUN_AFTER_RISE_NS = 7200.0
+RUN_AFTER_BAND_CYCLES = 6
 
-# PGOOD drops during the strobe of bit 2, which lies between edges 24 and 25 after
-# its rise, and stays low across three edges before it rises again.
-DROP_FALL_NS = 2680.0
-DROP_RISE_NS = 3020.0
+# PGOOD drops during a strobe or a hold and stays low across three edges before it rises
+# again: in band 1's bit 2 strobe (between edges 24 and 25 after its rise), or in band 2's
+# bit 3 hold LO (between edges 48 and 49).
+DROPS_NS = {"band1": (2680.0, 3020.0), "band2": (5080.0, 5420.0)}
 
-OUTPUTS = ("code4", "code3", "code2", "code1", "code0",
-           "sel_hi", "track_lo", "track_hi", "strobe", "pd", "done")
-CONTROLS = OUTPUTS[BITS:]
-RESET_CONTROLS = {"sel_hi": 0, "track_lo": 1, "track_hi": 1, "strobe": 0, "pd": 0, "done": 0}
-WAVES = ("time", "clk", "pgood") + OUTPUTS
+CODE_PINS = tuple(f"code{bit}" for bit in reversed(range(BITS)))
+CODE_HB_PINS = tuple(f"code_hb{bit}" for bit in reversed(range(BITS_HB)))
+OUTPUTS = CODE_PINS + CODE_HB_PINS + (
+    "sel_hi", "track_lo", "track_hi", "strobe", "pd", "pd_hb", "off_lb", "off_hb", "done")
+CONTROLS = OUTPUTS[BITS + BITS_HB:]
+RESET_CONTROLS = {"sel_hi": 0, "track_lo": 1, "track_hi": 1, "strobe": 0, "pd": 0, "pd_hb": 1,
+                  "off_lb": 0, "off_hb": 0, "done": 0}
+FINAL_LINES = ("pd", "pd_hb", "off_lb", "off_hb", "done")
+WAVES = ("time", "clk", "pgood", "band") + OUTPUTS
+
+# Steps of a bit, counted from its track cycle
+STEPS = ("track", "hold_lo", "phase_hi", "hold_hi", "strobe")
 
 LOW_FRACTION = 0.2         # a pin between 20 % and 80 % of the supply is read as unknown
 HIGH_FRACTION = 0.8
@@ -32,14 +44,29 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
 # REFERENCE SEARCH
-def sar_code(target):
+def sar_code(target, bits=BITS):
     """Code that a binary search settles on against a comparator high for codes above TARGET."""
     code = 0
-    for bit in reversed(range(BITS)):
+    for bit in reversed(range(bits)):
         trial = code | (1 << bit)
         if not trial > target:
             code = trial
     return code
+
+
+def step_cycle(band, step, bit):
+    """Cycle after PGOOD's rise in which band 1 or 2 runs STEP of BIT."""
+    if band == 1:
+        first_track, top = 11, BITS - 1
+    else:
+        first_track, top = SEARCH_END_CYCLE + 2, BITS_HB - 1
+    return first_track + 5 * (top - bit) + STEPS.index(step)
+
+
+def cycle_middle_ns(cycle, rise_ns=PGOOD_RISE_NS):
+    """Middle of CYCLE after a PGOOD rise at RISE_NS, on the bench clock."""
+    first_edge = FIRST_EDGE_NS + PERIOD_NS * np.ceil((rise_ns - FIRST_EDGE_NS) / PERIOD_NS)
+    return float(first_edge + (cycle - 2) * PERIOD_NS + PERIOD_NS / 2)
 
 
 # CASES
@@ -47,8 +74,11 @@ def sar_code(target):
 class Case:
     name: str
     target: int
+    target_hb: int
     clock: str = "running"     # running, or held low or high
-    drop: bool = False         # PGOOD falls during a comparison and rises again
+    drop: str = None           # band whose search PGOOD falls in, before it rises again
+    band: int = 0              # BAND's level from time zero
+    band_changes: tuple = ()   # cycles after the last PGOOD rise in whose middle BAND toggles
 
     @property
     def clocked(self):
@@ -56,39 +86,95 @@ class Case:
 
     @property
     def pgood_rises_ns(self):
-        return (PGOOD_RISE_NS, DROP_RISE_NS) if self.drop else (PGOOD_RISE_NS,)
+        return (PGOOD_RISE_NS, DROPS_NS[self.drop][1]) if self.drop else (PGOOD_RISE_NS,)
+
+    @property
+    def band_change_ns(self):
+        return tuple(cycle_middle_ns(cycle, self.pgood_rises_ns[-1]) for cycle in self.band_changes)
 
     @property
     def stop_ns(self):
-        return self.pgood_rises_ns[-1] + RUN_AFTER_RISE_NS
+        stop = self.pgood_rises_ns[-1] + RUN_AFTER_RISE_NS
+        if self.band_changes:
+            stop = max(stop, self.band_change_ns[-1]
+                       + (BAND_LAG_CYCLES + RUN_AFTER_BAND_CYCLES) * PERIOD_NS)
+        return stop
+
+    def band_in_cycle(self, cycle):
+        return (self.band + sum(1 for change in self.band_changes if change <= cycle)) % 2
 
     @property
     def expected_code(self):
         return sar_code(self.target) if self.clocked else RESET_CODE
 
     @property
-    def expected_done_cycle(self):
-        return DONE_CYCLE if self.clocked else None
+    def expected_code_hb(self):
+        return sar_code(self.target_hb, BITS_HB) if self.clocked else RESET_CODE_HB
 
     @property
-    def expected_pd(self):
-        return 1 if self.clocked else 0
+    def expected_events(self):
+        """Cycles that the first pd rise, pd_hb fall and rise, and done rise start."""
+        if not self.clocked:
+            return {"pd_rise": None, "pd_hb_fall": None, "pd_hb_rise": None, "done_rise": None}
+        return {"pd_rise": SEARCH_END_CYCLE, "pd_hb_fall": SEARCH_END_CYCLE,
+                "pd_hb_rise": DONE_CYCLE, "done_rise": DONE_CYCLE}
+
+    def expected_off(self, cycle):
+        """off_lb and off_hb in CYCLE after the last PGOOD rise."""
+        if not self.clocked or cycle < DONE_CYCLE:
+            return 0, 0
+        band = self.band_in_cycle(cycle - BAND_LAG_CYCLES)
+        return band, 1 - band
+
+    @property
+    def expected_final(self):
+        """Levels of the lines that end the sequence, at the end of the run."""
+        if not self.clocked:
+            return {name: RESET_CONTROLS[name] for name in FINAL_LINES}
+        band = (self.band + len(self.band_changes)) % 2
+        return {"pd": 1, "pd_hb": 1, "off_lb": band, "off_hb": 1 - band, "done": 1}
 
     def reset_times_ns(self):
         """Times at which every output must be at its reset level."""
         times = [5.0, PGOOD_RISE_NS - 20.0]
         if self.drop:
-            times += [DROP_FALL_NS + 30.0, DROP_RISE_NS - 20.0]
+            fall, rise = DROPS_NS[self.drop]
+            times += [fall + 30.0, rise - 20.0]
         if not self.clocked:
             times += [PGOOD_RISE_NS + 100.0, 0.5 * self.stop_ns, self.stop_ns]
         return times
 
 
+def target_label(target, bits):
+    if target < 0:
+        return "below"
+    if target >= 2 ** bits:
+        return "above"
+    return str(target)
+
+
 def all_cases():
-    cases = [Case(f"target_{target}", target) for target in range(2 ** BITS)]
-    cases += [Case("target_below", -1), Case("target_above", 2 ** BITS)]
-    cases += [Case("pgood_drop", 13, drop=True)]
-    cases += [Case("no_clock_low", 13, clock="low"), Case("no_clock_high", 13, clock="high")]
+    # every band 2 target, one beyond each end too, each paired with a band 1 target
+    targets = list(range(-1, 2 ** BITS + 1))
+    cases = []
+    for index, target_hb in enumerate(range(-1, 2 ** BITS_HB + 1)):
+        target = targets[7 * index % len(targets)]
+        name = f"lb_{target_label(target, BITS)}_hb_{target_label(target_hb, BITS_HB)}"
+        cases.append(Case(name, target, target_hb))
+
+    # BAND toggling in each step, rising in band 1's search and falling in band 2's
+    for band, start, bit in ((1, 0, 2), (2, 1, 3)):
+        settle = 6 if band == 1 else SEARCH_END_CYCLE
+        steps = [("settle", settle)] + [(step, step_cycle(band, step, bit)) for step in STEPS]
+        for index, (step, cycle) in enumerate(steps):
+            cases.append(Case(f"band_in_{step}_{band}", 3 + 5 * index, 60 - 9 * index + band,
+                              band=start, band_changes=(cycle,)))
+
+    cases += [Case("band_after_done", 9, 41, band_changes=(72, 78, 84))]
+    cases += [Case("pgood_drop_band1", 13, 40, drop="band1"),
+              Case("pgood_drop_band2", 22, 9, drop="band2", band=1)]
+    cases += [Case("no_clock_low", 13, 40, clock="low"),
+              Case("no_clock_high", 13, 40, clock="high", band=1)]
     return cases
 
 
@@ -114,26 +200,50 @@ def level_at(waves, name, time, vdd):
     return None
 
 
-def code_at(waves, time, vdd):
-    levels = [level_at(waves, f"code{bit}", time, vdd) for bit in range(BITS)]
+def bus_at(waves, pins, time, vdd):
+    """Value of a bus whose PINS run from the MSB down, or None if a pin is unknown."""
+    levels = [level_at(waves, pin, time, vdd) for pin in pins]
     if None in levels:
         return None
-    return sum(level << bit for bit, level in enumerate(levels))
+    return sum(level << bit for bit, level in enumerate(reversed(levels)))
+
+
+def code_at(waves, time, vdd):
+    return bus_at(waves, CODE_PINS, time, vdd)
+
+
+def code_hb_at(waves, time, vdd):
+    return bus_at(waves, CODE_HB_PINS, time, vdd)
+
+
+def last_pgood_rise(waves, vdd):
+    rises = rising_crossings(waves["time"], waves["pgood"], vdd / 2)
+    if rises.size == 0:
+        raise MeasureError("PGOOD never rises")
+    return rises[-1]
+
+
+def clock_edges(waves, vdd, start):
+    edges = rising_crossings(waves["time"], waves["clk"], vdd / 2)
+    return edges[edges > start]
+
+
+def event_times(waves, name, vdd, falling=False):
+    """Times at which NAME rises (or falls) through mid-supply after the last PGOOD rise."""
+    signal = vdd - waves[name] if falling else waves[name]
+    crossings = rising_crossings(waves["time"], signal, vdd / 2)
+    return crossings[crossings > last_pgood_rise(waves, vdd)]
+
+
+def cycle_at(waves, vdd, time):
+    """Cycle after the last PGOOD rise that contains TIME, cycle n starting at edge n - 1."""
+    return 1 + int(np.count_nonzero(clock_edges(waves, vdd, last_pgood_rise(waves, vdd)) <= time))
 
 
 def done_cycle(waves, vdd):
     """Cycle that DONE's rise starts, counted from the last rise of PGOOD, or None."""
-    time = waves["time"]
-    pgood_rises = rising_crossings(time, waves["pgood"], vdd / 2)
-    if pgood_rises.size == 0:
-        raise MeasureError("PGOOD never rises")
-    start = pgood_rises[-1]
-    done_rises = rising_crossings(time, waves["done"], vdd / 2)
-    done_rises = done_rises[done_rises > start]
-    if done_rises.size == 0:
-        return None
-    edges = rising_crossings(time, waves["clk"], vdd / 2)
-    return 1 + int(np.count_nonzero((edges > start) & (edges <= done_rises[0])))
+    rises = event_times(waves, "done", vdd)
+    return cycle_at(waves, vdd, rises[0]) if rises.size else None
 
 
 # JUDGEMENT
@@ -141,8 +251,9 @@ def done_cycle(waves, vdd):
 class Result:
     case: Case
     code: object = None
+    code_hb: object = None
     done_cycle: object = None
-    pd: object = None
+    final: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
 
     @property
@@ -151,8 +262,48 @@ class Result:
 
     def line(self):
         verdict = "ok" if not self.failed else "FAIL " + "; ".join(self.problems)
-        return (f"{self.case.name:<14} code {self.code}  done_cycle {self.done_cycle}"
-                f"  pd {self.pd}  {verdict}")
+        levels = " ".join(f"{name} {self.final.get(name)}" for name in ("pd", "pd_hb", "off_lb", "off_hb"))
+        return (f"{self.case.name:<20} code {self.code}  code_hb {self.code_hb}"
+                f"  done_cycle {self.done_cycle}  {levels}  {verdict}")
+
+
+def check_events(case, waves, vdd, result):
+    pd_hb_falls = event_times(waves, "pd_hb", vdd, falling=True)
+    pd_hb_rises = event_times(waves, "pd_hb", vdd)
+    if pd_hb_falls.size:
+        pd_hb_rises = pd_hb_rises[pd_hb_rises > pd_hb_falls[0]]
+    times = {"pd_rise": event_times(waves, "pd", vdd), "pd_hb_fall": pd_hb_falls,
+             "pd_hb_rise": pd_hb_rises}
+    seen = {name: cycle_at(waves, vdd, found[0]) if found.size else None
+            for name, found in times.items()}
+    seen["done_rise"] = result.done_cycle
+    for name, expected in case.expected_events.items():
+        if seen[name] != expected:
+            result.problems.append(f"{name.replace('_', ' ')} in cycle {seen[name]}, expected {expected}")
+
+
+def check_cycles(case, waves, vdd, result):
+    """Held codes and the off lines in the middle of every cycle after the last PGOOD rise."""
+    edges = clock_edges(waves, vdd, last_pgood_rise(waves, vdd))
+    end = waves["time"][-1]
+    wrong = {}
+    for cycle, edge in enumerate(edges, start=2):
+        middle = edge + 0.5 * PERIOD_NS * 1e-9
+        if middle > end:
+            break
+        seen = {"off_lb": level_at(waves, "off_lb", middle, vdd),
+                "off_hb": level_at(waves, "off_hb", middle, vdd)}
+        expected = dict(zip(("off_lb", "off_hb"), case.expected_off(cycle)))
+        if cycle >= SEARCH_END_CYCLE:
+            seen["code"], expected["code"] = code_at(waves, middle, vdd), case.expected_code
+        if cycle < SEARCH_END_CYCLE + 2:
+            seen["code_hb"], expected["code_hb"] = code_hb_at(waves, middle, vdd), RESET_CODE_HB
+        if cycle >= DONE_CYCLE:
+            seen["code_hb"], expected["code_hb"] = code_hb_at(waves, middle, vdd), case.expected_code_hb
+        for name in seen:
+            if seen[name] != expected[name] and name not in wrong:
+                wrong[name] = f"{name} {seen[name]} in cycle {cycle}, expected {expected[name]}"
+    result.problems += list(wrong.values())
 
 
 def judge(case, waves, vdd):
@@ -163,17 +314,21 @@ def judge(case, waves, vdd):
 
     # FINAL STATE
     result.code = code_at(waves, end, vdd)
-    result.pd = level_at(waves, "pd", end, vdd)
+    result.code_hb = code_hb_at(waves, end, vdd)
     result.done_cycle = done_cycle(waves, vdd)
     if result.code != case.expected_code:
         result.problems.append(f"code {result.code}, expected {case.expected_code}")
-    if result.done_cycle != case.expected_done_cycle:
-        result.problems.append(
-            f"done in cycle {result.done_cycle}, expected {case.expected_done_cycle}")
-    elif case.clocked and level_at(waves, "done", end, vdd) != 1:
-        result.problems.append("done falls again")
-    if result.pd != case.expected_pd:
-        result.problems.append(f"pd {result.pd} at the end, expected {case.expected_pd}")
+    if result.code_hb != case.expected_code_hb:
+        result.problems.append(f"code_hb {result.code_hb}, expected {case.expected_code_hb}")
+    for name, expected in case.expected_final.items():
+        result.final[name] = level_at(waves, name, end, vdd)
+        if result.final[name] != expected:
+            result.problems.append(f"{name} {result.final[name]} at the end, expected {expected}")
+
+    # SEQUENCE
+    check_events(case, waves, vdd, result)
+    if case.clocked:
+        check_cycles(case, waves, vdd, result)
 
     # RESET LEVELS
     for time_ns in case.reset_times_ns():
@@ -181,6 +336,8 @@ def judge(case, waves, vdd):
         wrong = []
         if code_at(waves, time, vdd) != RESET_CODE:
             wrong.append("code")
+        if code_hb_at(waves, time, vdd) != RESET_CODE_HB:
+            wrong.append("code_hb")
         wrong += [name for name, level in RESET_CONTROLS.items()
                   if level_at(waves, name, time, vdd) != level]
         if wrong:

@@ -37,7 +37,8 @@ def work_home(tmp_path, slack_text=None):
 # KNOWN ANSWER
 def test_case_figures(tmp_path):
     figures = flow_reports.flow_figures(work_home(tmp_path))
-    assert figures == {"route_violations": 3, "setup_slack_ns": 49.0139, "hold_slack_ns": -0.0350}
+    assert figures == {"route_violations": 3, "setup_slack_ns": 49.0139, "hold_slack_ns": -0.0350,
+                       "cells": 188, "cell_area_um2": 3296.76}
 
 
 def test_tables_read_per_corner():
@@ -116,4 +117,24 @@ def test_disagreement_with_flow_metrics_fails(tmp_path):
     metrics["finish__timing__hold__ws"] = 0.0350
     (logs / "6_report.json").write_text(json.dumps(metrics))
     with pytest.raises(ReportError, match="hold slack"):
+        flow_reports.flow_figures(home)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("finish__design__instance__count__stdcell", None, "no number"),
+    ("finish__design__instance__count__stdcell", 18.5, "not a count"),
+    ("finish__design__instance__count__stdcell", 0, "not a count"),
+    ("finish__design__instance__area__stdcell", None, "no number"),
+    ("finish__design__instance__area__stdcell", "N/A", "no number"),
+])
+def test_cell_metrics_must_be_present_and_sound(tmp_path, key, value, message):
+    home = work_home(tmp_path)
+    logs, _ = flow_reports.stage_folders(home)
+    metrics = json.loads((logs / "6_report.json").read_text())
+    if value is None:
+        del metrics[key]
+    else:
+        metrics[key] = value
+    (logs / "6_report.json").write_text(json.dumps(metrics))
+    with pytest.raises(ReportError, match=message):
         flow_reports.flow_figures(home)

@@ -12,7 +12,6 @@ from incalna.measure import MeasureError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2
-FIRST_EDGE_AFTER_RISE_NS = 350.5     # clock edges cross mid-supply at 50.5 ns + k * 100 ns
 
 
 def load_bench(name):
@@ -30,172 +29,313 @@ def edge_ns(count, rise_ns=logic.PGOOD_RISE_NS):
     return first + (count - 1) * logic.PERIOD_NS
 
 
-def make_waves(case, code, done_ns, pd=1, pgood_rises_ns=None, pgood_falls_ns=()):
-    """Pins of a run at 0.5 ns steps, every output at reset until DONE rises."""
+def make_waves(case, code=None, code_hb=None, search_edge=35, done_edge=67, band_lag_ns=251.0,
+               pgood_rises_ns=None, pgood_falls_ns=None):
+    """Pins of a run at 0.5 ns steps, as sar_logic drives them 1 ns after each edge.
+
+    The search steps are left out: codes and controls stay at reset until band 1's search ends
+    at SEARCH_EDGE, and off_lb follows BAND BAND_LAG_NS late from DONE_EDGE on.
+    """
     time_ns = np.arange(0.0, case.stop_ns + 0.25, 0.5)
     clock_phase = np.mod(time_ns - logic.FIRST_EDGE_NS - 0.5, logic.PERIOD_NS)
     clock = (time_ns >= logic.FIRST_EDGE_NS + 0.5) & (clock_phase < logic.PERIOD_NS / 2)
+    rises = pgood_rises_ns or case.pgood_rises_ns
     pgood = np.zeros_like(time_ns, dtype=bool)
-    for rise in pgood_rises_ns or case.pgood_rises_ns:
+    for rise in rises:
         pgood |= time_ns >= rise
-    for fall in pgood_falls_ns:
-        pgood &= ~((time_ns >= fall) & (time_ns < fall + 100.0))
-    finished = (time_ns >= done_ns) if done_ns is not None else np.zeros_like(pgood)
-    waves = {"time": time_ns * 1e-9, "clk": VDD * clock, "pgood": VDD * pgood}
+    if pgood_falls_ns is None:
+        pgood_falls_ns = (logic.DROPS_NS[case.drop][0],) if case.drop else ()
+    for fall, rise in zip(pgood_falls_ns, rises[1:]):
+        pgood &= ~((time_ns >= fall) & (time_ns < rise))
+
+    def band_at(times):
+        level = np.full(times.shape, case.band)
+        for change in case.band_change_ns:
+            level = np.where(times >= change, 1 - level, level)
+        return level
+
+    def after(edge):
+        if edge is None:
+            return np.zeros_like(pgood)
+        return time_ns >= edge_ns(edge, rises[-1]) + 1.0
+
+    searched, finished = after(search_edge), after(done_edge)
+    code = case.expected_code if code is None else code
+    code_hb = case.expected_code_hb if code_hb is None else code_hb
+    waves = {"time": time_ns * 1e-9, "clk": VDD * clock, "pgood": VDD * pgood,
+             "band": VDD * band_at(time_ns)}
     for bit in range(logic.BITS):
-        final = (code >> bit) & 1
-        reset = (logic.RESET_CODE >> bit) & 1
-        waves[f"code{bit}"] = VDD * np.where(finished, final, reset)
+        waves[f"code{bit}"] = VDD * np.where(searched, (code >> bit) & 1, (logic.RESET_CODE >> bit) & 1)
+    for bit in range(logic.BITS_HB):
+        waves[f"code_hb{bit}"] = VDD * np.where(finished, (code_hb >> bit) & 1,
+                                               (logic.RESET_CODE_HB >> bit) & 1)
     for name, level in logic.RESET_CONTROLS.items():
         waves[name] = VDD * np.where(finished, 0, level)
+    off = band_at(time_ns - band_lag_ns)
+    waves["pd"] = VDD * searched
+    waves["pd_hb"] = VDD * (~searched | finished)
+    waves["off_lb"] = VDD * (finished & (off == 1))
+    waves["off_hb"] = VDD * (finished & (off == 0))
     waves["done"] = VDD * finished
-    waves["pd"] = VDD * (finished & bool(pd))
     return waves
 
 
+def judged(case, **changes):
+    return logic.judge(case, make_waves(case, **changes), VDD)
+
+
 # REFERENCE SEARCH
-@pytest.mark.parametrize("target, code", [
-    (13, 13), (0, 0), (31, 31), (16, 16), (15, 15), (-1, 0), (32, 31), (-7, 0), (40, 31),
+@pytest.mark.parametrize("target, bits, code", [
+    (13, 5, 13), (0, 5, 0), (31, 5, 31), (16, 5, 16), (15, 5, 15), (-1, 5, 0), (32, 5, 31),
+    (-7, 5, 0), (40, 5, 31), (40, 6, 40), (63, 6, 63), (64, 6, 63), (-1, 6, 0), (31, 6, 31),
 ])
-def test_sar_code_known_answers(target, code):
-    assert logic.sar_code(target) == code
+def test_sar_code_known_answers(target, bits, code):
+    assert logic.sar_code(target, bits) == code
 
 
-def test_sar_code_follows_every_target_in_range():
-    assert [logic.sar_code(target) for target in range(32)] == list(range(32))
+@pytest.mark.parametrize("bits", [5, 6])
+def test_sar_code_follows_every_target_in_range(bits):
+    assert [logic.sar_code(target, bits) for target in range(2 ** bits)] == list(range(2 ** bits))
+
+
+# SEQUENCE TIMING
+@pytest.mark.parametrize("band, step, bit, cycle", [
+    (1, "track", 4, 11), (1, "strobe", 4, 15), (1, "strobe", 0, 35), (1, "hold_lo", 2, 22),
+    (2, "track", 5, 38), (2, "strobe", 5, 42), (2, "strobe", 0, 67), (2, "hold_lo", 3, 49),
+])
+def test_step_cycles(band, step, bit, cycle):
+    assert logic.step_cycle(band, step, bit) == cycle
+
+
+def test_cycle_middles():
+    assert logic.cycle_middle_ns(2) == 400.0
+    assert logic.cycle_middle_ns(36) == 3800.0
+    assert logic.cycle_middle_ns(2, logic.DROPS_NS["band2"][1]) == 5500.0
+    assert logic.cycle_middle_ns(36) == pytest.approx(0.5 * (edge_ns(35) + edge_ns(36)), abs=1.0)
 
 
 # CASES
 def test_case_list():
     cases = logic.all_cases()
     names = [case.name for case in cases]
-    assert len(cases) == 37 and len(set(names)) == 37
-    assert {case.target for case in cases if case.clocked and not case.drop} == set(range(-1, 33))
+    assert len(cases) == 83 and len(set(names)) == 83
+    plain = [case for case in cases if case.clocked and not case.drop and not case.band_changes]
+    assert sorted(case.target_hb for case in plain) == list(range(-1, 65))
+    assert {case.target for case in plain} == set(range(-1, 33))
     assert [case.clock for case in cases if not case.clocked] == ["low", "high"]
+    assert sorted(case.drop for case in cases if case.drop) == ["band1", "band2"]
 
 
-@pytest.mark.parametrize("case, code, cycle, pd", [
-    (logic.Case("target_13", 13), 13, 36, 1),
-    (logic.Case("target_below", -1), 0, 36, 1),
-    (logic.Case("target_above", 32), 31, 36, 1),
-    (logic.Case("pgood_drop", 22, drop=True), 22, 36, 1),
-    (logic.Case("no_clock_low", 13, clock="low"), 16, None, 0),
+def test_band_toggles_in_every_step_of_both_searches():
+    cases = [case for case in logic.all_cases() if case.name.startswith("band_in_")]
+    cycles = sorted(case.band_changes[0] for case in cases)
+    settle = [6, 36]
+    steps = [logic.step_cycle(band, step, bit) for band, bit in ((1, 2), (2, 3)) for step in logic.STEPS]
+    assert cycles == sorted(settle + steps)
+    assert {case.band for case in cases} == {0, 1}
+    after_done = [case for case in logic.all_cases() if case.name == "band_after_done"][0]
+    assert min(after_done.band_changes) > logic.DONE_CYCLE
+
+
+@pytest.mark.parametrize("case, code, code_hb, done", [
+    (logic.Case("lb_13_hb_40", 13, 40), 13, 40, 68),
+    (logic.Case("lb_below_hb_above", -1, 64), 0, 63, 68),
+    (logic.Case("lb_above_hb_below", 32, -1), 31, 0, 68),
+    (logic.Case("pgood_drop_band2", 22, 9, drop="band2"), 22, 9, 68),
+    (logic.Case("no_clock_low", 13, 40, clock="low"), 16, 32, None),
 ])
-def test_case_expectations(case, code, cycle, pd):
-    assert (case.expected_code, case.expected_done_cycle, case.expected_pd) == (code, cycle, pd)
+def test_case_expectations(case, code, code_hb, done):
+    assert (case.expected_code, case.expected_code_hb, case.expected_events["done_rise"]) == (code, code_hb, done)
 
 
-def test_drop_case_runs_on_after_its_second_rise():
-    case = logic.Case("pgood_drop", 13, drop=True)
-    assert case.pgood_rises_ns == (logic.PGOOD_RISE_NS, logic.DROP_RISE_NS)
-    assert case.stop_ns > edge_ns(35, logic.DROP_RISE_NS) + 200
-    assert logic.DROP_FALL_NS + 30 in case.reset_times_ns()
+def test_expected_off_lines_follow_band_three_cycles_late_from_done():
+    case = logic.Case("band_after_done", 9, 41, band_changes=(72, 78))
+    assert [case.expected_off(cycle) for cycle in (60, 67, 68, 74, 75, 80, 81)] == [
+        (0, 0), (0, 0), (0, 1), (0, 1), (1, 0), (1, 0), (0, 1)]
+    high = logic.Case("band_high", 9, 41, band=1, band_changes=(40,))
+    assert [high.expected_off(cycle) for cycle in (30, 68)] == [(0, 0), (0, 1)]
+    assert high.expected_final["off_lb"] == 0 and case.expected_final["off_lb"] == 0
+    assert logic.Case("no_clock_high", 9, 41, clock="high", band=1).expected_off(70) == (0, 0)
+
+
+def test_run_lengths():
+    plain = logic.Case("lb_13_hb_40", 13, 40)
+    assert plain.stop_ns > edge_ns(67) + 500
+    late = logic.Case("band_after_done", 9, 41, band_changes=(72, 78, 84))
+    assert late.stop_ns >= late.band_change_ns[-1] + 800
+    drop = logic.Case("pgood_drop_band2", 13, 40, drop="band2")
+    assert drop.pgood_rises_ns == (logic.PGOOD_RISE_NS, logic.DROPS_NS["band2"][1])
+    assert drop.stop_ns > edge_ns(67, logic.DROPS_NS["band2"][1]) + 200
+    assert logic.DROPS_NS["band2"][0] + 30 in drop.reset_times_ns()
+
+
+def test_band_two_drop_falls_in_band_two_search():
+    fall, rise = logic.DROPS_NS["band2"]
+    assert edge_ns(48) < fall < edge_ns(49)
+    assert sum(fall < edge_ns(count) < rise for count in range(40, 60)) == 3
 
 
 # DONE CYCLE
-@pytest.mark.parametrize("edge, cycle", [(35, 36), (34, 35), (36, 37), (18, 19)])
+@pytest.mark.parametrize("edge, cycle", [(67, 68), (66, 67), (68, 69), (40, 41)])
 def test_done_cycle_counts_edges_after_pgood(edge, cycle):
-    case = logic.Case("target_13", 13)
-    waves = make_waves(case, 13, edge_ns(edge) + 1.0)
-    assert logic.done_cycle(waves, VDD) == cycle
+    case = logic.Case("lb_13_hb_40", 13, 40)
+    assert logic.done_cycle(make_waves(case, done_edge=edge), VDD) == cycle
 
 
 def test_done_cycle_counts_from_the_last_pgood_rise():
-    case = logic.Case("pgood_drop", 13, drop=True)
-    early, late = logic.PGOOD_RISE_NS, logic.DROP_RISE_NS
-    waves = make_waves(case, 13, edge_ns(35, late) + 1.0, pgood_rises_ns=(early, late),
-                       pgood_falls_ns=(late - 100.0,))
-    assert logic.done_cycle(waves, VDD) == 36
-    waves = make_waves(case, 13, edge_ns(20, late) + 1.0, pgood_rises_ns=(early, late),
-                       pgood_falls_ns=(late - 100.0,))
+    case = logic.Case("pgood_drop_band1", 13, 40, drop="band1")
+    early, late = logic.PGOOD_RISE_NS, logic.DROPS_NS["band1"][1]
+    waves = make_waves(case, pgood_rises_ns=(early, late), pgood_falls_ns=(late - 100.0,))
+    assert logic.done_cycle(waves, VDD) == 68
+    waves = make_waves(case, done_edge=20, pgood_rises_ns=(early, late), pgood_falls_ns=(late - 100.0,))
     assert logic.done_cycle(waves, VDD) == 21
 
 
 def test_done_cycle_takes_the_first_done_rise():
-    case = logic.Case("target_13", 13)
-    first, second = edge_ns(35) + 1.0, edge_ns(38) + 1.0
-    waves = make_waves(case, 13, first)
+    case = logic.Case("lb_13_hb_40", 13, 40)
+    first, second = edge_ns(67) + 1.0, edge_ns(70) + 1.0
+    waves = make_waves(case)
     waves["done"] = VDD * ((waves["time"] >= first * 1e-9) & (waves["time"] < (first + 50) * 1e-9)
                            | (waves["time"] >= second * 1e-9))
-    assert logic.done_cycle(waves, VDD) == 36
+    assert logic.done_cycle(waves, VDD) == 68
 
 
 def test_done_cycle_without_done_or_pgood():
-    case = logic.Case("target_13", 13)
-    assert logic.done_cycle(make_waves(case, 16, None, pd=0), VDD) is None
-    waves = make_waves(case, 13, edge_ns(35) + 1.0)
+    case = logic.Case("lb_13_hb_40", 13, 40)
+    assert logic.done_cycle(make_waves(case, done_edge=None), VDD) is None
+    waves = make_waves(case)
     waves["pgood"] = np.zeros_like(waves["pgood"])
     with pytest.raises(MeasureError, match="PGOOD never rises"):
         logic.done_cycle(waves, VDD)
 
 
 # JUDGEMENT
-def test_judge_passes_a_right_run():
-    case = logic.Case("target_13", 13)
-    result = logic.judge(case, make_waves(case, 13, edge_ns(35) + 1.0), VDD)
+@pytest.mark.parametrize("case", [
+    logic.Case("lb_13_hb_40", 13, 40),
+    logic.Case("band_in_hold_hi_2", 23, 26, band=1, band_changes=(51,)),
+    logic.Case("band_after_done", 9, 41, band_changes=(72, 78, 84)),
+    logic.Case("pgood_drop_band2", 22, 9, drop="band2", band=1),
+], ids=lambda case: case.name)
+def test_judge_passes_a_right_run(case):
+    result = judged(case)
     assert not result.failed, result.problems
-    assert (result.code, result.done_cycle, result.pd) == (13, 36, 1)
+    assert (result.code, result.code_hb, result.done_cycle) == (case.expected_code, case.expected_code_hb, 68)
 
 
-@pytest.mark.parametrize("code, edge, pd, problem", [
-    (14, 35, 1, "code 14, expected 13"),
-    (11, 35, 1, "code 11, expected 13"),
-    (13, 34, 1, "done in cycle 35, expected 36"),
-    (13, 36, 1, "done in cycle 37, expected 36"),
-    (13, 35, 0, "pd 0 at the end, expected 1"),
+@pytest.mark.parametrize("changes, problem", [
+    ({"code": 14}, "code 14, expected 13"),
+    ({"code": 11}, "code 11, expected 13"),
+    ({"code_hb": 41}, "code_hb 41, expected 40"),
+    ({"code_hb": 39}, "code_hb 39, expected 40"),
+    ({"done_edge": 66}, "done rise in cycle 67, expected 68"),
+    ({"done_edge": 68}, "done rise in cycle 69, expected 68"),
+    ({"search_edge": 34}, "pd rise in cycle 35, expected 36"),
+    ({"search_edge": 36}, "pd hb fall in cycle 37, expected 36"),
 ])
-def test_judge_fails_a_wrong_run(code, edge, pd, problem):
-    case = logic.Case("target_13", 13)
-    result = logic.judge(case, make_waves(case, code, edge_ns(edge) + 1.0, pd=pd), VDD)
-    assert result.problems == [problem]
+def test_judge_fails_a_wrong_run(changes, problem):
+    result = judged(logic.Case("lb_13_hb_40", 13, 40), **changes)
+    assert problem in result.problems, result.problems
+
+
+def test_judge_fails_pd_hb_that_never_rises():
+    case = logic.Case("lb_13_hb_40", 13, 40)
+    waves = make_waves(case)
+    waves["pd_hb"] = np.where(waves["time"] > edge_ns(35) * 1e-9 + 1e-9, 0.0, waves["pd_hb"])
+    result = logic.judge(case, waves, VDD)
+    assert "pd hb rise in cycle None, expected 68" in result.problems
+    assert "pd_hb 0 at the end, expected 1" in result.problems
+
+
+@pytest.mark.parametrize("lag_ns, problem", [
+    (151.0, "off_lb 1 in cycle 74, expected 0"),
+    (351.0, "off_lb 0 in cycle 75, expected 1"),
+])
+def test_judge_fails_a_wrong_band_lag(lag_ns, problem):
+    case = logic.Case("band_after_done", 9, 41, band_changes=(72, 78, 84))
+    result = judged(case, band_lag_ns=lag_ns)
+    assert problem in result.problems, result.problems
+
+
+def test_judge_fails_band_acting_during_the_search():
+    case = logic.Case("band_in_track_1", 8, 52, band_changes=(21,))
+    waves = make_waves(case)
+    early = (waves["time"] > edge_ns(22) * 1e-9) & (waves["time"] < edge_ns(67) * 1e-9)
+    waves["off_lb"] = np.where(early, VDD, waves["off_lb"])
+    result = logic.judge(case, waves, VDD)
+    assert result.problems == ["off_lb 1 in cycle 23, expected 0"]
+
+
+def test_judge_fails_band_two_code_moving_in_band_one_search():
+    case = logic.Case("lb_13_hb_40", 13, 40)
+    waves = make_waves(case)
+    moved = (waves["time"] > edge_ns(20) * 1e-9) & (waves["time"] < edge_ns(67) * 1e-9)
+    waves["code_hb0"] = np.where(moved, VDD, waves["code_hb0"])
+    assert logic.judge(case, waves, VDD).problems == ["code_hb 33 in cycle 21, expected 32"]
+
+
+def test_judge_fails_band_one_code_moving_after_its_search():
+    case = logic.Case("lb_13_hb_40", 13, 40)
+    waves = make_waves(case)
+    moved = (waves["time"] > edge_ns(50) * 1e-9) & (waves["time"] < edge_ns(51) * 1e-9)
+    waves["code4"] = np.where(moved, VDD, waves["code4"])
+    assert logic.judge(case, waves, VDD).problems == ["code 29 in cycle 51, expected 13"]
 
 
 def test_judge_no_clock():
-    case = logic.Case("no_clock_low", 13, clock="low")
-    assert not logic.judge(case, make_waves(case, 16, None, pd=0), VDD).failed
-    result = logic.judge(case, make_waves(case, 13, edge_ns(35) + 1.0), VDD)
-    assert "done in cycle 36, expected None" in result.problems
+    case = logic.Case("no_clock_low", 13, 40, clock="low")
+    assert not judged(case, search_edge=None, done_edge=None).failed
+    result = judged(case)
+    assert "done rise in cycle 68, expected None" in result.problems
+
+
+def test_judge_fails_a_wrong_reset_level():
+    case = logic.Case("no_clock_high", 13, 40, clock="high", band=1)
+    waves = make_waves(case, search_edge=None, done_edge=None)
+    waves["off_lb"] = np.full_like(waves["off_lb"], VDD)
+    problems = logic.judge(case, waves, VDD).problems
+    assert "off_lb 1 at the end, expected 0" in problems
+    assert "off_lb off reset at 5 ns" in problems
 
 
 def test_judge_reads_a_mid_supply_pin_as_unknown():
-    case = logic.Case("no_clock_low", 13, clock="low")
-    waves = make_waves(case, 16, None, pd=0)
-    waves["code2"] = np.full_like(waves["code2"], VDD / 2)
+    case = logic.Case("no_clock_low", 13, 40, clock="low")
+    waves = make_waves(case, search_edge=None, done_edge=None)
+    waves["code_hb2"] = np.full_like(waves["code_hb2"], VDD / 2)
     result = logic.judge(case, waves, VDD)
-    assert result.code is None
-    assert result.problems[0] == "code None, expected 16"
+    assert result.code_hb is None
+    assert result.problems[0] == "code_hb None, expected 32"
 
 
 def test_judge_refuses_a_short_run():
-    case = logic.Case("target_13", 13)
-    waves = make_waves(case, 13, edge_ns(35) + 1.0)
-    keep = waves["time"] < 3e-6
+    case = logic.Case("lb_13_hb_40", 13, 40)
+    waves = make_waves(case)
+    keep = waves["time"] < 6e-6
     with pytest.raises(MeasureError, match="before"):
         logic.judge(case, {name: values[keep] for name, values in waves.items()}, VDD)
 
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
 def test_summary_names_the_first_failing_case(order):
-    results = [logic.Result(logic.Case("target_3", 3)),
-               logic.Result(logic.Case("target_7", 7), problems=["code 6, expected 7"]),
-               logic.Result(logic.Case("target_9", 9), problems=["pd 0 at the end, expected 1"])]
+    results = [logic.Result(logic.Case("lb_3_hb_5", 3, 5)),
+               logic.Result(logic.Case("lb_7_hb_9", 7, 9), problems=["code 6, expected 7"]),
+               logic.Result(logic.Case("lb_9_hb_2", 9, 2), problems=["pd 0 at the end, expected 1"])]
     lines = logic.summary([results[index] for index in order])
     assert lines[:2] == ["failures = 2", "cases = 3"]
-    first = "target_7" if order[0] == 0 else "target_9"
+    first = "lb_7_hb_9" if order[0] == 0 else "lb_9_hb_2"
     assert lines[2].startswith(f"first failing case: {first} ")
 
 
 def test_summary_of_a_clean_run():
-    assert logic.summary([logic.Result(logic.Case("target_3", 3))]) == ["failures = 0", "cases = 1"]
+    assert logic.summary([logic.Result(logic.Case("lb_3_hb_5", 3, 5))]) == ["failures = 0", "cases = 1"]
 
 
 # WAVEFORM TABLE
 def test_read_waves_good_table():
     waves = logic.read_waves(CASES / "logic_waves_good.txt")
     assert list(waves) == list(logic.WAVES)
-    assert logic.code_at(waves, 0.0, VDD) == 16
-    assert logic.code_at(waves, 2e-9, VDD) == 13
-    assert logic.level_at(waves, "done", 2e-9, VDD) == 1
+    assert (logic.code_at(waves, 0.0, VDD), logic.code_hb_at(waves, 0.0, VDD)) == (16, 32)
+    assert (logic.code_at(waves, 2e-9, VDD), logic.code_hb_at(waves, 2e-9, VDD)) == (13, 41)
+    assert [logic.level_at(waves, name, 2e-9, VDD) for name in ("done", "off_lb", "off_hb")] == [1, 1, 0]
 
 
 @pytest.mark.parametrize("name, message", [
@@ -231,25 +371,42 @@ def test_read_figures_refuses_a_figure_printed_twice():
 
 
 # LOGIC BENCH DECKS
-def test_comparator_threshold_lies_between_codes():
+def test_comparator_thresholds_lie_between_codes():
     bench = load_bench("logic")
-    text = bench.deck(logic.Case("target_13", 13), VDD)
-    low = float(text.split("in_low=")[2].split()[0])
-    high = float(text.split("in_high=")[2].split()[0])
-    lsb = VDD / 31
-    assert 13 * lsb < low < high < 14 * lsb
+    text = bench.deck(logic.Case("lb_13_hb_40", 13, 40), VDD)
+    for name, code, full_scale in (("sense_lb", 13, 31), ("sense_hb", 40, 63)):
+        line = [line for line in text.splitlines() if line.startswith(f".model {name} ")][0]
+        low = float(line.split("in_low=")[1].split()[0])
+        high = float(line.split("in_high=")[1].split()[0])
+        lsb = VDD / full_scale
+        assert code * lsb < low < high < (code + 1) * lsb
     assert str(bench.LIBRARY) in text and "delay=300p" in text
 
 
-@pytest.mark.parametrize("target, code", [(5, 5), (26, 26), (-1, 0)])
-def test_logic_bench_case_in_ngspice(ngspice, tmp_path, target, code):
+def test_comparator_reads_the_band_whose_replica_is_up():
+    text = load_bench("logic").deck(logic.Case("lb_13_hb_40", 13, 40), VDD)
+    assert "[above_lb ~pd_sense]" in text and "[above_hb ~pd_hb_sense]" in text
+
+
+def test_band_source_toggles_at_cycle_middles():
+    bench = load_bench("logic")
+    case = logic.Case("band_in_settle_2", 3, 62, band=1, band_changes=(36, 40))
+    assert bench.band_source(case) == "PWL(0 {vdd} 3800n {vdd} 3801n 0 4200n 0 4201n {vdd})"
+
+
+@pytest.mark.parametrize("case", [
+    logic.Case("lb_5_hb_50", 5, 50),
+    logic.Case("lb_26_hb_below", 26, -1),
+    logic.Case("band_in_strobe_2", 28, 17, band=1, band_changes=(52,)),
+    logic.Case("band_after_done", 9, 41, band_changes=(72, 78, 84)),
+], ids=lambda case: case.name)
+def test_logic_bench_case_in_ngspice(ngspice, tmp_path, case):
     bench = load_bench("logic")
     bench.check_library()
-    case = logic.Case(f"target_{target}", target)
     ngspice(bench.deck(case, VDD), tmp_path)
     result = logic.judge(case, logic.read_waves(tmp_path / f"{case.name}.txt"), VDD)
     assert not result.failed, result.problems
-    assert (result.code, result.done_cycle) == (code, 36)
+    assert (result.code, result.code_hb, result.done_cycle) == (case.expected_code, case.expected_code_hb, 68)
 
 
 def test_logic_bench_fails_without_library(monkeypatch, tmp_path, capsys):
@@ -269,7 +426,8 @@ def test_reset_bench_runs_clean(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = logic.read_figures(result.stdout, ("unknown_outputs", "checks", "reset_mismatches"))
     assert figures["unknown_outputs"] == 0 and figures["reset_mismatches"] == 0
-    assert figures["checks"] > 100
+    assert figures["checks"] > 200
+    assert "ends with" not in result.stdout
 
 
 def test_reset_bench_fails_on_a_compile_error(monkeypatch, tmp_path, capsys):
