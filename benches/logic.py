@@ -46,9 +46,9 @@ def band_source(case):
 
 def ladder(name, pins, node):
     """Resistor ladder putting a bus's value over its full scale of the supply on NODE."""
-    bits = len(pins)
-    return "\n".join(f"R{name}{bits - 1 - index} {pin}_pin {node} {CODE_OHMS / 2 ** (bits - 1 - index):g}"
-                     for index, pin in enumerate(pins))
+    bits = reversed(range(len(pins)))
+    return "\n".join(f"R{name}{bit} {pin}_pin {node} {CODE_OHMS / 2 ** bit:g}"
+                     for bit, pin in zip(bits, pins))
 
 
 def sense(name, level, out, target, bits, vdd):
@@ -91,7 +91,7 @@ AOUTPUT [{digital_outputs}] [{output_pins}] output_bridge
 {loads}
 
 * COMPARATOR MODEL
-* Each code ladder puts its code over its full scale of the supply on its level node. A
+* The ladders put code/31 of the supply on LEVEL and code_hb/63 on LEVEL_HB. A
 * sense bridge is high above target + 0.5 LSB and unknown only within 0.1 LSB of it, which
 * no settled code reaches. The comparator sees band 1's level while pd is low and band 2's
 * while pd_hb is low. The latch takes its decision at the rise of STROBE and holds it, as
@@ -102,7 +102,7 @@ CLEVEL level 0 {PIN_FARADS:g}
 CLEVELHB level_hb 0 {PIN_FARADS:g}
 {sense("LB", "level", "above_lb", case.target, logic.BITS, vdd)}
 {sense("HB", "level_hb", "above_hb", case.target_hb, logic.BITS_HB, vdd)}
-ASELECT [pd_pin pd_hb_pin strobe_pin] [pd_sense pd_hb_sense strobe_edge] pin_bridge
+APINS [pd_pin pd_hb_pin strobe_pin] [pd_sense pd_hb_sense strobe_edge] pin_bridge
 .model pin_bridge adc_bridge in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=20p fall_delay=20p
 APICKLB [above_lb ~pd_sense] picked_lb and_gate
 APICKHB [above_hb ~pd_hb_sense] picked_hb and_gate

@@ -28,7 +28,6 @@ CODE_PINS = tuple(f"code{bit}" for bit in reversed(range(BITS)))
 CODE_HB_PINS = tuple(f"code_hb{bit}" for bit in reversed(range(BITS_HB)))
 OUTPUTS = CODE_PINS + CODE_HB_PINS + (
     "sel_hi", "track_lo", "track_hi", "strobe", "pd", "pd_hb", "off_lb", "off_hb", "done")
-CONTROLS = OUTPUTS[BITS + BITS_HB:]
 RESET_CONTROLS = {"sel_hi": 0, "track_lo": 1, "track_hi": 1, "strobe": 0, "pd": 0, "pd_hb": 1,
                   "off_lb": 0, "off_hb": 0, "done": 0}
 FINAL_LINES = ("pd", "pd_hb", "off_lb", "off_hb", "done")
