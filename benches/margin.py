@@ -35,10 +35,7 @@ def rail_margin(codes, top_code=TOP_CODES[1]):
     return min(steps)
 
 
-def main():
-    parser = argparse.ArgumentParser(prog="benches/margin.py")
-    parser.add_argument("--band", type=int, choices=(1, 2), default=1)
-    band = parser.parse_args().band
+def main(band=1):
     corner = dataclasses.replace(trim.Corner.from_environment(), band=band)
     vref = corner_vref()
 
@@ -62,4 +59,7 @@ def main():
 
 
 if __name__ == "__main__":
-    trim.report("margin", main)
+    parser = argparse.ArgumentParser(prog="benches/margin.py")
+    parser.add_argument("--band", type=int, choices=(1, 2), default=1)
+    arguments = parser.parse_args()
+    trim.report("margin" if arguments.band == 1 else "margin_hb", lambda: main(arguments.band))

@@ -129,12 +129,12 @@ XDS TOP VSS DS VDD sg13_lv_pmos w=12u l=0.13u ng=2
 XNL NM VBP VDD VDD sg13_lv_pmos w=42u l=2u ng=7
 XNU NS VBP NM VDD sg13_lv_pmos w=168u l=1u ng=7
 XNS DN VSS NS VDD sg13_lv_pmos w=12u l=0.13u ng=2
-XNDI DN DN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
-XNSK BOT DN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+XNDI DN DN VSS VSS sg13_lv_nmos w=64u l=4u ng=8
+XNSK BOT DN VSS VSS sg13_lv_nmos w=64u l=4u ng=8
 * Half of I_delta out of RD during the search. The replica's current at the foot of the chord is
 * then matched by ISUB less this sink, and RD stays within 0.1 V of VM.
 XNHS RD PDB RDH VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XNHK RDH DN VSS VSS sg13_lv_nmos w=16u l=2u ng=2
+XNHK RDH DN VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * R_DELTA STRING
 * 2 x 80 ohm, so the chord is 10 mV and the loop holds Q1's gm at 16 / 160 ohm = 100 mS at tt.
