@@ -126,15 +126,18 @@ XDS TOP VSS DS VDD sg13_lv_pmos w=12u l=0.13u ng=2
 * I_DELTA SINK
 * A third copy of the source into an NMOS diode, mirrored 1:1 at the foot of the string, so no
 * current but I_delta crosses either half and Q1's base current stays off the string.
+* At W/L 1 the diode sits near 0.75 V, close to the string's foot, so the pair sees equal drains
+* and its feed the source's headroom. A wide diode sat at 0.34 V in weak inversion and the sink
+* ran 11 % above the source, which moved the chord's centre 0.3 mV under QB's node.
 XNL NM VBP VDD VDD sg13_lv_pmos w=42u l=2u ng=7
 XNU NS VBP NM VDD sg13_lv_pmos w=168u l=1u ng=7
 XNS DN VSS NS VDD sg13_lv_pmos w=12u l=0.13u ng=2
-XNDI DN DN VSS VSS sg13_lv_nmos w=64u l=4u ng=8
-XNSK BOT DN VSS VSS sg13_lv_nmos w=64u l=4u ng=8
+XNDI DN DN VSS VSS sg13_lv_nmos w=8u l=8u ng=1
+XNSK BOT DN VSS VSS sg13_lv_nmos w=8u l=8u ng=1
 * Half of I_delta out of RD during the search. The replica's current at the foot of the chord is
 * then matched by ISUB less this sink, and RD stays within 0.1 V of VM.
 XNHS RD PDB RDH VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XNHK RDH DN VSS VSS sg13_lv_nmos w=32u l=4u ng=4
+XNHK RDH DN VSS VSS sg13_lv_nmos w=4u l=8u ng=1
 
 * R_DELTA STRING
 * 2 x 80 ohm, so the chord is 10 mV and the loop holds Q1's gm at 16 / 160 ohm = 100 mS at tt.
@@ -158,11 +161,10 @@ XEHN2 ENHI PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XEHIP ENHIB ENHI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XEHIN ENHIB ENHI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * QR's base current crosses these switches in both phases, so their drop moves the chord's
-* centre and not its width. 8u PMOS keep it near 0.2 mV, about the drop of Q1's base current
-* across the choke.
-XGLP BOT ENLOB RB VDD sg13_lv_pmos w=8u l=0.13u ng=2
+* centre and not its width. 16u PMOS keep it near 0.1 mV at 85 C, where beta is lowest.
+XGLP BOT ENLOB RB VDD sg13_lv_pmos w=16u l=0.13u ng=4
 XGLN BOT ENLO RB VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XGHP TOP ENHIB RB VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XGHP TOP ENHIB RB VDD sg13_lv_pmos w=16u l=0.13u ng=4
 XGHN TOP ENHI RB VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XGOFFR RB PDI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
