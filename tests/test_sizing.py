@@ -288,7 +288,7 @@ def fake_point(cin_per_finger):
 def run_report(monkeypatch, capsys, cin_per_finger, arguments):
     monkeypatch.setattr(sizing, "operating_point", fake_point(cin_per_finger))
     monkeypatch.setattr(sizing, "kit_current", lambda fingers, gm_target: 0.4 / fingers)
-    code = sizing.main(arguments)
+    code = sizing.main(["--band", "1"] + arguments)
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
