@@ -46,7 +46,6 @@ HB_BAND_LOW = 6e9
 HB_BAND_HIGH = 8e9
 HB_CENTRE = math.sqrt(HB_BAND_LOW * HB_BAND_HIGH)  # 6.93 GHz
 HB_FREQUENCY = 7e9
-HB_R_DELTA = 156.0
 HB_REPLICA_RATIO = 16  # gm of Q1 is 16 / R_delta_hb
 HB_VCE = 0.55  # under the sg13_lv_nmos cascode
 HB_LOW_VCE = 0.50
@@ -80,13 +79,13 @@ HB_PAIRINGS = (  # name, HBT, MOS, passives, temperature, VDD
     ("ff_cold", "hbt_bcs", "mos_ff", "bcs", -20, 1.26),
 )
 CASCODE_OPTIONS = (8, 16, 24, 32)
-R_DELTA_HALF = "w=8u l=7.43u"  # band 1's rppd, which gives the corner ratio of R_delta_hb
+R_DELTA_HB_HALF = "w=16u l=4.66u"  # each half of band 2's R_delta string
 CIRCUIT_HB_INSTANCES = 16
 CIRCUIT_HB_CASCODE_FINGERS = 16
 CIRCUIT_HB_COIL = 0.20e-9  # Le with the 0.1 nH VSS_RF downbonds is 0.30 nH
-CIRCUIT_HB_CBE = 0.0
-CIRCUIT_HB_CDC = 2e-12
-CIRCUIT_HB_LB = 1.0e-9
+CIRCUIT_HB_CBE = 154.6e-15  # cap_cmim 10.1 x 10.1 um
+CIRCUIT_HB_CDC = 488.9e-15  # cap_cmim 18 x 18 um
+CIRCUIT_HB_LB = 1.53e-9
 
 
 # BOUNDS
@@ -868,7 +867,7 @@ VCC C 0 {vce}
 
 def rppd_resistance(folder, models, pairing):
     deck = hb_header(models, pairing) + f"""VR A 0 0.1
-XR A 0 0 rppd {R_DELTA_HALF} b=0
+XR A 0 0 rppd {R_DELTA_HB_HALF} b=0
 .control
 op
 let r = -0.1/i(vr)
@@ -1002,7 +1001,7 @@ def hb_sweep(folder, models, transfer, gm_target):
     return cells, targets
 
 
-def print_sweep(cells, targets, best, chosen, transfer, gm_target, r_delta):
+def print_sweep(cells, targets, best, chosen, transfer, gm_target, r_delta, source):
     print(f"BAND 2, Q1 OF npn13G2 INSTANCES (Nx={INSTANCE_EMITTERS}) AT "
           f"{HB_FREQUENCY / 1e9:.0f} GHz, VCE {HB_VCE:.2f} V, tt 27 C, collector at AC ground")
     print("  NFmin, SOpt and Rn are ngspice's sp noise parameters, referred to a source at the "
@@ -1030,7 +1029,7 @@ def print_sweep(cells, targets, best, chosen, transfer, gm_target, r_delta):
           f"(R_delta_hb {HB_REPLICA_RATIO / best_gm:.0f} ohm)")
     print()
     print(f"  At the loop's gm of {gm_target * 1e3:.1f} mS (16/R_delta_hb, R_delta_hb "
-          f"{r_delta:.0f} ohm), NF 50 with the source reactance at X_opt")
+          f"{r_delta:.1f} ohm, {source}), NF 50 with the source reactance at X_opt")
     print(f"  {'emitters':>8s} {'mA':>6s} {'uA/em':>6s} {'NFmin':>6s} {'NF 50':>6s} "
           f"{'R_opt':>6s}")
     shown = set(TABLE_COUNTS) | {chosen["count"], CIRCUIT_HB_INSTANCES}
@@ -1043,104 +1042,6 @@ def print_sweep(cells, targets, best, chosen, transfer, gm_target, r_delta):
               f"{target['current'] * 1e6:6.1f} {target['nfmin']:6.3f} {nf:6.3f} "
               f"{target['zopt'].real:6.1f}{mark}")
     print()
-
-
-def hb_report(arguments):
-    gm_target = HB_REPLICA_RATIO / arguments.hb_r_delta
-    fingers = arguments.hb_cascode_fingers
-    omega0 = 2 * math.pi * HB_CENTRE
-    tt = HB_PAIRINGS[0]
-    models, spiceinit = hb_kit()
-    with tempfile.TemporaryDirectory(prefix="incalna_sizing_hb_") as folder:
-        copy_spiceinit(folder, spiceinit)
-
-        # NOISE SWEEP
-        transfers = {pairing[0]: emitter_transfer(folder, models, pairing)
-                     for pairing in HB_PAIRINGS}
-        transfer = transfers["tt"]
-        cells, targets = hb_sweep(folder, models, transfer, gm_target)
-        best = lowest_noise(cells)
-        chosen = lowest_noise(targets)
-
-        # GM TARGET AT EACH PAIRING
-        resistance = {pairing[0]: rppd_resistance(folder, models, pairing)
-                      for pairing in HB_PAIRINGS}
-        targets_gm = {name: gm_target * resistance["tt"] / value
-                      for name, value in resistance.items()}
-
-        points = {}
-
-        def point_at(pairing, count, cascode):
-            key = (pairing[0], count, cascode)
-            if key not in points:
-                points[key] = hb_point(folder, models, pairing, transfers[pairing[0]], count,
-                                       targets_gm[pairing[0]], cascode)
-            return points[key]
-
-        # SIZED POINT
-        point = point_at(tt, chosen["count"], fingers)
-        point["alone"] = noise_sweep(folder, models, point["count"], [point["vbe"]])[0]
-        low_vce = noise_sweep(folder, models, point["count"], [point["vbe"]],
-                              vce=HB_LOW_VCE)[0]
-        density = []
-        for pairing in HB_PAIRINGS:
-            vbe, beta = bias_at_emitter_current(transfers[pairing[0]], point["current"])
-            density.append(dict(name=pairing[0], hbt=pairing[1], temperature=pairing[4],
-                                vbe=vbe, beta=beta))
-        cascodes = [point_at(tt, point["count"], count) for count in CASCODE_OPTIONS]
-        smallest = COIL_RATIO * RF_GROUND_INDUCTANCE
-        bare = input_stage(folder, models, tt, point["count"], point["vbe"], point["vcas"],
-                           fingers, coil=smallest)
-
-        # DESIGNS
-        designs = []
-        for target in R_IN_OPTIONS:
-            network = emitter_network(point["gm"], point["cin"], target)
-            lb = base_inductance(omega0, point["cin"] + network["cbe"], CIRCUIT_HB_CDC,
-                                 network["le_total"])
-            designs.append(dict(label=f"R_in {target:.0f} ohm", count=point["count"],
-                                fingers=fingers, coil=network["coil"], cbe=network["cbe"],
-                                cdc=CIRCUIT_HB_CDC, lb=lb))
-        designs.append(dict(label="circuit", count=CIRCUIT_HB_INSTANCES,
-                            fingers=CIRCUIT_HB_CASCODE_FINGERS, coil=CIRCUIT_HB_COIL,
-                            cbe=CIRCUIT_HB_CBE, cdc=CIRCUIT_HB_CDC, lb=CIRCUIT_HB_LB))
-        for design in designs:
-            typical = point_at(tt, design["count"], design["fingers"])
-            if "alone" not in typical:
-                typical["alone"] = noise_sweep(folder, models, typical["count"],
-                                               [typical["vbe"]])[0]
-            corners = []
-            for pairing in HB_PAIRINGS:
-                at = point_at(pairing, design["count"], design["fingers"])
-                stage = input_stage(folder, models, pairing, at["count"], at["vbe"], at["vcas"],
-                                    at["fingers"], coil=design["coil"], cbe=design["cbe"])
-                corners.append(dict(name=pairing[0], vbe=at["vbe"], beta=at["beta"],
-                                    current=at["current"] * at["emitters"], gm=at["gm"],
-                                    r_in=stage["zin"].real, stage=stage))
-            vbe_low, vbe_high = extremes(corners, "vbe")
-            design.update(gm=typical["gm"], cin=typical["cin"], current=typical["current"],
-                          fast_factor=targets_gm["ff_cold"] / targets_gm["tt"],
-                          zopt_alone=typical["alone"]["zopt"], zopt_stage=corners[0]["stage"]["zopt"],
-                          stage=corners[0]["stage"], corners=corners,
-                          r_in_worst=extremes(corners, "r_in")[1]["r_in"],
-                          r_in_worst_name=extremes(corners, "r_in")[1]["name"],
-                          vbe_low=vbe_low["vbe"], vbe_high=vbe_high["vbe"])
-
-    print_sweep(cells, targets, best, chosen, transfer, gm_target, arguments.hb_r_delta)
-    print_point(point, low_vce, fingers, cascodes)
-    print_networks(point, designs, bare, omega0)
-    print_corners(point, density, designs, resistance, targets_gm)
-    print_r_in(designs, arguments.circuit_r_in_hb)
-
-    names = [design["label"] for design in designs]
-    tables = [hb_bounds(design) for design in designs]
-    print(f"{'band 2 bound':40s} {'limit':>9s}" + "".join(f" {name:>19s}" for name in names))
-    print(f"{'':40s} {'':>9s}" + "".join(f" {'value':>9s} {'margin':>9s}" for _ in names))
-    for index, (name, _, limit, _) in enumerate(tables[0]):
-        print(f"{name:40s} {limit:9.4g}"
-              + "".join(f" {table[index][1]:9.4g} {tidy(table[index][3], limit):9.4g}"
-                        for table in tables))
-    return 0
 
 
 def print_point(point, low_vce, fingers, cascodes):
@@ -1196,8 +1097,8 @@ def print_networks(point, designs, bare, omega0):
           f"{'NFmin':>7s} {'NF 50':>7s}")
     noise_line("Q1 alone, collector at AC ground", point["alone"])
     noise_line("under the cascode, emitter grounded", point["stage"])
-    noise_line(f"cascode, Le {(bare_coil := COIL_RATIO * RF_GROUND_INDUCTANCE) * 1e9 + 0.1:.2f}"
-               f" nH, no Cbe", bare)
+    bare_le = (COIL_RATIO + 1) * RF_GROUND_INDUCTANCE
+    noise_line(f"cascode, Le {bare_le * 1e9:.2f} nH, no Cbe", bare)
     for design in sized:
         noise_line(f"cascode, {design['label']}, Cbe {design['cbe'] * 1e15:.0f} fF",
                    design["stage"], bare)
@@ -1262,6 +1163,114 @@ def print_r_in(designs, circuit_r_in):
     print()
 
 
+def print_bounds(designs):
+    names = [design["label"] for design in designs]
+    tables = [hb_bounds(design) for design in designs]
+    print(f"{'band 2 bound':40s} {'limit':>9s}" + "".join(f" {name:>19s}" for name in names))
+    print(f"{'':40s} {'':>9s}" + "".join(f" {'value':>9s} {'margin':>9s}" for _ in names))
+    for index, (name, _, limit, _) in enumerate(tables[0]):
+        print(f"{name:40s} {limit:9.4g}"
+              + "".join(f" {table[index][1]:9.4g} {tidy(table[index][3], limit):9.4g}"
+                        for table in tables))
+
+
+def evaluate_design(folder, models, design, point_at):
+    """The design's kit R_in at every pairing, and its tt figures for the bounds."""
+    typical = point_at(HB_PAIRINGS[0], design["count"], design["fingers"])
+    if "alone" not in typical:
+        typical["alone"] = noise_sweep(folder, models, typical["count"], [typical["vbe"]])[0]
+    corners = []
+    for pairing in HB_PAIRINGS:
+        at = point_at(pairing, design["count"], design["fingers"])
+        stage = input_stage(folder, models, pairing, at["count"], at["vbe"], at["vcas"],
+                            at["fingers"], coil=design["coil"], cbe=design["cbe"])
+        corners.append(dict(name=pairing[0], vbe=at["vbe"], beta=at["beta"],
+                            current=at["current"] * at["emitters"], gm=at["gm"],
+                            r_in=stage["zin"].real, stage=stage))
+    vbe_low, vbe_high = extremes(corners, "vbe")
+    _, worst = extremes(corners, "r_in")
+    design.update(gm=typical["gm"], cin=typical["cin"], current=typical["current"],
+                  zopt_alone=typical["alone"]["zopt"], zopt_stage=corners[0]["stage"]["zopt"],
+                  stage=corners[0]["stage"], corners=corners, r_in_worst=worst["r_in"],
+                  r_in_worst_name=worst["name"], vbe_low=vbe_low["vbe"],
+                  vbe_high=vbe_high["vbe"])
+
+
+def hb_report(arguments):
+    fingers = arguments.hb_cascode_fingers
+    omega0 = 2 * math.pi * HB_CENTRE
+    tt = HB_PAIRINGS[0]
+    models, spiceinit = hb_kit()
+    with tempfile.TemporaryDirectory(prefix="incalna_sizing_hb_") as folder:
+        copy_spiceinit(folder, spiceinit)
+
+        # GM TARGET AT EACH PAIRING
+        resistance = {pairing[0]: 2 * rppd_resistance(folder, models, pairing)
+                      for pairing in HB_PAIRINGS}
+        r_delta = arguments.hb_r_delta or resistance["tt"]
+        gm_target = HB_REPLICA_RATIO / r_delta
+        targets_gm = {name: gm_target * resistance["tt"] / value
+                      for name, value in resistance.items()}
+
+        # NOISE SWEEP
+        transfers = {pairing[0]: emitter_transfer(folder, models, pairing)
+                     for pairing in HB_PAIRINGS}
+        transfer = transfers["tt"]
+        cells, targets = hb_sweep(folder, models, transfer, gm_target)
+        best = lowest_noise(cells)
+        chosen = lowest_noise(targets)
+
+        points = {}
+
+        def point_at(pairing, count, cascode):
+            key = (pairing[0], count, cascode)
+            if key not in points:
+                points[key] = hb_point(folder, models, pairing, transfers[pairing[0]], count,
+                                       targets_gm[pairing[0]], cascode)
+            return points[key]
+
+        # SIZED POINT
+        point = point_at(tt, chosen["count"], fingers)
+        point["alone"] = noise_sweep(folder, models, point["count"], [point["vbe"]])[0]
+        low_vce = noise_sweep(folder, models, point["count"], [point["vbe"]],
+                              vce=HB_LOW_VCE)[0]
+        density = []
+        for pairing in HB_PAIRINGS:
+            vbe, beta = bias_at_emitter_current(transfers[pairing[0]], point["current"])
+            density.append(dict(name=pairing[0], hbt=pairing[1], temperature=pairing[4],
+                                vbe=vbe, beta=beta))
+        cascodes = [point_at(tt, point["count"], count) for count in CASCODE_OPTIONS]
+        smallest = COIL_RATIO * RF_GROUND_INDUCTANCE
+        bare = input_stage(folder, models, tt, point["count"], point["vbe"], point["vcas"],
+                           fingers, coil=smallest)
+
+        # DESIGNS
+        designs = []
+        for target in R_IN_OPTIONS:
+            network = emitter_network(point["gm"], point["cin"], target)
+            lb = base_inductance(omega0, point["cin"] + network["cbe"], CIRCUIT_HB_CDC,
+                                 network["le_total"])
+            designs.append(dict(label=f"R_in {target:.0f} ohm", count=point["count"],
+                                fingers=fingers, coil=network["coil"], cbe=network["cbe"],
+                                cdc=CIRCUIT_HB_CDC, lb=lb))
+        designs.append(dict(label="circuit", count=CIRCUIT_HB_INSTANCES,
+                            fingers=CIRCUIT_HB_CASCODE_FINGERS, coil=CIRCUIT_HB_COIL,
+                            cbe=CIRCUIT_HB_CBE, cdc=CIRCUIT_HB_CDC, lb=CIRCUIT_HB_LB))
+        for design in designs:
+            evaluate_design(folder, models, design, point_at)
+            design["fast_factor"] = targets_gm["ff_cold"] / targets_gm["tt"]
+
+    source = "given" if arguments.hb_r_delta else f"two rppd {R_DELTA_HB_HALF} at tt"
+    print_sweep(cells, targets, best, chosen, transfer, gm_target, r_delta, source)
+    print_point(point, low_vce, fingers, cascodes)
+    print_networks(point, designs, bare, omega0)
+    print_corners(point, density, designs, resistance, targets_gm)
+    print_r_in(designs, arguments.circuit_r_in_hb)
+
+    print_bounds(designs)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size M1, Ls and Lg from the bounds at the "
                                                  "kit's tt point")
@@ -1273,8 +1282,9 @@ def main(argv=None):
     parser.add_argument("--circuit-ls", type=float, default=CIRCUIT_LS_TOTAL * 1e9,
                         help="the circuit's Ls with the downbond, nH")
     parser.add_argument("--band", choices=["1", "2", "both"], default="both")
-    parser.add_argument("--hb-r-delta", type=float, default=HB_R_DELTA,
-                        help="band 2's R_delta, whose loop holds Q1's gm at 16/R_delta, ohm")
+    parser.add_argument("--hb-r-delta", type=float,
+                        help="band 2's R_delta at tt, whose loop holds Q1's gm at 16/R_delta, "
+                             "ohm; by default two of the string's rppd halves from the kit")
     parser.add_argument("--hb-cascode-fingers", type=int, default=CIRCUIT_HB_CASCODE_FINGERS,
                         help="7 um fingers of band 2's sg13_lv_nmos cascode")
     parser.add_argument("--circuit-r-in-hb", type=float,
