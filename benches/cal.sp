@@ -26,11 +26,17 @@ CBAND BAND_PIN 0 5f
 
 * RF SOURCES AND LOADS
 * Band 1's tone starts after DONE and the latest settling that the limit allows, so its gain is
-* that of the held code. Band 2's tone starts with BAND and runs through the switch.
+* that of the held code.
 VRF RF_SOURCE 0 dc 0 SIN(0 5m 4e9 7.6u)
 RRF RF_SOURCE RFIN 50
 RLOAD RFOUT 0 50
-VRF_HB RF_SOURCE_HB 0 dc 0 SIN(0 5m 7e9 7.645u)
+* A steady 7 GHz tone through the whole switch would take over ten minutes a run, so band 2 gets
+* bursts of 2.4 ns every 60 ns from BAND's rise, each read over its second nanosecond.
+VGATE_HB GATE_HB 0 PWL(0 0 7645n 0 7645.1n 1 7647.3n 1 7647.4n 0 7705n 0 7705.1n 1 7707.3n 1
++ 7707.4n 0 7765n 0 7765.1n 1 7767.3n 1 7767.4n 0 7825n 0 7825.1n 1 7827.3n 1 7827.4n 0 7885n 0
++ 7885.1n 1 7887.3n 1 7887.4n 0 7945n 0 7945.1n 1 7947.3n 1 7947.4n 0 8005n 0 8005.1n 1
++ 8007.3n 1 8007.4n 0)
+BRF_HB RF_SOURCE_HB 0 V = 5m * sin(4.398229715e10 * time) * v(GATE_HB)
 RRF_HB RF_SOURCE_HB RFIN_HB 50
 RLOAD_HB RFOUT_HB 0 50
 
@@ -87,21 +93,21 @@ CCMP CMP 0 5f
 * MEASURES
 * Supply current with band 1 chosen before BAND rises, and with band 2 chosen at the end
 .meas tran idd_a avg i(VBOARD) from=7.4u to=7.6u
-.meas tran idd_hb_a avg i(VBOARD) from=8.0u to=8.04u
-.meas tran code4_v find v(CODE4) at=8.04u
-.meas tran code3_v find v(CODE3) at=8.04u
-.meas tran code2_v find v(CODE2) at=8.04u
-.meas tran code1_v find v(CODE1) at=8.04u
-.meas tran code0_v find v(CODE0) at=8.04u
-.meas tran code_hb5_v find v(CODE_HB5) at=8.04u
-.meas tran code_hb4_v find v(CODE_HB4) at=8.04u
-.meas tran code_hb3_v find v(CODE_HB3) at=8.04u
-.meas tran code_hb2_v find v(CODE_HB2) at=8.04u
-.meas tran code_hb1_v find v(CODE_HB1) at=8.04u
-.meas tran code_hb0_v find v(CODE_HB0) at=8.04u
+.meas tran idd_hb_a avg i(VBOARD) from=8.01u to=8.02u
+.meas tran code4_v find v(CODE4) at=8.02u
+.meas tran code3_v find v(CODE3) at=8.02u
+.meas tran code2_v find v(CODE2) at=8.02u
+.meas tran code1_v find v(CODE1) at=8.02u
+.meas tran code0_v find v(CODE0) at=8.02u
+.meas tran code_hb5_v find v(CODE_HB5) at=8.02u
+.meas tran code_hb4_v find v(CODE_HB4) at=8.02u
+.meas tran code_hb3_v find v(CODE_HB3) at=8.02u
+.meas tran code_hb2_v find v(CODE_HB2) at=8.02u
+.meas tran code_hb1_v find v(CODE_HB1) at=8.02u
+.meas tran code_hb0_v find v(CODE_HB0) at=8.02u
 
 .control
-tran 0.5n 8.05u
+tran 0.5n 8.02u
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(RF_SOURCE) v(RFOUT)

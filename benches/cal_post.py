@@ -15,6 +15,9 @@ TONE_HZ = 4e9
 TONE_HB_HZ = 7e9
 WINDOW_NS = 10.0            # the last 40 periods of band 1's tone
 HELD_HB_NS = 20.0           # band 2's held state, the end of the run
+BURST_STARTS_NS = 7645.0 + 60.0 * np.arange(7)    # VGATE_HB in benches/cal.sp
+BURST_SETTLE_NS = 1.0
+BURST_WINDOW_NS = 1.0 / 0.007                      # seven periods at 7 GHz
 SWITCH_TOLERANCE_DB = 0.5
 MEASURES = ("idd_a", "idd_hb_a", "code4_v", "code3_v", "code2_v", "code1_v", "code0_v",
             "code_hb5_v", "code_hb4_v", "code_hb3_v", "code_hb2_v", "code_hb1_v", "code_hb0_v")
@@ -68,13 +71,15 @@ def main():
     before = time <= TONE_STOP_NS * 1e-9
     gain = measure.tone_gain_db(time[before], source[before], output[before], TONE_HZ, WINDOW_NS * 1e-9)
 
-    # BAND 2'S TONE THROUGH THE SWITCH
+    # BAND 2'S TONE BURSTS THROUGH THE SWITCH
     time, source, output = measure.read_columns(work / "tone_hb.txt", 3)
     t_band = settling.rise_time(table["time"], table["v(BAND_PIN)"], vdd / 2)
     if t_band is None:
         raise measure.MeasureError("BAND does not rise")
-    switch, gain_hb = measure.gain_settling(time, source, output, TONE_HB_HZ, t_band, SWITCH_TOLERANCE_DB,
-                                            HELD_HB_NS * 1e-9)
+    starts = BURST_STARTS_NS * 1e-9
+    gains = measure.burst_gains(time, source, output, TONE_HB_HZ, starts, BURST_SETTLE_NS * 1e-9,
+                                BURST_WINDOW_NS * 1e-9)
+    switch, gain_hb = measure.burst_settling(starts, gains, t_band, SWITCH_TOLERANCE_DB)
 
     figures = {
         "settle_cycles": settled.cycles,

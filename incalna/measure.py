@@ -334,6 +334,51 @@ def gain_settling(time, source, output, frequency, start, tolerance_db=0.5, sett
     return (float(ends[outside[-1]] - start) if outside.size else 0.0), final
 
 
+def burst_gains(time, source, output, frequency, starts, settle, window):
+    """Gain of each tone burst, over WINDOW seconds that begin SETTLE after each of STARTS."""
+    time = np.asarray(time, dtype=float)
+    source = np.asarray(source, dtype=float)
+    output = np.asarray(output, dtype=float)
+    periods = window * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError(f"a window of {window:g} s holds no whole number of periods at {frequency:g} Hz")
+    gains = []
+    for start in starts:
+        first, last = start + settle, start + settle + window
+        if first < time[0] or last > time[-1]:
+            raise MeasureError(f"the burst at {start:g} s lies outside the record")
+        grid = first + np.arange(32 * round(periods) + 1) / (32 * frequency)
+        source_amplitude = tone_amplitude(grid, np.interp(grid, time, source), frequency)
+        if source_amplitude <= 0:
+            raise MeasureError(f"no source tone in the burst at {start:g} s")
+        gains.append(float(db20(2 * tone_amplitude(grid, np.interp(grid, time, output), frequency)
+                                / source_amplitude)))
+    return np.array(gains)
+
+
+def burst_settling(starts, gains, origin, tolerance_db=0.5, agreement_db=0.1):
+    """Time from ORIGIN to the first burst from which every gain stays within TOLERANCE_DB of the last.
+
+    The gain may have settled at any time since the burst before, so the figure is an upper
+    bound with the bursts' spacing as its resolution. The last two bursts must agree within
+    AGREEMENT_DB, or the record ends before the gain has settled. Returns the time and the
+    settled gain.
+    """
+    starts = np.asarray(starts, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if starts.size < 2 or starts.size != gains.size or np.any(np.diff(starts) <= 0):
+        raise MeasureError("the bursts are fewer than two, unequal in number to the gains, or out of order")
+    if not np.all(np.isfinite(gains)):
+        raise MeasureError("a burst's gain is not a number")
+    final = gains[-1]
+    if abs(gains[-2] - final) > agreement_db:
+        raise MeasureError(f"the last two bursts differ by {abs(gains[-2] - final):.3f} dB, so the gain "
+                           "has not settled within the record")
+    outside = np.flatnonzero(np.abs(gains - final) > tolerance_db)
+    first = outside[-1] + 1 if outside.size else 0
+    return float(max(starts[first] - origin, 0.0)), float(final)
+
+
 def cycles_between(start, end, period):
     """Clock cycles from START to END, a part cycle counted whole."""
     if not end > start:

@@ -122,8 +122,8 @@ XEH2IN ENHI2B ENHI2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XC2TN VBP PDB2 VBPC2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XC2TP VBP PDI2 VBPC2 VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XC2OFF VBPC2 PDB2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XB2L B2M VBPC2 VDD VDD sg13_lv_pmos w=42u l=2u ng=7
-XB2U B2S VBPC2 B2M VDD sg13_lv_pmos w=168u l=1u ng=7
-XB2S RD ENHI2B B2S VDD sg13_lv_pmos w=12u l=0.13u ng=2
-XB2D VSS ENHI2 B2S VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XB2L B2M VBPC2 VDD VDD sg13_lv_pmos w=24u l=2u ng=4
+XB2U B2S VBPC2 B2M VDD sg13_lv_pmos w=96u l=1u ng=4
+XB2S RD ENHI2B B2S VDD sg13_lv_pmos w=6u l=0.13u ng=1
+XB2D VSS ENHI2 B2S VDD sg13_lv_pmos w=6u l=0.13u ng=1
 .ends gm_sensor

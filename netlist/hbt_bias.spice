@@ -1,9 +1,9 @@
 * Band 2 bias: six-bit DAC array, I_delta source and sink, R_delta string, replica base switches
 .subckt hbt_bias VBP CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 PD OFF SEL_HI VBB TOP BOT RB RD VDD VSS
 
-* The array hangs on band 1's reference line VBP. Its unit is a quarter of band 1's unit, a
-* 1.5u/2u device under a 6u/1u cascode (2.3 uA at tt), because an HBT's gm follows its current
-* and one step must move Q1's gm by under 2 %.
+* The array hangs on band 1's reference line VBP. Its step is 0.225 of band 1's unit, a 1.35u/2u
+* device under a 5.4u/1u cascode (2.1 uA at tt), because an HBT's gm follows its current and one
+* step must move Q1's gm by under 2 % at every corner. Fast MOS at -20 C needs the fewest steps.
 
 * INPUT INVERTERS
 XIC5P C5B CODE5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -46,38 +46,38 @@ XDSELP SELI SELB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XDSELN SELI SELB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * IOUT ARRAY INTO QB
-XO5L O5M VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=32
-XO5U O5S VBP O5M VDD sg13_lv_pmos w=192u l=1u ng=32
+XO5L O5M VBP VDD VDD sg13_lv_pmos w=43.2u l=2u ng=32
+XO5U O5S VBP O5M VDD sg13_lv_pmos w=172.8u l=1u ng=32
 XO5S VBB C5B O5S VDD sg13_lv_pmos w=12u l=0.13u ng=2
 XO5D VSS C5T O5S VDD sg13_lv_pmos w=12u l=0.13u ng=2
-XO4L O4M VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=16
-XO4U O4S VBP O4M VDD sg13_lv_pmos w=96u l=1u ng=16
+XO4L O4M VBP VDD VDD sg13_lv_pmos w=21.6u l=2u ng=16
+XO4U O4S VBP O4M VDD sg13_lv_pmos w=86.4u l=1u ng=16
 XO4S VBB C4B O4S VDD sg13_lv_pmos w=6u l=0.13u ng=1
 XO4D VSS C4T O4S VDD sg13_lv_pmos w=6u l=0.13u ng=1
-XO3L O3M VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=8
-XO3U O3S VBP O3M VDD sg13_lv_pmos w=48u l=1u ng=8
+XO3L O3M VBP VDD VDD sg13_lv_pmos w=10.8u l=2u ng=8
+XO3U O3S VBP O3M VDD sg13_lv_pmos w=43.2u l=1u ng=8
 XO3S VBB C3B O3S VDD sg13_lv_pmos w=3u l=0.13u ng=1
 XO3D VSS C3T O3S VDD sg13_lv_pmos w=3u l=0.13u ng=1
-XO2L O2M VBP VDD VDD sg13_lv_pmos w=6u l=2u ng=4
-XO2U O2S VBP O2M VDD sg13_lv_pmos w=24u l=1u ng=4
+XO2L O2M VBP VDD VDD sg13_lv_pmos w=5.4u l=2u ng=4
+XO2U O2S VBP O2M VDD sg13_lv_pmos w=21.6u l=1u ng=4
 XO2S VBB C2B O2S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 XO2D VSS C2T O2S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-XO1L O1M VBP VDD VDD sg13_lv_pmos w=3u l=2u ng=2
-XO1U O1S VBP O1M VDD sg13_lv_pmos w=12u l=1u ng=2
+XO1L O1M VBP VDD VDD sg13_lv_pmos w=2.7u l=2u ng=2
+XO1U O1S VBP O1M VDD sg13_lv_pmos w=10.8u l=1u ng=2
 XO1S VBB C1B O1S VDD sg13_lv_pmos w=0.75u l=0.13u ng=1
 XO1D VSS C1T O1S VDD sg13_lv_pmos w=0.75u l=0.13u ng=1
-XO0L O0M VBP VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1
-XO0U O0S VBP O0M VDD sg13_lv_pmos w=6u l=1u ng=1
+XO0L O0M VBP VDD VDD sg13_lv_pmos w=1.35u l=2u ng=1
+XO0U O0S VBP O0M VDD sg13_lv_pmos w=5.4u l=1u ng=1
 XO0S VBB C0B O0S VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XO0D VSS C0T O0S VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-* Fixed leg of 42 quarter units (10.5 units). The codes then span 10.5 to 26.25 units, and QB needs
-* about 15 units at ff_cold and 24 at ss_hot, 25 with VREF 1 % low.
-XOFL OFM VBP VDD VDD sg13_lv_pmos w=63u l=2u ng=42
-XOFU OFS VBP OFM VDD sg13_lv_pmos w=252u l=1u ng=42
+* Fixed leg of 47 steps, so the codes span 47 to 110 steps. QB needs about 53 steps at ff_cold
+* and 101 at ss_hot, and VREF 1 % off moves that by 4.5 %.
+XOFL OFM VBP VDD VDD sg13_lv_pmos w=63.45u l=2u ng=47
+XOFU OFS VBP OFM VDD sg13_lv_pmos w=253.8u l=1u ng=47
 XOFS VBB VSS OFS VDD sg13_lv_pmos w=12u l=0.13u ng=2
 * Half a step, steered into QB once PD is high, so the held code reads within half a step
-XOHL OHM VBP VDD VDD sg13_lv_pmos w=0.75u l=2u ng=1
-XOHU OHS VBP OHM VDD sg13_lv_pmos w=3u l=1u ng=1
+XOHL OHM VBP VDD VDD sg13_lv_pmos w=0.675u l=2u ng=1
+XOHU OHS VBP OHM VDD sg13_lv_pmos w=2.7u l=1u ng=1
 XOHS VBB PDB OHS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XOHD VSS PDI OHS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
@@ -88,40 +88,42 @@ XGTP VBP PDI VBPS VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XGOFF VBPS PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * ISUB ARRAY INTO RD
-XS5L S5M VBPS VDD VDD sg13_lv_pmos w=48u l=2u ng=32
-XS5U S5S VBPS S5M VDD sg13_lv_pmos w=192u l=1u ng=32
+XS5L S5M VBPS VDD VDD sg13_lv_pmos w=43.2u l=2u ng=32
+XS5U S5S VBPS S5M VDD sg13_lv_pmos w=172.8u l=1u ng=32
 XS5S RD C5B S5S VDD sg13_lv_pmos w=12u l=0.13u ng=2
 XS5D VSS C5T S5S VDD sg13_lv_pmos w=12u l=0.13u ng=2
-XS4L S4M VBPS VDD VDD sg13_lv_pmos w=24u l=2u ng=16
-XS4U S4S VBPS S4M VDD sg13_lv_pmos w=96u l=1u ng=16
+XS4L S4M VBPS VDD VDD sg13_lv_pmos w=21.6u l=2u ng=16
+XS4U S4S VBPS S4M VDD sg13_lv_pmos w=86.4u l=1u ng=16
 XS4S RD C4B S4S VDD sg13_lv_pmos w=6u l=0.13u ng=1
 XS4D VSS C4T S4S VDD sg13_lv_pmos w=6u l=0.13u ng=1
-XS3L S3M VBPS VDD VDD sg13_lv_pmos w=12u l=2u ng=8
-XS3U S3S VBPS S3M VDD sg13_lv_pmos w=48u l=1u ng=8
+XS3L S3M VBPS VDD VDD sg13_lv_pmos w=10.8u l=2u ng=8
+XS3U S3S VBPS S3M VDD sg13_lv_pmos w=43.2u l=1u ng=8
 XS3S RD C3B S3S VDD sg13_lv_pmos w=3u l=0.13u ng=1
 XS3D VSS C3T S3S VDD sg13_lv_pmos w=3u l=0.13u ng=1
-XS2L S2M VBPS VDD VDD sg13_lv_pmos w=6u l=2u ng=4
-XS2U S2S VBPS S2M VDD sg13_lv_pmos w=24u l=1u ng=4
+XS2L S2M VBPS VDD VDD sg13_lv_pmos w=5.4u l=2u ng=4
+XS2U S2S VBPS S2M VDD sg13_lv_pmos w=21.6u l=1u ng=4
 XS2S RD C2B S2S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 XS2D VSS C2T S2S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-XS1L S1M VBPS VDD VDD sg13_lv_pmos w=3u l=2u ng=2
-XS1U S1S VBPS S1M VDD sg13_lv_pmos w=12u l=1u ng=2
+XS1L S1M VBPS VDD VDD sg13_lv_pmos w=2.7u l=2u ng=2
+XS1U S1S VBPS S1M VDD sg13_lv_pmos w=10.8u l=1u ng=2
 XS1S RD C1B S1S VDD sg13_lv_pmos w=0.75u l=0.13u ng=1
 XS1D VSS C1T S1S VDD sg13_lv_pmos w=0.75u l=0.13u ng=1
-XS0L S0M VBPS VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1
-XS0U S0S VBPS S0M VDD sg13_lv_pmos w=6u l=1u ng=1
+XS0L S0M VBPS VDD VDD sg13_lv_pmos w=1.35u l=2u ng=1
+XS0U S0S VBPS S0M VDD sg13_lv_pmos w=5.4u l=1u ng=1
 XS0S RD C0B S0S VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XS0D VSS C0T S0S VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XSFL SFM VBPS VDD VDD sg13_lv_pmos w=63u l=2u ng=42
-XSFU SFS VBPS SFM VDD sg13_lv_pmos w=252u l=1u ng=42
+XSFL SFM VBPS VDD VDD sg13_lv_pmos w=63.45u l=2u ng=47
+XSFU SFS VBPS SFM VDD sg13_lv_pmos w=253.8u l=1u ng=47
 XSFS RD VSS SFS VDD sg13_lv_pmos w=12u l=0.13u ng=2
 
 * I_DELTA SOURCE
-* 7 of band 1's units, 64 uA at tt, pushed straight into the top of the string. No level-shift
+* 4 of band 1's units, 37 uA at tt, pushed straight into the top of the string. No level-shift
 * resistor, because the string already sits a VBE up and the copy into RD sees the same headroom.
-XDL DM VBP VDD VDD sg13_lv_pmos w=42u l=2u ng=7
-XDU DS VBP DM VDD sg13_lv_pmos w=168u l=1u ng=7
-XDS TOP VSS DS VDD sg13_lv_pmos w=12u l=0.13u ng=2
+* With 7 units the 11 mV chord read 3 % above Q1's gm at its centre at -20 C, three times the
+* exponential's own sinh(x)/x, because self-heating bends the replica's curve as well.
+XDL DM VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4
+XDU DS VBP DM VDD sg13_lv_pmos w=96u l=1u ng=4
+XDS TOP VSS DS VDD sg13_lv_pmos w=6u l=0.13u ng=1
 
 * I_DELTA SINK
 * A third copy of the source into an NMOS diode, mirrored 1:1 at the foot of the string, so no
@@ -129,9 +131,9 @@ XDS TOP VSS DS VDD sg13_lv_pmos w=12u l=0.13u ng=2
 * At W/L 1 the diode sits near 0.75 V, close to the string's foot, so the pair sees equal drains
 * and its feed the source's headroom. A wide diode sat at 0.34 V in weak inversion and the sink
 * ran 11 % above the source, which moved the chord's centre 0.3 mV under QB's node.
-XNL NM VBP VDD VDD sg13_lv_pmos w=42u l=2u ng=7
-XNU NS VBP NM VDD sg13_lv_pmos w=168u l=1u ng=7
-XNS DN VSS NS VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XNL NM VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4
+XNU NS VBP NM VDD sg13_lv_pmos w=96u l=1u ng=4
+XNS DN VSS NS VDD sg13_lv_pmos w=6u l=0.13u ng=1
 XNDI DN DN VSS VSS sg13_lv_nmos w=8u l=8u ng=1
 XNSK BOT DN VSS VSS sg13_lv_nmos w=8u l=8u ng=1
 * Half of I_delta out of RD during the search. The replica's current at the foot of the chord is
@@ -140,8 +142,7 @@ XNHS RD PDB RDH VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XNHK RDH DN VSS VSS sg13_lv_nmos w=4u l=8u ng=1
 
 * R_DELTA STRING
-* 2 x 80 ohm, so the chord is 10 mV and the loop holds Q1's gm at 16 / 160 ohm = 100 mS at tt.
-* The chord then exceeds the gm at its centre by under 0.9 % at -20 C.
+* 2 x 80 ohm, so the chord is 6 mV and the loop holds Q1's gm at 16 / 160 ohm = 100 mS at tt.
 XRH1 TOP VBB VSS rppd w=16u l=4.66u b=0
 XRH2 VBB BOT VSS rppd w=16u l=4.66u b=0
 
