@@ -5,9 +5,11 @@ The plan was reviewed before design work by reading it against the specification
 model files, and by hand calculation. A second reading of the plan added the package ground case
 (C1). The first cut was then read and re-run, and the plans for the drawn core, the model and the
 logic reviewed, which gave R11 to R17. The built IP was read and re-run as a whole, which gave
-R18 to R24. Each finding below names the case that fails, how much it matters, what we changed
-and the run or test that now shows it. R15 and R16 belong to the model. Our own runs with the pad
-frame added P1 to P3.
+R18 to R24. The plan of the second band was reviewed before any design work, which gave R25 to
+R29, and the repaired rows were read and re-run under mismatch, which gave R30. Each finding below
+names the case that fails, how much it matters, what we changed and the run or test that now shows
+it. R15 and R16 belong to the model. Our own runs with the pad frame added P1 to P3, and those of
+the second band P4 and P5.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +236,62 @@ frame added P1 to P3.
      - None yet. The corners hold the row with margin, and the crossings are run again after any
        change to the circuit.
      - doc/crossings.rst.
+   * - R25
+     - A resistor copy in QR's base divides the chord by r_pi/(r_pi + N·Rb): with Q1 fed
+       through 2 kohm and QR through 32 kohm the gm error read +11 to +54 %, and the 2 kohm
+       feed alone cost 0.17 to 0.29 dB of NF.
+     - blocks gm_error_hb
+     - No copy. Q1's base is fed from QB's node through a 2 nH lumped coil (XLCH, 5 ohm), so
+       Q1's base current drops under 0.06 mV. The choke's noise is counted in NF.
+     - Row gm_error_hb at every corner and the printed nf_hb_choke_cost_db (bench rf_hb).
+   * - R26
+     - Q1's base current crossing the lower half of the R_delta string shrinks the chord by
+       IB/(2 I_delta), +12 % of gm at ss_hot.
+     - blocks gm_error_hb
+     - QB sits at the centre tap, band 2's I_delta is pushed into the top and a matched NMOS
+       sink pulls it from the foot, and Q1 is fed from QB's node. The sink sees the source's
+       headroom and a drain near the foot's level, so the two agree within 3 %.
+     - Row gm_error_hb at ss_hot, the [[fault]] of tests/faults/base_choke_from_string_foot.patch.
+   * - R27
+     - The shared I_delta source's 0.2 V level shift leaves no headroom on a string a VBE up,
+       +10 % of gm at ss_cold.
+     - blocks gm_error_hb
+     - Band 2 has its own source into the top of its string, with no resistor, and its copy into
+       RD sees the same headroom.
+     - Row gm_error_hb at ss_cold.
+   * - R28
+     - One DAC for both bands would leave M1 unbiased during band 2's search and read settle near
+       69 cycles.
+     - blocks settle
+     - Each band has its own array and I_delta on the shared reference line. Band 1's code, its
+       half-step leg and MR's power-down take their final state at edge 35, where band 1's
+       search ends, and band 2 is searched from edge 37.
+     - Rows settle, settle_mismatch and settle_hb (bench cal).
+   * - R29
+     - Band 1's unit moves an HBT's gm by 4 to 6 % a step.
+     - costs gm_error_hb
+     - Band 2's array has a step of 0.225 of band 1's unit over six bits with a fixed leg of 47
+       steps and a half-step rounding leg, so a step moves Q1's gm by 1.0 to 1.9 %.
+     - Rows gm_error_hb and code_margin_hb at every corner (benches rf_hb, margin_hb).
+   * - R30
+     - Over 24 mismatch samples at tt band 1's gm error spread from -4.2 to +4.4 % against a
+       row of +-2 % at the corners.
+     - watch
+     - MISMATCH_FIX
+     - `make mismatch` and its record in doc/datasheet.rst.
+   * - P4
+     - With a 10 mV chord the replica's chord read 3 % above Q1's gm at its centre at
+       ff_cold, three times the exponential's sinh(x)/x, because self-heating bends the replica's
+       curve. Q1's gm error read -2.2 %.
+     - margin
+     - The chord is now 6 mV (I_delta 37 uA). The held difference per per cent of gm falls to
+       about 0.8 mV at the holds, so the comparator's offset weighs more under mismatch.
+     - Row gm_error_hb at ff_cold; doc/failures.rst.
+   * - P5
+     - Band 2's gm error still moves with the supply and temperature, from -1.3 % at ff_cold to
+       +1.7 % at ss_hot, against the aim of +-1 %.
+     - watch
+     - None yet. The self-heating of Q1 and QR and QR's base current across its switches are
+       the terms left. A lower cascode gate would lower both devices' VCE and their heating.
+     - Row gm_error_hb and the printed aim gm_error_hb_aim at every corner.
+

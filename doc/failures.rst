@@ -459,3 +459,53 @@ Compression levels that had not settled
 - Fix: each level is held 5 ns and read over two windows of five periods, with a 10 ps step. The
   windows then agree within 0.001 dB at every corner, for about 150 s of CPU a corner.
 - Run: ``signoff sim signoff/incalna.toml p1db --corner ff_cold``, before and after.
+
+Band 2's I_delta sink above its source
+--------------------------------------
+
+- Symptom: bench rf_hb at tt read the NMOS sink at the foot of band 2's string 13.4 % above the
+  source at its top, and 9.8 to 14.6 % at ss_hot and ss_cold. Q1's gm error read +2.5 % at
+  ss_hot.
+- Cause: the sink's diode was 32u/2u and sat at 0.34 V in weak inversion, while the sink's drain
+  sat near 0.78 V at the string's foot. Lengthening both to 4 um did not help.
+- Fix: the diode and the sink are 8u/8u, so the diode sits near 0.75 V, close to the foot, and
+  its PMOS feed sees the source's headroom. The sink then reads within 3 % of the source at the
+  four corners (scratch run of the block at 0.78 V: -0.05 to +0.9 %).
+- Run: ``signoff sim signoff/incalna.toml rf_hb`` at tt, ss_hot and ss_cold, before and after.
+
+QR's base current across its switches
+-------------------------------------
+
+- Symptom: with the sink matched, Q1's gm error still read +2.5 % at ss_hot, where beta is 318.
+- Cause: QR's base current (0.6 uA) crosses the 8u PMOS base switch and half the string in
+  both phases, which holds the chord's centre about 0.3 mV under QB's node, where Q1 sits.
+- Fix: the base switches are 16u PMOS. ss_hot then read +0.5 % with the 10 mV chord.
+- Run: ``signoff sim signoff/incalna.toml rf_hb --corner ss_hot``, before and after.
+
+Band 2's codes outside the planned range
+----------------------------------------
+
+- Symptom: with a quarter-unit step and a fixed leg of 42 steps, bench rf_hb held code 6 of 63 at
+  ff_cold and 51 at ss_hot, and one step moved Q1's gm by 2.1 % at ff_cold, over the 2 % that
+  the step may take.
+- Cause: the DAC's unit grows 21 % at ff_cold and shrinks 16 % at ss_hot, while the HBT's
+  current at the gm target moves only 7 % either way. The kit's narrow PMOS also carries more
+  than a quarter of the 6 um unit.
+- Fix: the step is a 1.35u/2u device, 0.225 of band 1's unit, and the fixed leg is 47 steps. The
+  codes then read 6 at ff_cold and 54 at ss_hot, a step is 1.0 to 1.9 % of gm, and VREF 1 % off
+  keeps 5 steps from the rails (bench margin_hb).
+- Run: ``signoff sim signoff/incalna.toml rf_hb`` and ``margin_hb`` at the four corners.
+
+Replica's chord bent by self-heating
+------------------------------------
+
+- Symptom: at ff_cold Q1's gm read 2.2 % under its target with the loop balanced. A scratch
+  transient of the last trial gave QR's chord over 11.1 mV 3.2 % above Q1's gm at the chord's
+  centre, against the exponential's own 1.05 %.
+- Cause: npn13G2's self-heating (rth about 4.2 kK/W, 5 ns) follows both the 100 ns phases and the
+  10 MHz gm, and its curvature adds to the exponential's. Q1's gm at 1 GHz read 3.8 % above its
+  gm at 1 kHz in the same deck.
+- Fix: band 2's I_delta is 4 units (37 uA), so the chord is about 6 mV and its curvature a third.
+  The errors then read -1.3 % (ff_cold), -0.7 % (tt), +0.3 % (ss_cold) and +1.7 % (ss_hot).
+- Run: ``signoff sim signoff/incalna.toml rf_hb`` at the four corners, before and after; scratch
+  AC sweep of bench rf_hb's operating-point deck at ff_cold from 1 kHz to 10 GHz.
