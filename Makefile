@@ -155,3 +155,28 @@ p1db: venv cosim gds model
 
 blocker: venv cosim gds model
 	$(SIM) blocker --corner tt
+
+# MISMATCH AT TYPICAL
+# Kept out of CI. Each bench in MISMATCH_BENCHES is sampled on its own into its own folder,
+# and its summary is written beside it. A bench's rows come from mismatch/incalna.toml through
+# -D bench=NAME. signoff sim exits 1 when a sample misses a row, so its status is logged and the
+# summary, which fails on any missing or garbled sample, decides the target.
+.PHONY: mismatch
+
+MISMATCH_CONFIG := mismatch/incalna.toml
+MISMATCH_BENCHES := rf
+MISMATCH_SAMPLES := 24
+MISMATCH_DIR := build/mismatch
+
+mismatch: venv cosim gds model
+	rm -rf $(MISMATCH_DIR)
+	mkdir -p $(MISMATCH_DIR)
+	set -e; for bench in $(MISMATCH_BENCHES); do \
+		{ signoff sim $(MISMATCH_CONFIG) $$bench -D bench=$$bench --corner tt \
+			--samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_DIR)/$$bench 2>&1; \
+			echo "signoff sim exit status $$?"; } > $(MISMATCH_DIR)/$$bench.log; \
+		tail -n 12 $(MISMATCH_DIR)/$$bench.log; \
+		$(PYTHON) -m incalna.mismatch $(MISMATCH_DIR)/$$bench/spec/$$bench --bench $$bench \
+			--samples $(MISMATCH_SAMPLES) --commit "$$(git describe --always --dirty)" \
+			--out $(MISMATCH_DIR)/$$bench.rst; \
+	done

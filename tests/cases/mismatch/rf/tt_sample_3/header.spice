@@ -1,0 +1,6 @@
+* tt sample 3
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.option seed=3 reltol=1e-4
+.temp 27
+.param vdd=1.2
+.param vref=0.6
