@@ -14,7 +14,9 @@ SENSOR = trim.ROOT / "netlist" / "gm_sensor.spice"
 DRAIN_LOAD = ("XLD", "XCOUT", "XROUT", "XRSH", "XPADOUT")   # as instantiated at the top level
 VSS_RF_WIRE = "0.1n"
 RD_VOLTS = 0.8           # RD sits near VM, the sensor's mid-rail node
-MIRROR_RATIO = 32        # M1 over MR and MB
+GM_TARGET_RATIO = 32     # the loop's target is this over R_delta
+MIRROR_RATIO = 32        # M1 over MB
+REPLICA_RATIO = 16       # M1 over MR
 FREQUENCY_HZ = 3.9e9
 
 # GATE BIAS SEARCH
@@ -130,7 +132,7 @@ wrdata {name}.txt v(g)-v(s) i(vsense)+i(vrd) v(gate_source)-v(s) i(vrd)
 
 def main():
     corner = CoreCorner.from_environment()
-    target = MIRROR_RATIO / r_delta(corner)
+    target = GM_TARGET_RATIO / r_delta(corner)
 
     # Gate bias at the target
     _, (drive, m1_vgs, m1_current, _, _) = sweep(
@@ -158,7 +160,7 @@ print r_in
         "r_in_ohm": r_in,
         "gm_m1_ms": 1e3 * gm_m1,
         "gm_target_ms": 1e3 * target,
-        "replica_ratio": MIRROR_RATIO * gm_replica / gm_m1,
+        "replica_ratio": REPLICA_RATIO * gm_replica / gm_m1,
         "gate_v": bias,
         "m1_ma": 1e3 * m1_amps,
         "cpu_s": trim.cpu_seconds(),

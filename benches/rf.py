@@ -10,6 +10,8 @@ from incalna import measure, trim  # noqa: E402
 SOURCE_OHMS = 50.0
 R_IN_HZ = 3.9e9
 GM_HZ = 10e6
+# M1 over MR (16) times the I_delta copy into RD over I_delta (2)
+GM_TARGET_RATIO = 32
 
 # The branches that feed M1's gate from outside the core, as (file, instance)
 GATE = "G"
@@ -108,7 +110,7 @@ print gm
     gm = value("gm")
     drop = value("v(xdut.xsensor.bias_hi)") - value("v(xdut.bias)")
     delta = abs(value("@n.xdut.xsensor.xds.nsg13_lv_pmos[ids]"))
-    target = 32 * delta / drop
+    target = GM_TARGET_RATIO * delta / drop
     return {
         "m1_ma": 1e3 * value("l.xdut.xls.l1#branch"),
         "gm_m1_ms": 1e3 * gm,

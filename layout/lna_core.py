@@ -21,7 +21,8 @@ ROW2_W = 7.0
 ROW2_GAP = 1.365            # between MRC and the M2 halves
 MB_GAP = 1.5                # between MB and the left M2 half
 M1_FINGERS = 32             # each half
-MR_FINGERS = 2
+MR_FINGERS = 4
+MRC_FINGERS = 2
 M2_FINGERS = 16             # each half
 
 # Sides of the tie ring that carry ptap1 cells
@@ -205,10 +206,10 @@ class Island:
 row_fingers = 2 * M1_FINGERS + MR_FINGERS + 2
 row = Island(-(0.30 + row_fingers * PITCH) / 2, ROW1_Y, row_fingers, ROW1_W, contacted=False)
 mr_gates = (M1_FINGERS + 1, M1_FINGERS + MR_FINGERS)
-xr_strip = M1_FINGERS + 2   # on the centre line
+xr_strips = range(M1_FINGERS + 2, M1_FINGERS + MR_FINGERS + 1, 2)   # either side of the centre line
 
 # ROW 2: MB, M2 LEFT HALF, MRC, M2 RIGHT HALF
-replica = Island(-(0.30 + 3 * PITCH) / 2, ROW2_Y, 3, ROW2_W)
+replica = Island(-(0.30 + (MRC_FINGERS + 2) * PITCH) / 2, ROW2_Y, MRC_FINGERS + 2, ROW2_W)
 m2_length = 0.30 + (M2_FINGERS + 2) * PITCH
 m2_left = Island(replica.x - ROW2_GAP - m2_length, ROW2_Y, M2_FINGERS + 2, ROW2_W, contacted=False)
 m2_right = Island(replica.right + ROW2_GAP, ROW2_Y, M2_FINGERS + 2, ROW2_W, contacted=False)
@@ -229,12 +230,12 @@ ring_right = row.right + 1.65
 
 # M1 AND MR: SOURCE, DRAIN AND DOUBLE-CONTACTED GATE
 # Strips alternate S and X, and each end dummy sits between two S strips. MR's
-# drain XR takes the X strip on the centre line, contacted like the X strips
-# but with no Via2, because the X plate passes over it.
-s_cuts, x1_cuts = [], []
+# drain XR takes the two X strips either side of the centre line, contacted
+# like the X strips but with no Via2, because the X plate passes over them.
+s_cuts, x1_cuts, xr_cuts = [], [], []
 for k in range(row.fingers + 1):
-    if k == xr_strip:
-        xr_cuts = row.contacted_strip(k, X1_SPAN, plate=False)
+    if k in xr_strips:
+        xr_cuts.append(row.contacted_strip(k, X1_SPAN, plate=False))
     elif k % 2 == 1 or k in (0, row.fingers):
         s_cuts.append(row.contacted_strip(k, S_SPAN))
     else:
@@ -274,24 +275,26 @@ label("m3", "S", row.strip(0) - 0.15, s_low, row.strip(row.fingers) + 0.15, s_hi
 # stack, and up in Metal4 past MRC
 row.gate_bar(*mr_gates, gate_bar_high)
 rg_run = (row1_top + 0.64, row1_top + 0.94)
-rg_x = 1.40
+rg_x = 1.70                 # clear of XR's Metal2 over MRC's island
 rect("m1", row.gate(mr_gates[0]) - 0.13, bar_high - 0.26, row.gate(mr_gates[1]) + 0.13, rg_run[1])
 rect("m1", row.gate(mr_gates[0]) - 0.13, rg_run[0], rg_x + 0.30, rg_run[1])
 via_stack(rg_x, (rg_run[0] + rg_run[1]) / 2, 1, 4)
 label("m4", "RG", rg_x - 0.15, rg_run[0] - 0.10, rg_x + 0.15, row2_top + 0.55)
 
-# XR: up from MR's drain strip in Metal2 to the replica cascode's source
-xr_bend = (row1_top + 0.60, row1_top + 1.00)
-rect("m2", -0.105, xr_cuts[0], 0.105, xr_bend[1])
-rect("m2", replica.strip(0) - 0.10, xr_bend[0], 0.105, xr_bend[1])
-rect("m2", replica.strip(0) - 0.10, xr_bend[0], replica.strip(1) + 0.10, ROW2_Y + 3.30)
-for k in (0, 1):
-    replica.strip_vias(k, 0.20, 3.20)
+# XR: up from MR's drain strips in Metal2 to a plate under the replica cascode's
+# island, whose strips are XR XR RD XR XR
+xr_bend = row1_top + 0.60
+for k, (low, _) in zip(xr_strips, xr_cuts):
+    rect("m2", row.strip(k) - 0.105, low, row.strip(k) + 0.105, xr_bend + 0.40)
+rect("m2", replica.strip(0) - 0.10, xr_bend, replica.strip(replica.fingers) + 0.10, ROW2_Y + 3.30)
+rd_strip = replica.fingers // 2
+for k in range(replica.fingers + 1):
+    if k != rd_strip:
+        replica.strip_vias(k, 0.20, 3.20)
 
 # RD: replica cascode drain, out over the CAS bar
-for k in (2, 3):
-    replica.strip_vias(k, 3.70, 6.85)
-rd_x1, rd_x2 = replica.strip(2) - 0.10, replica.strip(3) + 0.10
+replica.strip_vias(rd_strip, 3.70, 6.85)
+rd_x1, rd_x2 = replica.strip(rd_strip) - 0.20, replica.strip(rd_strip) + 0.20
 rect("m2", rd_x1, ROW2_Y + 3.60, rd_x2, row2_top + 0.55)
 label("m2", "RD", rd_x1, row2_top + 0.05, rd_x2, row2_top + 0.55)
 
@@ -302,8 +305,8 @@ for half in (m2_left, m2_right):
     outer, inner = half.device_half(X2_SPAN, D_SPAN, (cas_bar,), ring_top_contact)
     x2_cuts += outer
     d_cuts += inner
-replica.gate_bar(1, 1, cas_bar)
-for j in (0, 2):
+replica.gate_bar(1, MRC_FINGERS, cas_bar)
+for j in (0, replica.fingers - 1):
     replica.dummy_to_ring(j, ring_top_contact)
 cas_x1, cas_x2 = m2_left.gate(1) - 0.13, m2_right.gate(M2_FINGERS) + 0.13
 label("m1", "CAS", cas_x1, cas_bar + 0.02, cas_x2, cas_bar + 0.28)

@@ -94,28 +94,29 @@ XGTP VBP PDI VBPS VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XGOFF VBPS PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * ISUB ARRAY
-XS4L S4M VBPS VDD VDD sg13_lv_pmos w=96u l=2u ng=16
-XS4U S4S VBPS S4M VDD sg13_lv_pmos w=384u l=1u ng=16
-XS4S ISUB C4B S4S VDD sg13_lv_pmos w=24u l=0.13u ng=4
-XS4D VSS C4T S4S VDD sg13_lv_pmos w=24u l=0.13u ng=4
-XS3L S3M VBPS VDD VDD sg13_lv_pmos w=48u l=2u ng=8
-XS3U S3S VBPS S3M VDD sg13_lv_pmos w=192u l=1u ng=8
-XS3S ISUB C3B S3S VDD sg13_lv_pmos w=12u l=0.13u ng=2
-XS3D VSS C3T S3S VDD sg13_lv_pmos w=12u l=0.13u ng=2
-XS2L S2M VBPS VDD VDD sg13_lv_pmos w=24u l=2u ng=4
-XS2U S2S VBPS S2M VDD sg13_lv_pmos w=96u l=1u ng=4
-XS2S ISUB C2B S2S VDD sg13_lv_pmos w=6u l=0.13u ng=1
-XS2D VSS C2T S2S VDD sg13_lv_pmos w=6u l=0.13u ng=1
-XS1L S1M VBPS VDD VDD sg13_lv_pmos w=12u l=2u ng=2
-XS1U S1S VBPS S1M VDD sg13_lv_pmos w=48u l=1u ng=2
-XS1S ISUB C1B S1S VDD sg13_lv_pmos w=3u l=0.13u ng=1
-XS1D VSS C1T S1S VDD sg13_lv_pmos w=3u l=0.13u ng=1
-XS0L S0M VBPS VDD VDD sg13_lv_pmos w=6u l=2u ng=1
-XS0U S0S VBPS S0M VDD sg13_lv_pmos w=24u l=1u ng=1
-XS0S ISUB C0B S0S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-XS0D VSS C0T S0S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+* Every leg is twice its IOUT leg, because MR is 1/16 of M1 and MB 1/32
+XS4L S4M VBPS VDD VDD sg13_lv_pmos w=192u l=2u ng=32
+XS4U S4S VBPS S4M VDD sg13_lv_pmos w=768u l=1u ng=32
+XS4S ISUB C4B S4S VDD sg13_lv_pmos w=48u l=0.13u ng=8
+XS4D VSS C4T S4S VDD sg13_lv_pmos w=48u l=0.13u ng=8
+XS3L S3M VBPS VDD VDD sg13_lv_pmos w=96u l=2u ng=16
+XS3U S3S VBPS S3M VDD sg13_lv_pmos w=384u l=1u ng=16
+XS3S ISUB C3B S3S VDD sg13_lv_pmos w=24u l=0.13u ng=4
+XS3D VSS C3T S3S VDD sg13_lv_pmos w=24u l=0.13u ng=4
+XS2L S2M VBPS VDD VDD sg13_lv_pmos w=48u l=2u ng=8
+XS2U S2S VBPS S2M VDD sg13_lv_pmos w=192u l=1u ng=8
+XS2S ISUB C2B S2S VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XS2D VSS C2T S2S VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XS1L S1M VBPS VDD VDD sg13_lv_pmos w=24u l=2u ng=4
+XS1U S1S VBPS S1M VDD sg13_lv_pmos w=96u l=1u ng=4
+XS1S ISUB C1B S1S VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XS1D VSS C1T S1S VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XS0L S0M VBPS VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XS0U S0S VBPS S0M VDD sg13_lv_pmos w=48u l=1u ng=2
+XS0S ISUB C0B S0S VDD sg13_lv_pmos w=3u l=0.13u ng=2
+XS0D VSS C0T S0S VDD sg13_lv_pmos w=3u l=0.13u ng=2
 * Fixed leg, as in IOUT
-XSFL SFM VBPS VDD VDD sg13_lv_pmos w=24u l=2u ng=4
-XSFU SFS VBPS SFM VDD sg13_lv_pmos w=96u l=1u ng=4
-XSFS ISUB VSS SFS VDD sg13_lv_pmos w=6u l=0.13u ng=1
+XSFL SFM VBPS VDD VDD sg13_lv_pmos w=48u l=2u ng=8
+XSFU SFS VBPS SFM VDD sg13_lv_pmos w=192u l=1u ng=8
+XSFS ISUB VSS SFS VDD sg13_lv_pmos w=12u l=0.13u ng=2
 .ends bias_dac

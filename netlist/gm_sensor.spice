@@ -51,7 +51,7 @@ XDS DR VSS DS VDD sg13_lv_pmos w=12u l=0.13u ng=2
 XRDS DR BIAS_HI VSS rppd w=1u l=11.65u b=0
 
 * R_DELTA
-* 2 x 250 ohm, so gm target is 1/500 ohm on the replica and 64 mS on M1 at tt.
+* 2 x 250 ohm, so gm target is 2/500 ohm on the replica (1/16) and 64 mS on M1 at tt.
 * 8u wide, which keeps the contact share near 4 % of each half.
 XRD1 BIAS_HI BIAS_MID VSS rppd w=8u l=7.43u b=0
 XRD2 BIAS_MID BIAS VSS rppd w=8u l=7.43u b=0
@@ -71,27 +71,27 @@ XCOFF VBPC PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * I_DELTA COPIES INTO RD
 * Together with ISUB this one carries the replica's DC current
-XAL AM VBPC VDD VDD sg13_lv_pmos w=42u l=2u ng=7
-XAU AS VBPC AM VDD sg13_lv_pmos w=168u l=1u ng=7
-XAS RD VSS AS VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XAL AM VBPC VDD VDD sg13_lv_pmos w=84u l=2u ng=14
+XAU AS VBPC AM VDD sg13_lv_pmos w=336u l=1u ng=14
+XAS RD VSS AS VDD sg13_lv_pmos w=24u l=0.13u ng=4
 * HI phase only. It is steered to VSS in LO, not switched off, so that VBP sees no kick.
-XBL BM VBPC VDD VDD sg13_lv_pmos w=42u l=2u ng=7
-XBU BS VBPC BM VDD sg13_lv_pmos w=168u l=1u ng=7
-XBS RD ENHIB BS VDD sg13_lv_pmos w=12u l=0.13u ng=2
-XBD VSS ENHI BS VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XBL BM VBPC VDD VDD sg13_lv_pmos w=84u l=2u ng=14
+XBU BS VBPC BM VDD sg13_lv_pmos w=336u l=1u ng=14
+XBS RD ENHIB BS VDD sg13_lv_pmos w=24u l=0.13u ng=4
+XBD VSS ENHI BS VDD sg13_lv_pmos w=24u l=0.13u ng=4
 
 * DRAIN LOAD
-* 2.7 kohm, with VM's 1.8 kohm Thevenin in series, gives 2.9 mV at RD per 1 % of gm error
+* 1.35 kohm, with VM's 0.9 kohm Thevenin in series, gives 2.9 mV at RD per 1 % of gm error
 * and keeps the HI level within 0.15 V of VM across the codes
-XRL RD VM VSS rppd w=1u l=10.1u b=0
+XRL RD VM VSS rppd w=2u l=10.1u b=0
 
 * MID-RAIL NODE
 * VM sits at 0.67 VDD, about 0.8 V. MRC's source follows VDD less one VGS, so this keeps 0.15 V
-* or more across MRC and 0.3 V of headroom for the copies into RD at every corner. The 1.8 kohm
+* or more across MRC and 0.3 V of headroom for the copies into RD at every corner. The 0.9 kohm
 * Thevenin keeps the sag from the replica's residual DC current small.
-XR1 VDD VM VSS rppd w=1u l=10.1u b=0
-XR2 VM VB VSS rppd w=1u l=20.3u b=0
-XVMS VB PDB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XR1 VDD VM VSS rppd w=2u l=10.1u b=0
+XR2 VM VB VSS rppd w=2u l=20.3u b=0
+XVMS VB PDB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XCVM VM VSS cap_cmim w=26u l=26u
 
 * TRACK AND HOLD
