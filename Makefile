@@ -159,8 +159,8 @@ blocker: venv cosim gds model
 # MISMATCH AT TYPICAL
 # Kept out of CI. Each bench in MISMATCH_BENCHES is sampled on its own into its own folder,
 # and its summary is written beside it. A bench's rows come from mismatch/incalna.toml through
-# -D bench=NAME. signoff sim exits 1 when a sample misses a row, so its status is logged and the
-# summary, which fails on any missing or garbled sample, decides the target.
+# -D bench=NAME. signoff sim exits 1 when any row is missed, so its status is only logged, and
+# the summary, which fails on a missing or garbled sample, decides the target.
 .PHONY: mismatch
 
 MISMATCH_CONFIG := mismatch/incalna.toml

@@ -48,5 +48,5 @@ def test_tie_ring_fault_breaks_lu_b(tmp_path):
     code, figures = rules(gds)
     assert code == 1
     assert figures["lu_b_violations"] > 0
-    # the far end of M1's row lies 36 um from the one tie left
+    # the far end of M1's row lies 37 um from the one tie left
     assert 30 <= figures["lu_b_tie_distance_max_um"] <= 42
