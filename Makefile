@@ -164,7 +164,7 @@ blocker: venv cosim gds model
 .PHONY: mismatch
 
 MISMATCH_CONFIG := mismatch/incalna.toml
-MISMATCH_BENCHES := rf
+MISMATCH_BENCHES := rf rf_hb
 MISMATCH_SAMPLES := 24
 MISMATCH_DIR := build/mismatch
 

@@ -59,8 +59,8 @@ print gm
     return {
         "q1_ma": 1e3 * value("l.xdut.xld_hb.l1#branch"),
         "gm_q1_ms": 1e3 * gm,
-        "gm_target_hb_ms": 1e3 * target,
-        "gm_error_hb_pct": 100 * (gm / target - 1),
+        "gm_target_ms": 1e3 * target,
+        "gm_error_pct": 100 * (gm / target - 1),
         "chord_mv": 1e3 * chord,
         "sink_error_pct": 100 * (sink / source - 1),
         # Q1's base current across the choke
@@ -100,21 +100,21 @@ def main():
                                                       R_IN_HZ)
 
     return {
-        "nf_hb_max_db": nf,
-        "nf_hb_choke_cost_db": nf - nf_quiet,
-        "s11_hb_max_db": band["s11_max_db"],
-        "s21_hb_min_db": band["s21_min_db"],
-        "s22_hb_max_db": band["s22_max_db"],
-        "s21_hb_ripple_db": band["s21_ripple_db"],
+        "nf_max_db": nf,
+        "nf_choke_cost_db": nf - nf_quiet,
+        "s11_max_db": band["s11_max_db"],
+        "s21_min_db": band["s21_min_db"],
+        "s22_max_db": band["s22_max_db"],
+        "s21_ripple_db": band["s21_ripple_db"],
         "s21_5g5_db": wlan,
         "s21_5g5_rejection_db": band["s21_min_db"] - wlan,
-        "mu_hb_min": measure.mu_min(calibrated, 0.1e9, STOP_HZ),
+        "mu_min": measure.mu_min(calibrated, 0.1e9, STOP_HZ),
         "s21_7g_db": measure.s21_db_at(calibrated, GAIN_HZ),
         "s21_7g_uncal_db": measure.s21_db_at(uncalibrated, GAIN_HZ),
-        **{f"r_in_hb{key}_ohm": value for key, value in r_in.items()},
-        "code_hb": code,
-        "rd_hb_min_v": min(rd),
-        "rd_hb_max_v": max(rd),
+        **{f"r_in_eq{key}_ohm": value for key, value in r_in.items()},
+        "code": code,
+        "rd_min_v": min(rd),
+        "rd_max_v": max(rd),
         **operating_point(corner, code),
         "cpu_s": trim.cpu_seconds(),
     }
