@@ -120,6 +120,7 @@ PLOT_RUN := build/signoff/incalna/spec
 
 plots: venv
 	$(PYTHON) -m incalna.plots rf $(PLOT_RUN)/rf doc/rf_corners.png
+	$(PYTHON) -m incalna.plots rf_hb $(PLOT_RUN)/rf_hb doc/rf_hb_corners.png
 	$(PYTHON) -m incalna.plots cal $(PLOT_RUN)/cal/tt doc/calibration.png
 
 # CORE LAYOUT

@@ -25,17 +25,17 @@ RBAND BAND_SOURCE BAND_PIN 1k
 CBAND BAND_PIN 0 5f
 
 * RF SOURCES AND LOADS
-* Band 1's tone starts after DONE and the latest settling that the limit allows, so its gain is
-* that of the held code.
-VRF RF_SOURCE 0 dc 0 SIN(0 5m 4e9 7.6u)
+* Band 1's tone runs for 20 ns after DONE and the latest settling that the limit allows, so its
+* gain is that of the held code. A steady 7 GHz tone through band 2's switch would take over ten
+* minutes a run, so band 2 gets six bursts of 1.9 ns from BAND's rise, each read over seven
+* periods from 0.45 ns after its start.
+VGATE GATE 0 PWL(0 0 7600n 0 7600.1n 1 7620n 1 7620.3n 0)
+BRF RF_SOURCE 0 V = 5m * sin(2.513274123e10 * (time - 7.6e-6)) * v(GATE)
 RRF RF_SOURCE RFIN 50
 RLOAD RFOUT 0 50
-* A steady 7 GHz tone through the whole switch would take over ten minutes a run, so band 2 gets
-* bursts of 2.4 ns every 60 ns from BAND's rise, each read over its second nanosecond.
-VGATE_HB GATE_HB 0 PWL(0 0 7645n 0 7645.1n 1 7647.3n 1 7647.4n 0 7705n 0 7705.1n 1 7707.3n 1
-+ 7707.4n 0 7765n 0 7765.1n 1 7767.3n 1 7767.4n 0 7825n 0 7825.1n 1 7827.3n 1 7827.4n 0 7885n 0
-+ 7885.1n 1 7887.3n 1 7887.4n 0 7945n 0 7945.1n 1 7947.3n 1 7947.4n 0 8005n 0 8005.1n 1
-+ 8007.3n 1 8007.4n 0)
+VGATE_HB GATE_HB 0 PWL(0 0 7645n 0 7645.3n 1 7646.6n 1 7646.9n 0 7745n 0 7745.3n 1 7746.6n 1
++ 7746.9n 0 7845n 0 7845.3n 1 7846.6n 1 7846.9n 0 7905n 0 7905.3n 1 7906.6n 1 7906.9n 0 7965n 0
++ 7965.3n 1 7966.6n 1 7966.9n 0 8010n 0 8010.3n 1 8011.6n 1 8011.9n 0)
 BRF_HB RF_SOURCE_HB 0 V = 5m * sin(4.398229715e10 * time) * v(GATE_HB)
 RRF_HB RF_SOURCE_HB RFIN_HB 50
 RLOAD_HB RFOUT_HB 0 50
@@ -93,7 +93,7 @@ CCMP CMP 0 5f
 * MEASURES
 * Supply current with band 1 chosen before BAND rises, and with band 2 chosen at the end
 .meas tran idd_a avg i(VBOARD) from=7.4u to=7.6u
-.meas tran idd_hb_a avg i(VBOARD) from=8.01u to=8.02u
+.meas tran idd_hb_a avg i(VBOARD) from=7.975u to=8.005u
 .meas tran code4_v find v(CODE4) at=8.02u
 .meas tran code3_v find v(CODE3) at=8.02u
 .meas tran code2_v find v(CODE2) at=8.02u
@@ -107,7 +107,7 @@ CCMP CMP 0 5f
 .meas tran code_hb0_v find v(CODE_HB0) at=8.02u
 
 .control
-tran 0.5n 8.02u
+tran 1n 8.02u
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(RF_SOURCE) v(RFOUT)

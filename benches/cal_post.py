@@ -15,9 +15,9 @@ TONE_HZ = 4e9
 TONE_HB_HZ = 7e9
 WINDOW_NS = 10.0            # the last 40 periods of band 1's tone
 HELD_HB_NS = 20.0           # band 2's held state, the end of the run
-BURST_STARTS_NS = 7645.0 + 60.0 * np.arange(7)    # VGATE_HB in benches/cal.sp
-BURST_SETTLE_NS = 1.0
-BURST_WINDOW_NS = 1.0 / 0.007                      # seven periods at 7 GHz
+BURST_STARTS_NS = 7645.0 + np.array([0.0, 100.0, 200.0, 260.0, 320.0, 365.0])   # VGATE_HB in benches/cal.sp
+BURST_SETTLE_NS = 0.45
+BURST_WINDOW_NS = 7 / (TONE_HB_HZ * 1e-9)          # seven periods
 SWITCH_TOLERANCE_DB = 0.5
 MEASURES = ("idd_a", "idd_hb_a", "code4_v", "code3_v", "code2_v", "code1_v", "code0_v",
             "code_hb5_v", "code_hb4_v", "code_hb3_v", "code_hb2_v", "code_hb1_v", "code_hb0_v")
@@ -59,7 +59,9 @@ def main():
         raise measure.MeasureError("DONE does not rise")
     held = time >= time[-1] - HELD_HB_NS * 1e-9
     q1_held = float(np.mean(table[settling.Q1_CURRENT][held]))
-    settled_hb = settling.settling(table, vdd, t_done, CLOCK_NS * 1e-9, settling.BAND_2, q1_held)
+    # DONE and band 2's last decision share an edge, so the code is read half a cycle later
+    settled_hb = settling.settling(table, vdd, t_done, CLOCK_NS * 1e-9, settling.BAND_2, q1_held,
+                                   t_done + 0.5 * CLOCK_NS * 1e-9)
     if settled_hb.code != code_hb:
         raise measure.MeasureError(f"band 2's code {settled_hb.code} at DONE but {code_hb} at the end")
     if settled_hb.reason:

@@ -1,15 +1,17 @@
 incalna datasheet
 =================
 
-incalna is a 3 to 5 GHz ultrawideband low-noise amplifier with start-up bias calibration, in IHP
-SG13G2 on sg13_lv MOS. It is a single cascode stage with inductive source degeneration, matched
-at its input by a two-section bandpass network and at its output by a shunt drain coil and a
-series capacitor. Its input resistance gm·Ls/Cgs follows M1's transconductance, so at start-up a
-successive-approximation loop trims a 5-bit bias DAC until a 1/32 replica of M1 has the
-conductance of an rppd resistor, R_delta. The code is then held and the replica powered down,
-which holds the match, the gain and the noise figure over process, supply and temperature.
+incalna is an ultrawideband low-noise amplifier with start-up bias calibration in IHP SG13G2,
+with two bands on their own RF pins. Band 1 (3 to 5 GHz) is a single sg13_lv_nmos cascode stage
+with inductive source degeneration. Band 2 (6 to 8 GHz) is an npn13G2 input transistor, Q1, under
+an sg13_lv_nmos cascode with inductive emitter degeneration. Each path's input resistance follows
+its input device's transconductance, so at start-up a successive-approximation loop trims band
+1's 5-bit DAC until a 1/16 replica of M1 has the conductance 2/R_delta, then band 2's 6-bit DAC
+until a 1/16 replica of Q1 has the conductance 1/R_delta_hb. Both codes are then held and the
+replicas powered down, which holds the match, the gain and the noise figure over process, supply
+and temperature. BAND chooses the path that is biased, and the other is powered down.
 
-The drawn core (M1, the cascode M2, the replica and the mirror diode) is 38.3 x 15.6 um. The
+Band 1's drawn core (M1, the cascode M2, the replica and the mirror diode) is 39.4 x 15.6 um. The
 replica sits at the centre of M1's row on M1's own source strips, so it shares M1's source, its
 centroid and its neighbours. The search keeps the largest code whose gm is under the target, and
 a half-unit DAC leg that PD steers in afterwards rounds the held current to within half a step.
@@ -59,7 +61,7 @@ Ports
    * - VSS_RF
      - ground
      - 0 V
-     - return of Ls and the core, its own downbonds of 0.1 nH
+     - return of Ls, Le and both cores, its own downbonds of 0.1 nH
    * - VREF
      - in
      - 0.60 V
@@ -72,13 +74,28 @@ Ports
      - in
      - CMOS
      - asynchronous, low resets the loop and its outputs
+   * - RFIN_HB
+     - in
+     - 50 ohm
+     - band 2's pad with 2 kV ESD diodes, 1 nH bond wire to the board, DC at VSS through its
+       6.07 nH shunt coil and blocked by Cdc_hb
+   * - RFOUT_HB
+     - out
+     - 50 ohm
+     - band 2's pad with 2 kV ESD diodes, 1 nH bond wire to the board, DC at VSS through
+       280 ohm and blocked by Cout_hb
+   * - BAND
+     - in
+     - CMOS
+     - asynchronous, 0 biases band 1 and 1 band 2 once DONE is high; a change needs no new
+       calibration
    * - DONE
      - out
      - CMOS
-     - high once the code is held and the replica is down
+     - high once both codes are held and both replicas are down
 
-CODE[4:0], SEL_HI, TRACK_LO, TRACK_HI, STROBE, PD and CMP run between sar_logic and the analog
-blocks inside the IP.
+CODE[4:0], CODE_HB[5:0], SEL_HI, TRACK_LO, TRACK_HI, STROBE, PD, PD_HB, OFF_LB, OFF_HB and CMP run
+between sar_logic and the analog blocks inside the IP.
 
 Operating conditions
 --------------------
@@ -104,9 +121,10 @@ Operating conditions
 Calibration sequence
 --------------------
 
-While PGOOD is low every output of sar_logic is at reset: the code is 10000, both holds track,
-PD and DONE are low. PGOOD passes a two-flop synchroniser, and the loop waits eight cycles at the
-reset code for the bias to settle. Each bit then takes five clock cycles:
+While PGOOD is low every output of sar_logic is at reset: the codes are 10000 and 100000, both
+holds track, PD, OFF_LB, OFF_HB and DONE are low and PD_HB is high, so both cores are biased at
+their reset codes. PGOOD passes a two-flop synchroniser, and the loop waits eight cycles at the
+reset code for the bias to settle. Each bit of either band then takes five clock cycles:
 
 .. list-table::
    :header-rows: 1
@@ -117,23 +135,29 @@ reset code for the bias to settle. Each bit then takes five clock cycles:
      - Action
    * - 1
      - track
-     - trial bit set, both holds track RD with the replica gate on BIAS
+     - trial bit set, both holds track RD with the replica's gate or base at the chord's foot
    * - 2
      - hold LO
      - TRACK_LO falls
    * - 3
      - HI phase
-     - SEL_HI moves the replica gate to BIAS_HI, I_delta·R_delta above BIAS
+     - SEL_HI moves the replica's gate or base to the chord's top and pushes the band's
+       I_delta copy into RD
    * - 4
      - hold HI
      - TRACK_HI falls
    * - 5
      - compare
-     - STROBE fires the StrongARM, and a high CMP (replica gm above 1/R_delta) clears the bit
+     - STROBE fires the StrongARM, and a high CMP (replica gm above its target) clears the bit
 
-Bit 4 is tried at the 10th clock edge after PGOOD rises, and DONE and PD rise at the 35th, which
-starts cycle 36. PD parks the replica and brings in the DAC's half-unit rounding leg. Without a clock the code stays at 10000, the uncalibrated typical bias. A fall of
-PGOOD at any point resets the loop, and a new rise starts it afresh.
+Band 1's bit 4 is tried at the 10th clock edge after PGOOD rises. At the 35th edge band 1's code
+is final, PD parks MR and brings in band 1's half-unit leg, and PD_HB falls, which moves the
+sensor to QR. After two settle cycles band 2's bit 5 is tried at the 37th edge, and at the 67th
+band 2's code is final, PD_HB parks QR and brings in band 2's half-step leg, and DONE rises. From
+then on BAND, through its own two-flop synchroniser, chooses the core that is biased, two to three
+cycles after it moves. Without a clock the codes stay at 10000 and 100000, the uncalibrated
+typical biases, with both cores on. A fall of PGOOD at any point resets the loop, and a new rise
+starts it afresh.
 
 .. image:: calibration.png
 

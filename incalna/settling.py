@@ -106,12 +106,13 @@ def last_true(flags):
     return int(indices[-1]) + 1 if indices.size else 0
 
 
-def settling(table, vdd, window_end, period, band=BAND_1, final_current=None):
+def settling(table, vdd, window_end, period, band=BAND_1, final_current=None, code_at_time=None):
     """Last clock cycle after PGOOD's rise at which the code or the device's current is off its final value.
 
     Cycle k runs from (k - 1) periods to k periods after PGOOD's rise, and the last one stops at
     WINDOW_END, where the tone starts. The final current is that of the last cycle, or
-    FINAL_CURRENT when the device's held state comes after the window.
+    FINAL_CURRENT when the device's held state comes after the window, and the final code is read
+    at WINDOW_END, or at CODE_AT_TIME when the window ends on the code's last edge.
     """
     time = table["time"]
     if time[-1] < window_end:
@@ -126,7 +127,8 @@ def settling(table, vdd, window_end, period, band=BAND_1, final_current=None):
     # the code is read at each cycle's start, half a period from any edge. A code that changes
     # at the edge inside cycle k is therefore off its final value at the start of cycle k.
     codes = code_at(table, bounds[:-1], vdd, band.code_pins)
-    code = int(code_at(table, np.array([window_end]), vdd, band.code_pins)[0])
+    read_at = window_end if code_at_time is None else code_at_time
+    code = int(code_at(table, np.array([read_at]), vdd, band.code_pins)[0])
 
     # The current is averaged over each cycle rather than sampled, because the logic's edges,
     # the sensor's switches and the strobe put spikes on it that a sample could land on. A

@@ -108,7 +108,7 @@ XCHH HOLD_HI VSS cap_cmim w=20u l=20u
 
 * BAND 2 COPY INTO RD
 * The HI phase of band 2's search pushes a copy of band 2's I_delta into RD, as XB does for band 1.
-* It has its own gate line, parked at VDD while PD_HB is high.
+* It hangs on VBP from power-up, because a parked line joined at the search's start kicked VBP.
 XIP2P PDB2 PD_HB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XIP2N PDB2 PD_HB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XDP2P PDI2 PDB2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -119,11 +119,8 @@ XEH2N1 ENHI2 SELB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XEH2N2 ENHI2 PDI2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XEH2IP ENHI2B ENHI2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XEH2IN ENHI2B ENHI2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XC2TN VBP PDB2 VBPC2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XC2TP VBP PDI2 VBPC2 VDD sg13_lv_pmos w=4u l=0.13u ng=1
-XC2OFF VBPC2 PDB2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XB2L B2M VBPC2 VDD VDD sg13_lv_pmos w=24u l=2u ng=4
-XB2U B2S VBPC2 B2M VDD sg13_lv_pmos w=96u l=1u ng=4
+XB2L B2M VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4
+XB2U B2S VBP B2M VDD sg13_lv_pmos w=96u l=1u ng=4
 XB2S RD ENHI2B B2S VDD sg13_lv_pmos w=6u l=0.13u ng=1
 XB2D VSS ENHI2 B2S VDD sg13_lv_pmos w=6u l=0.13u ng=1
 .ends gm_sensor

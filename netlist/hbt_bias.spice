@@ -81,40 +81,41 @@ XOHU OHS VBP OHM VDD sg13_lv_pmos w=2.7u l=1u ng=1
 XOHS VBB PDB OHS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XOHD VSS PDI OHS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* ISUB GATE LINE
-* Parked at VDD while PD is high, so the copy into RD draws nothing outside band 2's search
-XGTN VBP PDB VBPS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XGTP VBP PDI VBPS VDD sg13_lv_pmos w=4u l=0.13u ng=1
-XGOFF VBPS PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* ISUB STEERING
+* The copy runs from power-up and is steered into RD only during band 2's search. A gate line
+* parked at VDD and joined to VBP when band 2's search began pulled VBP up, and M1's current fell
+* from 7.4 to 4.8 mA for a cycle, which read as band 1 settling at cycle 39.
+XISW RD PDI ISH VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XISD VSS PDB ISH VDD sg13_lv_pmos w=12u l=0.13u ng=2
 
 * ISUB ARRAY INTO RD
-XS5L S5M VBPS VDD VDD sg13_lv_pmos w=43.2u l=2u ng=32
-XS5U S5S VBPS S5M VDD sg13_lv_pmos w=172.8u l=1u ng=32
-XS5S RD C5B S5S VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XS5L S5M VBP VDD VDD sg13_lv_pmos w=43.2u l=2u ng=32
+XS5U S5S VBP S5M VDD sg13_lv_pmos w=172.8u l=1u ng=32
+XS5S ISH C5B S5S VDD sg13_lv_pmos w=12u l=0.13u ng=2
 XS5D VSS C5T S5S VDD sg13_lv_pmos w=12u l=0.13u ng=2
-XS4L S4M VBPS VDD VDD sg13_lv_pmos w=21.6u l=2u ng=16
-XS4U S4S VBPS S4M VDD sg13_lv_pmos w=86.4u l=1u ng=16
-XS4S RD C4B S4S VDD sg13_lv_pmos w=6u l=0.13u ng=1
+XS4L S4M VBP VDD VDD sg13_lv_pmos w=21.6u l=2u ng=16
+XS4U S4S VBP S4M VDD sg13_lv_pmos w=86.4u l=1u ng=16
+XS4S ISH C4B S4S VDD sg13_lv_pmos w=6u l=0.13u ng=1
 XS4D VSS C4T S4S VDD sg13_lv_pmos w=6u l=0.13u ng=1
-XS3L S3M VBPS VDD VDD sg13_lv_pmos w=10.8u l=2u ng=8
-XS3U S3S VBPS S3M VDD sg13_lv_pmos w=43.2u l=1u ng=8
-XS3S RD C3B S3S VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XS3L S3M VBP VDD VDD sg13_lv_pmos w=10.8u l=2u ng=8
+XS3U S3S VBP S3M VDD sg13_lv_pmos w=43.2u l=1u ng=8
+XS3S ISH C3B S3S VDD sg13_lv_pmos w=3u l=0.13u ng=1
 XS3D VSS C3T S3S VDD sg13_lv_pmos w=3u l=0.13u ng=1
-XS2L S2M VBPS VDD VDD sg13_lv_pmos w=5.4u l=2u ng=4
-XS2U S2S VBPS S2M VDD sg13_lv_pmos w=21.6u l=1u ng=4
-XS2S RD C2B S2S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XS2L S2M VBP VDD VDD sg13_lv_pmos w=5.4u l=2u ng=4
+XS2U S2S VBP S2M VDD sg13_lv_pmos w=21.6u l=1u ng=4
+XS2S ISH C2B S2S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 XS2D VSS C2T S2S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-XS1L S1M VBPS VDD VDD sg13_lv_pmos w=2.7u l=2u ng=2
-XS1U S1S VBPS S1M VDD sg13_lv_pmos w=10.8u l=1u ng=2
-XS1S RD C1B S1S VDD sg13_lv_pmos w=0.75u l=0.13u ng=1
+XS1L S1M VBP VDD VDD sg13_lv_pmos w=2.7u l=2u ng=2
+XS1U S1S VBP S1M VDD sg13_lv_pmos w=10.8u l=1u ng=2
+XS1S ISH C1B S1S VDD sg13_lv_pmos w=0.75u l=0.13u ng=1
 XS1D VSS C1T S1S VDD sg13_lv_pmos w=0.75u l=0.13u ng=1
-XS0L S0M VBPS VDD VDD sg13_lv_pmos w=1.35u l=2u ng=1
-XS0U S0S VBPS S0M VDD sg13_lv_pmos w=5.4u l=1u ng=1
-XS0S RD C0B S0S VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XS0L S0M VBP VDD VDD sg13_lv_pmos w=1.35u l=2u ng=1
+XS0U S0S VBP S0M VDD sg13_lv_pmos w=5.4u l=1u ng=1
+XS0S ISH C0B S0S VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XS0D VSS C0T S0S VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XSFL SFM VBPS VDD VDD sg13_lv_pmos w=63.45u l=2u ng=47
-XSFU SFS VBPS SFM VDD sg13_lv_pmos w=253.8u l=1u ng=47
-XSFS RD VSS SFS VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XSFL SFM VBP VDD VDD sg13_lv_pmos w=63.45u l=2u ng=47
+XSFU SFS VBP SFM VDD sg13_lv_pmos w=253.8u l=1u ng=47
+XSFS ISH VSS SFS VDD sg13_lv_pmos w=12u l=0.13u ng=2
 
 * I_DELTA SOURCE
 * 4 of band 1's units, 37 uA at tt, pushed straight into the top of the string. No level-shift

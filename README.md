@@ -1,19 +1,26 @@
 # incalna
 
-incalna is a 3 to 5 GHz ultrawideband low-noise amplifier with start-up bias calibration, for the
-body-area radio of a wearable patch chip in IHP SG13G2. It is a single cascode stage with inductive
-source degeneration, sized for simultaneous noise and power match at a fixed bias current. Because
-the input resistance gm·Ls/Cgs follows gm, a start-up loop trims the bias until a 1/32 replica of
-the input device has the conductance of an rppd resistor. That holds the match and the gain over
-process, supply and temperature.
+incalna is an ultrawideband low-noise amplifier with start-up bias calibration for the
+body-area radio of a wearable patch chip in IHP SG13G2. It has two bands, each its own signal path
+with its own RF pins, and BAND chooses which one is biased:
 
-The IP carries its own pad frame: both RF pads with the kit's 2 kV ESD diodes, a supply clamp and
+- Band 1, 3 to 5 GHz, is a single cascode stage on sg13_lv_nmos with inductive source
+  degeneration, sized for simultaneous noise and power match at a fixed bias current.
+- Band 2, 6 to 8 GHz, is an npn13G2 input transistor under an sg13_lv_nmos cascode with inductive
+  emitter degeneration.
+
+Because the input resistance gm·L/C of either path follows gm, a start-up loop trims each bias
+until a replica of the input device has the conductance of an rppd resistor: a 1/16 copy of M1
+against 32/R_delta for band 1, and a 1/16 copy of Q1 against 16/R_delta_hb for band 2. That holds
+the match and the gain over process, supply and temperature. After PGOOD the logic trims band 1,
+then band 2, holds both codes and raises DONE, and a change of BAND then needs no new calibration.
+
+The IP carries its own pad frame: every RF pad with the kit's 2 kV ESD diodes, a supply clamp and
 diodes between the two grounds. Each RF pad reaches the board through a 1 nH bond wire, and the
-wire, the pad and a shunt resonator on it form the outer section of a two-section input network,
-so the gain is flat across the band and 6 dB lower at 2.4 GHz.
+wire, the pad and a shunt resonator on it form the outer section of a two-section input network.
 
-The circuit is hand-written SPICE on sg13_lv MOS for a 1.14 to 1.26 V supply and -20 to 85 C. The
-calibration logic is SystemVerilog, run in ngspice through d_cosim and Verilator.
+The circuit is hand-written SPICE for a 1.14 to 1.26 V supply and -20 to 85 C. The calibration
+logic is SystemVerilog, run in ngspice through d_cosim and Verilator.
 
 ## Block diagram
 
@@ -30,21 +37,36 @@ calibration logic is SystemVerilog, run in ngspice through d_cosim and Verilator
  MR gate ◄─ BIAS (LO phase) or BIAS_HI (HI phase);  MR source on S, inside M1's row
  MR under MRC ─ RD ◄─ ISUB and I_delta copies;  RD ─ R_L ─ VM
  RD ─ hold LO, hold HI ─ strongarm ─ CMP ─► sar_logic ◄─ CLK, PGOOD
- sar_logic ─► CODE[4:0], SEL_HI, TRACK_LO, TRACK_HI, STROBE, PD, DONE
+ sar_logic ─► CODE[4:0], CODE_HB[5:0], SEL_HI, TRACK_LO, TRACK_HI, STROBE, PD, PD_HB, OFF_LB, OFF_HB, DONE
+
+ BAND 2
+ board ─ 1 nH ─ RFIN_HB ─ Lb ─ Cdc_hb ─ B ─┬─ Q1 (16 x npn13G2, 3 emitters) ─ XH ─ M2H ─ DH ─┬─ Ld_hb ─ VDD
+                 │                          │      │                                 │       └─ Cout_hb ─ Rout_hb ─ RFOUT_HB ─ 1 nH ─ board
+       pad, ESD, Lp_hb ∥ Cp_hb       Cbe ─ E ─ Le ─ VSS_RF                          CAS                              │
+                                            │                                                              pad, ESD, Rsh_hb
+                                   choke (2 nH coil)
+                                            │
+ I_delta_hb ─► TOP ─ R_delta_hb/2 ─ VBB ─ R_delta_hb/2 ─ BOT ─► matched NMOS sink
+                                     │  ◄─ IOUT_HB ─ hbt_bias array (6 bits) ◄─ VBP, CODE_HB
+                        QB diode (1/16 of Q1) ─ EB ─ 16 x R(Le) ─ VSS_RF
+ QR base ◄─ BOT (LO phase) or TOP (HI phase);  QR emitter on E
+ QR under QRC ─ RD ◄─ ISUB_HB and the I_delta_hb copy, less half of I_delta_hb;  RD shared with band 1
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| lna_core | netlist/lna_core.spice, layout/lna_core.py | M1 (64 x 4 um) with MR at the centre of its row, M2 cascode with MRC, MB mirror diode, dummies; drawn |
-| bias_mirror | netlist/bias_mirror.spice | 4.9 kohm rhigh gate choke from BIAS_MID, bias and cascode decoupling |
+| lna_core | netlist/lna_core.spice, layout/lna_core.py | M1 (64 x 4 um) with MR (4 fingers, 1/16) at the centre of its row, M2 cascode with MRC, MB mirror diode (1/32), dummies; drawn |
+| bias_mirror | netlist/bias_mirror.spice | 4.9 kohm rhigh gate choke from BIAS_MID, bias and cascode decoupling, band 1's power-down |
 | bias_dac | netlist/bias_dac.spice | VREF to unit current, 5-bit PMOS array, fixed leg and half-unit rounding leg to IOUT, matched ISUB array |
-| gm_sensor | netlist/gm_sensor.spice | I_delta source, R_delta halves, replica gate switches, current copies into RD, R_L, VM, two track-and-holds |
+| gm_sensor | netlist/gm_sensor.spice | I_delta source, R_delta halves, replica gate switches, current copies into RD (band 1's and band 2's), R_L, VM, two track-and-holds |
+| hbt_core | netlist/hbt_core.spice | Q1 as 16 npn13G2 of 3 emitters, M2H NMOS cascode, QR and QB (one instance each, 1/16), QRC (1/16 of M2H), dummies |
+| hbt_bias | netlist/hbt_bias.spice | band 2's 6-bit PMOS array with fixed and half-step legs into QB and its ISUB copy into RD, I_delta_hb source and matched NMOS sink, the R_delta_hb string around QB's node, QR's base switches, power-down |
 | strongarm | netlist/strongarm.spice | StrongARM latch, NAND latch, output buffer |
-| rf_pad | netlist/rf_pad.spice | RF pad of 50 fF with the kit's diodevdd_2kv and diodevss_2kv; one on RFIN, one on RFOUT |
+| rf_pad | netlist/rf_pad.spice | RF pad of 50 fF with the kit's diodevdd_2kv and diodevss_2kv; one on each RF pin |
 | esd_clamp | netlist/esd_clamp.spice | the kit's nmoscl_2 supply clamp, anti-parallel diodevss_2kv between VSS and VSS_RF |
 | coil | netlist/coil.spice | lumped coil with a Q of 10 at 4 GHz |
-| top | netlist/incalna.spice | coils, shunt coil and cmim on the RFIN pad, Cdc, Cout, MB's source resistor, output rppd, decoupling, estimated wire loads |
-| sar_logic | rtl/sar_logic.sv, flow/ | power-good synchroniser, sequencer, SAR register; stock OpenROAD flow set-up |
+| top | netlist/incalna.spice | both bands' coils, shunt coils and cmim on the input pads, DC blocks, Cbe, Cout, the mirror diodes' source resistors, output rppd, decoupling, estimated wire loads |
+| sar_logic | rtl/sar_logic.sv, flow/ | power-good and BAND synchronisers, sequencer of both searches, both SAR registers; stock OpenROAD flow set-up |
 
 ## Results
 
@@ -319,31 +341,59 @@ the other blocks are left out of the model, because their few hundred fF are sma
 
 ## Calibration logic
 
+After PGOOD the logic calibrates band 1 in 35 cycles as before. At edge 35 band 1's code, its
+half-step leg and MR's power-down take their final state, and the sensor moves to QR (PD_HB
+falls). After two settle cycles band 2's six bits are searched in five cycles each, and DONE rises
+at edge 67 with both codes held. BAND passes a two-flop synchroniser and acts on OFF_LB and OFF_HB
+only from DONE on. A change moves them two to three cycles later and needs no new calibration.
+Cycle n starts at edge n - 1 after PGOOD's rise.
+
+| Step | Cycles | CODE | CODE_HB | SEL_HI | TRACK_LO | TRACK_HI | STROBE | PD | PD_HB | DONE |
+|---|---|---|---|---|---|---|---|---|---|---|
+| PGOOD low, or no clock | | 10000 | 100000 | 0 | 1 | 1 | 0 | 0 | 1 | 0 |
+| synchroniser | 1 to 2 | 10000 | 100000 | 0 | 1 | 1 | 0 | 0 | 1 | 0 |
+| band 1 settle | 3 to 10 | 10000 | 100000 | 0 | 1 | 1 | 0 | 0 | 1 | 0 |
+| band 1 track, bit k (4 to 0) | 11 + 5(4 - k) | trial | 100000 | 0 | 1 | 1 | 0 | 0 | 1 | 0 |
+| hold LO, HI phase, hold HI | + 1 to + 3 | trial | 100000 | 0, 1, 1 | 0 | 1, 1, 0 | 0 | 0 | 1 | 0 |
+| strobe | + 4 (35 for bit 0) | trial | 100000 | 1 | 0 | 0 | 1 | 0 | 1 | 0 |
+| band 2 settle | 36 to 37 | final | 100000 | 0 | 1 | 1 | 0 | 1 | 0 | 0 |
+| band 2 track, bit k (5 to 0) | 38 + 5(5 - k) | final | trial | 0 | 1 | 1 | 0 | 1 | 0 | 0 |
+| hold LO, HI phase, hold HI | + 1 to + 3 | final | trial | 0, 1, 1 | 0 | 1, 1, 0 | 0 | 1 | 0 | 0 |
+| strobe | + 4 (67 for bit 0) | final | trial | 1 | 0 | 0 | 1 | 1 | 0 | 0 |
+| done | 68 on | final | final | 0 | 0 | 0 | 0 | 1 | 1 | 1 |
+
+OFF_LB and OFF_HB are 0 until cycle 68. From cycle 68 on OFF_LB is BAND's level in cycle n - 3 and
+OFF_HB its complement. The idle core's mirror node is held at VSS and its array and I_delta keep
+running into that switch, so the shared reference line sees no step when the band is chosen again.
+
 sar_logic is checked by two command benches that stand at one corner, because they simulate the
 RTL alone.
 
 Bench logic runs sar_logic in co-simulation (the Verilator library of `make cosim`) against a
-comparator model. The model converts the code pins to code/31 of the supply on a resistor ladder,
-compares that with a target plus half a step, and latches the result at the rise of STROBE, as the
-StrongARM and its NAND latch do. CLK (10 MHz) and PGOOD come from 1 kohm sources with 1 ns edges.
-Each case fails on a wrong final code, a DONE rise outside cycle 36 after the last rise of PGOOD,
-a wrong PD level at the end, or any output off its reset level while PGOOD is low.
+comparator model. The model converts CODE to code/31 and CODE_HB to code/63 of the supply on
+resistor ladders, reads band 1 while PD is low and band 2 while PD_HB is low, compares with a
+target plus half a step, and latches the result at the rise of STROBE, as the StrongARM and its
+NAND latch do. CLK (10 MHz), PGOOD and BAND come from 1 kohm sources with 1 ns edges. Each case
+checks both final codes, the cycles of PD, PD_HB and DONE, both codes held cycle by cycle, the
+OFF lines with their lag, and every output while PGOOD is low.
 
 | Cases | Expected |
 |---|---|
-| targets 0 to 31 | code equal to the target |
-| target -1, target 32 | code 0, code 31 |
-| PGOOD falls during the strobe of bit 2, low across three edges, rises again | outputs at reset while low, code 13 and DONE in cycle 36 after the new rise |
-| no clock, held low or held high | DONE and PD low, code 10000 throughout |
+| band 2 targets -1 to 64, each paired with a band 1 target so that -1 to 32 are all covered (66) | both codes equal to their targets, or railed beyond the ends |
+| BAND toggled in each step of both searches (12) | no effect on the searches, the OFF lines follow BAND from DONE on |
+| BAND toggled three times after DONE | OFF lines follow within three cycles, codes held |
+| PGOOD falling in band 1's bit-2 strobe and in band 2's bit-3 hold LO | outputs at reset while low, a whole new calibration after the rise |
+| no clock, BAND low and high | every output at reset throughout |
 
 Bench reset runs sar_logic in Icarus (benches/reset_tb.sv) with PGOOD low and the clock stopped
-from time zero, then running, through a whole run, a fall of PGOOD during a comparison, the clock
-stopped low and high, and a release without a clock. It counts output bits that are x or z at
-each check. Note that PGOOD must be driven by an assignment at time zero in such a test, because
-the reset is edge-triggered in RTL and a declaration initializer makes no event.
+from time zero, then running, through whole runs with BAND moving with PGOOD low, during both
+searches and after DONE, falls of PGOOD in each band's search and after DONE, the clock stopped
+low and high, and a release without a clock. It counts output bits that are x or z at each check.
+Note that PGOOD must be driven by an assignment at time zero in such a test, because the reset is
+edge-triggered in RTL and a declaration initializer makes no event.
 
-In the runs at 407e42d, 714ed47 and f5d64c4 bench logic gives 0 failures in 37 cases and bench reset 0 unknown outputs
-in 150 checks (`make logic` runs both).
+In the run at LOGIC_COMMIT bench logic gives 0 failures in 83 cases and bench reset 0 unknown
+outputs in 275 checks (`make logic` runs both).
 
 ## Ports
 
@@ -353,14 +403,18 @@ in 150 checks (`make logic` runs both).
 | RFOUT | out | 50 ohm at the board end of a 1 nH bond wire (0.8 to 1.2 nH) | pad with 2 kV ESD diodes, DC at VSS through 215 ohm; refers to board ground |
 | VDD | supply | 1.14 to 1.26 V | benches model 1 nH and 0.5 ohm of bond wire |
 | VSS | ground | 0 V | downbonds to board ground of 0.08 to 0.12 nH (0.1 nH nominal) |
-| VSS_RF | ground | 0 V | Ls and core return, its own downbonds of 0.1 nH, counted as part of Ls |
+| VSS_RF | ground | 0 V | Ls, Le and both cores' return, its own downbonds of 0.1 nH, counted as part of Ls and Le |
 | VREF | in | 0.60 V | source impedance up to 1 kohm, draws no DC current |
+| RFIN_HB | in | 50 ohm at the board end of a 1 nH bond wire | band 2's input pad with 2 kV ESD diodes, DC at VSS through its shunt coil |
+| RFOUT_HB | out | 50 ohm at the board end of a 1 nH bond wire | band 2's output pad with 2 kV ESD diodes, DC at VSS through 280 ohm |
 | CODE[4:0], SEL_HI, TRACK_LO, TRACK_HI, STROBE, PD | in | CMOS | from sar_logic, each through an inverter in its block |
-| CMP | out | CMOS | high when the replica's gm exceeds 1/R_delta |
+| CODE_HB[5:0], PD_HB, OFF_LB, OFF_HB | in | CMOS | from sar_logic: band 2's code, band 2's replica power-down, each core's power-down |
+| CMP | out | CMOS | high when the replica's gm exceeds its target |
 
-sar_logic takes CLK (10 MHz) and PGOOD (asynchronous, low resets the loop) and gives DONE once the
-code is held and the replica is powered down. DONE rises on the 35th clock edge after PGOOD rises.
-Without a clock the code stays at 10000, the uncalibrated typical bias.
+sar_logic takes CLK (10 MHz), PGOOD (asynchronous, low resets the loop) and BAND (asynchronous, 0
+chooses 3 to 5 GHz and 1 chooses 6 to 8 GHz), and gives DONE once both codes are held and both
+replicas are powered down. DONE rises on the 67th clock edge after PGOOD rises. Without a clock
+the codes stay at 10000 and 100000, the uncalibrated typical biases, with both cores on.
 
 ## Design notes
 
