@@ -29,10 +29,12 @@ def corner_environment(monkeypatch, work, vref="0.6"):
         monkeypatch.setenv("SIGNOFF_VREF", vref)
 
 
-def fake_search(codes, seen):
+def fake_search(codes, seen, bands=None):
     """The code that the search lands on, chosen by the side of VREF the corner stands at."""
     def search(corner):
         seen.append((corner.vref, corner.deck_prefix))
+        if bands is not None:
+            bands.append(corner.band)
         return codes["low" if corner.vref < 0.6 else "high"], []
     return search
 
@@ -53,6 +55,21 @@ def test_rail_margin_refuses_what_is_not_a_code(codes):
         bench.rail_margin(codes)
 
 
+@pytest.mark.parametrize("codes, steps", [
+    ([61, 59], 2), ([59, 61], 2),
+    ([3, 6], 3), ([6, 3], 3),
+    ([31, 32], 31), ([32, 31], 31), ([63, 40], 0), ([40, 0], 0),
+])
+def test_band_2_rail_margin_runs_to_63(codes, steps):
+    assert bench.rail_margin(codes, 63) == steps
+
+
+@pytest.mark.parametrize("codes", [[64, 40], [40, -1], [40.5], []])
+def test_band_2_rail_margin_refuses_what_is_not_a_code(codes):
+    with pytest.raises(trim.SimulationError):
+        bench.rail_margin(codes, 63)
+
+
 # BOTH RUNS
 @pytest.mark.parametrize("codes, steps", [({"low": 29, "high": 26}, 2), ({"low": 20, "high": 30}, 1)])
 def test_main_runs_both_ends_of_vref(monkeypatch, tmp_path, codes, steps):
@@ -66,6 +83,31 @@ def test_main_runs_both_ends_of_vref(monkeypatch, tmp_path, codes, steps):
     assert figures["vref_low_v"] == pytest.approx(0.594, abs=1e-9)
     assert figures["vref_high_v"] == pytest.approx(0.606, abs=1e-9)
     assert [prefix for _, prefix in seen] == ["vref_low_", "vref_high_"]
+
+
+@pytest.mark.parametrize("band, codes, steps", [
+    (1, {"low": 29, "high": 26}, 2),
+    (2, {"low": 40, "high": 60}, 3),
+    (2, {"low": 60, "high": 40}, 3),
+    (2, {"low": 30, "high": 35}, 28),
+])
+def test_main_searches_the_band_it_is_given(monkeypatch, tmp_path, band, codes, steps):
+    corner_environment(monkeypatch, tmp_path)
+    seen, bands = [], []
+    monkeypatch.setattr(trim, "search", fake_search(codes, seen, bands))
+    figures = bench.main(band=band)
+    assert bands == [band, band]
+    assert figures["code_margin_steps"] == steps
+    assert (figures["code_vref_low"], figures["code_vref_high"]) == (codes["low"], codes["high"])
+    assert [prefix for _, prefix in seen] == ["vref_low_", "vref_high_"]
+
+
+def test_main_prints_band_2_trials_on_six_bits(monkeypatch, tmp_path, capsys):
+    corner_environment(monkeypatch, tmp_path)
+    levels = {"hold_lo": 0.61, "hold_hi": 0.6, "high": True}
+    monkeypatch.setattr(trim, "search", lambda corner: (39, [(4, 0b110000, levels)]))
+    bench.main(band=2)
+    assert "bit 4 trial 110000: hold_lo 0.6100 hold_hi 0.6000 cmp 1" in capsys.readouterr().out
 
 
 def test_main_scales_the_corner_vref(monkeypatch, tmp_path):
@@ -96,6 +138,25 @@ def test_failed_search_exits_non_zero(monkeypatch, tmp_path, capsys):
     captured = capsys.readouterr()
     assert "code_margin_steps" not in captured.out
     assert "vref_low_trial2" in captured.err
+
+
+@pytest.mark.parametrize("options, bench_name", [([], "margin"), (["--band", "2"], "margin_hb")])
+def test_bench_without_vref_names_its_band(tmp_path, options, bench_name):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_CORNER="x", SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n",
+                       SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27")
+    result = subprocess.run([sys.executable, str(BENCH), *options], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stderr.startswith(f"{bench_name}: ")
+
+
+@pytest.mark.parametrize("band", ["3", "two"])
+def test_bench_refuses_an_unknown_band(tmp_path, band):
+    result = subprocess.run([sys.executable, str(BENCH), "--band", band], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "code_margin_steps" not in result.stdout
 
 
 def test_bench_without_vref_exits_non_zero(tmp_path):

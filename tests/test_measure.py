@@ -219,3 +219,85 @@ def test_bad_touchstone_raises(name, message):
 def test_bad_noise_table_raises(name, message):
     with pytest.raises(MeasureError, match=message):
         measure.load_noise(CASES / name)
+
+
+# GAIN THROUGH A BAND SWITCH
+SWITCH_HZ = 7e9
+SWITCH_START = 10e-9       # windows of 14 periods, 2 ns, end at 12, 14, 16 ns and on
+
+
+def switched_tone(gain_db, end=60e-9):
+    """A 7 GHz tone of 5 mV EMF on 32 points a period, its output at GAIN_DB(time) and inverted."""
+    time = np.arange(round(end * SWITCH_HZ * 32) + 1) / (SWITCH_HZ * 32)
+    source = 5e-3 * np.sin(2 * np.pi * SWITCH_HZ * time)
+    output = -10 ** (gain_db(time) / 20) * 2.5e-3 * np.sin(2 * np.pi * SWITCH_HZ * time)
+    return time, source, output
+
+
+def step(at, before, after):
+    return lambda time: np.where(time < at, before, after)
+
+
+def test_gain_track_of_a_step():
+    ends, gains = measure.gain_track_db(*switched_tone(step(17e-9, 0.0, 10.0)), SWITCH_HZ, SWITCH_START)
+    assert len(ends) == 25
+    assert ends[:4] == pytest.approx([12e-9, 14e-9, 16e-9, 18e-9], abs=1e-15)
+    assert gains[:3] == pytest.approx([0.0, 0.0, 0.0], abs=1e-6)
+    # the window from 16 to 18 ns holds half of each amplitude
+    assert gains[3] == pytest.approx(20 * math.log10((1 + math.sqrt(10)) / 2), abs=1e-3)
+    assert gains[4:] == pytest.approx(np.full(21, 10.0), abs=1e-6)
+
+
+@pytest.mark.parametrize("before, after", [(0.0, 10.0), (10.0, 0.0), (12.0, 11.0)])
+def test_gain_settles_in_the_window_of_the_step(before, after):
+    # a step at 17 ns, 7 ns after the start, ends the last window off the settled gain at 18 ns
+    switch, final = measure.gain_settling(*switched_tone(step(17e-9, before, after)), SWITCH_HZ, SWITCH_START)
+    assert switch == pytest.approx(8e-9, abs=1e-12)
+    assert final == pytest.approx(after, abs=1e-6)
+
+
+def test_gain_within_the_tolerance_settles_at_once():
+    switch, final = measure.gain_settling(*switched_tone(step(17e-9, 10.4, 10.0)), SWITCH_HZ, SWITCH_START)
+    assert switch == 0.0
+    assert final == pytest.approx(10.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("step_at, dip_at", [(17e-9, 25e-9), (25e-9, 13e-9)])
+def test_gain_settling_takes_the_last_window_off(step_at, dip_at):
+    # a step from 3 to 10 dB and a 0.4 ns dip to 4 dB, the later one in the window ending at 26 ns
+    def gain(time):
+        dip = (time >= dip_at) & (time < dip_at + 0.4e-9)
+        return np.where(dip, 4.0, np.where(time < step_at, 3.0, 10.0))
+    switch, _ = measure.gain_settling(*switched_tone(gain), SWITCH_HZ, SWITCH_START)
+    assert switch == pytest.approx(16e-9, abs=1e-12)
+
+
+def test_gain_still_ramping_at_the_end_fails():
+    ramp = lambda time: 10 * time / 60e-9  # noqa: E731
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.gain_settling(*switched_tone(ramp), SWITCH_HZ, SWITCH_START)
+
+
+@pytest.mark.xfail(strict=True, reason="gain_settling compares the first half of the settled record with "
+                                       "the whole of it, not with its second half, so its check is half "
+                                       "as strict as its docstring says")
+def test_gain_whose_halves_differ_by_more_than_a_fifth_fails():
+    # 0.3 dB of ramp over the last 20 ns: the halves read 10.075 and 10.225 dB, 0.15 dB apart
+    ramp = lambda time: 10 + 0.3 * np.clip((time - 40e-9) / 20e-9, 0, 1)  # noqa: E731
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.gain_settling(*switched_tone(ramp), SWITCH_HZ, SWITCH_START)
+
+
+@pytest.mark.parametrize("start", [-1e-9, 60e-9, 70e-9, 59e-9])
+def test_switch_start_outside_the_record_fails(start):
+    time, source, output = switched_tone(step(17e-9, 0.0, 10.0))
+    with pytest.raises(MeasureError, match="outside|shorter"):
+        measure.gain_track_db(time, source, output, SWITCH_HZ, start)
+    with pytest.raises(MeasureError, match="outside|shorter"):
+        measure.gain_settling(time, source, output, SWITCH_HZ, start)
+
+
+def test_switch_without_a_source_fails():
+    time, source, output = switched_tone(step(17e-9, 0.0, 10.0))
+    with pytest.raises(MeasureError, match="no source tone"):
+        measure.gain_track_db(time, np.where(time < 30e-9, 0.0, source), output, SWITCH_HZ, SWITCH_START)

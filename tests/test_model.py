@@ -439,8 +439,20 @@ def test_pad_nets_in_the_whole_circuit_deck(tmp_path):
     corner = trim.Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, 27.0)
     nets = bench.top_nets(corner, CASES / "top.spice")
     assert [nets[pin] for pin in ("RFIN", "RFOUT", "VSS", "VSS_RF")] == ["PAD_RFIN", "PAD_RFOUT", "VSS", "VSS_RF"]
+    assert [nets[pin] for pin in ("RFIN_HB", "RFOUT_HB", "CODE_HB5", "CODE_HB0", "PD_HB", "OFF_LB", "OFF_HB")] \
+        == ["PAD_RFIN_HB", "PAD_RFOUT_HB", "CODE_HB5", "CODE_HB0", "PD_HB", "OFF_LB", "OFF_HB"]
     with pytest.raises(MeasureError):
         bench.top_nets(corner, CASES / "mirror.spice")
+
+
+def test_whole_circuit_deck_fits_the_top_level(tmp_path):
+    # every pin of the project's own top level on the net of its own name, the RF pins on their pads
+    for band in (1, 2):
+        corner = trim.Corner("tt", tmp_path / "h", tmp_path / "n", tmp_path, 1.2, 27.0, band=band)
+        nets = bench.top_nets(corner)
+        assert len(nets) == 28
+        for pin, net in nets.items():
+            assert net == ("PAD_" + pin if pin.startswith(("RFIN", "RFOUT")) else pin)
 
 
 def test_missing_pad_fails(tmp_path):
