@@ -286,54 +286,6 @@ def tone_gain_db(time, source, output, frequency, window):
     return float(db20(2 * output_amplitude / source_amplitude))
 
 
-def gain_track_db(time, source, output, frequency, start, periods=14):
-    """Tone gain over back-to-back windows of PERIODS periods from START to the record's end.
-
-    The record is resampled on an even grid of 32 points a period, so each window holds whole
-    periods. Returns the end time of each window and its gain in dB.
-    """
-    time = np.asarray(time, dtype=float)
-    if not time[0] <= start < time[-1]:
-        raise MeasureError(f"start {start:g} s lies outside the record")
-    window = periods / frequency
-    count = int((time[-1] - start) / window + 1e-9)
-    if count < 1:
-        raise MeasureError("the record after the start is shorter than one window")
-    step = 1 / (32 * frequency)
-    grid = start + step * np.arange(count * periods * 32 + 1)
-    source_grid = np.interp(grid, time, np.asarray(source, dtype=float))
-    output_grid = np.interp(grid, time, np.asarray(output, dtype=float))
-    ends, gains = [], []
-    for k in range(count):
-        cut = slice(k * periods * 32, (k + 1) * periods * 32 + 1)
-        source_amplitude = tone_amplitude(grid[cut], source_grid[cut], frequency)
-        if source_amplitude <= 0:
-            raise MeasureError(f"no source tone in the window ending at {grid[cut][-1]:g} s")
-        gains.append(float(db20(2 * tone_amplitude(grid[cut], output_grid[cut], frequency) / source_amplitude)))
-        ends.append(float(grid[cut][-1]))
-    return np.array(ends), np.array(gains)
-
-
-def gain_settling(time, source, output, frequency, start, tolerance_db=0.5, settled=20e-9, periods=14):
-    """Time from START until the tone's gain stays within TOLERANCE_DB of its settled value.
-
-    The settled value is the gain over the record's last SETTLED seconds, whose two halves must
-    agree within a fifth of the tolerance, or the record is too short to tell. Returns the time in
-    seconds, counted to the end of the last window outside the tolerance, and the settled gain.
-    """
-    time = np.asarray(time, dtype=float)
-    end = time[-1]
-    final = tone_gain_db(time, source, output, frequency, settled)
-    first = tone_gain_db(time[time <= end - settled / 2], np.asarray(source)[time <= end - settled / 2],
-                         np.asarray(output)[time <= end - settled / 2], frequency, settled / 2)
-    if abs(first - final) > tolerance_db / 5:
-        raise MeasureError(f"the gain still moves by {abs(first - final):.3f} dB over the last "
-                           f"{settled * 1e9:g} ns, so it has not settled within the record")
-    ends, gains = gain_track_db(time, source, output, frequency, start, periods)
-    outside = np.flatnonzero(np.abs(gains - final) > tolerance_db)
-    return (float(ends[outside[-1]] - start) if outside.size else 0.0), final
-
-
 def burst_gains(time, source, output, frequency, starts, settle, window):
     """Gain of each tone burst, over WINDOW seconds that begin SETTLE after each of STARTS."""
     time = np.asarray(time, dtype=float)

@@ -223,7 +223,6 @@ def test_bad_noise_table_raises(name, message):
 
 # GAIN THROUGH A BAND SWITCH
 SWITCH_HZ = 7e9
-SWITCH_START = 10e-9       # windows of 14 periods, 2 ns, end at 12, 14, 16 ns and on
 
 
 def switched_tone(gain_db, end=60e-9):
@@ -238,66 +237,70 @@ def step(at, before, after):
     return lambda time: np.where(time < at, before, after)
 
 
-def test_gain_track_of_a_step():
-    ends, gains = measure.gain_track_db(*switched_tone(step(17e-9, 0.0, 10.0)), SWITCH_HZ, SWITCH_START)
-    assert len(ends) == 25
-    assert ends[:4] == pytest.approx([12e-9, 14e-9, 16e-9, 18e-9], abs=1e-15)
-    assert gains[:3] == pytest.approx([0.0, 0.0, 0.0], abs=1e-6)
-    # the window from 16 to 18 ns holds half of each amplitude
-    assert gains[3] == pytest.approx(20 * math.log10((1 + math.sqrt(10)) / 2), abs=1e-3)
-    assert gains[4:] == pytest.approx(np.full(21, 10.0), abs=1e-6)
+BURSTS = 10e-9 + 8e-9 * np.arange(6)      # 10, 18, 26, 34, 42 and 50 ns
+BURST_SETTLE = 0.45e-9
+BURST_WINDOW = 1e-9                       # seven periods
+
+
+def burst_gains(gain_db, starts=BURSTS):
+    time, source, output = switched_tone(gain_db)
+    return measure.burst_gains(time, source, output, SWITCH_HZ, starts, BURST_SETTLE, BURST_WINDOW)
+
+
+def test_burst_gains_of_a_step():
+    gains = burst_gains(step(21e-9, 0.0, 10.0))
+    assert gains == pytest.approx([0.0, 0.0, 10.0, 10.0, 10.0, 10.0], abs=1e-6)
 
 
 @pytest.mark.parametrize("before, after", [(0.0, 10.0), (10.0, 0.0), (12.0, 11.0)])
-def test_gain_settles_in_the_window_of_the_step(before, after):
-    # a step at 17 ns, 7 ns after the start, ends the last window off the settled gain at 18 ns
-    switch, final = measure.gain_settling(*switched_tone(step(17e-9, before, after)), SWITCH_HZ, SWITCH_START)
-    assert switch == pytest.approx(8e-9, abs=1e-12)
+def test_switch_reads_the_first_burst_of_the_settled_run(before, after):
+    # the step at 21 ns comes between the bursts at 18 and 26 ns, 11 ns after the origin at 15 ns
+    switch, final = measure.burst_settling(BURSTS, burst_gains(step(21e-9, before, after)), 15e-9)
+    assert switch == pytest.approx(11e-9, abs=1e-15)
     assert final == pytest.approx(after, abs=1e-6)
 
 
-def test_gain_within_the_tolerance_settles_at_once():
-    switch, final = measure.gain_settling(*switched_tone(step(17e-9, 10.4, 10.0)), SWITCH_HZ, SWITCH_START)
-    assert switch == 0.0
+def test_switch_within_the_tolerance_from_the_first_burst():
+    switch, final = measure.burst_settling(BURSTS, burst_gains(step(21e-9, 10.4, 10.0)), 5e-9)
+    assert switch == pytest.approx(5e-9, abs=1e-15)
     assert final == pytest.approx(10.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("step_at, dip_at", [(17e-9, 25e-9), (25e-9, 13e-9)])
-def test_gain_settling_takes_the_last_window_off(step_at, dip_at):
-    # a step from 3 to 10 dB and a 0.4 ns dip to 4 dB, the later one in the window ending at 26 ns
-    def gain(time):
-        dip = (time >= dip_at) & (time < dip_at + 0.4e-9)
-        return np.where(dip, 4.0, np.where(time < step_at, 3.0, 10.0))
-    switch, _ = measure.gain_settling(*switched_tone(gain), SWITCH_HZ, SWITCH_START)
-    assert switch == pytest.approx(16e-9, abs=1e-12)
+@pytest.mark.parametrize("gains, switch", [([3, 10, 4, 10, 10, 10], 34e-9), ([3, 4, 10, 10, 10, 10], 26e-9)])
+def test_switch_takes_the_last_burst_off(gains, switch):
+    assert measure.burst_settling(BURSTS, gains, 0.0)[0] == pytest.approx(switch, abs=1e-15)
 
 
-def test_gain_still_ramping_at_the_end_fails():
-    ramp = lambda time: 10 * time / 60e-9  # noqa: E731
+def test_gain_still_moving_at_the_last_bursts_fails():
     with pytest.raises(MeasureError, match="not settled"):
-        measure.gain_settling(*switched_tone(ramp), SWITCH_HZ, SWITCH_START)
+        measure.burst_settling(BURSTS, [0, 5, 9, 9.5, 9.8, 9.95], 0.0)
 
 
-@pytest.mark.xfail(strict=True, reason="gain_settling compares the first half of the settled record with "
-                                       "the whole of it, not with its second half, so its check is half "
-                                       "as strict as its docstring says")
-def test_gain_whose_halves_differ_by_more_than_a_fifth_fails():
-    # 0.3 dB of ramp over the last 20 ns: the halves read 10.075 and 10.225 dB, 0.15 dB apart
-    ramp = lambda time: 10 + 0.3 * np.clip((time - 40e-9) / 20e-9, 0, 1)  # noqa: E731
-    with pytest.raises(MeasureError, match="not settled"):
-        measure.gain_settling(*switched_tone(ramp), SWITCH_HZ, SWITCH_START)
+@pytest.mark.parametrize("starts, gains", [
+    ([10e-9], [1.0]),
+    ([10e-9, 18e-9], [1.0]),
+    ([18e-9, 10e-9], [1.0, 1.0]),
+    ([10e-9, 18e-9], [1.0, float("nan")]),
+])
+def test_garbled_bursts_fail(starts, gains):
+    with pytest.raises(MeasureError):
+        measure.burst_settling(starts, gains, 0.0)
 
 
-@pytest.mark.parametrize("start", [-1e-9, 60e-9, 70e-9, 59e-9])
-def test_switch_start_outside_the_record_fails(start):
-    time, source, output = switched_tone(step(17e-9, 0.0, 10.0))
-    with pytest.raises(MeasureError, match="outside|shorter"):
-        measure.gain_track_db(time, source, output, SWITCH_HZ, start)
-    with pytest.raises(MeasureError, match="outside|shorter"):
-        measure.gain_settling(time, source, output, SWITCH_HZ, start)
+@pytest.mark.parametrize("starts", [[-1e-9], [59e-9], [70e-9]])
+def test_burst_outside_the_record_fails(starts):
+    with pytest.raises(MeasureError, match="outside"):
+        burst_gains(step(21e-9, 0.0, 10.0), starts)
 
 
-def test_switch_without_a_source_fails():
-    time, source, output = switched_tone(step(17e-9, 0.0, 10.0))
+def test_burst_window_of_part_periods_fails():
+    time, source, output = switched_tone(step(21e-9, 0.0, 10.0))
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.burst_gains(time, source, output, SWITCH_HZ, BURSTS, BURST_SETTLE, 0.9e-9)
+
+
+def test_burst_without_a_source_fails():
+    time, source, output = switched_tone(step(21e-9, 0.0, 10.0))
     with pytest.raises(MeasureError, match="no source tone"):
-        measure.gain_track_db(time, np.where(time < 30e-9, 0.0, source), output, SWITCH_HZ, SWITCH_START)
+        measure.burst_gains(time, np.where(time < 30e-9, source, 0.0), output, SWITCH_HZ, BURSTS,
+                            BURST_SETTLE, BURST_WINDOW)

@@ -169,7 +169,7 @@ def test_band_2_code_is_read_on_six_pins(tmp_path):
 
 @pytest.mark.parametrize("given, current_cycles, cycles, current", [
     (True, 67, 67, 2.9e-3),
-    (False, 0, 62, 2.9e-3 * (1 + 0.8 / (39 + 42.5))),
+    (False, 0, 62, 2.9e-3 * (1 + 0.8 / (39 + settling.OFFSET_STEPS_HB))),
 ])
 def test_band_2_final_current_given(tmp_path, given, current_cycles, cycles, current):
     # Q1 runs 0.8 of a step above the held current through the whole window
@@ -270,8 +270,9 @@ def test_failed_measure_is_not_read_from_an_earlier_run():
 
 # POST SCRIPT
 # As benches/cal.sp runs: DONE at edge 67, band 1's tone from 7.6 us, BAND up at 7.645 us and the
-# run's end at 8.05 us. Band 2's gain comes within its tolerance 42 ns after BAND's rise.
-RUN_END = 8.05e-6
+# run's end at 8.02 us. Band 2's gain comes within its tolerance 41 ns after BAND's rise, between
+# the bursts at 7645 and 7745 ns, so the switch reads 99.5 ns.
+RUN_END = 8.02e-6
 T_BAND = 7645.5e-9
 SWITCH_STEP = T_BAND + 41e-9
 
@@ -320,7 +321,7 @@ def post(folder, code=14, code_hb=0b100111, log_lines=(), gain_hb=band_2_gain, t
     write_tone(folder / "tone.txt", 7590e-9, 7700e-9, 4e9, 7600e-9,
                lambda time: np.where(time < T_BAND, 14.0, -300.0))
     if tone_hb:
-        write_tone(folder / "tone_hb.txt", 7600e-9, 7800e-9, 7e9, 7645e-9, gain_hb)
+        write_tone(folder / "tone_hb.txt", 7600e-9, 8020e-9, 7e9, 7645e-9, gain_hb)
 
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
     return subprocess.run([sys.executable, str(ROOT / "benches" / "cal_post.py")], env=environment,
@@ -338,7 +339,7 @@ def test_post_prints_both_bands(tmp_path):
     assert list(figures) == ["settle_cycles", "settle_hb_cycles", "band_switch_ns", "idd_ma", "idd_hb_ma",
                              "tran_gain_db", "tran_gain_hb_db", "code", "code_hb", "m1_ma", "q1_ma", "cpu_s"]
     assert figures == pytest.approx({
-        "settle_cycles": 35, "settle_hb_cycles": 62, "band_switch_ns": 42.0, "idd_ma": 7.28803,
+        "settle_cycles": 35, "settle_hb_cycles": 62, "band_switch_ns": 99.5, "idd_ma": 7.28803,
         "idd_hb_ma": 3.41, "tran_gain_db": 14.0, "tran_gain_hb_db": 13.0, "code": 14, "code_hb": 39,
         "m1_ma": 6.9, "q1_ma": 2.9, "cpu_s": 88.1,
     }, abs=1e-3)
@@ -364,8 +365,6 @@ def test_post_prints_the_run_length_for_band_2_on_its_rail(tmp_path):
     assert "rail (111111)" in result.stderr
 
 
-@pytest.mark.xfail(strict=True, reason="cal_post reads band 2's code at DONE's rise, the edge on which "
-                                       "the last decision clears bit 0, so CODE_HB0 is read mid-swing")
 def test_post_reads_band_2_when_its_last_decision_clears_bit_0(tmp_path):
     write_cal(tmp_path / "calibration.txt", changes_hb=SEARCH_HB + ((67, 38),))
     figures = printed(post(tmp_path, code_hb=38))
