@@ -518,6 +518,201 @@ decks at the extraction's code with M1 and M2 in both other forms (CI run at f5d
 NF and S21 hold their rows in every form. The multi-finger post-layout form breaks the S11 row at
 both corners, and the RF form meets it with 1.2 to 2.1 dB of margin.
 
+Band 2, 6 to 8 GHz
+------------------
+
+Q1 is 16 npn13G2 instances of 3 emitters under an sg13_lv_nmos cascode of 16 fingers of 7 um,
+with Le a 0.2 nH coil over VSS_RF's 0.1 nH and 0.15 pF of cmim from base to emitter. QR and QB are
+one instance each (1/16), QR on Q1's emitter node and QB at the centre tap of band 2's own
+R_delta string (2 x 80 ohm). Band 2's own I_delta (37 uA) enters the top of the string and a
+matched NMOS sink leaves its foot, so Q1's base current, fed from QB's node through a 2 nH coil,
+crosses no part of the string. The loop holds Q1's gm at 16/R_delta_hb, about 100 mS at tt. The
+input is a shunt resonator on the RFIN_HB pad (6.07 nH, 0.29 pF and the pad) and the series
+resonance of Lb (1.53 nH), Cdc_hb (0.49 pF) and the base. The output is Ld_hb (2.91 nH), Cout_hb
+(0.1 pF), 4.6 ohm in series and 280 ohm at the pad.
+
+The figures are from the CI run at e62cfc8 (`.ci/run` on a clean clone with an empty HOME), benches
+rf_hb, margin_hb and cal, at the four corners, calibrated, on the schematic of band 2's blocks (band 2's core is not drawn yet) with
+band 1's extracted core in place and powered down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Code (rf_hb)
+     - 26
+     - 55
+     - 28
+     - 6
+   * - Code (cal)
+     - 24
+     - 52
+     - 26
+     - 5
+   * - Codes at VREF -1 %, +1 %
+     - 27, 24
+     - 57, 53
+     - not measured
+     - 7, 5
+   * - NF max, 6 to 8 GHz (dB)
+     - 1.85
+     - 2.55
+     - 1.90
+     - 1.35
+   * - S11 max (dB)
+     - -10.10
+     - -9.96
+     - -10.44
+     - -9.79
+   * - S21 min (dB)
+     - 12.21
+     - 11.18
+     - 11.28
+     - 12.45
+   * - S21 ripple (dB)
+     - 2.41
+     - 2.66
+     - 2.80
+     - 2.75
+   * - S21 at 7 GHz, calibrated (dB)
+     - 14.36
+     - 13.36
+     - 13.63
+     - 15.16
+   * - S21 at 7 GHz, reset code (dB)
+     - 14.65
+     - 12.34
+     - 13.84
+     - 16.42
+   * - S21 at 5.5 GHz (dB)
+     - 10.40
+     - 10.93
+     - 10.65
+     - 9.42
+   * - S22 max (dB)
+     - -8.73
+     - -8.26
+     - -7.42
+     - -9.09
+   * - mu min, 0.1 to 30 GHz
+     - 1.027
+     - 1.025
+     - 1.025
+     - 1.029
+   * - R_in at Q1's base, 7 GHz (ohm)
+     - 39.5
+     - 38.0
+     - 38.5
+     - 39.1
+   * - R_in, VSS_RF 0.08 / 0.12 nH (ohm)
+     - 37.6, 41.3
+     - 36.1, 39.8
+     - 36.6, 40.3
+     - 37.4, 40.8
+   * - Q1 current (mA)
+     - 2.91
+     - 3.28
+     - 2.26
+     - 2.62
+   * - gm error (%)
+     - +0.54
+     - +2.63
+     - +1.53
+     - -1.34
+   * - Base choke's NF cost (dB)
+     - 0.131
+     - 0.115
+     - 0.096
+     - 0.140
+   * - Settling of band 2 (cycles)
+     - 67
+     - 67
+     - 67
+     - 67
+   * - Band switch (ns)
+     - 259
+     - 259
+     - 259
+     - 259
+   * - Supply current, band 2 chosen (mA)
+     - 3.93
+     - 4.11
+     - 3.02
+     - 3.91
+   * - Gain of band 2's bursts at 7 GHz (dB)
+     - 14.07
+     - 13.11
+     - 13.35
+     - 14.80
+   * - cpu_s of rf_hb
+     - 248
+     - 247
+     - 252
+     - 247
+
+The spread of band 2's S21 at 7 GHz over the four corners is 1.80 dB calibrated and
+4.09 dB at the reset code. The gm error moves with the supply and temperature, from
+the low side at ff_cold to the high side at ss_hot, because npn13G2's self-heating bends QR's
+chord and QR's base current crosses its switches (doc/failures.rst). Band 2's aims are printed
+at every corner and gate nothing.
+
+Of the aims, NF (3 dB), ripple (3 dB), the base feed's NF cost (0.2 dB) and the supply current
+with band 2 chosen at tt (3.93 mA against 4 mA) are met. S21 (13 dB, 11.18 dB at ss_hot), S11
+(-10 dB, -9.79 dB at ff_cold), the rejection at 5.5 GHz (6 dB, 0.26 dB at ss_hot), R_in of 40 to 50
+ohm over the VSS_RF wire (36.1 ohm at ss_hot) and the gm error within 1 % are missed. Row
+gm_error_hb itself misses at ss_hot (+2.63 %), and bench margin_hb stopped at ss_cold on a time
+step too small in one of Q1's instances, so the run at e62cfc8 does not sign off (README).
+
+Replica mismatch
+----------------
+
+``make mismatch`` runs benches rf and rf_hb at tt with 24 fixed-seed mismatch samples each (seeds
+1 to 24) through mismatch/incalna.toml, which CI does not run. The run below was made on the
+netlists of commit a518fb7 (band 1's extracted core, the other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure, 24 samples
+     - Band 1 (rf)
+     - Band 2 (rf_hb, 23 samples)
+     - Without mismatch (band 1, band 2)
+   * - Code
+     - 9 to 13
+     - 10 to 41
+     - 11, 25
+   * - gm error, mean and sigma
+     - +0.50 %, 1.93 %
+     - +0.21 %, 7.85 %
+     - +0.12 %, -0.71 %
+   * - gm error, least and greatest
+     - -4.76 to +3.30 %
+     - -15.75 to +22.20 %
+     - 
+   * - R_in at the input device, least to greatest (sigma)
+     - 27.33 to 28.18 ohm (0.22)
+     - 37.79 to 42.21 ohm (1.10)
+     - 27.90, 39.33 ohm
+   * - S21 worst in band, least to greatest (sigma)
+     - 12.33 to 12.76 dB (0.11)
+     - 11.41 to 13.20 dB (0.39)
+     - 12.59, 12.15 dB
+
+Band 2's sample 4 stopped in its first trial on "timestep too small" in one of Q1's instances,
+so ``make mismatch`` fails and band 2's column holds the other 23. By hand from the kit's
+coefficients, band 1's spread comes mostly from MR (2.49 % with 2 fingers, 1.76 % with the 4 now
+drawn), the DAC step (0.63 %), M1's own draw (0.44 %) and the comparator's pair (0.41 %). With the
+2-finger replica the same run gave sigma 2.69 %. Band 2's held difference per per cent of gm is a
+quarter of band 1's, so the comparator and the copies into RD weigh four times as much. Its terms
+are not yet named, and the row stays in signoff/pending. R_in and S21 hold their rows in every
+sample that ran. The gm error leaves +-2 % in 7 of band 1's 24 samples and in 18 of band 2's 23.
+
 Rows not met
 ------------
 

@@ -277,7 +277,11 @@ the second band P4 and P5.
      - Over 24 mismatch samples at tt band 1's gm error spread from -4.2 to +4.4 % against a
        row of +-2 % at the corners.
      - watch
-     - MISMATCH_FIX
+     - `make mismatch` runs benches rf and rf_hb at tt with 24 fixed seeds. By hand from the
+       kit's coefficients MR leads (2.49 %), then the DAC step (0.63 %), M1's own draw (0.44 %)
+       and the comparator pair (0.41 %). MR is now 4 fingers (1/16 of M1) with MRC 2 fingers,
+       ISUB and both copies into RD doubled and R_L and VM's divider halved. Sigma fell from
+       2.69 to 2.09 %, 1.93 % with band 2 present, against the 1.5 % aim (doc/failures.rst).
      - `make mismatch` and its record in doc/datasheet.rst.
    * - P4
      - With a 10 mV chord the replica's chord read 3 % above Q1's gm at its centre at
@@ -295,3 +299,13 @@ the second band P4 and P5.
        the terms left. A lower cascode gate would lower both devices' VCE and their heating.
      - Row gm_error_hb and the printed aim gm_error_hb_aim at every corner.
 
+   * - P6
+     - Under 23 fixed-seed mismatch samples at tt band 2's gm error spreads from -15.8 to +22.2 %
+       (sigma 7.8 %), codes 10 to 41, while R_in at Q1's base (37.8 to 42.2 ohm) and S21
+       (11.4 to 13.2 dB) hold. The 24th sample stopped in its first trial on "timestep too small"
+       in one of Q1's instances.
+     - blocks band 2's accuracy under mismatch
+     - None yet. Band 2's held difference is about 0.8 mV at RD per per cent of gm, a quarter of
+       band 1's after R_L was halved and I_delta_hb cut to 37 uA, so the comparator's offset and
+       the copies' mismatch weigh four times as much. The terms are not yet named.
+     - `make mismatch` (bench rf_hb), signoff/pending.

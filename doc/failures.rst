@@ -509,3 +509,136 @@ Replica's chord bent by self-heating
   The errors then read -1.3 % (ff_cold), -0.7 % (tt), +0.3 % (ss_cold) and +1.7 % (ss_hot).
 - Run: ``signoff sim signoff/incalna.toml rf_hb`` at the four corners, before and after; scratch
   AC sweep of bench rf_hb's operating-point deck at ff_cold from 1 kHz to 10 GHz.
+
+A parked gate line that kicked the reference
+--------------------------------------------
+
+- Symptom: bench cal at tt read band 1's settling at 39 cycles, against 34 before band 2. M1's
+  current, averaged over each cycle, fell from 7.4 mA to 4.8 mA in cycle 36 and took five cycles
+  to come back.
+- Cause: band 2's ISUB array and its I_delta copy into RD had gate lines parked at VDD outside
+  band 2's search. At edge 35 both were joined to VBP, whose charge they shared, and every PMOS
+  source on VBP, band 1's DAC among them, dropped for a cycle.
+- Fix: both hang on VBP from power-up. The ISUB copy is steered into RD only during band 2's
+  search and to VSS otherwise, and the HI-phase copy is steered as band 1's is. This costs about
+  0.19 mA from power-up. Settling then read 34 cycles.
+- Run: ``signoff sim signoff/incalna.toml cal --corner tt --samples 0``, before and after.
+
+A steady 7 GHz tone through the band switch
+-------------------------------------------
+
+- Symptom: bench cal at tt did not finish within signoff's 30 minutes.
+- Cause: band 1's 4 GHz tone ran on to the end of the run, 420 ns instead of 20 ns, and band 2's
+  steady 7 GHz tone ran for 400 ns through the switch. Scratch copies of the deck took 10 minutes
+  without the tones, 18 minutes with band 2's bursts and over 18 minutes with band 1's tone alone.
+- Fix: band 1's tone is gated off after its 20 ns, and band 2 gets six bursts of 1.9 ns from
+  BAND's rise, each read over seven periods. The switch time is then an upper bound at the
+  bursts' spacing. The deck's TSTEP is 1 ns. The run takes about 14 minutes at tt.
+- Run: ``signoff sim signoff/incalna.toml cal --corner tt --samples 0``, before and after, and the
+  scratch copies of its deck.
+
+Band 2's code read on DONE's edge
+---------------------------------
+
+- Symptom: bench cal's post script stopped with "v(CODE_HB0) is not a logic level at 7051.4 ns".
+- Cause: band 2's last decision and DONE share edge 67, and the script read the final code at
+  DONE's rise. The band-2 test of the post script had shown the same as an expected failure.
+- Fix: band 2's final code is read half a cycle after DONE, while its settling window still ends
+  at DONE.
+- Run: ``signoff sim signoff/incalna.toml cal --corner tt --samples 0``; tests/test_settling.py.
+
+Cascode sweep of the sizing script
+----------------------------------
+
+- Symptom: the sizing script's cascode sweep returned 59 of 61 rows, with V(X) jumping about.
+- Cause: the output DC block was left floating in the DC deck.
+- Fix: the port and the DC block are only in the sp deck.
+- Run: ``python -m incalna.sizing --band 2``.
+
+Transfer sweep at 85 C
+----------------------
+
+- Symptom: the sizing script's wcs 85 C transfer sweep, one operating point a value, failed with
+  "gm does not rise steadily" and then returned 380 of 381 rows.
+- Cause: with the default tolerances Ic was 0.5 % off at 0.609 V, and with reltol 1e-6 one point
+  failed on "timestep too small" (the VBIC temperature limiter gave NaN).
+- Fix: a continued DC sweep with reltol 1e-6 and abstol 1e-15.
+- Run: ``python -m incalna.sizing --band 2``.
+
+Femtofarads under pytest's default tolerance
+--------------------------------------------
+
+- Symptom: a sign flipped on Cmu in a scratch copy of the sizing script still passed its tests.
+- Cause: pytest.approx's default absolute tolerance of 1e-12 swallows femtofarad values.
+- Fix: ``abs=0`` wherever the expected value is below 1e-6.
+- Run: tests/test_sizing.py against planted slips in a scratch copy of incalna/sizing.py.
+
+pd_hb's rise at time zero
+-------------------------
+
+- Symptom: the pd_hb edge check in tests/test_cosim.py found a rise with no clock edge before it.
+- Cause: the output bridge starts pd_hb from 0 V, so its reset level makes a rise at time zero.
+- Fix: crossings are taken only while PGOOD is high.
+- Run: ``pytest tests/test_cosim.py``.
+
+Doubled replica current lifted RD
+---------------------------------
+
+- Symptom: the first 4-finger replica of band 1 kept R_L as it was and read -1.94 % at ss_cold
+  (code 14, +0.18 % at 15 before) and -1.10 % at ss_hot. RD sat at 0.887 to 0.931 V at ss_cold,
+  against 0.828 to 0.864 V before.
+- Cause: MR's current sits about 4 % under twice MB's, and the difference flows through R_L into
+  VM. Doubled, it lifted RD and took headroom from the copies into RD but not from the main
+  I_delta source.
+- Fix: R_L, the VM divider and its switch are halved. Levels, codes and gm errors are back.
+- Run: ``signoff sim signoff/incalna.toml rf`` at the four corners, before and after.
+
+Four-finger replica misses the 1.5 % aim (R30)
+----------------------------------------------
+
+- Symptom: over 24 fixed-seed samples at tt band 1's gm error had sigma 2.69 % with the 2-finger
+  replica (1/32) and 2.09 % with a 4-finger one (1/16), against an aim of 1.5 %.
+- Cause: from the kit's coefficients by hand, MR's own mismatch still gives 1.76 %, the DAC step
+  0.63 % and M1's own draw 0.44 %.
+- Fix: the 4-finger replica is kept, because every row holds and the spread fell by a fifth. With
+  band 2 present the same run gives sigma 1.93 %. An 8-finger replica and a finer step are the
+  next attempt.
+- Run: ``make mismatch`` before and after the change.
+
+Band 2's power-down at DONE moves M1 (open)
+-------------------------------------------
+
+- Symptom: CI at e62cfc8 read row settle at 68 cycles at ss_hot and in mismatch sample 1 at tt,
+  against 48, with 34 or 35 elsewhere. M1's current, averaged over each cycle, rose from 7.01 to
+  7.28 mA in cycles 67 and 68 and came back over three cycles, more than half a step (0.13 mA).
+- Cause: at DONE, with BAND low, QB's node is pulled to VSS and band 2's ISUB copy is steered
+  from RD to VSS. The drains of both band-2 arrays fall by 0.4 to 0.5 V and pull VBP down through
+  the cascodes' gate-drain capacitance, so every PMOS source on VBP, band 1's among them, runs
+  high until VBP recovers. At ss_hot band 2's code is 52 to 55, its largest.
+- Fix: none yet. Candidates are a power-down that holds the arrays' drains near their levels (a
+  clamp of QB's node near 0.5 V and a dump node near RD's level), or a reference line for band 2
+  of its own fed from VBP.
+- Run: CI at e62cfc8, bench cal at ss_hot, the cycle means of M1's current in its table.
+
+Band 2's gm error at ss_hot after the ISUB steering (open)
+----------------------------------------------------------
+
+- Symptom: CI at e62cfc8 read row gm_error_hb at +2.63 % at ss_hot (code 55), against +1.72 %
+  (code 54) before band 2's ISUB copy hung on VBP from power-up.
+- Cause: the held code moved by one step, which at ss_hot moves Q1's gm by 1 %, on a systematic
+  error near +1.3 % there from QR's base current and self-heating. The search lands within a step
+  of a threshold that small level changes move.
+- Fix: none yet. The systematic terms must come down (P5 of doc/design_review.rst).
+- Run: CI at e62cfc8, bench rf_hb at ss_hot.
+
+Q1's time step at -20 C (open)
+------------------------------
+
+- Symptom: in CI at e62cfc8 bench rf_wire_low at ss_cold stopped in its trial of bit 4 and bench
+  margin_hb at ss_cold in its first trial at VREF 1 % low, both on "timestep too small" in
+  xq1_1 of hbt_core. Sample 4 of band 2's mismatch run stopped the same way at tt. The same
+  benches ran at the other corners, and rf_hb ran at every corner.
+- Cause: not isolated. The kit's npn13G2 carries self-heating, which is known to stall the
+  solver at low current or low temperature, and Q1's sixteen instances each hold a thermal node.
+- Fix: none yet.
+- Run: CI at e62cfc8.

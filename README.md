@@ -70,8 +70,149 @@ logic is SystemVerilog, run in ngspice through d_cosim and Verilator.
 
 ## Results
 
-The figures below come from the `signoff run signoff/incalna.toml` of CI at commit f5d64c4 (`.ci/run`
-on a clean clone with an empty HOME), which ended SIGNOFF PASS, at the four locked corners,
+This run does not sign off. Locked and own rows are missed or not measured, so the configuration
+cannot end SIGNOFF PASS:
+
+- Row settle (and settle_mismatch in sample 1) reads 68 cycles at ss_hot against 48. M1's current
+  rises from 7.01 to 7.28 mA when band 2 is powered down at DONE and decays over three cycles
+  (doc/failures.rst). Row settle was met before band 2.
+- Row gm_error_hb reads +2.63 % at ss_hot (code 55) against 2 %.
+- Bench rf_wire_low at ss_cold and bench margin_hb at ss_cold stopped on "timestep too small" in
+  one of Q1's instances, so their rows are not measured there.
+
+Every row below is from `signoff run signoff/incalna.toml` in `.ci/run` on a clean clone with an
+empty HOME at commit e62cfc8, both bands built, at the four locked corners, calibrated, with the
+package and its 1 nH RF bond wires. Band 1's core is simulated from its extraction (Magic,
+capacitance only), and every other block, band 2's included, from its schematic.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Noise figure, 3 to 5 GHz, by .noise, worst in band | at most 5 dB | 2.5898 dB | ss_hot | met on the schematic |
+| S11, 3 to 5 GHz, worst in band | at most -7 dB | -9.828 dB | ss_hot | met on the schematic |
+| S21, 3 to 5 GHz, worst in band | at least 10 dB | 12.18 dB | ss_hot | met on the schematic |
+| S22, 3 to 5 GHz, worst in band (stretch) | at most -10 dB | -7.8432 dB | ss_cold | missed on the schematic (stretch) |
+| Edwards-Sinsky mu factor, 0.1 to 20 GHz, least value (unconditional stability) | at least 1  | 1.0623  | ss_hot | met on the schematic |
+| Two-tone IIP3 at 4 GHz, typical (stretch) | at least -10 dBm | -0.36767 dBm | tt | met on the schematic (stretch) |
+| s21_4g_tt | no limit dB | 14.708 dB | tt | measured on the schematic (stretch) |
+| s21_4g_ss_hot | no limit dB | 14.12 dB | ss_hot | measured on the schematic (stretch) |
+| s21_4g_ss_cold | no limit dB | 14.267 dB | ss_cold | measured on the schematic (stretch) |
+| s21_4g_ff_cold | no limit dB | 15.202 dB | ff_cold | measured on the schematic (stretch) |
+| s21_4g_uncal_tt | no limit dB | 15.233 dB | tt | measured on the schematic (stretch) |
+| s21_4g_uncal_ss_hot | no limit dB | 14.023 dB | ss_hot | measured on the schematic (stretch) |
+| s21_4g_uncal_ss_cold | no limit dB | 14.378 dB | ss_cold | measured on the schematic (stretch) |
+| s21_4g_uncal_ff_cold | no limit dB | 16.104 dB | ff_cold | measured on the schematic (stretch) |
+| Calibration code settled, clock cycles after power-good | at most 48 cycles | 68 cycles | ss_hot | missed on the schematic |
+| Calibration code settled under mismatch, fixed seeds | at most 48 cycles | 68 cycles | tt sample 1 | missed on the schematic |
+| Supply current with the code held, 1.2 V, typical | at most 9 mA | 8.4841 mA | tt | met on the schematic |
+| Gain of a 4 GHz tone after calibration, whole circuit, typical | at least 10 dB | 14.682 dB | tt | met on the schematic |
+| Gain of a 4 GHz tone after calibration, whole circuit | at least 10 dB | 14 dB | ss_hot | met on the schematic |
+| Verilog-A model against the transistors, S21 at 4 GHz | at most 1 dB | 0.082848 dB | ff_cold | met on the schematic |
+| Self-checking bench of the calibration logic, failures | at most 0  | 0  | tt | met |
+| Outputs unknown after reset | at most 0  | 0  | tt | met |
+| Detailed-route violations in the stock flow | at most 0  | 0  | tt | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 49.002 ns | tt | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1168 ns | tt | met |
+| S11, 3 to 5 GHz, worst in band, package VSS wire 0.08 nH | at most -7 dB | -9.7291 dB | ss_hot | met on the schematic |
+| S21, 3 to 5 GHz, worst in band, package VSS wire 0.12 nH | at least 10 dB | 12.16 dB | ss_hot | met on the schematic |
+| Edwards-Sinsky mu, 0.1 to 20 GHz, least value, package VSS wire 0.12 nH | at least 1  | 1.0625  | ss_hot | met on the schematic |
+| S11, 3 to 5 GHz, worst in band, RF bond wires 0.8 nH | at most -7 dB |  dB |  | not measured |
+| S21, 3 to 5 GHz, worst in band, RF bond wires 0.8 nH | at least 10 dB |  dB |  | not measured |
+| Edwards-Sinsky mu, 0.1 to 20 GHz, least value, RF bond wires 0.8 nH | at least 1  |   |  | not measured |
+| S11, 3 to 5 GHz, worst in band, RF bond wires 1.2 nH | at most -7 dB | -8.9547 dB | ff_cold | met on the schematic |
+| S21, 3 to 5 GHz, worst in band, RF bond wires 1.2 nH | at least 10 dB | 12.031 dB | ss_hot | met on the schematic |
+| Edwards-Sinsky mu, 0.1 to 20 GHz, least value, RF bond wires 1.2 nH | at least 1  | 1.0415  | ss_hot | met on the schematic |
+| S11, 3 to 5 GHz, worst in band, aim | at most -9 dB | -9.828 dB | ss_hot | met on the schematic (stretch) |
+| S21, 3 to 5 GHz, worst in band, aim | at least 12 dB | 12.18 dB | ss_hot | met on the schematic (stretch) |
+| S21, 3 to 5 GHz, largest less smallest, aim | at most 3 dB | 2.7545 dB | ff_cold | met on the schematic (stretch) |
+| Worst in-band S21 less S21 at 2.4 GHz, aim | at least 3 dB | 6.0631 dB | ss_hot | met on the schematic (stretch) |
+| Real part of the impedance into M1's gate at 3.9 GHz, calibrated, choke, Cdc and Lg taken off | at most 50 ohm | 28.196 ohm | ss_hot | met on the schematic |
+| M1's gm at the held code against the loop's target 32/R_delta | at least -2, at most 2 % | 0.72279 % | ss_hot | met on the schematic |
+| Fewest DAC steps from either rail, trim search at VREF 0.594 V and 0.606 V | at least 2  | 7  | ff_cold | met on the schematic |
+| S21 of the Verilog-A model, 3 to 5 GHz, worst in band | at least 10 dB | 12.214 dB | ss_hot | met on the schematic |
+| Noise figure, 3 to 5 GHz, worst in band, M1 and M2 each one multi-finger device, pre_layout=0 (stretch) | at most 5 dB | 2.6749 dB | ss_hot | met on the schematic (stretch) |
+| S11, 3 to 5 GHz, worst in band, M1 and M2 each one multi-finger device, pre_layout=0 (stretch) | at most -7 dB | -6.2999 dB | ss_hot | missed on the schematic (stretch) |
+| S21, 3 to 5 GHz, worst in band, M1 and M2 each one multi-finger device, pre_layout=0 (stretch) | at least 10 dB | 12.619 dB | tt | met on the schematic (stretch) |
+| Noise figure, 3 to 5 GHz, worst in band, M1 and M2 as extracted fingers with rfmode=1 (stretch) | at most 5 dB | 2.6773 dB | ss_hot | met on the schematic (stretch) |
+| S11, 3 to 5 GHz, worst in band, M1 and M2 as extracted fingers with rfmode=1 (stretch) | at most -7 dB | -8.2663 dB | ss_hot | met on the schematic (stretch) |
+| S21, 3 to 5 GHz, worst in band, M1 and M2 as extracted fingers with rfmode=1 (stretch) | at least 10 dB | 12.709 dB | tt | met on the schematic (stretch) |
+| Input 1 dB compression point at 4 GHz, available power (stretch) | at least -12 dBm | -14.633 dBm | ff_cold | missed on the schematic (stretch) |
+| Small-signal gain lost at 4 GHz under a -20 dBm blocker at 2.4 GHz (stretch) | at most 1 dB | 0.19985 dB | ss_hot | met on the schematic (stretch) |
+| Band 2 noise figure, 6 to 8 GHz, by .noise, worst in band | at most 5 dB | 2.551 dB | ss_hot | met on the schematic |
+| Band 2 S11, 6 to 8 GHz, worst in band | at most -7 dB | -9.7939 dB | ff_cold | met on the schematic |
+| Band 2 S21, 6 to 8 GHz, worst in band | at least 10 dB | 11.181 dB | ss_hot | met on the schematic |
+| Band 2 Edwards-Sinsky mu, 0.1 to 30 GHz, least value | at least 1  | 1.0247  | ss_hot | met on the schematic |
+| Real part of the impedance into Q1's base at 7 GHz, calibrated, choke, Cdc_hb and Lb taken off | at most 50 ohm | 39.463 ohm | tt | met on the schematic |
+| Q1's gm at the held code against the loop's target 16 I_delta / V(TOP, BOT) | at least -2, at most 2 % | 2.6317 % | ss_hot | missed on the schematic |
+| s21_7g_tt | no limit dB | 14.363 dB | tt | measured on the schematic (stretch) |
+| s21_7g_ss_hot | no limit dB | 13.36 dB | ss_hot | measured on the schematic (stretch) |
+| s21_7g_ss_cold | no limit dB | 13.632 dB | ss_cold | measured on the schematic (stretch) |
+| s21_7g_ff_cold | no limit dB | 15.164 dB | ff_cold | measured on the schematic (stretch) |
+| s21_7g_uncal_tt | no limit dB | 14.649 dB | tt | measured on the schematic (stretch) |
+| s21_7g_uncal_ss_hot | no limit dB | 12.336 dB | ss_hot | measured on the schematic (stretch) |
+| s21_7g_uncal_ss_cold | no limit dB | 13.84 dB | ss_cold | measured on the schematic (stretch) |
+| s21_7g_uncal_ff_cold | no limit dB | 16.422 dB | ff_cold | measured on the schematic (stretch) |
+| Band 2's fewest DAC steps from either rail, trim search at VREF 0.594 V and 0.606 V | at least 2  |   |  | not measured |
+| Band 2's code and Q1's current settled, clock cycles after power-good | at most 96 cycles | 67 cycles | tt | met on the schematic |
+| Time from BAND's rise until band 2's gain at 7 GHz stays within 0.5 dB of its settled value | at most 1000 ns | 259.5 ns | tt | met on the schematic |
+| Supply current with band 2 chosen and both codes held, 1.2 V, typical | at most 9 mA | 3.9331 mA | tt | met on the schematic |
+| Band 2 noise figure, 6 to 8 GHz, worst in band, aim | at most 3 dB | 2.551 dB | ss_hot | met on the schematic (stretch) |
+| Band 2 S11, 6 to 8 GHz, worst in band, aim | at most -10 dB | -9.7939 dB | ff_cold | missed on the schematic (stretch) |
+| Band 2 S21, 6 to 8 GHz, worst in band, aim | at least 13 dB | 11.181 dB | ss_hot | missed on the schematic (stretch) |
+| Band 2 S21, 6 to 8 GHz, largest less smallest, aim | at most 3 dB | 2.797 dB | ss_cold | met on the schematic (stretch) |
+| Band 2's worst in-band S21 less its S21 at 5.5 GHz, aim | at least 6 dB | 0.25619 dB | ss_hot | missed on the schematic (stretch) |
+| Q1's gm error, aim | at least -1, at most 1 % | 2.6317 % | ss_hot | missed on the schematic (stretch) |
+| R_in at Q1's base, 7 GHz, VSS_RF downbonds 0.08 nH, aim | at least 40, at most 50 ohm | 36.135 ohm | ss_hot | missed on the schematic (stretch) |
+| R_in at Q1's base, 7 GHz, VSS_RF downbonds 0.12 nH, aim | at least 40, at most 50 ohm | 39.765 ohm | ss_hot | missed on the schematic (stretch) |
+| Noise figure that the base choke's loss costs band 2, worst in band, aim | at most 0.2 dB | 0.13966 dB | ff_cold | met on the schematic (stretch) |
+| Supply current with band 2 chosen, typical, aim | at most 4 mA | 3.9331 mA | tt | met on the schematic (stretch) |
+
+### Band 2
+
+Band 2's figures from the same run, on the schematic of band 2's blocks (its core is not drawn
+yet), with band 1's extracted core in place and powered down. Bench rf_hb is band 2's trim search
+with band 1 held at its reset code, then S-parameters to 30 GHz, .noise from 6 to 8 GHz, R_in at
+Q1's base at 7 GHz with the choke, Cdc_hb and Lb taken off, and Q1's operating point. Bench cal
+gives band 2's settling, the band switch and the supply current with band 2 chosen.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Code (rf_hb) | 26 | 55 | 28 | 6 |
+| Code (cal) | 24 | 52 | 26 | 5 |
+| Codes at VREF -1 %, +1 % | 27, 24 | 57, 53 | not measured | 7, 5 |
+| NF max, 6 to 8 GHz (dB) | 1.85 | 2.55 | 1.90 | 1.35 |
+| S11 max (dB) | -10.10 | -9.96 | -10.44 | -9.79 |
+| S21 min (dB) | 12.21 | 11.18 | 11.28 | 12.45 |
+| S21 ripple (dB) | 2.41 | 2.66 | 2.80 | 2.75 |
+| S21 at 7 GHz, calibrated (dB) | 14.36 | 13.36 | 13.63 | 15.16 |
+| S21 at 7 GHz, reset code (dB) | 14.65 | 12.34 | 13.84 | 16.42 |
+| S21 at 5.5 GHz (dB) | 10.40 | 10.93 | 10.65 | 9.42 |
+| S22 max (dB) | -8.73 | -8.26 | -7.42 | -9.09 |
+| mu min, 0.1 to 30 GHz | 1.027 | 1.025 | 1.025 | 1.029 |
+| R_in at Q1's base, 7 GHz (ohm) | 39.5 | 38.0 | 38.5 | 39.1 |
+| R_in, VSS_RF 0.08 / 0.12 nH (ohm) | 37.6, 41.3 | 36.1, 39.8 | 36.6, 40.3 | 37.4, 40.8 |
+| Q1 current (mA) | 2.91 | 3.28 | 2.26 | 2.62 |
+| gm error (%) | +0.54 | +2.63 | +1.53 | -1.34 |
+| Base choke's NF cost (dB) | 0.131 | 0.115 | 0.096 | 0.140 |
+| Settling of band 2 (cycles) | 67 | 67 | 67 | 67 |
+| Band switch (ns) | 259 | 259 | 259 | 259 |
+| Supply current, band 2 chosen (mA) | 3.93 | 4.11 | 3.02 | 3.91 |
+| Gain of band 2's bursts at 7 GHz (dB) | 14.07 | 13.11 | 13.35 | 14.80 |
+| cpu_s of rf_hb | 248 | 247 | 252 | 247 |
+
+The S21 spread at 7 GHz over the corners is 1.80 dB calibrated and 4.09 dB at the reset code.
+Band 2's rows nf_hb, s11_hb, s21_hb, stability_hb, r_in_hb, settle_hb, band_switch and idd_hb hold
+at every corner. Row gm_error_hb misses at ss_hot and row code_margin_hb is not measured at
+ss_cold (above). Of the aims, NF (3 dB), ripple (3 dB), the base feed's NF cost (0.2 dB) and the
+supply current with band 2 chosen at tt (3.93 mA against 4 mA) are met, and S21 (13 dB), S11
+(-10 dB), the rejection at 5.5 GHz (6 dB), R_in of 40 to 50 ohm over the VSS_RF wire and the gm
+error within 1 % are missed, each listed in signoff/pending.
+
+### Band 1 in detail
+
+The detailed figures below come from the `signoff run signoff/incalna.toml` of CI at commit f5d64c4,
+before band 2 and the 4-finger replica, and the table at the head of this section gives each row's
+worst figure in the CI run with both bands. At f5d64c4 (`.ci/run`
+on a clean clone with an empty HOME) the run ended SIGNOFF PASS, at the four locked corners,
 calibrated, with the package of benches/package.spice and its 1 nH RF bond wires. lna_core is
 simulated from its extraction (Magic, capacitance only) and the other blocks, the pads and the ESD
 cells from their schematics, which is what "extracted core" means here. Bench rf is the
@@ -392,7 +533,7 @@ low and high, and a release without a clock. It counts output bits that are x or
 Note that PGOOD must be driven by an assignment at time zero in such a test, because the reset is
 edge-triggered in RTL and a declaration initializer makes no event.
 
-In the run at LOGIC_COMMIT bench logic gives 0 failures in 83 cases and bench reset 0 unknown
+In the CI run at e62cfc8 bench logic gives 0 failures in 83 cases and bench reset 0 unknown
 outputs in 275 checks (`make logic` runs both).
 
 ## Ports
@@ -479,6 +620,37 @@ The plan's numbers were first estimates. Where the design differs:
 - The comparator kicks both holds down by about 0.2 V at the strobe. The holds are equal, so the
   step is common mode.
 
+Band 2's design, where it differs from the plan:
+
+- Q1 is 16 npn13G2 instances of 3 emitters (48 emitters), and QR and QB are one instance each,
+  1/16. `make sizing` finds the lowest NFmin at the loop's gm near 48 emitters, 0.35 dB at
+  7 GHz for Q1 alone, 0.68 dB under the cascode. The cascode is an sg13_lv_nmos of 16 fingers of
+  7 um, whose gate shares band 1's CAS, and QRC is one finger of it.
+- The loop holds Q1's gm at 16/R_delta_hb with R_delta_hb = 2 x 80 ohm, about 100 mS and
+  2.9 mA at tt. Band 2's I_delta is 4 of band 1's units (37 uA), so the chord is about 6 mV. A
+  10 mV chord read 3 % above Q1's gm at its centre at -20 C, three times the exponential's own
+  sinh(x)/x, because npn13G2's self-heating (5 ns) bends the replica's curve as well.
+- QB sits at the centre tap of band 2's string, with the source into the top and a matched NMOS
+  sink (8u/8u, so its diode sits near the string's foot) out of the foot. Q1's base is fed from
+  QB's node through a 2 nH coil (5 ohm), which is also the base side's shunt arm, and QR's base
+  is switched between the string's ends by 16u PMOS, so that its own base current moves the
+  chord's centre by about 0.1 mV at 85 C.
+- Band 2's array has a step of 0.225 of band 1's unit (a 1.35u/2u device) over six bits, a fixed
+  leg of 47 steps and a half-step leg, so a step moves Q1's gm by 1.0 to 1.9 %. The unit of
+  band 1's reference grows 21 % at ff_cold and shrinks 16 % at ss_hot, while the HBT asks for
+  nearly the same current, so the codes run from 6 (ff_cold) to 54 (ss_hot).
+- During band 2's search its ISUB copy and half of its I_delta (an NMOS sink) hold RD near VM, and
+  the copy of its I_delta is pushed into RD in the HI phase. Both copies hang on VBP from
+  power-up and are steered, because a gate line parked at VDD and joined at the search's start
+  kicked VBP and band 1's current with it (doc/failures.rst).
+- Le is a 0.2 nH coil plus VSS_RF's 0.1 nH, and a 0.15 pF cmim from base to emitter sets R_in at
+  Q1's base near 38 ohm. The input is the same two-section network as band 1's: a 6.07 nH coil and
+  0.29 pF on the RFIN_HB pad, then Lb (1.53 nH), Cdc_hb (0.49 pF) and the base. The output is
+  Ld_hb (2.91 nH), Cout_hb (0.1 pF), 4.6 ohm in series and 280 ohm at the pad. The values come from
+  a search on the four corners with an ideal bias, then ngspice through the loop.
+- The idle core is switched off by holding its mirror node at VSS (BIAS for band 1, QB's node for
+  band 2), while its DAC and I_delta keep running into that switch.
+
 The rf bench adds 1 Gohm from every node to ground (ngspice's rshunt) so that the operating point
 of the parked sensor converges at -20 C. That is at most 1.3 nA a node. Its decks also run with
 trtol=3, because the time step collapsed at a DAC steering edge with the drawn core.
@@ -497,7 +669,12 @@ and no GDS is committed). `make iip3`, `make p1db` and `make blocker` run the li
 typical, `make forms` runs the model-forms bench at tt and ss_hot, `make logic` runs the
 logic's two benches, `make flow` runs the stock flow on sar_logic, `make sizing` derives the input
 device and coils from the bounds and prints each with its margin, and `make crossings` runs benches
-rf, cal and margin at the four range crossings and tabulates them (doc/crossings.rst). `.ci/run`
+rf, cal and margin at the four range crossings and tabulates them (doc/crossings.rst). `make mismatch` runs benches rf and rf_hb at tt with 24 fixed-seed mismatch samples each, through
+mismatch/incalna.toml, which CI does not run, and writes a table a bench under build/mismatch.
+`make sizing` also sizes band 2 from the kit's npn13G2 at 7 GHz: Q1's emitter count with the
+lowest NF from 50 ohm at the loop's gm, Le, Cbe and Lb for R_in of 50, 42 and 35 ohm, and beta
+and VBE at the four pairings. NFmin, SOpt and Rn there are ngspice's sp noise parameters and
+indicate the noise optimum only. `.ci/run`
 installs what it needs and calls `make` and then `make test`.
 
 The project needs these tools on the path: ngspice 45 with XSPICE d_cosim, Verilator, Icarus
