@@ -309,3 +309,11 @@ the second band P4 and P5.
        band 1's after R_L was halved and I_delta_hb cut to 37 uA, so the comparator's offset and
        the copies' mismatch weigh four times as much. The terms are not yet named.
      - `make mismatch` (bench rf_hb), signoff/pending.
+   * - P7
+     - With band 2 built, band 2's power-down at DONE pulls VBP through the arrays' drains and
+       holds M1 3.8 % high for three cycles at ss_hot, so row settle reads 68 cycles. bench
+       rf_wire_low and margin_hb stop at ss_cold on a time step too small in Q1.
+     - blocks settle, code_margin_hb and the wire rows at ss_cold
+     - Open (doc/failures.rst).
+     - Rows settle, settle_mismatch, code_margin_hb and s11_wire_low, s21_wire_low,
+       stability_wire_low at ss_cold.
