@@ -4,9 +4,11 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: all venv table test pytest signoff model iip3 logic flow sizing crossings plots clean gds layout-png
 
-# WHOLE CIRCUIT AT TYPICAL
-all: gds table
+# BUILD
+# make builds what the benches need; make table runs rf and cal at typical and prints the table.
+all: venv cosim gds model
 
+# WHOLE CIRCUIT AT TYPICAL
 table: venv cosim gds model
 	$(SIM) rf --corner tt
 	$(SIM) cal --corner tt --samples 0

@@ -1,7 +1,10 @@
 incalna calibration of both bands from power-up with the logic in co-simulation, then a tone on each band
 .include ../netlist/incalna.spice
 .include package.spice
-.option reltol=1e-4 method=gear
+* reltol is ngspice's default, 1e-3, and the step may grow to 10 ns between edges. With 1e-4 and
+* 1 ns a run took 19 minutes at tt and 8 with these, with the same settling, codes and currents;
+* the tones' gains read about 0.2 dB lower.
+.option reltol=1e-3 method=gear
 
 * SUPPLY AND REFERENCE RAMPS
 VBOARD BOARD_VDD 0 PWL(0 0 200n {vdd})
@@ -107,7 +110,7 @@ CCMP CMP 0 5f
 .meas tran code_hb0_v find v(CODE_HB0) at=8.02u
 
 .control
-tran 1n 8.02u
+tran 10n 8.02u
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(RF_SOURCE) v(RFOUT)

@@ -292,12 +292,14 @@ the second band P4 and P5.
        about 0.8 mV at the holds, so the comparator's offset weighs more under mismatch.
      - Row gm_error_hb at ff_cold; doc/failures.rst.
    * - P5
-     - Band 2's gm error still moves with the supply and temperature, from -1.3 % at ff_cold to
-       +1.7 % at ss_hot, against the aim of +-1 %.
-     - watch
-     - None yet. The self-heating of Q1 and QR and QR's base current across its switches are
-       the terms left. A lower cascode gate would lower both devices' VCE and their heating.
-     - Row gm_error_hb and the printed aim gm_error_hb_aim at every corner.
+     - Band 2's gm error moves with the supply and temperature, from -1.3 % at ff_cold to +2.6 %
+       at ss_hot (CI at e62cfc8), against the row's 2 % and the aim of +-1 %.
+     - blocks gm_error_hb at ss_hot
+     - QR's base switches are 64u, a quarter of the drop whose difference between the two phases
+       narrowed the chord by 0.8 % at ss_hot. QB's node moving with QR's base current (0.4 %) and
+       the emitter node moving with QR's step (0.3 %) are left. ``signoff sim ... rf_hb`` then
+       reads -1.65 to +1.42 %.
+     - Row gm_error_hb and the printed aim gm_error_hb_aim at every corner; doc/failures.rst.
 
    * - P6
      - Under 23 fixed-seed mismatch samples at tt band 2's gm error spreads from -15.8 to +22.2 %
@@ -311,9 +313,12 @@ the second band P4 and P5.
      - `make mismatch` (bench rf_hb), signoff/pending.
    * - P7
      - With band 2 built, band 2's power-down at DONE pulls VBP through the arrays' drains and
-       holds M1 3.8 % high for three cycles at ss_hot, so row settle reads 68 cycles. bench
+       holds M1 3.8 % high for three cycles at ss_hot, so row settle reads 68 cycles. Benches
        rf_wire_low and margin_hb stop at ss_cold on a time step too small in Q1.
      - blocks settle, code_margin_hb and the wire rows at ss_cold
-     - Open (doc/failures.rst).
+     - Band 2's arrays steer to a dump node a VBE up (an npn13G2 diode), a powered-down band
+       steers every source there, and bias_dac's reference is 16 units, so VBP recovers four
+       times faster. The trim trials integrate with backward Euler, which damps a 9 GHz ringing
+       that the 0.5 ns step let grow (doc/failures.rst).
      - Rows settle, settle_mismatch, code_margin_hb and s11_wire_low, s21_wire_low,
        stability_wire_low at ss_cold.

@@ -605,40 +605,69 @@ Four-finger replica misses the 1.5 % aim (R30)
   next attempt.
 - Run: ``make mismatch`` before and after the change.
 
-Band 2's power-down at DONE moves M1 (open)
--------------------------------------------
+Band 2's power-down at DONE moves M1
+------------------------------------
 
 - Symptom: CI at e62cfc8 read row settle at 68 cycles at ss_hot and in mismatch sample 1 at tt,
   against 48, with 34 or 35 elsewhere. M1's current, averaged over each cycle, rose from 7.01 to
   7.28 mA in cycles 67 and 68 and came back over three cycles, more than half a step (0.13 mA).
-- Cause: at DONE, with BAND low, QB's node is pulled to VSS and band 2's ISUB copy is steered
-  from RD to VSS. The drains of both band-2 arrays fall by 0.4 to 0.5 V and pull VBP down through
-  the cascodes' gate-drain capacitance, so every PMOS source on VBP, band 1's among them, runs
-  high until VBP recovers. At ss_hot band 2's code is 52 to 55, its largest.
-- Fix: none yet. Candidates are a power-down that holds the arrays' drains near their levels (a
-  clamp of QB's node near 0.5 V and a dump node near RD's level), or a reference line for band 2
-  of its own fed from VBP.
-- Run: CI at e62cfc8, bench cal at ss_hot, the cycle means of M1's current in its table.
+- Cause: at DONE, with BAND low, QB's node was pulled to VSS and band 2's ISUB copy was steered
+  from RD to VSS, so the drains of both band-2 arrays fell by 0.4 to 0.7 V. A scratch transient
+  of the whole circuit at ss_hot, codes held at 16 and 52 and PD_HB and OFF_HB stepped, showed VBP
+  6 mV down against VDD and M1 up by 0.25 mA. VBP recovers on the reference diode's gm, which
+  against the 30 pF of the gate line took about 130 ns.
+- Fix: every off-side switch of band 2's arrays, the ISUB steering and the power-down now go to a
+  dump node DMP, an npn13G2 diode like QB, which sits within 0.1 V of QB's node and RD. A
+  powered-down band steers every bit, the fixed and half-step legs and I_delta into the dump, and
+  XOFFN pulls only QB's node down. That halved the kick (0.14 mA). The reference of bias_dac is
+  16 units instead of 4 (110 uA more), so VBP recovers four times faster: the same transient then
+  read a peak of 0.09 mA, back within 10 uA 100 ns later.
+- Run: ``signoff sim ... cal --corner ss_hot``: settle 35 cycles, settle_hb 67, band_switch_ns
+  259 (68, 67 and 259 before).
 
-Band 2's gm error at ss_hot after the ISUB steering (open)
-----------------------------------------------------------
+Band 2's gm error at ss_hot after the ISUB steering
+---------------------------------------------------
 
 - Symptom: CI at e62cfc8 read row gm_error_hb at +2.63 % at ss_hot (code 55), against +1.72 %
   (code 54) before band 2's ISUB copy hung on VBP from power-up.
-- Cause: the held code moved by one step, which at ss_hot moves Q1's gm by 1 %, on a systematic
-  error near +1.3 % there from QR's base current and self-heating. The search lands within a step
-  of a threshold that small level changes move.
-- Fix: none yet. The systematic terms must come down (P5 of doc/design_review.rst).
-- Run: CI at e62cfc8, bench rf_hb at ss_hot.
+- Cause: scratch operating points at ss_hot with the code at 55 and QR's base on each end of the
+  string split the error. The chord that QR's base-emitter junction sees is 1.5 % narrower than
+  the string's drop in the held state that the bench's target uses: 0.8 % from the 16u base
+  switches (about 560 ohm with 0.3 V of overdrive, and QR's base current larger by 1/beta of the
+  chord's step on TOP than on BOT), 0.4 % from QB's node moving with QR's base current, and 0.3 %
+  from the emitter node moving with QR's step. The loop then holds a gm that is too high by as
+  much. In the held state QB's node also sits 0.1 mV higher with QR's base current gone.
+- Fix: the base switches are 64u PMOS, so their drop is a quarter.
+- Run: ``signoff sim ... rf_hb`` at the four corners: gm error +0.22 % (tt), +1.42 % (ss_hot,
+  code 54), +1.20 % (ss_cold) and -1.65 % (ff_cold), against +0.54, +2.32, +1.53 and -1.34 %
+  before, with the dump and the 16-unit reference in both.
 
-Q1's time step at -20 C (open)
-------------------------------
+Q1's time step at -20 C
+-----------------------
 
 - Symptom: in CI at e62cfc8 bench rf_wire_low at ss_cold stopped in its trial of bit 4 and bench
   margin_hb at ss_cold in its first trial at VREF 1 % low, both on "timestep too small" in
-  xq1_1 of hbt_core. Sample 4 of band 2's mismatch run stopped the same way at tt. The same
-  benches ran at the other corners, and rf_hb ran at every corner.
-- Cause: not isolated. The kit's npn13G2 carries self-heating, which is known to stall the
-  solver at low current or low temperature, and Q1's sixteen instances each hold a thermal node.
-- Fix: none yet.
-- Run: CI at e62cfc8.
+  xq1_1 of hbt_core. Sample 4 of band 2's mismatch run stopped the same way at tt.
+- Cause: the trial decks integrate with gear of order 2 and a step of up to 0.5 ns. A 9 GHz
+  ringing of band 2's input, emitter and VSS_RF, which decays by ten times a nanosecond in a
+  scratch transient with trapezoidal steps of 2 ps, grew from rounding in the quiet first 13 ns
+  of a trial until a Q1 instance's step collapsed. ngspice's default reltol of 1e-3 alone moved
+  the failure to another trial (margin_hb at VREF 1 % high, bit 5).
+- Fix: the trials integrate with backward Euler at reltol 1e-3, which damps the ringing. The
+  held levels of the three failing trials move by under 20 uV against gear at 1e-4 where that
+  ran, and a trial takes about 1.5 times as long.
+- Run: the three failing trial decks, then ``signoff sim ... rf_wire_low --corner ss_cold`` and
+  ``margin_hb --corner ss_cold,ss_hot``.
+
+CI over its time
+----------------
+
+- Symptom: CI on a clean clone of e62cfc8 took 120 min 46 s, over the 7200 s that a landing
+  allows, and its record did not count.
+- Cause: bench cal took 19 minutes a run at tt (16 runs: four corners, eight mismatch samples and
+  four under the comparator fault), `make` ran benches rf and cal at tt before `make test`, and
+  the integrator held a 1 ns step through the quiet parts of every clock cycle.
+- Fix: bench cal runs at reltol 1e-3 with the step free to grow to 10 ns between edges: 8 minutes
+  at tt with the same settling, codes and currents, the tones' gains 0.2 dB lower. `make` builds
+  only, and `make table` runs the two benches.
+- Run: the cal deck at tt from e62cfc8 with both settings (486 s against 1150 s); CI below.

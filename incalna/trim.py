@@ -275,6 +275,11 @@ def compare(corner, previous_code, trial_code, bit):
     body = terminations + trial_controls(previous_code, trial_code, corner.vdd, corner.band,
                                          corner.held_code) + f"""
 .control
+* Backward Euler at ngspice's default reltol for the trial's transient. With gear of order 2 a
+* 9 GHz ringing of band 2's input and VSS_RF, stable and under-sampled by the 0.5 ns step, grew
+* from rounding at -20 C until a Q1 instance's time step collapsed. Euler damps it, and the held
+* levels move by under 20 uV, 0.03 % of band 2's gm.
+option reltol=1e-3 maxord=1
 tran 0.5n {5 * PHASE_NS:g}n
 meas tran rd_lo find v(xdut.rd) at={PHASE_NS - 5:g}n
 meas tran rd_hi find v(xdut.rd) at={3 * PHASE_NS - 5:g}n

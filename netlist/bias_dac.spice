@@ -11,15 +11,19 @@
 * The off-side switch pulls its node only to a PMOS threshold above VSS, near the IOUT level.
 
 * REFERENCE
-* 0.21 V across 5.6 kohm gives 37 uA. W/L 12u/1u puts VGS near 0.39 V there at tt.
-* The unit sits 14 % above the 8.1 uA that 6.7 kohm gave, so that the codes keep two steps from
-* either rail from slow MOS with fast passives at 85 C to fast MOS with slow passives at -20 C.
-XNREF VBP VREF XS VSS sg13_lv_nmos w=12u l=1u ng=3
-XRREF XS VSS VSS rppd w=2u l=42.8u b=0
-* 4 units, so the LSB is a quarter of the reference
-XPREFL PREF VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4
+* 0.21 V across 1.4 kohm gives 148 uA. W/L 48u/1u puts VGS near 0.39 V there at tt.
+* The unit sits 14 % above the 8.1 uA that 6.7 kohm (now 4 x) gave, so that the codes keep two
+* steps from either rail from slow MOS with fast passives at 85 C to fast MOS with slow passives
+* at -20 C.
+* The reference is 16 units, not 4, because its diode's gm sets how fast the 30 pF gate line
+* recovers from a kick. With 4 units a kick at band 2's power-down held M1 3.8 % high for three
+* cycles (about 130 ns); with 16 it is back within 100 ns, for 110 uA more.
+XNREF VBP VREF XS VSS sg13_lv_nmos w=48u l=1u ng=12
+XRREF XS VSS VSS rppd w=8u l=42.8u b=0
+* 16 units, so the LSB is a sixteenth of the reference
+XPREFL PREF VBP VDD VDD sg13_lv_pmos w=96u l=2u ng=16
 * Diode closed on the cascode drain
-XPREFU VBP VBP PREF VDD sg13_lv_pmos w=96u l=1u ng=4
+XPREFU VBP VBP PREF VDD sg13_lv_pmos w=384u l=1u ng=16
 * VBP follows VDD through 0.6 pF, so supply steps leave the unit current alone
 XCVBP VBP VDD cap_cmim w=20u l=20u
 

@@ -60,7 +60,7 @@ logic is SystemVerilog, run in ngspice through d_cosim and Verilator.
 | bias_dac | netlist/bias_dac.spice | VREF to unit current, 5-bit PMOS array, fixed leg and half-unit rounding leg to IOUT, matched ISUB array |
 | gm_sensor | netlist/gm_sensor.spice | I_delta source, R_delta halves, replica gate switches, current copies into RD (band 1's and band 2's), R_L, VM, two track-and-holds |
 | hbt_core | netlist/hbt_core.spice | Q1 as 16 npn13G2 of 3 emitters, M2H NMOS cascode, QR and QB (one instance each, 1/16), QRC (1/16 of M2H), dummies |
-| hbt_bias | netlist/hbt_bias.spice | band 2's 6-bit PMOS array with fixed and half-step legs into QB and its ISUB copy into RD, I_delta_hb source and matched NMOS sink, the R_delta_hb string around QB's node, QR's base switches, power-down |
+| hbt_bias | netlist/hbt_bias.spice | band 2's 6-bit PMOS array with fixed and half-step legs into QB and its ISUB copy into RD, I_delta_hb source and matched NMOS sink, the R_delta_hb string around QB's node, QR's base switches, the dump diode, power-down |
 | strongarm | netlist/strongarm.spice | StrongARM latch, NAND latch, output buffer |
 | rf_pad | netlist/rf_pad.spice | RF pad of 50 fF with the kit's diodevdd_2kv and diodevss_2kv; one on each RF pin |
 | esd_clamp | netlist/esd_clamp.spice | the kit's nmoscl_2 supply clamp, anti-parallel diodevss_2kv between VSS and VSS_RF |
@@ -633,8 +633,9 @@ Band 2's design, where it differs from the plan:
 - QB sits at the centre tap of band 2's string, with the source into the top and a matched NMOS
   sink (8u/8u, so its diode sits near the string's foot) out of the foot. Q1's base is fed from
   QB's node through a 2 nH coil (5 ohm), which is also the base side's shunt arm, and QR's base
-  is switched between the string's ends by 16u PMOS, so that its own base current moves the
-  chord's centre by about 0.1 mV at 85 C.
+  is switched between the string's ends by 64u PMOS. QR's base current is larger on the top
+  than on the foot by 1/beta of the chord's step, so the difference of the two switch drops
+  narrows the chord; with 16u PMOS (about 560 ohm at ss_hot) it read Q1's gm about 0.8 % high.
 - Band 2's array has a step of 0.225 of band 1's unit (a 1.35u/2u device) over six bits, a fixed
   leg of 47 steps and a half-step leg, so a step moves Q1's gm by 1.0 to 1.9 %. The unit of
   band 1's reference grows 21 % at ff_cold and shrinks 16 % at ss_hot, while the HBT asks for
@@ -649,18 +650,29 @@ Band 2's design, where it differs from the plan:
   Ld_hb (2.91 nH), Cout_hb (0.1 pF), 4.6 ohm in series and 280 ohm at the pad. The values come from
   a search on the four corners with an ideal bias, then ngspice through the loop.
 - The idle core is switched off by holding its mirror node at VSS (BIAS for band 1, QB's node for
-  band 2), while its DAC and I_delta keep running into that switch.
+  band 2). Band 1's DAC and I_delta keep running into that switch. Band 2's array steers every
+  source, off bits, ISUB outside the search and the whole array when powered down, to a dump node
+  DMP, an npn13G2 diode like QB that sits within 0.1 V of QB's node and RD. Steering to VSS moved
+  the arrays' drains by 0.7 V at DONE, pulled VBP down by 6 mV and held M1 3.8 % high for three
+  cycles at ss_hot. bias_dac's reference is 16 units (148 uA at tt), four times the first cut's,
+  so that VBP recovers from any such kick within a cycle.
 
 The rf bench adds 1 Gohm from every node to ground (ngspice's rshunt) so that the operating point
 of the parked sensor converges at -20 C. That is at most 1.3 nA a node. Its decks also run with
-trtol=3, because the time step collapsed at a DAC steering edge with the drawn core.
+trtol=3, because the time step collapsed at a DAC steering edge with the drawn core, and each trim
+trial integrates with backward Euler at reltol 1e-3: with gear of order 2 a stable 9 GHz ringing
+of band 2's input, under-sampled by the 0.5 ns step, grew from rounding at -20 C until a Q1
+instance's step collapsed. The held levels move by under 20 uV. Bench cal runs at reltol 1e-3 with
+the step free to grow to 10 ns between edges; its tones' gains read about 0.2 dB under those at
+1e-4.
 
 ## Use
 
 On a fresh machine with the tools below, from the project root:
 
 ```
-make          # Python environment, co-simulation build, rf and cal at typical; prints the table
+make          # Python environment, co-simulation library, the core's GDS and the compiled model
+make table    # benches rf and cal at typical; prints their table
 make test     # pytest, then signoff run on each configuration in signoff/, exactly as CI runs it
 ```
 
