@@ -318,7 +318,7 @@ the second band P4 and P5.
      - blocks settle, code_margin_hb and the wire rows at ss_cold
      - Band 2's arrays steer to a dump node a VBE up (an npn13G2 diode), a powered-down band
        steers every source there, and bias_dac's reference is 16 units, so VBP recovers four
-       times faster. The trim trials integrate with backward Euler, which damps a 9 GHz ringing
-       that the 0.5 ns step let grow (doc/failures.rst).
+       times faster. A trim trial whose time step collapses in a Q1 instance runs again under the
+       next of three integrators, and says so (doc/failures.rst).
      - Rows settle, settle_mismatch, code_margin_hb and s11_wire_low, s21_wire_low,
        stability_wire_low at ss_cold.

@@ -648,16 +648,22 @@ Q1's time step at -20 C
 - Symptom: in CI at e62cfc8 bench rf_wire_low at ss_cold stopped in its trial of bit 4 and bench
   margin_hb at ss_cold in its first trial at VREF 1 % low, both on "timestep too small" in
   xq1_1 of hbt_core. Sample 4 of band 2's mismatch run stopped the same way at tt.
-- Cause: the trial decks integrate with gear of order 2 and a step of up to 0.5 ns. A 9 GHz
-  ringing of band 2's input, emitter and VSS_RF, which decays by ten times a nanosecond in a
-  scratch transient with trapezoidal steps of 2 ps, grew from rounding in the quiet first 13 ns
-  of a trial until a Q1 instance's step collapsed. ngspice's default reltol of 1e-3 alone moved
-  the failure to another trial (margin_hb at VREF 1 % high, bit 5).
-- Fix: the trials integrate with backward Euler at reltol 1e-3, which damps the ringing. The
-  held levels of the three failing trials move by under 20 uV against gear at 1e-4 where that
-  ran, and a trial takes about 1.5 times as long.
-- Run: the three failing trial decks, then ``signoff sim ... rf_wire_low --corner ss_cold`` and
-  ``margin_hb --corner ss_cold,ss_hot``.
+- Cause: the trials start from an operating point and integrate 500 ns with a step of up to
+  0.5 ns. At -20 C the Newton iterations of the self-heating npn13G2 instances fail to converge at
+  some time points, and which trial meets one changes with the integrator. A 9 GHz ringing of band
+  2's input, emitter and VSS_RF, which decays by ten times a nanosecond in a scratch transient with
+  trapezoidal steps of 2 ps, grew under gear of order 2 in the quiet first 13 ns of one trial.
+- Attempts: ngspice's default reltol of 1e-3 with gear moved the failure to margin_hb at VREF 1 %
+  high, bit 5. Backward Euler at 1e-3 ran those three trials, but in CI at 4448f5c bench
+  rf_wire_high at ss_cold stopped in its trial of bit 0, 1.2 ns after the code's edge.
+- Fix: a trial runs under the trapezoidal rule at reltol 1e-3, and only when its time step
+  collapses it runs again under backward Euler at 1e-3, then under gear of order 2 at 1e-4, and
+  the bench says so in its output. Each of the four trials that stopped runs to its end under the
+  trapezoidal rule. Their held levels agree within 70 uV common mode and 4 uV differential with
+  those of the integrators that finished, under 0.01 % of either band's gm, and a trial took no
+  longer than under gear at 1e-4 in those runs.
+- Run: the four failing trial decks under each integrator, then ``signoff sim ... rf_wire_high
+  --corner ss_cold`` and CI below.
 
 CI over its time
 ----------------

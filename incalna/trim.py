@@ -269,17 +269,31 @@ def figure(output, name):
     return float(match.group(1))
 
 
+# Integrators for a trial's transient, tried in this order. At -20 C a Q1 instance's time step
+# collapsed in some trials under each of them alone: gear of order 2 at 1e-4 and at 1e-3 (a
+# stable 9 GHz ringing of band 2's input, under-sampled by the 0.5 ns step, grew from rounding)
+# and backward Euler at 1e-3. Each of the four trials that stopped ran to its end under the
+# trapezoidal rule at 1e-3, and their held levels agree within 70 uV common mode and 4 uV
+# differential across the integrators that finished (doc/failures.rst). A trial is given the next
+# integrator only when the time step collapses, and says so; any other failure stops the search.
+INTEGRATORS = (
+    ("trapezoidal, reltol 1e-3", "option reltol=1e-3 method=trap"),
+    ("backward Euler, reltol 1e-3", "option reltol=1e-3 method=gear maxord=1"),
+    ("gear 2, reltol 1e-4", "option reltol=1e-4 method=gear maxord=2"),
+)
+TIME_STEP_COLLAPSE = re.compile(r"timestep too small", re.IGNORECASE)
+
+
 def compare(corner, previous_code, trial_code, bit):
     """One comparison on the transistor-level DAC, sensor and comparator; returns CMP and levels."""
     terminations = TERMINATIONS if corner.band == 1 else TERMINATIONS_HB
-    body = terminations + trial_controls(previous_code, trial_code, corner.vdd, corner.band,
-                                         corner.held_code) + f"""
+    controls = terminations + trial_controls(previous_code, trial_code, corner.vdd, corner.band,
+                                             corner.held_code)
+    for attempt, (integrator, option) in enumerate(INTEGRATORS):
+        body = controls + f"""
 .control
-* Backward Euler at ngspice's default reltol for the trial's transient. With gear of order 2 a
-* 9 GHz ringing of band 2's input and VSS_RF, stable and under-sampled by the 0.5 ns step, grew
-* from rounding at -20 C until a Q1 instance's time step collapsed. Euler damps it, and the held
-* levels move by under 20 uV, 0.03 % of band 2's gm.
-option reltol=1e-3 maxord=1
+* {integrator}
+{option}
 tran 0.5n {5 * PHASE_NS:g}n
 meas tran rd_lo find v(xdut.rd) at={PHASE_NS - 5:g}n
 meas tran rd_hi find v(xdut.rd) at={3 * PHASE_NS - 5:g}n
@@ -288,7 +302,15 @@ meas tran hold_hi find v(xdut.hold_hi) at={STROBE_READ_NS:g}n
 meas tran cmp find v(cmp) at={STROBE_READ_NS:g}n
 .endc
 """
-    output = corner.run(f"trial{bit}", body)
+        name = f"trial{bit}" if attempt == 0 else f"trial{bit}_integrator{attempt + 1}"
+        try:
+            output = corner.run(name, body)
+            break
+        except SimulationError as error:
+            if not TIME_STEP_COLLAPSE.search(str(error)) or attempt == len(INTEGRATORS) - 1:
+                raise
+            print(f"bit {bit}: the time step collapsed under {integrator}; "
+                  f"the trial runs again under {INTEGRATORS[attempt + 1][0]}")
     levels = {name: figure(output, name) for name in ("rd_lo", "rd_hi", "hold_lo", "hold_hi", "cmp")}
     if 0.3 * corner.vdd < levels["cmp"] < 0.7 * corner.vdd:
         raise SimulationError(f"bit {bit}: CMP at {levels['cmp']:.3f} V is not a logic level")

@@ -196,6 +196,62 @@ def test_missing_figure_fails():
     assert trim.figure("cmp                 =  1.044e+00\n", "cmp") == pytest.approx(1.044)
 
 
+# TRIAL INTEGRATORS
+TRIAL_OUTPUT = "rd_lo = 0.81\nrd_hi = 0.79\nhold_lo = 0.62\nhold_hi = 0.61\ncmp = {cmp}\n"
+
+
+class ScriptedCorner:
+    """A corner whose runs answer from a script: an exception to raise, or the CMP level."""
+
+    vdd = 1.2
+    band = 1
+    held_code = trim.RESET_CODE_HB
+
+    def __init__(self, answers):
+        self.answers = list(answers)
+        self.runs = []
+
+    def run(self, name, body):
+        self.runs.append((name, body))
+        answer = self.answers.pop(0)
+        if isinstance(answer, Exception):
+            raise answer
+        return TRIAL_OUTPUT.format(cmp=answer)
+
+
+COLLAPSE = trim.SimulationError("trial3: ngspice failed (doAnalyses: TRAN:  Timestep too small; "
+                                "time = 4.2e-09); see trial3.log")
+
+
+def test_a_collapsed_trial_runs_again_under_the_next_integrator(capsys):
+    scripted = ScriptedCorner([COLLAPSE, 1.2])
+    levels = trim.compare(scripted, 0b10000, 0b11000, 3)
+    assert levels["high"] and levels["hold_lo"] == pytest.approx(0.62)
+    assert [name for name, _ in scripted.runs] == ["trial3", "trial3_integrator2"]
+    assert "method=trap" in scripted.runs[0][1] and "maxord=1" in scripted.runs[1][1]
+    assert "bit 3: the time step collapsed under trapezoidal" in capsys.readouterr().out
+
+
+def test_a_trial_that_runs_keeps_the_first_integrator():
+    scripted = ScriptedCorner([0.0])
+    assert not trim.compare(scripted, 0b10000, 0b11000, 3)["high"]
+    assert len(scripted.runs) == 1
+
+
+def test_other_failures_are_not_run_again():
+    scripted = ScriptedCorner([trim.SimulationError("trial3: ngspice failed (Error: unknown subckt)"), 1.2])
+    with pytest.raises(trim.SimulationError, match="unknown subckt"):
+        trim.compare(scripted, 0b10000, 0b11000, 3)
+    assert len(scripted.runs) == 1
+
+
+def test_a_trial_that_collapses_under_every_integrator_fails():
+    scripted = ScriptedCorner([COLLAPSE] * len(trim.INTEGRATORS))
+    with pytest.raises(trim.SimulationError, match="Timestep too small"):
+        trim.compare(scripted, 0b10000, 0b11000, 3)
+    assert len(scripted.runs) == len(trim.INTEGRATORS)
+
+
 # BENCH OUTPUT
 def test_report_prints_figures(capsys):
     trim.report("rf", lambda: {"code": 15, "s21_min_db": 11.30331})

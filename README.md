@@ -659,10 +659,12 @@ Band 2's design, where it differs from the plan:
 
 The rf bench adds 1 Gohm from every node to ground (ngspice's rshunt) so that the operating point
 of the parked sensor converges at -20 C. That is at most 1.3 nA a node. Its decks also run with
-trtol=3, because the time step collapsed at a DAC steering edge with the drawn core, and each trim
-trial integrates with backward Euler at reltol 1e-3: with gear of order 2 a stable 9 GHz ringing
-of band 2's input, under-sampled by the 0.5 ns step, grew from rounding at -20 C until a Q1
-instance's step collapsed. The held levels move by under 20 uV. Bench cal runs at reltol 1e-3 with
+trtol=3, because the time step collapsed at a DAC steering edge with the drawn core. Each trim
+trial integrates under the trapezoidal rule at reltol 1e-3. At -20 C the time step of a
+self-heating Q1 instance collapsed in a few trials under each integrator alone, in different
+trials, so a trial whose step collapses runs again under backward Euler at 1e-3 and then under
+gear at 1e-4, and the bench prints a line when it does. The held levels agree within 4 uV
+differential across the integrators. Bench cal runs at reltol 1e-3 with
 the step free to grow to 10 ns between edges; its tones' gains read about 0.2 dB under those at
 1e-4.
 
