@@ -6,11 +6,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from incalna import measure, trim  # noqa: E402
 
 CENTRE_HZ = 4e9
-OFFSET_HZ = 5e6
+# Tones 20 MHz apart, so a 100 ns window holds whole periods of both tones and both products. With
+# 10 MHz and 200 ns the run took 26 minutes of CPU at tt once band 2 was built, and under a full
+# CI it passed the bench's 30 minutes.
+OFFSET_HZ = 10e6
 TONE_DBM = -25.0       # available power of each tone
 SOURCE_OHMS = 50.0
 SETTLE_NS = 50.0
-WINDOW_NS = 200.0      # a whole number of periods of both tones and both products
+WINDOW_NS = 100.0      # a whole number of periods of both tones and both products
 
 
 def two_tone(corner, code):
