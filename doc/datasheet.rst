@@ -673,7 +673,9 @@ Replica mismatch
 
 ``make mismatch`` runs benches rf and rf_hb at tt with 24 fixed-seed mismatch samples each (seeds
 1 to 24) through mismatch/incalna.toml, which CI does not run. The run below was made on the
-netlists of commit a518fb7 (band 1's extracted core, the other blocks schematic).
+netlists of commit a518fb7 (band 1's extracted core, the other blocks schematic), before band 2's
+dump node, its 64u base switches, bias_dac's 16-unit reference and the trials' integrators, and
+has not been repeated since.
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,8 @@ BLOCKER_HZ = 2.4e9
 WLAN_HZ = 5.5e9
 
 
-def s_parameter_plot(run_folder, output, band=(3, 5), marker=BLOCKER_HZ, stop=8e9, title="band 1"):
+def s_parameter_plot(run_folder, output, band=(3, 5), marker=BLOCKER_HZ, stop=8e9, title="band 1",
+                     netlist="extracted core"):
     """S11, S21, S22 and NF of one calibrated band at each corner of one sign-off run."""
     figure, (gain, noise) = plt.subplots(1, 2, figsize=(9, 3.8))
     for corner in CORNERS:
@@ -43,11 +44,11 @@ def s_parameter_plot(run_folder, output, band=(3, 5), marker=BLOCKER_HZ, stop=8e
         axis.set_xlabel("frequency (GHz)")
         axis.grid(True, linewidth=0.3)
     gain.set_ylabel("dB")
-    gain.set_title(f"S-parameters of {title}, calibrated, extracted core", fontsize=9)
+    gain.set_title(f"S-parameters of {title}, calibrated, {netlist}", fontsize=9)
     gain.legend(fontsize=5, ncol=3)
     noise.set_ylabel("NF (dB)")
     noise.set_ylim(0, 5)
-    noise.set_title("Noise figure, source at 290 K, extracted core", fontsize=9)
+    noise.set_title(f"Noise figure, source at 290 K, {netlist}", fontsize=9)
     noise.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
@@ -98,7 +99,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     plot = {
         "rf": s_parameter_plot,
-        "rf_hb": lambda folder, output: s_parameter_plot(folder, output, (6, 8), WLAN_HZ, 12e9, "band 2"),
+        "rf_hb": lambda folder, output: s_parameter_plot(folder, output, (6, 8), WLAN_HZ, 12e9, "band 2",
+                                                      "schematic"),
         "cal": calibration_plot,
     }[arguments.kind]
     try:
