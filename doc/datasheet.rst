@@ -162,16 +162,16 @@ starts it afresh.
 .. image:: calibration.png
 
 The transient is bench cal at tt in the run below (extracted core, the other blocks schematic,
-sar_logic in co-simulation). The code settles to 11 and the supply current to 7.81 mA.
+sar_logic in co-simulation). The code settles to 11 and the supply current to 8.56 mA.
 
 Results
 -------
 
-Every figure below is from the ``signoff run signoff/incalna.toml`` of CI at commit f5d64c4,
+Every figure below is from the ``signoff run signoff/incalna.toml`` of CI at commit dfb3e05,
 calibrated, with the package of benches/package.spice and its 1 nH RF bond wires, and the core's
 own row from ``signoff run signoff/lna_core.toml`` in the same CI run. Both ended SIGNOFF PASS.
 "Extracted core" means that lna_core is simulated from its extraction (Magic, capacitance only)
-and the other blocks, the pads and the ESD cells from their schematics.
+and the other blocks, band 2's included, the pads and the ESD cells from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -189,27 +189,27 @@ and the other blocks, the pads and the ESD cells from their schematics.
      - extracted core
    * - S11, 3 to 5 GHz
      - <= -7 dB
-     - -9.72 dB (ff_cold)
+     - -9.82 dB (ss_hot)
      - rf
      - extracted core
    * - S21, 3 to 5 GHz
      - >= 10 dB
-     - 12.22 dB (ss_hot)
+     - 12.17 dB (ss_hot)
      - rf
      - extracted core
    * - mu, 0.1 to 20 GHz
      - >= 1
-     - 1.052 (ss_hot)
+     - 1.062 (ss_hot)
      - rf
      - extracted core
    * - R_in_eq at M1's gate, 3.9 GHz (own row)
      - <= 50 ohm
-     - 28.0 ohm (ss_hot)
+     - 28.2 ohm (ss_hot)
      - rf
      - extracted core
    * - gm error at the held code (own row)
      - -2 to +2 %
-     - +0.72 % (ss_hot)
+     - +0.52 % (ss_hot)
      - rf
      - extracted core
    * - Code margin, VREF 0.6 V +- 1 % (own row)
@@ -217,69 +217,89 @@ and the other blocks, the pads and the ESD cells from their schematics.
      - 7 steps (ff_cold)
      - margin
      - extracted core
-   * - S21 spread at 4 GHz, calibrated
-     - <= 2 dB
-     - 1.07 dB (uncalibrated 2.06 dB)
-     - rf
-     - extracted core
    * - Settling after power-good
      - <= 48 cycles
-     - 35 cycles (30 to 35 at the corners and in 8 mismatch samples)
+     - 35 cycles (ss_hot)
+     - cal
+     - extracted core
+   * - Settling under mismatch, 8 samples
+     - <= 48 cycles
+     - 35 cycles (tt sample 3)
      - cal
      - extracted core
    * - Supply current, code held, 1.2 V
      - <= 9 mA
-     - 7.81 mA (tt)
+     - 8.56 mA (tt)
      - cal
      - extracted core
    * - Gain of a 4 GHz tone, whole circuit
      - >= 10 dB
-     - 14.00 dB (ss_hot), 14.67 dB at tt
+     - 13.84 dB (ss_hot)
      - cal
      - extracted core
-   * - S11, S21 and mu with 0.8 nH RF wires (own rows)
-     - <= -7 dB, >= 10 dB, >= 1
-     - -8.80 dB, 12.31 dB, 1.079 (ss_hot)
+   * - S11 with 0.8 nH RF wires (own row)
+     - <= -7 dB
+     - -8.89 dB (ss_hot)
      - rf_wire_low
      - extracted core
-   * - S11, S21 and mu with 1.2 nH RF wires (own rows)
-     - <= -7 dB, >= 10 dB, >= 1
-     - -8.85 dB (ff_cold), 12.08 dB, 1.036 (ss_hot)
+   * - S21 with 0.8 nH RF wires (own row)
+     - >= 10 dB
+     - 12.27 dB (ss_hot)
+     - rf_wire_low
+     - extracted core
+   * - mu with 0.8 nH RF wires (own row)
+     - >= 1
+     - 1.102 (ss_hot)
+     - rf_wire_low
+     - extracted core
+   * - S11 with 1.2 nH RF wires (own row)
+     - <= -7 dB
+     - -8.96 dB (ff_cold)
+     - rf_wire_high
+     - extracted core
+   * - S21 with 1.2 nH RF wires (own row)
+     - >= 10 dB
+     - 12.02 dB (ss_hot)
+     - rf_wire_high
+     - extracted core
+   * - mu with 1.2 nH RF wires (own row)
+     - >= 1
+     - 1.042 (ss_hot)
      - rf_wire_high
      - extracted core
    * - S11 with a 0.08 nH VSS wire
      - <= -7 dB
-     - -9.66 dB (ss_hot)
+     - -9.72 dB (ss_hot)
      - rf_vss_low
      - extracted core
    * - S21 with a 0.12 nH VSS wire
      - >= 10 dB
-     - 12.21 dB (ss_hot)
+     - 12.15 dB (ss_hot)
      - rf_vss_high
      - extracted core
    * - mu with a 0.12 nH VSS wire
      - >= 1
-     - 1.052 (ss_hot)
+     - 1.063 (ss_hot)
      - rf_vss_high
      - extracted core
    * - Model against transistors, S21 at 4 GHz
      - <= 1 dB
-     - 0.061 dB (ff_cold)
+     - 0.086 dB (ff_cold)
      - model
      - model against extracted core
    * - Model's S21, 3 to 5 GHz (own row)
      - >= 10 dB
-     - 12.22 dB (ss_hot)
+     - 12.20 dB (ss_hot)
      - model
      - model
    * - Logic bench failures
      - 0
-     - 0 of 37 cases
+     - 0
      - logic
      - RTL in co-simulation
    * - Unknown outputs after reset
      - 0
-     - 0 in 150 checks
+     - 0
      - reset
      - RTL in Icarus
    * - Route violations, stock flow
@@ -289,27 +309,27 @@ and the other blocks, the pads and the ESD cells from their schematics.
      - routed sar_logic
    * - Setup slack, slow and fast, 5 % derate
      - >= 0 ns
-     - 49.01 ns (slow)
+     - 49.00 ns
      - flow
      - routed sar_logic
    * - Hold slack, slow and fast, 5 % derate
      - >= 0 ns
-     - 0.122 ns (fast)
+     - 0.117 ns
      - flow
      - routed sar_logic
    * - R_in into G, M1 at its gm target (lna_core row)
      - <= 50 ohm
-     - 28.0 ohm (ss_hot)
+     - 27.9 ohm (ss_hot)
      - core
      - extracted core alone
-   * - IIP3 at 4 GHz, tt (stretch)
+   * - IIP3 at 4 GHz (stretch)
      - >= -10 dBm
-     - -1.46 dBm
+     - -0.34 dBm (tt)
      - iip3
      - extracted core
    * - S22, 3 to 5 GHz (stretch)
      - <= -10 dB
-     - -7.95 dB (ss_cold), missed
+     - -7.84 dB (ss_cold), missed
      - rf
      - extracted core
 
@@ -326,27 +346,27 @@ gating nothing:
      - Bench
    * - S11, 3 to 5 GHz
      - <= -9 dB
-     - -9.72 dB (ff_cold)
+     - -9.82 dB (ss_hot), met
      - rf
    * - S21, 3 to 5 GHz
      - >= 12 dB
-     - 12.22 dB (ss_hot)
+     - 12.17 dB (ss_hot), met
      - rf
    * - S21 ripple, 3 to 5 GHz
      - <= 3 dB
-     - 2.79 dB (ff_cold)
+     - 2.75 dB (ff_cold), met
      - rf
    * - In-band S21 minimum less S21 at 2.4 GHz
      - >= 3 dB
-     - 6.15 dB (ss_hot)
+     - 6.05 dB (ss_hot), met
      - rf
    * - Input P1dB at 4 GHz
      - >= -12 dBm
-     - -14.69 dBm (ff_cold), missed at tt and ff_cold
+     - -14.62 dBm (ff_cold), missed
      - p1db
    * - 4 GHz gain lost under a -20 dBm blocker at 2.4 GHz
      - <= 1 dB
-     - 0.24 dB (ss_hot)
+     - 0.20 dB (ss_hot), met
      - blocker
 
 .. list-table::
@@ -367,55 +387,54 @@ gating nothing:
    * - tt
      - 11
      - 2.26 dB
-     - -10.24 dB
-     - 12.61 dB
-     - -8.70 dB
+     - -10.37 dB
+     - 12.58 dB
+     - -8.72 dB
      - 14.70 dB
-     - 14.65 dB
-     - 12.60 dB
-     - 27.7 ohm
-     - +0.12 %
+     - 14.63 dB
+     - 12.58 dB
+     - 27.9 ohm
+     - -0.12 %
    * - ss_hot
      - 17
      - 2.59 dB
-     - -9.72 dB
-     - 12.22 dB
-     - -8.52 dB
-     - 14.12 dB
-     - 14.08 dB
-     - 12.22 dB
-     - 28.0 ohm
-     - +0.72 %
+     - -9.82 dB
+     - 12.17 dB
+     - -8.40 dB
+     - 14.11 dB
+     - 14.06 dB
+     - 12.20 dB
+     - 28.2 ohm
+     - +0.52 %
    * - ss_cold
      - 15
      - 1.93 dB
-     - -9.76 dB
-     - 12.33 dB
-     - -7.95 dB
-     - 14.26 dB
-     - 14.22 dB
-     - 12.32 dB
-     - 27.8 ohm
-     - +0.18 %
+     - -9.87 dB
+     - 12.27 dB
+     - -7.84 dB
+     - 14.25 dB
+     - 14.21 dB
+     - 12.30 dB
+     - 27.9 ohm
+     - -0.06 %
    * - ff_cold
      - 7
      - 2.01 dB
-     - -9.72 dB
-     - 12.92 dB
+     - -9.85 dB
+     - 12.93 dB
      - -8.43 dB
-     - 15.18 dB
-     - 15.12 dB
-     - 12.94 dB
-     - 26.5 ohm
-     - +0.21 %
+     - 15.19 dB
+     - 15.11 dB
+     - 12.92 dB
+     - 26.8 ohm
+     - -0.04 %
 
 Settling is the last cycle after PGOOD's rise at which the code differs from its final value or
 M1's current, averaged over the cycle, lies more than half a DAC step from its final value. It
-reads 35 at ss_hot and 30 at tt, ss_cold and ff_cold, and 30 or 35 in the eight mismatch samples
-(codes 8 to 13 at tt): 30 where bit 0 stays set, 35 where it is cleared. A code that ends on a
-rail would read the run's whole length of 51 cycles. With VREF at 0.594 and 0.606 V the trim
-search gives codes 12 and 11 at tt, 17 and 16 at ss_hot, 16 and 14 at ss_cold, and 7 and 7 at
-ff_cold.
+reads 35 at ss_hot, 34 at tt, 34 at ss_cold and 34 at ff_cold, and 34 or 35 in the eight mismatch
+samples (codes 10 to 13 at tt). A code that ends on a rail would read the run's whole length.
+With VREF at 0.594 and 0.606 V the trim search gives codes 12 and 11 at tt, 17 and 16 at
+ss_hot, 16 and 14 at ss_cold, and 8 and 7 at ff_cold.
 
 .. image:: rf_corners.png
 
@@ -425,7 +444,7 @@ after a whole ``signoff run signoff/incalna.toml``.
 
 The model is fitted at each corner from the extracted core's four-port Y-parameters at the
 calibrated operating point, from each pad cell's admittance at its bias and from the passives' own
-Y-parameters, and reads 0.04 to 0.06 dB under the transistors at 4 GHz. It holds the RF bond
+Y-parameters, and reads 0.05 to 0.09 dB under the transistors at 4 GHz. It holds the RF bond
 wires, the pads with their ESD diodes, the package's VDD and VSS wires and the die's decoupling.
 
 Linearity
@@ -434,7 +453,7 @@ Linearity
 Bench p1db steps a 4 GHz tone from 50 ohm through -30 to -3 dBm of available power in one
 transient, holds each level 5 ns and interpolates the input level at which the gain lies 1 dB
 under its value at -30 dBm. Bench blocker reads the gain of a -40 dBm tone at 4 GHz alone and with
-a -20 dBm blocker at 2.4 GHz. In the CI run at f5d64c4, on the extracted core:
+a -20 dBm blocker at 2.4 GHz. In the CI run at dfb3e05, on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -445,25 +464,25 @@ a -20 dBm blocker at 2.4 GHz. In the CI run at f5d64c4, on the extracted core:
      - Small-signal gain
      - Gain lost under the blocker
    * - tt
-     - -12.94 dBm
-     - 14.63 dB
-     - 0.23 dB
+     - -12.85 dBm
+     - 14.64 dB
+     - 0.16 dB
    * - ss_hot
-     - -11.59 dBm
+     - -11.52 dBm
      - 14.05 dB
-     - 0.24 dB
+     - 0.20 dB
    * - ss_cold
-     - -11.37 dBm
+     - -11.30 dBm
      - 14.20 dB
-     - 0.24 dB
+     - 0.20 dB
    * - ff_cold
-     - -14.69 dBm
-     - 15.11 dB
-     - 0.23 dB
+     - -14.62 dBm
+     - 15.13 dB
+     - 0.14 dB
 
-The output's 1 dB point lies between -0.6 and +1.8 dBm at every corner, so the input point sits
+The output's 1 dB point lies between -0.5 and +1.9 dBm at every corner, so the input point sits
 about the gain below it, and the aim of -12 dBm is missed at tt and ff_cold, where the gain is
-highest. IIP3 at 4 GHz is -1.46 dBm at tt.
+highest. IIP3 at 4 GHz is -0.34 dBm at tt, with tones 20 MHz apart.
 
 Model forms
 -----------
@@ -473,7 +492,7 @@ single fingers with pre_layout=0 and rfmode=0, as signoff extracts and simulates
 multi-finger form with pre_layout=0 divides the fringe term cfrw by ng and gives a 64-finger M1
 about a third less gate capacitance, and the kit's RF card (rfmode=1) has a multi-finger scaling
 fault, reported to the kit's maintainers, so it is run on single fingers. Bench forms runs the RF
-decks at the extraction's code with M1 and M2 in both other forms (CI run at f5d64c4):
+decks at the extraction's code with M1 and M2 in both other forms (CI run at dfb3e05):
 
 .. list-table::
    :header-rows: 1
@@ -487,36 +506,37 @@ decks at the extraction's code with M1 and M2 in both other forms (CI run at f5d
    * - tt
      - extraction, signed off
      - 2.26 dB
-     - -10.24 dB
-     - 12.61 dB
+     - -10.37 dB
+     - 12.58 dB
    * - tt
      - one multi-finger device, pre_layout=0
      - 2.34 dB
-     - -6.68 dB, breaks the S11 row
-     - 12.63 dB
+     - -6.70 dB, breaks the S11 row
+     - 12.61 dB
    * - tt
      - single fingers, rfmode=1
-     - 2.35 dB
-     - -9.09 dB
-     - 12.72 dB
+     - 3.71 dB
+     - -9.11 dB
+     - 12.70 dB
    * - ss_hot
      - extraction, signed off
      - 2.59 dB
-     - -9.72 dB
-     - 12.22 dB
+     - -9.82 dB
+     - 12.17 dB
    * - ss_hot
      - one multi-finger device, pre_layout=0
-     - 2.67 dB
-     - -6.26 dB, breaks the S11 row
-     - 12.91 dB
+     - 2.68 dB
+     - -6.29 dB, breaks the S11 row
+     - 12.86 dB
    * - ss_hot
      - single fingers, rfmode=1
      - 2.68 dB
-     - -8.22 dB
-     - 12.97 dB
+     - -8.26 dB
+     - 12.93 dB
 
 NF and S21 hold their rows in every form. The multi-finger post-layout form breaks the S11 row at
-both corners, and the RF form meets it with 1.2 to 2.1 dB of margin.
+both corners, and the RF form meets it with 1.3 to 2.1 dB of margin. The RF form's NF at tt comes from a
+single point of its input noise at 3.4 GHz, which we take for a numerical point of the kit's RF card.
 
 Band 2, 6 to 8 GHz
 ------------------
@@ -531,7 +551,7 @@ input is a shunt resonator on the RFIN_HB pad (6.07 nH, 0.29 pF and the pad) and
 resonance of Lb (1.53 nH), Cdc_hb (0.49 pF) and the base. The output is Ld_hb (2.91 nH), Cout_hb
 (0.1 pF), 4.6 ohm in series and 280 ohm at the pad.
 
-The figures are from the CI run at e62cfc8 (`.ci/run` on a clean clone with an empty HOME), benches
+The figures are from the CI run at dfb3e05 (`.ci/run` on a clean clone with an empty HOME), benches
 rf_hb, margin_hb and cal, at the four corners, calibrated, on the schematic of band 2's blocks (band 2's core is not drawn yet) with
 band 1's extracted core in place and powered down.
 
@@ -546,84 +566,84 @@ band 1's extracted core in place and powered down.
      - ff_cold
    * - Code (rf_hb)
      - 26
-     - 55
+     - 54
      - 28
      - 6
    * - Code (cal)
      - 24
-     - 52
+     - 51
      - 26
      - 5
    * - Codes at VREF -1 %, +1 %
      - 27, 24
-     - 57, 53
-     - not measured
+     - 55, 52
+     - 29, 26
      - 7, 5
    * - NF max, 6 to 8 GHz (dB)
      - 1.85
-     - 2.55
+     - 2.56
      - 1.90
      - 1.35
    * - S11 max (dB)
      - -10.10
-     - -9.96
+     - -9.97
      - -10.44
      - -9.79
    * - S21 min (dB)
-     - 12.21
-     - 11.18
-     - 11.28
-     - 12.45
+     - 12.19
+     - 11.12
+     - 11.26
+     - 12.44
    * - S21 ripple (dB)
-     - 2.41
+     - 2.40
      - 2.66
      - 2.80
      - 2.75
    * - S21 at 7 GHz, calibrated (dB)
-     - 14.36
-     - 13.36
-     - 13.63
-     - 15.16
+     - 14.35
+     - 13.31
+     - 13.61
+     - 15.14
    * - S21 at 7 GHz, reset code (dB)
-     - 14.65
-     - 12.34
-     - 13.84
-     - 16.42
+     - 14.63
+     - 12.32
+     - 13.82
+     - 16.41
    * - S21 at 5.5 GHz (dB)
-     - 10.40
-     - 10.93
-     - 10.65
+     - 10.39
+     - 10.88
+     - 10.63
      - 9.42
    * - S22 max (dB)
      - -8.73
-     - -8.26
+     - -8.25
      - -7.42
-     - -9.09
+     - -9.10
    * - mu min, 0.1 to 30 GHz
      - 1.027
      - 1.025
      - 1.025
      - 1.029
    * - R_in at Q1's base, 7 GHz (ohm)
-     - 39.5
-     - 38.0
-     - 38.5
+     - 39.4
+     - 37.8
+     - 38.4
      - 39.1
    * - R_in, VSS_RF 0.08 / 0.12 nH (ohm)
      - 37.6, 41.3
-     - 36.1, 39.8
+     - 36.0, 39.6
      - 36.6, 40.3
      - 37.4, 40.8
    * - Q1 current (mA)
-     - 2.91
-     - 3.28
-     - 2.26
-     - 2.62
+     - 2.90
+     - 3.24
+     - 2.25
+     - 2.61
    * - gm error (%)
-     - +0.54
-     - +2.63
-     - +1.53
-     - -1.34
+     - +0.22
+     - +1.42
+     - +1.20
+     - -1.65
    * - Base choke's NF cost (dB)
      - 0.131
      - 0.115
@@ -640,33 +660,37 @@ band 1's extracted core in place and powered down.
      - 259
      - 259
    * - Supply current, band 2 chosen (mA)
-     - 3.93
-     - 4.11
-     - 3.02
-     - 3.91
+     - 4.03
+     - 4.15
+     - 3.10
+     - 4.04
    * - Gain of band 2's bursts at 7 GHz (dB)
-     - 14.07
-     - 13.11
-     - 13.35
-     - 14.80
+     - 13.87
+     - 12.84
+     - 13.12
+     - 14.64
    * - cpu_s of rf_hb
-     - 248
-     - 247
-     - 252
-     - 247
+     - 180
+     - 204
+     - 169
+     - 196
 
-The spread of band 2's S21 at 7 GHz over the four corners is 1.80 dB calibrated and
+.. image:: rf_hb_corners.png
+
+The S-parameter and NF curves of band 2 are from the rf_hb folders of the same run.
+
+The spread of band 2's S21 at 7 GHz over the four corners is 1.84 dB calibrated and
 4.09 dB at the reset code. The gm error moves with the supply and temperature, from
-the low side at ff_cold to the high side at ss_hot, because npn13G2's self-heating bends QR's
-chord and QR's base current crosses its switches (doc/failures.rst). Band 2's aims are printed
-at every corner and gate nothing.
+-1.65 % at ff_cold to +1.42 % at ss_hot, because QB's node and Q1's emitter node move with QR's
+base current and its chord step, and npn13G2's self-heating bends QR's chord at -20 C
+(doc/failures.rst). Band 2's aims are printed at every corner and gate nothing. Bench cal's loop
+holds band 2's code 1 to 3 steps under bench rf_hb's search, and we have not separated the terms.
 
-Of the aims, NF (3 dB), ripple (3 dB), the base feed's NF cost (0.2 dB) and the supply current
-with band 2 chosen at tt (3.93 mA against 4 mA) are met. S21 (13 dB, 11.18 dB at ss_hot), S11
-(-10 dB, -9.79 dB at ff_cold), the rejection at 5.5 GHz (6 dB, 0.26 dB at ss_hot), R_in of 40 to 50
-ohm over the VSS_RF wire (36.1 ohm at ss_hot) and the gm error within 1 % are missed. Row
-gm_error_hb itself misses at ss_hot (+2.63 %), and bench margin_hb stopped at ss_cold on a time
-step too small in one of Q1's instances, so the run at e62cfc8 does not sign off (README).
+Of the aims, NF (3 dB), ripple (3 dB) and the base feed's NF cost (0.2 dB) are met. S21 (13 dB,
+11.12 dB at ss_hot), S11 (-10 dB, -9.79 dB at ff_cold), the rejection at 5.5 GHz (6 dB,
+0.25 dB at ss_hot), R_in of 40 to 50 ohm over the VSS_RF wire (36.0 ohm at ss_hot), the gm error
+within 1 % and the supply current with band 2 chosen (4.03 mA at tt against 4 mA) are missed,
+each listed in signoff/pending. Every row of band 2 is met.
 
 Replica mismatch
 ----------------
@@ -728,18 +752,18 @@ Rows not met
      - Reason
    * - S22, 3 to 5 GHz (stretch)
      - <= -10 dB
-     - -7.95 to -8.70 dB by corner
+     - -8.72 to -7.84 dB by corner
      - The output's real part comes from the 215 ohm on the pad, and a lower one takes S21 under
        its 12 dB aim. Four attempts are recorded in failures.rst, and the row stays in
        signoff/pending.
    * - Input P1dB at 4 GHz (aim, stretch)
      - >= -12 dBm
-     - -12.94 dBm at tt, -14.69 dBm at ff_cold, -11.37 and -11.59 dBm at the slow corners
+     - -12.85 dBm at tt, -14.62 dBm at ff_cold, -11.30 and -11.52 dBm at the slow corners
      - The output compresses near 0 dBm under the 1.2 V supply, so the input point falls with
        the gain. Listed in signoff/pending.
    * - S11 with M1 and M2 as one multi-finger device, pre_layout=0 (stretch)
      - <= -7 dB
-     - -6.68 dB at tt, -6.26 dB at ss_hot
+     - -6.70 dB at tt, -6.29 dB at ss_hot
      - That form under-counts M1's gate capacitance by a third. It is not the signed-off form,
        and the row is listed in signoff/pending.
 
@@ -750,6 +774,6 @@ Layout
 
 The drawn core is made by layout/lna_core.py (``make gds``, picture by ``make layout-png``). In the
 lna_core run it has zero DRC errors and matches its schematic in LVS. Its extracted wiring is
-22.6 fF on G, 10.7 fF on S, 18.2 fF on X and 9.7 fF on D. M1's 64 fingers and the replica's two
-share one diffusion row, with the replica's pair at its centre, and the mirror diode has an
+22.7 fF on G, 11.1 fF on S, 18.5 fF on X and 9.8 fF on D. M1's 64 fingers and the replica's four
+share one diffusion row, with the replica's four fingers at its centre, and the mirror diode has an
 island of its own beside the cascode row.

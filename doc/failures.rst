@@ -663,7 +663,8 @@ Q1's time step at -20 C
   those of the integrators that finished, under 0.01 % of either band's gm, and a trial took no
   longer than under gear at 1e-4 in those runs.
 - Run: the four failing trial decks under each integrator, then ``signoff sim ... rf_wire_high
-  --corner ss_cold`` and CI below.
+  --corner ss_cold`` and CI at dfb3e05, where the ladder ran two trials of bench margin (tt and
+  ss_cold) under backward Euler after the trapezoidal rule's step collapsed.
 
 CI over its time
 ----------------
@@ -676,4 +677,16 @@ CI over its time
 - Fix: bench cal runs at reltol 1e-3 with the step free to grow to 10 ns between edges: 8 minutes
   at tt with the same settling, codes and currents, the tones' gains 0.2 dB lower. `make` builds
   only, and `make table` runs the two benches.
-- Run: the cal deck at tt from e62cfc8 with both settings (486 s against 1150 s); CI below.
+- Run: the cal deck at tt from e62cfc8 with both settings (486 s against 1150 s); CI at dfb3e05
+  took 58 min 58 s, with cal at 340 to 384 s a run.
+
+Bench iip3 over its 30 minutes
+------------------------------
+
+- Symptom: in CI at 4448f5c the stretch row iip3 was not measured: bench iip3 at tt had not
+  finished after the 30 minutes that signoff gives a run.
+- Cause: the two-tone transient ran 250 ns at a fixed 5 ps step (tones 10 MHz apart and a 200 ns
+  window), about 26 minutes of CPU with band 2 built, and with the machine full it took longer.
+- Fix: the tones are 20 MHz apart, so a 100 ns window holds whole periods of both tones and both
+  products, and the run is 150 ns.
+- Run: CI at dfb3e05: IIP3 -0.34 dBm at tt (-0.37 dBm at e62cfc8 with 10 MHz), 909 s of CPU.
