@@ -535,8 +535,9 @@ decks at the extraction's code with M1 and M2 in both other forms (CI run at dfb
      - 12.93 dB
 
 NF and S21 hold their rows in every form. The multi-finger post-layout form breaks the S11 row at
-both corners, and the RF form meets it with 1.3 to 2.1 dB of margin. The RF form's NF at tt comes from a
-single point of its input noise at 3.4 GHz, which we take for a numerical point of the kit's RF card.
+both corners, and the RF form meets it with 1.3 to 2.1 dB of margin. The RF form's NF at tt comes
+from a single point of its input noise at 3.4 GHz, which we take for a numerical point of the kit's
+RF card.
 
 Band 2, 6 to 8 GHz
 ------------------

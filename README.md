@@ -193,16 +193,16 @@ gives band 2's settling, the band switch and the supply current with band 2 chos
 | Gain of band 2's bursts at 7 GHz (dB) | 13.87 | 12.84 | 13.12 | 14.64 |
 | cpu_s of rf_hb | 180 | 204 | 169 | 196 |
 
-The S21 spread at 7 GHz over the corners is 1.84 dB calibrated and 4.09 dB at the reset code.
-Band 2's rows nf_hb, s11_hb, s21_hb, stability_hb, r_in_hb, gm_error_hb, code_margin_hb,
-settle_hb, band_switch and idd_hb hold at every corner; the gm error runs from
--1.65 % (ff_cold) to +1.42 % (ss_hot). Of the aims, NF (3 dB), ripple (3 dB) and the base feed's NF cost
-(0.2 dB) are met, and S21 (13 dB), S11 (-10 dB), the rejection at 5.5 GHz (6 dB), R_in of 40 to 50
-ohm over the VSS_RF wire, the gm error within 1 % and the supply current with band 2 chosen
-(4.03 mA at tt against 4 mA, since bias_dac's reference grew to 16 units) are missed, each listed in
-signoff/pending. Bench cal's loop holds band 2's code 1 to 3 steps under bench rf_hb's search
-(1 to 3 % of gm). The two differ in the comparator's timing and in band 1's state during the
-search, and we have not separated the terms.
+The S21 spread at 7 GHz over the corners is 1.84 dB calibrated and 4.09 dB at the reset code. Band
+2's rows nf_hb, s11_hb, s21_hb, stability_hb, r_in_hb, gm_error_hb, code_margin_hb, settle_hb,
+band_switch and idd_hb hold at every corner; the gm error runs from -1.65 % (ff_cold) to +1.42 %
+(ss_hot). Of the aims, NF (3 dB), ripple (3 dB) and the base feed's NF cost (0.2 dB) are met, and
+S21 (13 dB), S11 (-10 dB), the rejection at 5.5 GHz (6 dB), R_in of 40 to 50 ohm over the VSS_RF
+wire, the gm error within 1 % and the supply current with band 2 chosen (4.03 mA at tt against 4 mA,
+since bias_dac's reference grew to 16 units) are missed, each listed in signoff/pending. Bench cal's
+loop holds band 2's code 1 to 3 steps under bench rf_hb's search (1 to 3 % of gm). The two differ in
+the comparator's timing and in band 1's state during the search, and we have not separated the
+terms.
 
 ### Band 1 in detail
 
@@ -411,10 +411,11 @@ whose DC operating point they do not change). In the CI run at dfb3e05:
 | ss_hot | single fingers, rfmode=1 | 2.68 dB | -8.26 dB | 12.93 dB |
 
 NF and S21 hold their rows in every form. S11 moves most with the device's capacitance. The
-multi-finger post-layout form breaks the S11 row at both corners, because it under-counts M1's
-input capacitance by a third, and the RF form meets it with 1.3 to 2.1 dB of margin. The RF form's NF at tt, 3.71 dB, comes from a
-single point of its input noise at 3.4 GHz, 1.37 nV/rtHz against 1.12 at its neighbours, which we
-take for a numerical point of the kit's RF card and have not looked into further.
+multi-finger post-layout form breaks the S11 row at both corners, because it under-counts M1's input
+capacitance by a third, and the RF form meets it with 1.3 to 2.1 dB of margin. The RF form's NF at
+tt, 3.71 dB, comes from a single point of its input noise at 3.4 GHz, 1.37 nV/rtHz against 1.12 at
+its neighbours, which we take for a numerical point of the kit's RF card and have not looked into
+further.
 
 ## Verilog-A model
 
