@@ -12,9 +12,9 @@
 
 * REFERENCE
 * 0.21 V across 1.4 kohm gives 148 uA. W/L 48u/1u puts VGS near 0.39 V there at tt.
-* The unit sits 14 % above the 8.1 uA that 6.7 kohm (now 4 x) gave, so that the codes keep two
-* steps from either rail from slow MOS with fast passives at 85 C to fast MOS with slow passives
-* at -20 C.
+* The unit sits 14 % above the 8.1 uA of a first cut with 6.7 kohm under a 4-unit reference, so
+* that the codes keep two steps from either rail from slow MOS with fast passives at 85 C to fast
+* MOS with slow passives at -20 C.
 * The reference is 16 units, not 4, because its diode's gm sets how fast the 30 pF gate line
 * recovers from a kick. With 4 units a kick at band 2's power-down held M1 3.8 % high for three
 * cycles (about 130 ns); with 16 it is back within 100 ns, for 110 uA more.

@@ -195,8 +195,8 @@ XEHIN ENHIB ENHI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * QR's base current crosses these switches in both phases. It is larger by 1/beta of the chord's
 * current step on TOP than on BOT, so the difference of the two drops narrows the chord. At
 * ss_hot a PMOS with its source at 0.73 V has 0.3 V of overdrive, and 16u (about 560 ohm) took
-* 0.05 mV, 1 % of the chord, and read Q1's gm 2.3 % high. 64u take a quarter of that. The
-* NMOS adds little with 0.4 V of VGS at the slow corner.
+* 0.05 mV, 1 % of the chord and the largest of the terms that read Q1's gm 2.3 % high there.
+* 64u take a quarter of that. The NMOS adds little with 0.4 V of VGS at the slow corner.
 XGLP BOT ENLOB RB VDD sg13_lv_pmos w=64u l=0.13u ng=16
 XGLN BOT ENLO RB VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XGHP TOP ENHIB RB VDD sg13_lv_pmos w=64u l=0.13u ng=16
