@@ -23,6 +23,10 @@ CCLK CLK_PIN 0 5f
 VPGOOD PGOOD_SOURCE 0 PWL(0 0 400n 0 401n {vdd})
 RPGOOD PGOOD_SOURCE PGOOD_PIN 1k
 CPGOOD PGOOD_PIN 0 5f
+* EN is high from power-up, as a radio that listens at once would hold it
+VEN EN_SOURCE 0 PWL(0 0 200n {vdd})
+REN EN_SOURCE EN_PIN 1k
+CEN EN_PIN 0 5f
 VBAND BAND_SOURCE 0 PWL(0 0 7645n 0 7646n {vdd})
 RBAND BAND_SOURCE BAND_PIN 1k
 CBAND BAND_PIN 0 5f
@@ -46,7 +50,7 @@ RLOAD_HB RFOUT_HB 0 50
 * AMPLIFIER
 XDUT PAD_RFIN PAD_RFOUT PAD_RFIN_HB PAD_RFOUT_HB VDD VSS VSS_RF VREF
 + CODE4 CODE3 CODE2 CODE1 CODE0 CODE_HB5 CODE_HB4 CODE_HB3 CODE_HB2 CODE_HB1 CODE_HB0
-+ SEL_HI TRACK_LO TRACK_HI STROBE PD PD_HB OFF_LB OFF_HB CMP incalna
++ SEL_HI TRACK_LO TRACK_HI STROBE PD PD_HB OFF_LB OFF_HB EN_PIN CMP incalna
 
 * LOGIC
 AINPUT [BAND_PIN CMP PGOOD_PIN CLK_PIN] [band_d cmp_d pgood_d clk_d] input_bridge

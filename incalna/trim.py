@@ -93,7 +93,7 @@ class Corner:
             "",
             "XDUT PAD_RFIN PAD_RFOUT PAD_RFIN_HB PAD_RFOUT_HB VDD VSS VSS_RF VREF",
             "+ CODE4 CODE3 CODE2 CODE1 CODE0 CODE_HB5 CODE_HB4 CODE_HB3 CODE_HB2 CODE_HB1 CODE_HB0",
-            "+ SEL_HI TRACK_LO TRACK_HI STROBE PD PD_HB OFF_LB OFF_HB CMP incalna",
+            "+ SEL_HI TRACK_LO TRACK_HI STROBE PD PD_HB OFF_LB OFF_HB EN CMP incalna",
             "* logic input of the next stage",
             "CCMP CMP 0 5f",
             "* the other band's board ports",
@@ -142,10 +142,12 @@ wrs2p {name}.s2p
         return drivers("CONTROL LEVELS", {node: "{vdd}" if level else "0" for node, level in values.items()})
 
 
-def control_values(code, code_hb, **lines):
-    """Levels of every control input of the amplifier: both codes and the named lines."""
+def control_values(code, code_hb, en=1, **lines):
+    """Levels of every control input of the amplifier: both codes, EN (awake unless told) and the
+    named lines."""
     values = {f"CODE{bit}": (code >> bit) & 1 for bit in range(BITS)}
     values.update({f"CODE_HB{bit}": (code_hb >> bit) & 1 for bit in range(BITS_HB)})
+    values["EN"] = en
     values.update({name.upper(): level for name, level in lines.items()})
     return values
 

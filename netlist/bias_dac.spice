@@ -1,5 +1,5 @@
 * Five-bit binary bias DAC with a matched subtraction output
-.subckt bias_dac VREF CODE4 CODE3 CODE2 CODE1 CODE0 PD IOUT ISUB VBP VDD VSS
+.subckt bias_dac VREF CODE4 CODE3 CODE2 CODE1 CODE0 PD EN IOUT ISUB VBP VDD VSS
 
 * Every PMOS source is a composite of a 6u/2u long device under a 24u/1u cascode, both gated
 * from VBP. One such pair is one unit (9.2 uA at tt) and a weight of N is N fingers of each.
@@ -18,7 +18,7 @@
 * The reference is 16 units, not 4, because its diode's gm sets how fast the 30 pF gate line
 * recovers from a kick. With 4 units a kick at band 2's power-down held M1 3.8 % high for three
 * cycles (about 130 ns); with 16 it is back within 100 ns, for 110 uA more.
-XNREF VBP VREF XS VSS sg13_lv_nmos w=48u l=1u ng=12
+XNREF VBP VREFG XS VSS sg13_lv_nmos w=48u l=1u ng=12
 XRREF XS VSS VSS rppd w=8u l=42.8u b=0
 * 16 units, so the LSB is a sixteenth of the reference
 XPREFL PREF VBP VDD VDD sg13_lv_pmos w=96u l=2u ng=16
@@ -26,6 +26,21 @@ XPREFL PREF VBP VDD VDD sg13_lv_pmos w=96u l=2u ng=16
 XPREFU VBP VBP PREF VDD sg13_lv_pmos w=384u l=1u ng=16
 * VBP follows VDD through 0.6 pF, so supply steps leave the unit current alone
 XCVBP VBP VDD cap_cmim w=20u l=20u
+
+* SLEEP
+* EN low takes XNREF's gate from VREF to VSS, so the reference leg draws nothing, and pulls VBP
+* to VDD, which turns off every PMOS source on the line: both DAC arrays, ISUB, both I_delta
+* sources and their copies. The gate is switched rather than the foot of XRREF, so no switch
+* drop sits in series with the 1.4 kohm that sets the unit. The gate draws no DC current, so
+* minimum switches pass VREF exactly; with the 1 kohm of VREF's source they charge XNREF's
+* 0.5 pF in a few ns.
+XIENP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XVRTN VREF EN VREFG VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XVRTP VREF ENB VREFG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XVRGD VREFG ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* 4u pulls the 30 pF gate line to VDD in about 100 ns; on waking it only adds its drain to VBP
+XVBPU VBP EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 * INPUT INVERTERS
 XIC4P C4B CODE4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

@@ -1,5 +1,5 @@
 * Gate feed and bias decoupling for the LNA core
-.subckt bias_mirror BIAS BIAS_MID G CAS OFF VDD VSS
+.subckt bias_mirror BIAS BIAS_MID G CAS OFF EN VDD VSS
 
 * GATE CHOKE
 * About 4.9 kohm of rhigh. M1's gate leaks about 40 nA, which dropped 0.9 mV across the 22 kohm
@@ -18,11 +18,16 @@ XRCAS VDD CAS VSS rppd w=1u l=8u
 XCC CAS VSS cap_cmim w=50u l=50u
 
 * CORE POWER-DOWN
-* Holds BIAS at VSS while band 2 is chosen. The DAC and I_delta keep running into the switch, so
-* VBP sees no step when band 1 is chosen again.
-XIOFP OFFB OFF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XIOFN OFFB OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XDOFP OFFI OFFB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDOFN OFFI OFFB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Holds BIAS at VSS while band 2 is chosen or EN is low. The DAC and I_delta keep running into the
+* switch while band 2 is chosen, so VBP sees no step when band 1 is chosen again; in sleep they
+* are off with VBP. Without the switch BIAS would drift down through MB alone and M1 would draw
+* its subthreshold current for milliseconds.
+XIOFP OFFN OFF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIOFN OFFN OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* OFFI, NAND of OFFN and EN, is high when the band is off or the amplifier sleeps
+XNOFP1 OFFI OFFN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNOFP2 OFFI EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNOFN1 OFFI OFFN NOFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNOFN2 NOFM EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XOFFN BIAS OFFI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 .ends bias_mirror

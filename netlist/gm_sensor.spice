@@ -1,5 +1,5 @@
 * Replica gm sensor: chord source, replica gate switches, drain load and track-and-holds
-.subckt gm_sensor VBP BIAS BIAS_MID RG RD HOLD_LO HOLD_HI SEL_HI TRACK_LO TRACK_HI PD PD_HB VDD VSS
+.subckt gm_sensor VBP BIAS BIAS_MID RG RD HOLD_LO HOLD_HI SEL_HI TRACK_LO TRACK_HI PD PD_HB EN VDD VSS
 
 * The I_delta sources use the bias_dac composite unit (6u/2u under 24u/1u, 9.2 uA at tt).
 * Each has a series PMOS of the same size, held on in the main source.
@@ -91,9 +91,13 @@ XRL RD VM VSS rppd w=2u l=10.1u b=0
 * Thevenin keeps the sag from the replica's residual DC current small.
 XR1 VDD VM VSS rppd w=2u l=10.1u b=0
 XR2 VM VB VSS rppd w=2u l=20.3u b=0
-XVMS VB PDB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XVMS VB PDB VSF VSS sg13_lv_nmos w=8u l=0.13u ng=2
 * and on again for band 2's search
-XVMS2 VB PDB2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XVMS2 VB PDB2 VSF VSS sg13_lv_nmos w=8u l=0.13u ng=2
+* EN low opens the divider's foot, the one current of the sensor that VBP does not carry, so
+* a sleep during a search needs no clock to stop it. Twice XVMS's width, so its 25 ohm moves VM
+* by under 3 mV, which both phases share.
+XVME VSF EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=2
 XCVM VM VSS cap_cmim w=26u l=26u
 
 * TRACK AND HOLD

@@ -1,5 +1,5 @@
 * Band 2 bias: six-bit DAC array, I_delta source and sink, R_delta string, replica base switches
-.subckt hbt_bias VBP CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 PD OFF SEL_HI VBB TOP BOT RB RD VDD VSS
+.subckt hbt_bias VBP CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 PD OFF EN SEL_HI VBB TOP BOT RB RD VDD VSS
 
 * The array hangs on band 1's reference line VBP. Its step is 0.225 of band 1's unit, a 1.35u/2u
 * device under a 5.4u/1u cascode (2.1 uA at tt), because an HBT's gm follows its current and one
@@ -40,8 +40,13 @@ XIHSN HSB PD HSM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XIHSM HSM OFFB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XDHSP HST HSB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XDHSN HST HSB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIOFFP OFFB OFF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XIOFFN OFFB OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIOFFP OFFN OFF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIOFFN OFFN OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* OFFI, NAND of OFFN and EN, powers the band down when it is not chosen or the amplifier sleeps
+XNOFP1 OFFI OFFN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNOFP2 OFFI EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNOFN1 OFFI OFFN NOFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNOFN2 NOFM EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XISELP SELB SEL_HI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XISELN SELB SEL_HI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
@@ -60,8 +65,8 @@ XDC0P C0T C0B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XDC0N C0T C0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XDPDP PDI PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XDPDN PDI PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XDOFFP OFFI OFFB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDOFFN OFFI OFFB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDOFFP OFFB OFFI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDOFFN OFFB OFFI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XDSELP SELI SELB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XDSELN SELI SELB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 

@@ -3,7 +3,7 @@
 
 .subckt incalna RFIN RFOUT RFIN_HB RFOUT_HB VDD VSS VSS_RF VREF CODE4 CODE3 CODE2 CODE1 CODE0
 + CODE_HB5 CODE_HB4 CODE_HB3 CODE_HB2 CODE_HB1 CODE_HB0
-+ SEL_HI TRACK_LO TRACK_HI STROBE PD PD_HB OFF_LB OFF_HB CMP
++ SEL_HI TRACK_LO TRACK_HI STROBE PD PD_HB OFF_LB OFF_HB EN CMP
 
 * INPUT MATCH
 * Two sections, each a resonator. The RFIN bond wire, the pad with its ESD diodes, XCP and XLP
@@ -45,9 +45,9 @@ XESD VDD VSS VSS_RF esd_clamp
 
 * CORE AND BIAS
 XCORE G S D CAS RG RD BIAS SB VSS_RF lna_core
-XMIRROR BIAS BIAS_MID G CAS OFF_LB VDD VSS bias_mirror
-XDAC VREF CODE4 CODE3 CODE2 CODE1 CODE0 PD BIAS RD VBP VDD VSS bias_dac
-XSENSOR VBP BIAS BIAS_MID RG RD HOLD_LO HOLD_HI SEL_HI TRACK_LO TRACK_HI PD PD_HB VDD VSS gm_sensor
+XMIRROR BIAS BIAS_MID G CAS OFF_LB EN VDD VSS bias_mirror
+XDAC VREF CODE4 CODE3 CODE2 CODE1 CODE0 PD EN BIAS RD VBP VDD VSS bias_dac
+XSENSOR VBP BIAS BIAS_MID RG RD HOLD_LO HOLD_HI SEL_HI TRACK_LO TRACK_HI PD PD_HB EN VDD VSS gm_sensor
 XCMP HOLD_LO HOLD_HI STROBE CMP VDD VSS strongarm
 
 * BAND 2 INPUT MATCH
@@ -86,7 +86,7 @@ XPADOUT_HB RFOUT_HB VDD VSS rf_pad
 
 * BAND 2 CORE AND BIAS
 XCORE_HB B E DH CAS RB RD VBB EB VSS hbt_core
-XBIAS_HB VBP CODE_HB5 CODE_HB4 CODE_HB3 CODE_HB2 CODE_HB1 CODE_HB0 PD_HB OFF_HB SEL_HI VBB TOP_HB BOT_HB
+XBIAS_HB VBP CODE_HB5 CODE_HB4 CODE_HB3 CODE_HB2 CODE_HB1 CODE_HB0 PD_HB OFF_HB EN SEL_HI VBB TOP_HB BOT_HB
 + RB RD VDD VSS hbt_bias
 
 * SUPPLY DECOUPLING
