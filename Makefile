@@ -142,22 +142,25 @@ $(CORE_GDS): layout/lna_core.py
 layout-png: $(CORE_GDS)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(CORE_GDS) -rd png=doc/lna_core_layout.png -r layout/lna_core.py
 
-# MODEL FORMS OF M1 AND M2
-# Every signoff sim empties its own folder, so the ss_hot run replaces the tt run's decks.
-.PHONY: forms
+# RECORDS KEPT OUT OF CI
+# The model-forms and linearity benches print rows only, and CI leaves them out for time
+# (records/incalna.toml). make records runs all three at their rows' corners.
+RECORD_CONFIG := records/incalna.toml
+RECORD_DIR := build/records
+
+.PHONY: forms p1db blocker records
 
 forms: venv gds model
-	$(SIM) forms --corner tt
-	$(SIM) forms --corner ss_hot
-
-# LINEARITY AT TYPICAL
-.PHONY: p1db blocker
+	signoff sim $(RECORD_CONFIG) forms
 
 p1db: venv cosim gds model
-	$(SIM) p1db --corner tt
+	signoff sim $(RECORD_CONFIG) p1db --corner tt
 
 blocker: venv cosim gds model
-	$(SIM) blocker --corner tt
+	signoff sim $(RECORD_CONFIG) blocker --corner tt
+
+records: venv cosim gds model
+	signoff sim $(RECORD_CONFIG) forms p1db blocker -j 8 --out $(RECORD_DIR)
 
 # MISMATCH AT TYPICAL
 # Kept out of CI. Each bench in MISMATCH_BENCHES is sampled on its own into its own folder,

@@ -450,7 +450,7 @@ def test_whole_circuit_deck_fits_the_top_level(tmp_path):
     for band in (1, 2):
         corner = trim.Corner("tt", tmp_path / "h", tmp_path / "n", tmp_path, 1.2, 27.0, band=band)
         nets = bench.top_nets(corner)
-        assert len(nets) == 28
+        assert len(nets) == 29
         for pin, net in nets.items():
             assert net == ("PAD_" + pin if pin.startswith(("RFIN", "RFOUT")) else pin)
 

@@ -4,7 +4,7 @@
 
 .subckt incalna RFIN RFOUT RFIN_HB RFOUT_HB VDD VSS VSS_RF VREF CODE4 CODE3 CODE2 CODE1 CODE0
 + CODE_HB5 CODE_HB4 CODE_HB3 CODE_HB2 CODE_HB1 CODE_HB0
-+ SEL_HI TRACK_LO TRACK_HI STROBE PD PD_HB OFF_LB OFF_HB CMP
++ SEL_HI TRACK_LO TRACK_HI STROBE PD PD_HB OFF_LB OFF_HB EN CMP
 
 * INPUT MATCH
 XLG RFIN GA coil l=3.3n
