@@ -5,7 +5,8 @@ VSUPPLY supply 0 {vdd}
 * DRIVERS
 * PGOOD is low from t = 0 and CLK never toggles, so only the asynchronous
 * reset can set the outputs. The library must be built with --x-initial-edge.
-* BAND is high, which must not reach OFF_LB or OFF_HB.
+* BAND is high, which must not reach OFF_LB or OFF_HB. EN falls at 300 ns and rises
+* at 600 ns, a sleep and a wake with neither a clock nor PGOOD.
 VCLK clk_source 0 0
 RCLK clk_source clk_pin 50
 CCLK clk_pin 0 20f
@@ -17,12 +18,15 @@ RCMP cmp_source cmp_pin 50
 CCMP cmp_pin 0 20f
 RBAND supply band_pin 50
 CBAND band_pin 0 20f
+VEN en_source 0 PWL(0 {vdd} 300n {vdd} 301n 0 600n 0 601n {vdd})
+REN en_source en_pin 50
+CEN en_pin 0 20f
 
 * LOGIC
-AINPUT [band_pin cmp_pin pgood_pin clk_pin] [band cmp pgood clk] input_bridge
+AINPUT [en_pin band_pin cmp_pin pgood_pin clk_pin] [en band cmp pgood clk] input_bridge
 .model input_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p
 
-ALOGIC [band cmp pgood clk]
+ALOGIC [en band cmp pgood clk]
 + [code4 code3 code2 code1 code0 code_hb5 code_hb4 code_hb3 code_hb2 code_hb1 code_hb0
 + sel_hi track_lo track_hi strobe pd pd_hb off_lb off_hb done] sar
 .model sar d_cosim simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay=300p
@@ -89,6 +93,15 @@ echo pd_hb = $&final_pd_hb
 echo off_lb = $&final_off_lb
 echo off_hb = $&final_off_hb
 echo done = $&final_done
+
+* OUTPUTS THAT MOVE AFTER 100 NS
+let settled = time gt 100n
+let outputs_moved = 0
+foreach pin code4_pin code3_pin code2_pin code1_pin code0_pin code_hb5_pin code_hb4_pin code_hb3_pin code_hb2_pin code_hb1_pin code_hb0_pin sel_hi_pin track_lo_pin track_hi_pin strobe_pin pd_pin pd_hb_pin off_lb_pin off_hb_pin done_pin
+  let swing = vecmax(v($pin) * settled) - vecmin(v($pin) + 10 * (1 - settled))
+  let outputs_moved = outputs_moved + (swing gt threshold)
+end
+echo outputs_moved = $&outputs_moved
 .endc
 
 .end

@@ -3,6 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -12,16 +14,22 @@ from incalna.trim import SimulationError, cpu_seconds  # noqa: E402
 
 LIBRARY = ROOT / "build" / "cosim" / "sar_logic_cosim.so"
 SOURCES = [ROOT / "rtl" / "sar_logic.sv", ROOT / "rtl" / "sar_logic_cosim.sv"]
-SOURCE_OHMS = 1000.0       # CLK, PGOOD, BAND and CMP each come from a driver of this resistance
+SOURCE_OHMS = 1000.0       # CLK, PGOOD, BAND, EN and CMP each come from a driver of this resistance
 PIN_FARADS = 20e-15
 CODE_OHMS = 16000.0        # bit 0 leg of each comparator code ladder, halved for each bit up
 
 
 def clock_source(case):
-    if case.clocked:
-        return (f"PULSE(0 {{vdd}} {logic.FIRST_EDGE_NS:g}n 1n 1n "
-                f"{logic.PERIOD_NS / 2 - 1:g}n {logic.PERIOD_NS:g}n)")
-    return "DC {vdd}" if case.clock == "high" else "DC 0"
+    if not case.clocked:
+        return "DC {vdd}" if case.clock == "high" else "DC 0"
+    pulse = f"PULSE(0 {{vdd}} {logic.FIRST_EDGE_NS:g}n 1n 1n {logic.PERIOD_NS / 2 - 1:g}n {logic.PERIOD_NS:g}n"
+    if case.clock_stop is None:
+        return pulse + ")"
+
+    # pulses up to the last PGOOD rise, then the edges that the case keeps
+    rise = case.pgood_rises_ns[-1]
+    before = int(np.ceil((rise - logic.FIRST_EDGE_NS) / logic.PERIOD_NS))
+    return pulse + f" {before + case.clock_stop})"
 
 
 def pgood_source(case):
@@ -34,14 +42,21 @@ def pgood_source(case):
     return "PWL(" + " ".join(points) + ")"
 
 
-def band_source(case):
+def toggled_source(level, changes_ns):
     volts = ("0", "{vdd}")
-    level = case.band
     points = [f"0 {volts[level]}"]
-    for change in case.band_change_ns:
+    for change in changes_ns:
         points += [f"{change:g}n {volts[level]}", f"{change + 1:g}n {volts[1 - level]}"]
         level = 1 - level
     return "PWL(" + " ".join(points) + ")"
+
+
+def band_source(case):
+    return toggled_source(case.band, case.band_change_ns)
+
+
+def en_source(case):
+    return toggled_source(case.en, case.en_change_ns)
 
 
 def ladder(name, pins, node):
@@ -79,12 +94,15 @@ CPGOOD pgood_pin 0 {PIN_FARADS:g}
 VBAND band_source 0 {band_source(case)}
 RBAND band_source band_pin {SOURCE_OHMS:g}
 CBAND band_pin 0 {PIN_FARADS:g}
+VEN en_source 0 {en_source(case)}
+REN en_source en_pin {SOURCE_OHMS:g}
+CEN en_pin 0 {PIN_FARADS:g}
 
 * LOGIC
 * XSPICE bridges and gates default to 1 ns, so every delay is set.
-AINPUT [band_pin cmp_pin pgood_pin clk_pin] [band cmp pgood clk] input_bridge
+AINPUT [en_pin band_pin cmp_pin pgood_pin clk_pin] [en band cmp pgood clk] input_bridge
 .model input_bridge adc_bridge in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=20p fall_delay=20p
-ALOGIC [band cmp pgood clk] [{digital_outputs}] sar
+ALOGIC [en band cmp pgood clk] [{digital_outputs}] sar
 .model sar d_cosim simulation="{LIBRARY}" delay=300p
 AOUTPUT [{digital_outputs}] [{output_pins}] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p

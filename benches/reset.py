@@ -11,7 +11,7 @@ from incalna.logic import read_figures  # noqa: E402
 from incalna.measure import MeasureError  # noqa: E402
 
 SOURCES = [ROOT / "benches" / "reset_tb.sv", ROOT / "rtl" / "sar_logic.sv"]
-FIGURES = ("unknown_outputs", "checks")
+FIGURES = ("unknown_outputs", "checks", "reset_mismatches", "sync_mismatches")
 
 # Icarus reports constructs it cannot handle with "sorry" and may still exit 0.
 TOOL_TROUBLE = re.compile(r"^.*\b(error|sorry)\b.*$", re.IGNORECASE | re.MULTILINE)

@@ -1,5 +1,5 @@
 `timescale 1ns / 1ps
-// Counts unknown outputs of sar_logic with PGOOD low, with and without a clock, and after release.
+// Counts unknown outputs of sar_logic with PGOOD low, with and without a clock, and after release, and checks EN's synchroniser.
 module reset_tb;
 
   localparam time PERIOD = 100ns;
@@ -12,6 +12,7 @@ module reset_tb;
   logic       pgood;
   logic       cmp;
   logic       band;
+  logic       en;
   logic [4:0] code;
   logic [5:0] code_hb;
   logic       sel_hi, track_lo, track_hi, strobe, pd, pd_hb, off_lb, off_hb, done;
@@ -21,6 +22,7 @@ module reset_tb;
   int checks;
   int reset_mismatches;
   int first_unknown_check;
+  int sync_mismatches;
 
   sar_logic dut (.*);
 
@@ -78,6 +80,13 @@ module reset_tb;
     end
   endtask
 
+  task automatic check_awake(input logic expected, input string when);
+    if (dut.awake !== expected) begin
+      sync_mismatches++;
+      $display("awake %b %s at %0t, expected %b", dut.awake, when, $time, expected);
+    end
+  endtask
+
   task automatic check_run(input string name, input logic expected_band);
     if (!done || code !== TARGET || code_hb !== TARGET_HB || off_lb !== expected_band
         || off_hb !== !expected_band)
@@ -93,20 +102,28 @@ module reset_tb;
     checks = 0;
     reset_mismatches = 0;
     first_unknown_check = -1;
+    sync_mismatches = 0;
     clock_running = 1'b0;
     clk = 1'b0;
     pgood = 1'b0;
     cmp = 1'b0;
     band = 1'b0;
+    en = 1'b0;
 
-    // clock stopped from time zero
+    // clock stopped from time zero, EN low, then high
     #1 check(1);
     check_still(5, 1);
+    en = 1'b1;
+    check_still(5, 1);
 
-    // clock running, PGOOD low, BAND moving
+    // clock running, PGOOD low, BAND and EN moving
     clock_running = 1'b1;
     check_cycles(5, 1);
     band = 1'b1;
+    en = 1'b0;
+    check_cycles(5, 1);
+    en = 1'b1;
+    check_awake(1'b0, "with PGOOD low");
     check_cycles(5, 1);
 
     // released with the clock running, through DONE, with BAND toggled in both searches
@@ -158,9 +175,40 @@ module reset_tb;
     check_cycles(72, 0);
     check_run("second run", 1'b1);
 
+    // EN's synchroniser after DONE: awake falls at once and rises at the second edge
+    #(PERIOD / 5) en = 1'b0;
+    #1 check_awake(1'b0, "just after EN fell");
+    check_cycles(3, 0);
+    #(PERIOD / 5) en = 1'b1;
+    @(posedge clk);
+    #1 check_awake(1'b0, "after the first edge");
+    @(posedge clk);
+    #1 check_awake(1'b1, "after the second edge");
+    check_cycles(3, 0);
+    check_run("second run after a sleep", 1'b1);
+
+    // PGOOD falling clears it too
+    #(PERIOD / 5) pgood = 1'b0;
+    #1 check_awake(1'b0, "just after PGOOD fell");
+    check(1);
+    check_cycles(3, 1);
+
+    // released with EN low, then asleep again in band 2's search
+    en = 1'b0;
+    #(PERIOD / 5) pgood = 1'b1;
+    check_cycles(6, 0);
+    en = 1'b1;
+    check_cycles(44, 0);
+    en = 1'b0;
+    check_cycles(5, 0);
+    en = 1'b1;
+    check_cycles(45, 0);
+    check_run("third run", 1'b1);
+
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("checks = %0d", checks);
     $display("reset_mismatches = %0d", reset_mismatches);
+    $display("sync_mismatches = %0d", sync_mismatches);
     $finish;
   end
 

@@ -12,6 +12,10 @@ RESET_CODE_HB = 0b100000
 SEARCH_END_CYCLE = 36      # band 1's search ends at edge 35 after pgood, which starts cycle 36
 DONE_CYCLE = 68            # band 2's search ends and done rises at edge 67
 BAND_LAG_CYCLES = 3        # BAND's level in cycle n reaches off_lb and off_hb in cycle n + 3
+FIRST_TRACK_CYCLE = 11
+FIRST_TRACK_CYCLE_HB = SEARCH_END_CYCLE + 2
+WAKE_CYCLES = 10           # EN high in cycle n: awake at edge n + 1, 8 settle edges, track in cycle n + 10
+STROBES = BITS + BITS_HB
 
 PERIOD_NS = 100.0
 FIRST_EDGE_NS = 50.0       # clock source starts rising here, 1 ns edges
@@ -31,7 +35,10 @@ OUTPUTS = CODE_PINS + CODE_HB_PINS + (
 RESET_CONTROLS = {"sel_hi": 0, "track_lo": 1, "track_hi": 1, "strobe": 0, "pd": 0, "pd_hb": 1,
                   "off_lb": 0, "off_hb": 0, "done": 0}
 FINAL_LINES = ("pd", "pd_hb", "off_lb", "off_hb", "done")
-WAVES = ("time", "clk", "pgood", "band") + OUTPUTS
+PARKED_CONTROLS = {"sel_hi": 0, "track_lo": 1, "track_hi": 1, "strobe": 0}
+DONE_CONTROLS = {"sel_hi": 0, "track_lo": 0, "track_hi": 0, "strobe": 0}
+KEPT_LINES = ("pd", "pd_hb")
+WAVES = ("time", "clk", "pgood", "band", "en") + OUTPUTS
 
 # Steps of a bit, counted from its track cycle
 STEPS = ("track", "hold_lo", "phase_hi", "hold_hi", "strobe")
@@ -56,10 +63,38 @@ def sar_code(target, bits=BITS):
 def step_cycle(band, step, bit):
     """Cycle after PGOOD's rise in which band 1 or 2 runs STEP of BIT."""
     if band == 1:
-        first_track, top = 11, BITS - 1
+        first_track, top = FIRST_TRACK_CYCLE, BITS - 1
     else:
-        first_track, top = SEARCH_END_CYCLE + 2, BITS_HB - 1
+        first_track, top = FIRST_TRACK_CYCLE_HB, BITS_HB - 1
     return first_track + 5 * (top - bit) + STEPS.index(step)
+
+
+def resumed_track(fall):
+    """Track cycle, on an unbroken run, of the bit that a sleep from cycle FALL interrupts.
+
+    FALL None is EN low from the start. A sleep after DONE interrupts nothing and gives None.
+    """
+    if fall is None or fall < FIRST_TRACK_CYCLE:
+        return FIRST_TRACK_CYCLE
+    if fall < SEARCH_END_CYCLE:
+        return fall - (fall - FIRST_TRACK_CYCLE) % len(STEPS)
+    if fall < FIRST_TRACK_CYCLE_HB:
+        return FIRST_TRACK_CYCLE_HB
+    if fall < DONE_CYCLE:
+        return fall - (fall - FIRST_TRACK_CYCLE_HB) % len(STEPS)
+    return None
+
+
+def wake_delay(fall, rise):
+    """Cycles that a sleep, EN falling in cycle FALL and rising in cycle RISE, adds to the run.
+
+    The sequencer parks at the first edge with awake low and waits 8 cycles after the wake,
+    then runs the interrupted bit again from its track cycle.
+    """
+    resumed = resumed_track(fall)
+    if resumed is None:
+        return 0
+    return max(0, rise + WAKE_CYCLES - resumed)
 
 
 def cycle_middle_ns(cycle, rise_ns=PGOOD_RISE_NS):
@@ -78,10 +113,63 @@ class Case:
     drop: str = None           # band whose search PGOOD falls in, before it rises again
     band: int = 0              # BAND's level from time zero
     band_changes: tuple = ()   # cycles after the last PGOOD rise in whose middle BAND toggles
+    en: int = 1                # EN's level from time zero
+    en_changes: tuple = ()     # cycles after the last PGOOD rise in whose middle EN toggles
+    clock_stop: int = None     # last clock edge after the last PGOOD rise; CLK stays low after it
 
     @property
     def clocked(self):
         return self.clock == "running"
+
+    @property
+    def plain(self):
+        return (self.clocked and not self.drop and not self.band_changes and self.en
+                and not self.en_changes and self.clock_stop is None)
+
+    @property
+    def sleeps(self):
+        """(fall, rise) cycles of each low spell of EN, None for time zero or the end of the run."""
+        edges = ([None] if not self.en else []) + list(self.en_changes)
+        if len(edges) % 2:
+            edges.append(None)
+        return list(zip(edges[0::2], edges[1::2]))
+
+    @property
+    def delays(self):
+        """Cycles that the sleeps add to band 1's search and to the whole run."""
+        band1 = total = 0
+        if not self.clocked:
+            return band1, total
+        for fall, rise in self.sleeps:
+            if rise is None:
+                if resumed_track(fall) is not None:
+                    raise ValueError(f"{self.name}: EN stays low in a clocked search")
+                continue
+            delay = wake_delay(fall, rise)
+            if delay and total:
+                raise ValueError(f"{self.name}: two sleeps in the search")
+            total += delay
+            if fall is None or fall < SEARCH_END_CYCLE:
+                band1 += delay
+        return band1, total
+
+    @property
+    def search_end_cycle(self):
+        return SEARCH_END_CYCLE + self.delays[0]
+
+    @property
+    def finish_cycle(self):
+        return DONE_CYCLE + self.delays[1]
+
+    @property
+    def expected_strobes(self):
+        """STROBE rises after the last PGOOD rise: one a bit, and one more for a bit whose
+        strobe cycle a sleep broke."""
+        if not self.clocked:
+            return 0
+        again = sum(1 for fall, _ in self.sleeps if fall is not None and fall < DONE_CYCLE
+                    and fall >= FIRST_TRACK_CYCLE and fall - resumed_track(fall) == STEPS.index("strobe"))
+        return STROBES + again
 
     @property
     def pgood_rises_ns(self):
@@ -92,11 +180,15 @@ class Case:
         return tuple(cycle_middle_ns(cycle, self.pgood_rises_ns[-1]) for cycle in self.band_changes)
 
     @property
+    def en_change_ns(self):
+        return tuple(cycle_middle_ns(cycle, self.pgood_rises_ns[-1]) for cycle in self.en_changes)
+
+    @property
     def stop_ns(self):
-        stop = self.pgood_rises_ns[-1] + RUN_AFTER_RISE_NS
-        if self.band_changes:
-            stop = max(stop, self.band_change_ns[-1]
-                       + (BAND_LAG_CYCLES + RUN_AFTER_BAND_CYCLES) * PERIOD_NS)
+        stop = self.pgood_rises_ns[-1] + RUN_AFTER_RISE_NS + self.delays[1] * PERIOD_NS
+        changes = self.band_change_ns + self.en_change_ns
+        if changes:
+            stop = max(stop, max(changes) + (BAND_LAG_CYCLES + RUN_AFTER_BAND_CYCLES) * PERIOD_NS)
         return stop
 
     def band_in_cycle(self, cycle):
@@ -115,13 +207,15 @@ class Case:
         """Cycles that the first pd rise, pd_hb fall and rise, and done rise start."""
         if not self.clocked:
             return {"pd_rise": None, "pd_hb_fall": None, "pd_hb_rise": None, "done_rise": None}
-        return {"pd_rise": SEARCH_END_CYCLE, "pd_hb_fall": SEARCH_END_CYCLE,
-                "pd_hb_rise": DONE_CYCLE, "done_rise": DONE_CYCLE}
+        return {"pd_rise": self.search_end_cycle, "pd_hb_fall": self.search_end_cycle,
+                "pd_hb_rise": self.finish_cycle, "done_rise": self.finish_cycle}
 
     def expected_off(self, cycle):
         """off_lb and off_hb in CYCLE after the last PGOOD rise."""
-        if not self.clocked or cycle < DONE_CYCLE:
+        if not self.clocked or cycle < self.finish_cycle:
             return 0, 0
+        if self.clock_stop is not None:
+            cycle = min(cycle, self.clock_stop + 1)
         band = self.band_in_cycle(cycle - BAND_LAG_CYCLES)
         return band, 1 - band
 
@@ -131,6 +225,8 @@ class Case:
         if not self.clocked:
             return {name: RESET_CONTROLS[name] for name in FINAL_LINES}
         band = (self.band + len(self.band_changes)) % 2
+        if self.clock_stop is not None:
+            band = self.band_in_cycle(self.clock_stop + 1 - BAND_LAG_CYCLES)
         return {"pd": 1, "pd_hb": 1, "off_lb": band, "off_hb": 1 - band, "done": 1}
 
     def reset_times_ns(self):
@@ -141,6 +237,9 @@ class Case:
             times += [fall + 30.0, rise - 20.0]
         if not self.clocked:
             times += [PGOOD_RISE_NS + 100.0, 0.5 * self.stop_ns, self.stop_ns]
+        for cycle, change in zip(self.en_changes, self.en_change_ns):
+            if cycle <= 0 or not self.clocked:
+                times.append(change + 30.0)
         return times
 
 
@@ -174,6 +273,29 @@ def all_cases():
               Case("pgood_drop_band2", 22, 9, drop="band2", band=1)]
     cases += [Case("no_clock_low", 13, 40, clock="low"),
               Case("no_clock_high", 13, 40, clock="high", band=1)]
+
+    # EN falling in each step of both searches, asleep for 2 to 7 cycles
+    for band, bit in ((1, 2), (2, 3)):
+        settle = 6 if band == 1 else SEARCH_END_CYCLE
+        steps = [("settle", settle)] + [(step, step_cycle(band, step, bit)) for step in STEPS]
+        for index, (step, cycle) in enumerate(steps):
+            cases.append(Case(f"sleep_in_{step}_{band}", 29 - 5 * index - band, 5 + 11 * index + band,
+                              band=band - 1, en_changes=(cycle, cycle + 2 + index)))
+
+    # EN after DONE, at power-up and while PGOOD is low
+    cases += [Case("sleep_after_done_1", 6, 47, en_changes=(72, 80)),
+              Case("sleep_after_done_2", 25, 18, band=1, en_changes=(72, 80)),
+              Case("band_asleep_after_done", 12, 33, en_changes=(72, 82), band_changes=(75,)),
+              Case("band_asleep_2", 19, 56, band=1, en_changes=(50, 56), band_changes=(53,)),
+              Case("en_low_at_pgood", 10, 29, en=0, en_changes=(20,)),
+              Case("en_before_pgood", 27, 8, en_changes=(-1, 0)),
+              Case("en_in_pgood_drop", 2, 61, drop="band2", en_changes=(-1, 0))]
+
+    # EN without a clock
+    cases += [Case("sleep_no_clock_low", 13, 40, clock="low", en_changes=(5, 20)),
+              Case("wake_no_clock_high", 13, 40, clock="high", band=1, en=0, en_changes=(20,)),
+              Case("wake_clock_stopped", 20, 44, band=1, clock_stop=72, en_changes=(74, 78),
+                   band_changes=(76,))]
     return cases
 
 
@@ -266,6 +388,19 @@ class Result:
                 f"  done_cycle {self.done_cycle}  {levels}  {verdict}")
 
 
+def cycle_middles(waves, vdd):
+    """Middle of every whole cycle after the last PGOOD rise, by cycle number."""
+    edges = clock_edges(waves, vdd, last_pgood_rise(waves, vdd))
+    end = waves["time"][-1]
+    middles = {}
+    for cycle, edge in enumerate(edges, start=2):
+        middle = edge + 0.5 * PERIOD_NS * 1e-9
+        if middle > end:
+            break
+        middles[cycle] = middle
+    return middles
+
+
 def check_events(case, waves, vdd, result):
     pd_hb_falls = event_times(waves, "pd_hb", vdd, falling=True)
     pd_hb_rises = event_times(waves, "pd_hb", vdd)
@@ -283,26 +418,75 @@ def check_events(case, waves, vdd, result):
 
 def check_cycles(case, waves, vdd, result):
     """Held codes and the off lines in the middle of every cycle after the last PGOOD rise."""
-    edges = clock_edges(waves, vdd, last_pgood_rise(waves, vdd))
-    end = waves["time"][-1]
     wrong = {}
-    for cycle, edge in enumerate(edges, start=2):
-        middle = edge + 0.5 * PERIOD_NS * 1e-9
-        if middle > end:
-            break
+    for cycle, middle in cycle_middles(waves, vdd).items():
         seen = {"off_lb": level_at(waves, "off_lb", middle, vdd),
                 "off_hb": level_at(waves, "off_hb", middle, vdd)}
         expected = dict(zip(("off_lb", "off_hb"), case.expected_off(cycle)))
-        if cycle >= SEARCH_END_CYCLE:
+        if cycle >= case.search_end_cycle:
             seen["code"], expected["code"] = code_at(waves, middle, vdd), case.expected_code
-        if cycle < SEARCH_END_CYCLE + 2:
+        if cycle < case.search_end_cycle + 2:
             seen["code_hb"], expected["code_hb"] = code_hb_at(waves, middle, vdd), RESET_CODE_HB
-        if cycle >= DONE_CYCLE:
+        if cycle >= case.finish_cycle:
             seen["code_hb"], expected["code_hb"] = code_hb_at(waves, middle, vdd), case.expected_code_hb
         for name in seen:
             if seen[name] != expected[name] and name not in wrong:
                 wrong[name] = f"{name} {seen[name]} in cycle {cycle}, expected {expected[name]}"
     result.problems += list(wrong.values())
+
+
+def check_strobes(case, waves, vdd, result):
+    seen = event_times(waves, "strobe", vdd).size
+    if seen != case.expected_strobes:
+        result.problems.append(f"{seen} strobes, expected {case.expected_strobes}")
+
+
+def check_sleeps(case, waves, vdd, result):
+    """Parked controls and kept codes from the edge after EN falls to the second edge after
+    it rises; after DONE, the held state."""
+    middles = cycle_middles(waves, vdd)
+    for fall, rise in case.sleeps:
+        if rise is None or rise < 2:
+            continue
+        first = 2 if fall is None else fall
+        if first not in middles:
+            continue
+        before = middles[first]
+        if first < case.finish_cycle:
+            expected = dict(PARKED_CONTROLS, code=code_at(waves, before, vdd),
+                            code_hb=code_hb_at(waves, before, vdd))
+            expected.update({name: level_at(waves, name, before, vdd) for name in KEPT_LINES})
+        else:
+            expected = dict(DONE_CONTROLS, code=case.expected_code, code_hb=case.expected_code_hb,
+                            pd=1, pd_hb=1, done=1)
+        for cycle in range(first + 1, rise + 3):
+            if cycle not in middles:
+                break
+            middle = middles[cycle]
+            seen = {name: level_at(waves, name, middle, vdd) for name in expected
+                    if name not in ("code", "code_hb")}
+            seen["code"], seen["code_hb"] = code_at(waves, middle, vdd), code_hb_at(waves, middle, vdd)
+            wrong = [f"{name} {seen[name]}" for name in expected if seen[name] != expected[name]]
+            if wrong:
+                result.problems.append(f"asleep in cycle {cycle}: {', '.join(wrong)}")
+                break
+
+
+def check_still(case, waves, vdd, result):
+    """Every output after the clock's last edge, at each nominal cycle middle to the end."""
+    edges = clock_edges(waves, vdd, last_pgood_rise(waves, vdd))
+    if edges.size != case.clock_stop:
+        result.problems.append(f"{edges.size} clock edges, expected {case.clock_stop}")
+        return
+    start = edges[-1] + 0.2 * PERIOD_NS * 1e-9
+    held = {name: level_at(waves, name, start, vdd) for name in OUTPUTS}
+    time = start + PERIOD_NS * 1e-9
+    while time <= waves["time"][-1]:
+        moved = [name for name in OUTPUTS if level_at(waves, name, time, vdd) != held[name]]
+        if moved:
+            result.problems.append(f"{', '.join(moved)} moved without a clock at {time * 1e9:.0f} ns")
+            return
+        time += PERIOD_NS * 1e-9
 
 
 def judge(case, waves, vdd):
@@ -326,8 +510,12 @@ def judge(case, waves, vdd):
 
     # SEQUENCE
     check_events(case, waves, vdd, result)
+    check_strobes(case, waves, vdd, result)
     if case.clocked:
         check_cycles(case, waves, vdd, result)
+        check_sleeps(case, waves, vdd, result)
+    if case.clock_stop is not None:
+        check_still(case, waves, vdd, result)
 
     # RESET LEVELS
     for time_ns in case.reset_times_ns():

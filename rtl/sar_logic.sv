@@ -4,6 +4,7 @@ module sar_logic (
   input  logic       pgood,
   input  logic       cmp,       // high when the replica gm is above target
   input  logic       band,      // asynchronous, 1 selects the 6 to 8 GHz core
+  input  logic       en,        // asynchronous, low sleeps the amplifier
   output logic [4:0] code,      // band 1
   output logic [5:0] code_hb,   // band 2
   output logic       sel_hi,
@@ -30,6 +31,10 @@ module sar_logic (
   logic [1:0] pgood_sync;
   logic       ready;          // falls with pgood, rises on the second edge after it
   logic [1:0] band_sync;
+  logic [1:0] en_sync;
+  logic       en_clear_n;
+  logic       awake;          // falls with en or pgood, rises on the second edge after en
+  logic       waking;         // next settle follows a sleep
   step_t      step;
   logic       high_band;      // band 2 is being searched
   logic [2:0] settle_count;
@@ -52,24 +57,36 @@ module sar_logic (
     else        band_sync <= {band_sync[0], band};
   end
 
+  // SLEEP SYNCHRONISER
+  assign en_clear_n = en & pgood;
+
+  always_ff @(posedge clk or negedge en_clear_n) begin
+    if (!en_clear_n) en_sync <= 2'b00;
+    else             en_sync <= {en_sync[0], 1'b1};
+  end
+
+  assign awake = en_sync[1];
+
   // SAR DECISION
   // Band 1's code sits in the low five bits, so one decision serves both searches.
   assign active  = high_band ? code_hb : {1'b0, code};
   assign decided = cmp ? (active & ~trial) : active;
 
   // Band 1 settles for 8 cycles after the synchroniser, band 2 for 2 on its new replica.
-  assign settle_last = high_band ? 3'd1 : 3'd7;
+  // After a sleep either band waits 8, because its whole bias network is coming back.
+  assign settle_last = (high_band && !waking) ? 3'd1 : 3'd7;
 
   // SEQUENCER
   // Every output is a flop. Inside a bit each edge moves one control line,
   // so a hold has been closed a full cycle before the level or strobe it guards.
-  // Counting edges from the rise of pgood, band 1's bit 4 is tried at edge 10 and
-  // its search ends at edge 35. Band 2's bit 5 is tried at edge 37, and done
-  // rises at edge 67, which starts cycle 68.
+  // Counting edges from the rise of pgood with en high, band 1's bit 4 is tried at
+  // edge 10 and its search ends at edge 35. Band 2's bit 5 is tried at edge 37, and
+  // done rises at edge 67, which starts cycle 68.
   always_ff @(posedge clk or negedge ready) begin
     if (!ready) begin
       step         <= SETTLE;
       high_band    <= 1'b0;
+      waking       <= 1'b0;
       settle_count <= 3'd0;
       trial        <= 6'b010000;
       code         <= 5'b10000;
@@ -83,11 +100,24 @@ module sar_logic (
       off_lb       <= 1'b0;
       off_hb       <= 1'b0;
       done         <= 1'b0;
+    end else if (!awake && step != FINISHED) begin
+      // Asleep before done: park in SETTLE with the holds tracking. The codes, the
+      // trial bit and both power-downs are kept, so the interrupted bit is tried again.
+      step         <= SETTLE;
+      waking       <= 1'b1;
+      settle_count <= 3'd0;
+      sel_hi       <= 1'b0;
+      track_lo     <= 1'b1;
+      track_hi     <= 1'b1;
+      strobe       <= 1'b0;
     end else begin
       case (step)
         SETTLE: begin
           settle_count <= settle_count + 3'd1;
-          if (settle_count == settle_last) step <= TRACK;
+          if (settle_count == settle_last) begin
+            step   <= TRACK;
+            waking <= 1'b0;
+          end
         end
 
         TRACK: begin

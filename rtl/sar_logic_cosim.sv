@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 // Vector wrapper of sar_logic for d_cosim, because vlnggen does not keep port order.
 module sar_logic_cosim (
-  input  logic [3:0]  pins_in,   // {band, cmp, pgood, clk}
+  input  logic [4:0]  pins_in,   // {en, band, cmp, pgood, clk}
   output logic [19:0] pins_out   // {code, code_hb, sel_hi, track_lo, track_hi, strobe, pd, pd_hb, off_lb, off_hb, done}
 );
 
@@ -10,6 +10,7 @@ module sar_logic_cosim (
     .pgood    (pins_in[1]),
     .cmp      (pins_in[2]),
     .band     (pins_in[3]),
+    .en       (pins_in[4]),
     .code     (pins_out[19:15]),
     .code_hb  (pins_out[14:9]),
     .sel_hi   (pins_out[8]),

@@ -144,6 +144,7 @@ def test_noclock_holds_reset_code(ngspice, tmp_path):
     assert int(figures["code"]) == RESET_CODE
     assert int(figures["code_hb"]) == RESET_CODE_HB
     assert tuple(int(figures[name]) for name in OUTPUTS) == RESET_OUTPUTS
+    assert int(figures["outputs_moved"]) == 0
 
 
 # REFERENCE OF THE CHECKS

@@ -30,11 +30,13 @@ def edge_ns(count, rise_ns=logic.PGOOD_RISE_NS):
 
 
 def make_waves(case, code=None, code_hb=None, search_edge=35, done_edge=67, band_lag_ns=251.0,
-               pgood_rises_ns=None, pgood_falls_ns=None):
+               pgood_rises_ns=None, pgood_falls_ns=None, strobe_cycles=None):
     """Pins of a run at 0.5 ns steps, as sar_logic drives them 1 ns after each edge.
 
-    The search steps are left out: codes and controls stay at reset until band 1's search ends
-    at SEARCH_EDGE, and off_lb follows BAND BAND_LAG_NS late from DONE_EDGE on.
+    The search steps are left out but for STROBE: codes and controls stay at reset until band 1's
+    search ends at SEARCH_EDGE, and off_lb follows BAND BAND_LAG_NS late from DONE_EDGE on.
+    STROBE is high in STROBE_CYCLES, by default each bit's strobe cycle moved on by the case's
+    sleep.
     """
     time_ns = np.arange(0.0, case.stop_ns + 0.25, 0.5)
     clock_phase = np.mod(time_ns - logic.FIRST_EDGE_NS - 0.5, logic.PERIOD_NS)
@@ -48,11 +50,20 @@ def make_waves(case, code=None, code_hb=None, search_edge=35, done_edge=67, band
     for fall, rise in zip(pgood_falls_ns, rises[1:]):
         pgood &= ~((time_ns >= fall) & (time_ns < rise))
 
-    def band_at(times):
-        level = np.full(times.shape, case.band)
-        for change in case.band_change_ns:
+    def toggled(start, changes_ns, times):
+        level = np.full(times.shape, start)
+        for change in changes_ns:
             level = np.where(times >= change, 1 - level, level)
         return level
+
+    def band_at(times):
+        return toggled(case.band, case.band_change_ns, times)
+
+    if strobe_cycles is None:
+        band1, total = case.delays
+        strobe_cycles = [] if not case.clocked else (
+            [logic.step_cycle(1, "strobe", bit) + band1 for bit in range(logic.BITS)]
+            + [logic.step_cycle(2, "strobe", bit) + total for bit in range(logic.BITS_HB)])
 
     def after(edge):
         if edge is None:
@@ -63,7 +74,7 @@ def make_waves(case, code=None, code_hb=None, search_edge=35, done_edge=67, band
     code = case.expected_code if code is None else code
     code_hb = case.expected_code_hb if code_hb is None else code_hb
     waves = {"time": time_ns * 1e-9, "clk": VDD * clock, "pgood": VDD * pgood,
-             "band": VDD * band_at(time_ns)}
+             "band": VDD * band_at(time_ns), "en": VDD * toggled(case.en, case.en_change_ns, time_ns)}
     for bit in range(logic.BITS):
         waves[f"code{bit}"] = VDD * np.where(searched, (code >> bit) & 1, (logic.RESET_CODE >> bit) & 1)
     for bit in range(logic.BITS_HB):
@@ -71,6 +82,10 @@ def make_waves(case, code=None, code_hb=None, search_edge=35, done_edge=67, band
                                                (logic.RESET_CODE_HB >> bit) & 1)
     for name, level in logic.RESET_CONTROLS.items():
         waves[name] = VDD * np.where(finished, 0, level)
+    strobe = np.zeros_like(pgood)
+    for cycle in strobe_cycles:
+        strobe |= (time_ns >= edge_ns(cycle - 1, rises[-1]) + 1.0) & (time_ns < edge_ns(cycle, rises[-1]) + 1.0)
+    waves["strobe"] = VDD * strobe
     off = band_at(time_ns - band_lag_ns)
     waves["pd"] = VDD * searched
     waves["pd_hb"] = VDD * (~searched | finished)
@@ -118,12 +133,12 @@ def test_cycle_middles():
 def test_case_list():
     cases = logic.all_cases()
     names = [case.name for case in cases]
-    assert len(cases) == 83 and len(set(names)) == 83
-    plain = [case for case in cases if case.clocked and not case.drop and not case.band_changes]
+    assert len(cases) == 105 and len(set(names)) == 105
+    plain = [case for case in cases if case.plain]
     assert sorted(case.target_hb for case in plain) == list(range(-1, 65))
     assert {case.target for case in plain} == set(range(-1, 33))
-    assert [case.clock for case in cases if not case.clocked] == ["low", "high"]
-    assert sorted(case.drop for case in cases if case.drop) == ["band1", "band2"]
+    assert [case.clock for case in cases if not case.clocked] == ["low", "high", "low", "high"]
+    assert sorted(case.drop for case in cases if case.drop) == ["band1", "band2", "band2"]
 
 
 def test_band_toggles_in_every_step_of_both_searches():
@@ -288,6 +303,134 @@ def test_judge_no_clock():
     assert "done rise in cycle 68, expected None" in result.problems
 
 
+# SLEEP
+@pytest.mark.parametrize("fall, rise, delay", [
+    (6, 9, 8),          # band 1's settle, track moves from cycle 11 to 19
+    (None, 20, 19),     # EN low at PGOOD's rise
+    (2, 2, 1),
+    (21, 24, 13),       # band 1's bit 2 track
+    (25, 32, 21),       # its strobe, tried again from its track cycle 21
+    (35, 36, 15),       # band 1's last strobe
+    (36, 38, 10),       # band 2's settle, which then lasts 8 cycles
+    (50, 56, 18),       # band 2's bit 3 HI phase
+    (67, 68, 15),       # band 2's last strobe, tried again from cycle 63
+    (68, 80, 0),        # after DONE
+    (-1, 0, 0),         # PGOOD low
+    (-1, 1, 0),
+])
+def test_wake_delay_known_answers(fall, rise, delay):
+    assert logic.wake_delay(fall, rise) == delay
+
+
+def test_sleeps_of_a_case():
+    assert logic.Case("a", 1, 2, en=0, en_changes=(20,)).sleeps == [(None, 20)]
+    assert logic.Case("a", 1, 2, en_changes=(5, 9, 70)).sleeps == [(5, 9), (70, None)]
+    assert logic.Case("a", 1, 2).sleeps == []
+    assert logic.Case("a", 1, 2, en=0).sleeps == [(None, None)]
+
+
+def test_delays_split_between_the_bands():
+    assert logic.Case("a", 1, 2, en_changes=(25, 32)).delays == (21, 21)
+    assert logic.Case("a", 1, 2, en_changes=(50, 56)).delays == (0, 18)
+    assert logic.Case("a", 1, 2, en_changes=(72, 80)).delays == (0, 0)
+    assert logic.Case("a", 1, 2, clock="low", en_changes=(5, 20)).delays == (0, 0)
+    case = logic.Case("a", 1, 2, en_changes=(25, 32))
+    assert (case.search_end_cycle, case.finish_cycle) == (57, 89)
+    assert case.expected_events["pd_hb_fall"] == 57 and case.expected_events["done_rise"] == 89
+    assert case.stop_ns == logic.PGOOD_RISE_NS + logic.RUN_AFTER_RISE_NS + 2100.0
+
+
+@pytest.mark.parametrize("changes", [(6, 9, 40, 45), (None,)])
+def test_delays_refuse_sleeps_that_cannot_be_judged(changes):
+    case = (logic.Case("a", 1, 2, en=0) if changes == (None,)
+            else logic.Case("a", 1, 2, en_changes=changes))
+    with pytest.raises(ValueError):
+        case.delays
+
+
+@pytest.mark.parametrize("changes, strobes", [
+    ((25, 32), 12), ((24, 30), 11), ((67, 68), 12), ((36, 38), 11), ((72, 80), 11), ((), 11),
+])
+def test_expected_strobes(changes, strobes):
+    assert logic.Case("a", 1, 2, en_changes=changes).expected_strobes == strobes
+    assert logic.Case("a", 1, 2, clock="low", en_changes=changes).expected_strobes == 0
+
+
+def test_sleep_cases_cover_every_step_of_both_searches():
+    cases = [case for case in logic.all_cases() if case.name.startswith("sleep_in_")]
+    falls = sorted(case.en_changes[0] for case in cases)
+    steps = [logic.step_cycle(band, step, bit) for band, bit in ((1, 2), (2, 3)) for step in logic.STEPS]
+    assert falls == sorted([6, 36] + steps)
+    assert len({case.en_changes[1] - case.en_changes[0] for case in cases}) == 6
+    assert all(case.delays[1] > 0 for case in cases)
+
+
+def test_judge_passes_a_run_that_waits_for_en():
+    case = logic.Case("en_low_at_pgood", 10, 29, en=0, en_changes=(20,))
+    result = judged(case, search_edge=35 + 19, done_edge=67 + 19)
+    assert not result.failed, result.problems
+    assert result.done_cycle == 87
+
+
+def test_judge_fails_a_run_that_does_not_wait_for_en():
+    case = logic.Case("en_low_at_pgood", 10, 29, en=0, en_changes=(20,))
+    problems = judged(case, strobe_cycles=list(range(15, 36, 5)) + list(range(42, 68, 5))).problems
+    assert "done rise in cycle 68, expected 87" in problems
+    assert "pd rise in cycle 36, expected 55" in problems
+    assert any(problem.startswith("asleep in cycle 15: strobe 1") for problem in problems), problems
+
+
+def test_judge_passes_a_sleep_after_done():
+    case = logic.Case("sleep_after_done_1", 6, 47, en_changes=(72, 80))
+    assert not judged(case).failed
+
+
+def test_judge_fails_codes_that_move_asleep():
+    case = logic.Case("sleep_after_done_1", 6, 47, en_changes=(72, 80))
+    waves = make_waves(case)
+    asleep = (waves["time"] > edge_ns(75) * 1e-9) & (waves["time"] < edge_ns(76) * 1e-9)
+    waves["code_hb0"] = np.where(asleep, VDD - waves["code_hb0"], waves["code_hb0"])
+    problems = logic.judge(case, waves, VDD).problems
+    assert "asleep in cycle 76: code_hb 46" in problems, problems
+
+
+@pytest.mark.parametrize("strobe_cycles, problem", [
+    (list(range(15, 36, 5)) + list(range(42, 68, 5)) + [70], "12 strobes, expected 11"),
+    (list(range(15, 36, 5)) + list(range(42, 63, 5)), "10 strobes, expected 11"),
+])
+def test_judge_counts_strobes(strobe_cycles, problem):
+    result = judged(logic.Case("lb_13_hb_40", 13, 40), strobe_cycles=strobe_cycles)
+    assert problem in result.problems, result.problems
+
+
+def stopped_clock_waves(case, freeze_off=True):
+    waves = make_waves(case)
+    stopped = waves["time"] > (edge_ns(case.clock_stop) + 10.0) * 1e-9
+    waves["clk"] = np.where(stopped, 0.0, waves["clk"])
+    if freeze_off:
+        for name in ("off_lb", "off_hb"):
+            held = np.interp((edge_ns(case.clock_stop) + 10.0) * 1e-9, waves["time"], waves[name])
+            waves[name] = np.where(stopped, held, waves[name])
+    return waves
+
+
+def test_judge_passes_outputs_held_without_a_clock():
+    case = logic.Case("wake_clock_stopped", 20, 44, band=1, clock_stop=72, en_changes=(74, 78),
+                      band_changes=(76,))
+    result = logic.judge(case, stopped_clock_waves(case), VDD)
+    assert not result.failed, result.problems
+    assert (result.final["off_lb"], result.final["off_hb"]) == (1, 0)
+
+
+def test_judge_fails_outputs_that_move_without_a_clock():
+    case = logic.Case("wake_clock_stopped", 20, 44, band=1, clock_stop=72, en_changes=(74, 78),
+                      band_changes=(76,))
+    problems = logic.judge(case, stopped_clock_waves(case, freeze_off=False), VDD).problems
+    assert any("off_lb, off_hb moved without a clock" in problem for problem in problems), problems
+    problems = logic.judge(case, make_waves(case), VDD).problems
+    assert any(problem.endswith("clock edges, expected 72") for problem in problems), problems
+
+
 def test_judge_fails_a_wrong_reset_level():
     case = logic.Case("no_clock_high", 13, 40, clock="high", band=1)
     waves = make_waves(case, search_edge=None, done_edge=None)
@@ -388,25 +531,53 @@ def test_comparator_reads_the_band_whose_replica_is_up():
     assert "[above_lb ~pd_sense]" in text and "[above_hb ~pd_hb_sense]" in text
 
 
+def test_deck_drives_en_first_in_the_input_vector():
+    text = load_bench("logic").deck(logic.Case("lb_13_hb_40", 13, 40), VDD)
+    assert "AINPUT [en_pin band_pin cmp_pin pgood_pin clk_pin] [en band cmp pgood clk]" in text
+    assert "ALOGIC [en band cmp pgood clk] [" in text
+    assert "VEN en_source 0 PWL(0 {vdd})" in text
+
+
+def test_en_source_toggles_at_cycle_middles():
+    bench = load_bench("logic")
+    case = logic.Case("en_low_at_pgood", 10, 29, en=0, en_changes=(20, 30))
+    assert bench.en_source(case) == "PWL(0 0 2200n 0 2201n {vdd} 3200n {vdd} 3201n 0)"
+
+
+def test_clock_source_stops_after_the_last_edge():
+    bench = load_bench("logic")
+    running = bench.clock_source(logic.Case("lb_13_hb_40", 13, 40))
+    assert running == "PULSE(0 {vdd} 50n 1n 1n 49n 100n)"
+    # three pulses lie before PGOOD's rise at 320 ns
+    stopped = bench.clock_source(logic.Case("wake_clock_stopped", 20, 44, clock_stop=72))
+    assert stopped == "PULSE(0 {vdd} 50n 1n 1n 49n 100n 75)"
+    assert bench.clock_source(logic.Case("no_clock_high", 13, 40, clock="high")) == "DC {vdd}"
+
+
 def test_band_source_toggles_at_cycle_middles():
     bench = load_bench("logic")
     case = logic.Case("band_in_settle_2", 3, 62, band=1, band_changes=(36, 40))
     assert bench.band_source(case) == "PWL(0 {vdd} 3800n {vdd} 3801n 0 4200n 0 4201n {vdd})"
 
 
-@pytest.mark.parametrize("case", [
-    logic.Case("lb_5_hb_50", 5, 50),
-    logic.Case("lb_26_hb_below", 26, -1),
-    logic.Case("band_in_strobe_2", 28, 17, band=1, band_changes=(52,)),
-    logic.Case("band_after_done", 9, 41, band_changes=(72, 78, 84)),
-], ids=lambda case: case.name)
-def test_logic_bench_case_in_ngspice(ngspice, tmp_path, case):
+@pytest.mark.parametrize("case, done", [
+    (logic.Case("lb_5_hb_50", 5, 50), 68),
+    (logic.Case("lb_26_hb_below", 26, -1), 68),
+    (logic.Case("band_in_strobe_2", 28, 17, band=1, band_changes=(52,)), 68),
+    (logic.Case("band_after_done", 9, 41, band_changes=(72, 78, 84)), 68),
+    (logic.Case("sleep_in_strobe_1", 4, 56, en_changes=(25, 32)), 89),
+    (logic.Case("sleep_in_settle_2", 27, 7, band=1, en_changes=(36, 38)), 78),
+    (logic.Case("en_low_at_pgood", 10, 29, en=0, en_changes=(20,)), 87),
+    (logic.Case("wake_clock_stopped", 20, 44, band=1, clock_stop=72, en_changes=(74, 78),
+                band_changes=(76,)), 68),
+], ids=lambda value: getattr(value, "name", str(value)))
+def test_logic_bench_case_in_ngspice(ngspice, tmp_path, case, done):
     bench = load_bench("logic")
     bench.check_library()
     ngspice(bench.deck(case, VDD), tmp_path)
     result = logic.judge(case, logic.read_waves(tmp_path / f"{case.name}.txt"), VDD)
     assert not result.failed, result.problems
-    assert (result.code, result.code_hb, result.done_cycle) == (case.expected_code, case.expected_code_hb, 68)
+    assert (result.code, result.code_hb, result.done_cycle) == (case.expected_code, case.expected_code_hb, done)
 
 
 def test_logic_bench_fails_without_library(monkeypatch, tmp_path, capsys):
@@ -425,7 +596,9 @@ def test_reset_bench_runs_clean(tmp_path):
                             env=environment, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     figures = logic.read_figures(result.stdout, ("unknown_outputs", "checks", "reset_mismatches"))
+    figures.update(logic.read_figures(result.stdout, ("sync_mismatches",)))
     assert figures["unknown_outputs"] == 0 and figures["reset_mismatches"] == 0
+    assert figures["sync_mismatches"] == 0
     assert figures["checks"] > 200
     assert "ends with" not in result.stdout
 

@@ -24,6 +24,10 @@ VBAND band_source 0 PWL(0 0 2000n 0 2001n {vdd} 5000n {vdd} 5001n 0
 RBAND band_source band_pin 50
 CBAND band_pin 0 20f
 
+* EN is held high, so the sequence runs without a sleep
+REN supply en_pin 50
+CEN en_pin 0 20f
+
 * COMPARATOR PATTERN
 * CMP for band 1's bit k is valid from the middle of its strobe cycle to the
 * middle of the next cycle, around edge 15 + 5 * (4 - k), and for band 2's bit k
@@ -44,10 +48,10 @@ RCMP cmp_source cmp_pin 50
 CCMP cmp_pin 0 20f
 
 * LOGIC
-AINPUT [band_pin cmp_pin pgood_pin clk_pin] [band cmp pgood clk] input_bridge
+AINPUT [en_pin band_pin cmp_pin pgood_pin clk_pin] [en band cmp pgood clk] input_bridge
 .model input_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p
 
-ALOGIC [band cmp pgood clk]
+ALOGIC [en band cmp pgood clk]
 + [code4 code3 code2 code1 code0 code_hb5 code_hb4 code_hb3 code_hb2 code_hb1 code_hb0
 + sel_hi track_lo track_hi strobe pd pd_hb off_lb off_hb done] sar
 .model sar d_cosim simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay=300p
