@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/incalna.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all venv table test pytest signoff model iip3 logic flow sizing crossings plots clean gds layout-png
+.PHONY: all venv table test pytest signoff model iip3 logic flow sizing crossings plots clean gds layout-png sensor-png
 
 # BUILD
 # make builds what the benches need; make table runs rf and cal at typical and prints the table.
@@ -141,6 +141,21 @@ $(CORE_GDS): layout/lna_core.py
 
 layout-png: $(CORE_GDS)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(CORE_GDS) -rd png=doc/lna_core_layout.png -r layout/lna_core.py
+
+# GM SENSOR LAYOUT
+# Built with the core by make gds; its picture is made on request like the core's.
+SENSOR_GDS := build/gds/gm_sensor.gds
+
+gds: $(SENSOR_GDS)
+
+$(SENSOR_GDS): layout/gm_sensor.py
+	mkdir -p $(dir $@)
+	rm -f $@
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$@ -r layout/gm_sensor.py
+	test -s $@
+
+sensor-png: $(SENSOR_GDS)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(SENSOR_GDS) -rd png=doc/gm_sensor_layout.png -r layout/gm_sensor.py
 
 # MODEL FORMS OF M1 AND M2
 # Every signoff sim empties its own folder, so the ss_hot run replaces the tt run's decks.
