@@ -328,14 +328,16 @@ END_ZONE = {   # net: riser x
 }
 
 # Capacitor placement
-cap_x = {}
-x = 10.0
-for name, _, side in CAPACITORS:
-    cap_x[name] = x
-    x += side + 6.0
-CAP_RISERS = {}
-for name, node, side in CAPACITORS:
-    CAP_RISERS[name] = ((node, cap_x[name] + side / 2 + 3.6), ("VSS", cap_x[name] + 3.0))
+# The holds sit either side of their switches, so that their tracks stay a few um long and
+# no control line runs beside a held node. XCVM follows, under VM's resistors.
+slot_x = {slot.spec["name"]: slot.x for slot in slots}
+hold_centre = (slot_x["XTLN"] + slot_x["XTHN"]) / 2 + 0.8
+cap_x = {"XCHL": hold_centre - 22.0, "XCHH": hold_centre + 2.0, "XCVM": hold_centre + 26.0}
+CAP_RISERS = {   # top plate riser, VSS riser
+    "XCHL": (cap_x["XCHL"] + 20.0 - 3.0, cap_x["XCHL"] + 3.0),
+    "XCHH": (cap_x["XCHH"] + 3.0, cap_x["XCHH"] + 17.0),
+    "XCVM": (cap_x["XCVM"] + 3.0, cap_x["XCVM"] + 23.0),
+}
 
 # Terminal x of every net, to size the tracks
 for slot in slots:
@@ -365,9 +367,10 @@ for slot in slots:
         extend(slot.spec["nets"][0], slot.x + 0.5)
 for net, riser_x in END_ZONE.items():
     extend(net, riser_x)
-for name, ((node, node_x), (ground, ground_x)) in CAP_RISERS.items():
-    extend(node, node_x - 0.4)
-    extend(ground, ground_x)
+for name, node, _ in CAPACITORS:
+    node_x, ground_x = CAP_RISERS[name]
+    extend(node, node_x)
+    extend("VSS", ground_x)
 for net in PORTS:
     low, _ = spans[net]
     extend(net, low - 1.0)
@@ -519,17 +522,16 @@ for name, node, side in CAPACITORS:
     x0 = cap_x[name]
     y0 = NMOS_EDGE - nmos_depth - CAP_GAP - side - 3.0
     pcell("cmim", x0, y0, w=f"{side:g}u", l=f"{side:g}u")
-    (node_net, node_x), (ground_net, ground_x) = CAP_RISERS[name]
+    node_x, ground_x = CAP_RISERS[name]
     top_y = y0 + side + 2.2
-    node_x += 0.4
-    rect("tm1", node_x - 2.0, y0 + side - 1.0, node_x + 2.0, top_y + 1.0)
-    rect("m5", node_x - 1.0, top_y - 0.8, node_x + 1.0, top_y + 0.8)
-    cut("topvia1", node_x + 0.4, top_y, 0.42)
-    cut("via4", node_x - 0.4, top_y)
-    riser(node_net, node_x - 0.4, top_y)
+    rect("tm1", node_x - 1.6, y0 + side - 1.0, node_x + 2.4, top_y + 1.0)
+    rect("m5", node_x - 0.6, top_y - 0.8, node_x + 1.4, top_y + 0.8)
+    cut("topvia1", node_x + 0.8, top_y, 0.42)
+    cut("via4", node_x, top_y)
+    riser(node, node_x, top_y)
     rect("m5", ground_x - 1.0, y0 + side, ground_x + 1.0, top_y + 0.4)
     cut("via4", ground_x, top_y)
-    riser(ground_net, ground_x, top_y)
+    riser("VSS", ground_x, top_y)
 
 # PORTS
 # Each port is labelled on its track at the track's left end.
