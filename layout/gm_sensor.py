@@ -6,7 +6,7 @@ import pya
 # taps below, each device in its own x slot, so that every terminal drops a Metal2 stub
 # into the channel between the rows and meets its net's Metal3 track there. The composite
 # current sources stand above the PMOS row as one common-centroid row of columns, and the
-# three MIM capacitors below the NMOS row. Metal4 risers join both to the channel.
+# three MIM capacitors beside the array. Metal4 risers join both to the channel.
 
 # PROCESS NUMBERS
 GRID = 0.005
@@ -23,7 +23,6 @@ NMOS_EDGE = 0.0             # channel-side edge of the NMOS row's diffusion
 CHANNEL_START = 1.50        # first track above NMOS_EDGE
 CHANNEL_MARGIN = 1.20       # last track to the PMOS row's diffusion
 ARRAY_GAP = 4.0             # PMOS row's far edge to the array's lower tap row
-CAP_GAP = 2.5               # NMOS row's far edge to the capacitors' plates
 
 # COMPOSITE ARRAY
 COLUMN_PITCH = 2.95         # a 6u/2u finger is 2.68 um of diffusion
@@ -328,11 +327,12 @@ END_ZONE = {   # net: riser x
 }
 
 # Capacitor placement
-# The holds sit either side of their switches, so that their tracks stay a few um long and
-# no control line runs beside a held node. XCVM follows, under VM's resistors.
+# The holds stand beside the array, right over their switches, so that their tracks stay short
+# and no control line runs beside a held node. XCVM follows, over VM's resistors.
 slot_x = {slot.spec["name"]: slot.x for slot in slots}
-hold_centre = (slot_x["XTLN"] + slot_x["XTHN"]) / 2 + 0.8
-cap_x = {"XCHL": hold_centre - 22.0, "XCHH": hold_centre + 2.0, "XCVM": hold_centre + 26.0}
+array_end = ARRAY_X + len(columns) * COLUMN_PITCH
+hold_left = max((slot_x["XTLN"] + slot_x["XTHN"]) / 2 - 21.2, array_end + 2.0)
+cap_x = {"XCHL": hold_left, "XCHH": hold_left + 24.0, "XCVM": hold_left + 48.0}
 CAP_RISERS = {   # top plate riser, VSS riser
     "XCHL": (cap_x["XCHL"] + 20.0 - 3.0, cap_x["XCHL"] + 3.0),
     "XCHH": (cap_x["XCHH"] + 3.0, cap_x["XCHH"] + 17.0),
@@ -439,7 +439,6 @@ lower_tap_y = array_y - 3.6
 upper_tap_y = cascode_top + 0.6
 mid_order = ["DM", "AM", "BM", "B2M"]
 out_order = ["DS", "AS", "BS", "B2S"]
-array_end = ARRAY_X + len(columns) * COLUMN_PITCH
 
 for index, group in enumerate(columns):
     x0 = ARRAY_X + index * COLUMN_PITCH
@@ -517,21 +516,20 @@ for net, y in list(zip(out_order, out_bus_y)) + list(gate_bus_y.items()):
 # CAPACITORS
 # Each plate leaves by a tab on the channel side: the top plate through TopVia1 to a Metal5
 # island, the bottom plate (VSS) directly, then via4 to a Metal4 riser.
-nmos_depth = max(slot_height(slot.spec) for slot in slots if not slot.upper)
 for name, node, side in CAPACITORS:
     x0 = cap_x[name]
-    y0 = NMOS_EDGE - nmos_depth - CAP_GAP - side - 3.0
+    y0 = pmos_edge + pmos_height + ARRAY_GAP + 2.0
     pcell("cmim", x0, y0, w=f"{side:g}u", l=f"{side:g}u")
     node_x, ground_x = CAP_RISERS[name]
-    top_y = y0 + side + 2.2
-    rect("tm1", node_x - 1.6, y0 + side - 1.0, node_x + 2.4, top_y + 1.0)
-    rect("m5", node_x - 0.6, top_y - 0.8, node_x + 1.4, top_y + 0.8)
-    cut("topvia1", node_x + 0.8, top_y, 0.42)
-    cut("via4", node_x, top_y)
-    riser(node, node_x, top_y)
-    rect("m5", ground_x - 1.0, y0 + side, ground_x + 1.0, top_y + 0.4)
-    cut("via4", ground_x, top_y)
-    riser("VSS", ground_x, top_y)
+    tab_y = y0 - 2.2
+    rect("tm1", node_x - 1.6, y0 + 1.0, node_x + 2.4, tab_y - 1.0)
+    rect("m5", node_x - 0.6, tab_y - 0.8, node_x + 1.4, tab_y + 0.8)
+    cut("topvia1", node_x + 0.8, tab_y, 0.42)
+    cut("via4", node_x, tab_y)
+    riser(node, node_x, tab_y)
+    rect("m5", ground_x - 1.0, y0, ground_x + 1.0, tab_y - 0.4)
+    cut("via4", ground_x, tab_y)
+    riser("VSS", ground_x, tab_y)
 
 # PORTS
 # Each port is labelled on its track at the track's left end.
@@ -543,3 +541,19 @@ for net in PORTS:
 os.makedirs(os.path.dirname(os.path.abspath(gds_path)), exist_ok=True)
 layout.write(gds_path)
 print(f"wrote {gds_path}: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+
+# PICTURE OF THE WRITTEN GDS
+# Only on request (-rd png=FILE), with pins, markers and the cells' own text hidden.
+if "png" in globals():
+    view = pya.LayoutView()
+    view.load_layout(gds_path, "sg13g2", False)
+    view.load_layer_props(pya.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
+    shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0), (31, 0)}
+    for properties in view.each_layer():
+        if (properties.source_layer, properties.source_datatype) not in shown:
+            properties.visible = False
+    view.set_config("grid-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1000, 500)
+    print(f"wrote {png}")
