@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/incalna.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all venv table test pytest signoff model iip3 logic flow sizing crossings plots clean gds layout-png
+.PHONY: all venv table test pytest signoff model iip3 logic flow sizing crossings plots clean gds layout-png comparator-png
 
 # BUILD
 # make builds what the benches need; make table runs rf and cal at typical and prints the table.
@@ -141,6 +141,21 @@ $(CORE_GDS): layout/lna_core.py
 
 layout-png: $(CORE_GDS)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(CORE_GDS) -rd png=doc/lna_core_layout.png -r layout/lna_core.py
+
+# COMPARATOR LAYOUT
+# Built by make gds beside the core, and pictured on request as the core is.
+COMPARATOR_GDS := build/gds/strongarm.gds
+
+gds: $(COMPARATOR_GDS)
+
+$(COMPARATOR_GDS): layout/strongarm.py
+	mkdir -p $(dir $@)
+	rm -f $@
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$@ -r layout/strongarm.py
+	test -s $@
+
+comparator-png: $(COMPARATOR_GDS)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(COMPARATOR_GDS) -rd png=doc/strongarm_layout.png -r layout/strongarm.py
 
 # MODEL FORMS OF M1 AND M2
 # Every signoff sim empties its own folder, so the ss_hot run replaces the tt run's decks.

@@ -17,6 +17,8 @@ XTAIL TAIL CLK VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 * left 2.1 mV of input offset sigma in a 40-sample tt mismatch run.
 XINP DP INP TAIL VSS sg13_lv_nmos w=32u l=1u ng=8
 XINN DN INN TAIL VSS sg13_lv_nmos w=32u l=1u ng=8
+* The pair's row ends on a dummy finger at each side, shorted on TAIL with its gate on VSS
+XDPAIR TAIL VSS TAIL VSS sg13_lv_nmos w=8u l=1u ng=2
 
 * LATCH
 * 8u/1u, so the latch's offset after the gain of the integration phase stays under the pair's
