@@ -2,10 +2,8 @@ import os
 
 import pya
 
-# Coordinates are in um, with x = 0 on the axis of symmetry. Every device of the left
-# half is drawn once and mirrored onto the right half, so a pair sees equal wiring.
-# Gates, drains and outputs reach Metal3 tracks in the channels between the rows through
-# Metal2 columns, and Metal4 carries the clock nets from the bottom channel to the top one.
+# Coordinates are in um, with x = 0 on the axis of symmetry. A matched device is drawn on
+# the left half and mirrored onto the right.
 
 # PROCESS NUMBERS
 GRID = 0.005
