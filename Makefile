@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/incalna.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all venv table test pytest signoff model iip3 logic flow sizing crossings plots clean gds layout-png sensor-png
+.PHONY: all venv table test pytest signoff model iip3 logic flow sizing crossings plots clean gds layout-png sensor-png comparator-png
 
 # BUILD
 # make builds what the benches need; make table runs rf and cal at typical and prints the table.
@@ -156,6 +156,21 @@ $(SENSOR_GDS): layout/gm_sensor.py
 
 sensor-png: $(SENSOR_GDS)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(SENSOR_GDS) -rd png=doc/gm_sensor_layout.png -r layout/gm_sensor.py
+
+# COMPARATOR LAYOUT
+# Built by make gds beside the core, and pictured on request as the core is.
+COMPARATOR_GDS := build/gds/strongarm.gds
+
+gds: $(COMPARATOR_GDS)
+
+$(COMPARATOR_GDS): layout/strongarm.py
+	mkdir -p $(dir $@)
+	rm -f $@
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$@ -r layout/strongarm.py
+	test -s $@
+
+comparator-png: $(COMPARATOR_GDS)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(COMPARATOR_GDS) -rd png=doc/strongarm_layout.png -r layout/strongarm.py
 
 # RECORDS KEPT OUT OF CI
 # The model-forms and linearity benches print rows only, and CI leaves them out for time
