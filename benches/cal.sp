@@ -53,9 +53,9 @@ XDUT PAD_RFIN PAD_RFOUT PAD_RFIN_HB PAD_RFOUT_HB VDD VSS VSS_RF VREF
 + SEL_HI TRACK_LO TRACK_HI STROBE PD PD_HB OFF_LB OFF_HB EN_PIN CMP incalna
 
 * LOGIC
-AINPUT [BAND_PIN CMP PGOOD_PIN CLK_PIN] [band_d cmp_d pgood_d clk_d] input_bridge
+AINPUT [EN_PIN BAND_PIN CMP PGOOD_PIN CLK_PIN] [en_d band_d cmp_d pgood_d clk_d] input_bridge
 .model input_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p
-ALOGIC [band_d cmp_d pgood_d clk_d]
+ALOGIC [en_d band_d cmp_d pgood_d clk_d]
 + [code4_d code3_d code2_d code1_d code0_d code_hb5_d code_hb4_d code_hb3_d code_hb2_d code_hb1_d code_hb0_d
 + sel_hi_d track_lo_d track_hi_d strobe_d pd_d pd_hb_d off_lb_d off_hb_d done_d] sar
 .model sar d_cosim simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay=300p

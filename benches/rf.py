@@ -96,12 +96,16 @@ def operating_point(corner, code):
     it reads a few per cent under the device's own gm (its gds sees X move). This works on the
     extracted core too, which renumbers its devices. R_delta is taken from its own drop.
     """
+    # I_delta's source, which the drawn sensor draws as several devices under other names
+    source = [f"@n.xdut.xsensor.{name}.nsg13_lv_pmos[ids]"
+              for name in trim.devices_between(corner.netlist, "gm_sensor", "sg13_lv_pmos", "DR", "DS")]
     body = trim.TERMINATIONS + corner.levels(code, pd=1) + f"""
 * SMALL CURRENT INTO THE GATE
 IGATE 0 xdut.g dc 0 ac 1u
 .control
 op
-print l.xdut.xls.l1#branch v(xdut.bias) v(xdut.xsensor.bias_hi) @n.xdut.xsensor.xds.nsg13_lv_pmos[ids]
+print l.xdut.xls.l1#branch v(xdut.bias) v(xdut.xsensor.bias_hi)
+print {" ".join(source)}
 print v(xdut.g) v(xdut.bias_mid)
 ac lin 1 {GM_HZ:g} {GM_HZ:g}
 let gm = real(l.xdut.xls.l1#branch / (v(xdut.g) - v(xdut.s)))
@@ -112,7 +116,7 @@ print gm
     value = lambda key: trim.figure(output, re.escape(key))  # noqa: E731
     gm = value("gm")
     drop = value("v(xdut.xsensor.bias_hi)") - value("v(xdut.bias)")
-    delta = abs(value("@n.xdut.xsensor.xds.nsg13_lv_pmos[ids]"))
+    delta = sum(abs(value(name)) for name in source)
     target = GM_TARGET_RATIO * delta / drop
     return {
         "m1_ma": 1e3 * value("l.xdut.xls.l1#branch"),

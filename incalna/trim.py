@@ -258,6 +258,25 @@ def instance(path, name):
     return fixed[:-1], fixed[-1], " ".join(parameters)
 
 
+def devices_between(netlist, cell, model, first, second):
+    """Names of the MOS instances of MODEL in subcircuit CELL whose drain and source are FIRST and
+    SECOND, either way round, as written in NETLIST (schematic or extraction, lower case)."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", Path(netlist).read_text(),
+                      re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not match:
+        raise SimulationError(f"no subcircuit {cell} in {Path(netlist).name}")
+    wanted = {first.lower(), second.lower()}
+    names = []
+    for line in match.group(0).splitlines():
+        words = line.lower().split()
+        if len(words) > 5 and words[0].startswith("x") and words[5] == model.lower() \
+                and {words[1], words[3]} == wanted:
+            names.append(words[0])
+    if not names:
+        raise SimulationError(f"no {model} between {first} and {second} in {cell}")
+    return names
+
+
 def copy_instance(path, name, nodes, label=None):
     """Instance NAME of a netlist file, written again on other NODES (a map from its own)."""
     own, model, parameters = instance(path, name)

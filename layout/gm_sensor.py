@@ -157,9 +157,12 @@ SLOTS = [
     mos("XBD", P, "VSS", "ENHI", "BS", 24.0, ng=4),
     mos("XB2S", P, "RD", "ENHI2B", "B2S", 6.0), mos("XB2D", P, "VSS", "ENHI2", "B2S", 6.0),
     tap(PTAP), tap(NTAP),
-    # track and holds, mirrored about the gap between their capacitors
+    # track and holds. Each gate stub sits beside the other hold's long stub from the PMOS row, so
+    # that only TRACK_LO's line, while HOLD_HI still tracks, runs along a hold. With XTHN beside
+    # XTHP, THI ran 5 um along HOLD_HI's stub (0.5 fF) and its fall at the hold moved HOLD_HI
+    # by 0.8 mV, 0.3 % of band 1's gm and 1 % of band 2's.
     mos("XTLP", P, "RD", "TLB", "HOLD_LO", 1.0), mos("XTLN", N, "RD", "TLI", "HOLD_LO", 0.5),
-    mos("XTHN", N, "RD", "THI", "HOLD_HI", 0.5), mos("XTHP", P, "RD", "THB", "HOLD_HI", 1.0),
+    mos("XTHP", P, "RD", "THB", "HOLD_HI", 1.0), mos("XTHN", N, "RD", "THI", "HOLD_HI", 0.5),
     # R_L and the divider's upper leg, the same size, between dummies
     res("XRLX1", "VSS", "VSS", 2.0, 10.1),
     res("XRL", "RD", "VM", 2.0, 10.1),

@@ -99,10 +99,9 @@ XCDMP2 VDMP VSS cap_cmim w=75u l=75u
 
 * ESTIMATED WIRE LOADS
 * The extracted core carries its own wiring on G and D, so only the routes from its edge to
-* Cdc and to Ld and Cout are left here.
+* Cdc and to Ld and Cout are left here. RD's wiring lies inside the drawn sensor.
 CW_G G VSS 5f
 CW_D D VSS 8f
-CW_RD RD VSS 10f
 CW_BIAS BIAS VSS 20f
 CW_B B VSS 10f
 CW_DH DH VSS 10f

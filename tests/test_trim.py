@@ -283,3 +283,30 @@ def test_instance_rejects_missing_or_garbled_lines(tmp_path, text):
     netlist.write_text(text)
     with pytest.raises(trim.SimulationError):
         trim.instance(netlist, "XRCH")
+
+
+# DEVICES BY THEIR NODES
+SENSOR_CELLS = """.subckt strongarm INP INN STROBE CMP VDD VSS
+X1 dr VSS ds VDD sg13_lv_pmos w=6u l=0.13u
+.ends strongarm
+.subckt gm_sensor VBP DR VDD VSS
+X83 dr VSS ds VDD sg13_lv_pmos w=6u l=0.13u
+X120 ds VSS dr VDD sg13_lv_pmos w=6u l=0.13u
+X121 ds VBP dm VDD sg13_lv_pmos w=6u l=0.13u
+X134 dr bias_hi VSS rppd l=11.65u w=1u b=0
+.ends gm_sensor
+"""
+
+
+def test_devices_between_finds_both_orientations_in_their_own_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SENSOR_CELLS)
+    assert trim.devices_between(netlist, "gm_sensor", "sg13_lv_pmos", "DR", "DS") == ["x83", "x120"]
+
+
+@pytest.mark.parametrize("cell, first", [("gm_sensor", "DM"), ("bias_dac", "DR")])
+def test_devices_between_fails_when_none_or_no_cell(tmp_path, cell, first):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SENSOR_CELLS)
+    with pytest.raises(trim.SimulationError):
+        trim.devices_between(netlist, cell, "sg13_lv_pmos", first, "VDD")
