@@ -93,9 +93,15 @@ Ports
      - out
      - CMOS
      - high once both codes are held and both replicas are down
+   * - EN
+     - in
+     - CMOS
+     - asynchronous, high = awake; low turns off the DAC's reference, both bands' bias and the
+       sensor's divider, and parks sar_logic with both codes held, so waking needs no new
+       calibration
 
 CODE[4:0], CODE_HB[5:0], SEL_HI, TRACK_LO, TRACK_HI, STROBE, PD, PD_HB, OFF_LB, OFF_HB and CMP run
-between sar_logic and the analog blocks inside the IP.
+between sar_logic and the analog blocks inside the IP. EN goes to both.
 
 Operating conditions
 --------------------
@@ -153,16 +159,63 @@ reset code for the bias to settle. Each bit of either band then takes five clock
 Band 1's bit 4 is tried at the 10th clock edge after PGOOD rises. At the 35th edge band 1's code
 is final, PD parks MR and brings in band 1's half-unit leg, and PD_HB falls, which moves the
 sensor to QR. After two settle cycles band 2's bit 5 is tried at the 37th edge, and at the 67th
-band 2's code is final, PD_HB parks QR and brings in band 2's half-step leg, and DONE rises. From
-then on BAND, through its own two-flop synchroniser, chooses the core that is biased, two to three
-cycles after it moves. Without a clock the codes stay at 10000 and 100000, the uncalibrated
+band 2's code is final, PD_HB parks QR and brings in band 2's one-step rounding leg, and DONE
+rises. From then on BAND, through its own two-flop synchroniser, chooses the core that is biased,
+two to three cycles after it moves. Without a clock the codes stay at 10000 and 100000, the uncalibrated
 typical biases, with both cores on. A fall of PGOOD at any point resets the loop, and a new rise
 starts it afresh.
+
+EN passes its own two-flop synchroniser, which a fall of EN or of PGOOD clears at once. If EN
+falls before DONE, the sequencer parks in its settle step at the next edge with both holds
+tracking, and keeps both codes, the bit under trial, PD and PD_HB. Once EN is high again the band
+settles for 8 cycles and the interrupted bit is tried again. A PGOOD rise with EN low waits in
+the settle step. After DONE, EN changes nothing in the logic, and BAND acts on the OFF lines as
+when awake. EN does nothing while PGOOD is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - State
+     - CODE, CODE_HB
+     - SEL_HI, STROBE
+     - TRACK_LO, TRACK_HI
+     - PD, PD_HB
+     - DONE
+   * - EN low before DONE, to the end of the 8-cycle settle after the wake
+     - held
+     - 0, 0
+     - 1, 1
+     - held
+     - 0
+   * - EN low after DONE
+     - held
+     - 0, 0
+     - 0, 0
+     - 1, 1
+     - 1
 
 .. image:: calibration.png
 
 The transient is bench cal at tt in the run below (extracted core, the other blocks schematic,
 sar_logic in co-simulation). The code settles to 11 and the supply current to 8.56 mA.
+
+Sleep
+-----
+
+With EN low the DAC's reference device has its gate on VSS and a PMOS holds the gate line VBP at
+VDD, so no PMOS source of either band conducts. Both bands' mirror nodes are held at VSS, and the
+sensor's divider is open. sar_logic keeps both codes, so the amplifier returns on its held codes
+without a new calibration, on the band that BAND chooses. EN reaches the analog blocks directly,
+so the amplifier sleeps and wakes with the clock stopped.
+
+Bench sleep calibrates both bands from power-up with the logic in co-simulation, sleeps 1 us with
+band 1 chosen and wakes under 4 GHz tone bursts, then sleeps again, raises BAND during that sleep
+and wakes band 2 under 7 GHz bursts. The sleep current is the mean supply current over the last
+200 ns of each sleep. The wake time runs from EN's rise to the first burst from which the gain
+stays within 0.5 dB of its settled value, with bursts 50 ns apart near the wake.
+
+SLEEP_TABLE_RST
 
 Results
 -------
@@ -778,3 +831,28 @@ lna_core run it has zero DRC errors and matches its schematic in LVS. Its extrac
 22.7 fF on G, 11.1 fF on S, 18.5 fF on X and 9.8 fF on D. M1's 64 fingers and the replica's four
 share one diffusion row, with the replica's four fingers at its centre, and the mirror diode has an
 island of its own beside the cascode row.
+
+.. image:: gm_sensor_layout.png
+
+The gm sensor is drawn by layout/gm_sensor.py (``make gds``, picture by ``make sensor-png``) in
+216.2 x 86.2 um. The I_delta source and its three copies into RD are 39 composite columns in one
+row, a common-centroid order mirrored about a centre column of the source, with two dummy columns
+at each end. R_delta's halves are two 4 um strips each, ordered A B B A between dummies, and R_L
+and the upper leg of VM's divider stand side by side between dummies. The hold switches stand
+right under their capacitors, so the held nodes' tracks are a few um long, and no hold's own gate
+line runs along it. SENSOR_SENTENCE
+
+.. image:: strongarm_layout.png
+
+The comparator is drawn by layout/strongarm.py (``make gds``, picture by ``make comparator-png``)
+in 36.4 x 31.6 um, symmetric about its vertical axis. The input pair's eight two-finger cells run
+A B B A B A A B with a dummy at each end, an order with a common centroid that the mirror turns
+into its complement, as it turns DP into DN. The latch pairs and the precharge devices are
+mirrored halves, the tail and the clock driver sit on the axis, and the buffers, the NAND latch
+and the output buffer stand in two wings with their equal loads. COMPARATOR_SENTENCE
+
+Both blocks have their own configurations, signoff/gm_sensor.toml and signoff/strongarm.toml, of
+kind analog, whose runs require zero DRC errors in the kit's deck, an LVS match and the block's
+row on its extraction, and signoff/incalna.toml simulates both from their extractions (Magic,
+capacitance only). The DAC arrays, the bias mirror and band 2's core are not drawn yet, and are
+simulated from their schematics with estimated wire loads.

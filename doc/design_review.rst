@@ -8,8 +8,8 @@ logic reviewed, which gave R11 to R17. The built IP was read and re-run as a who
 R18 to R24. The plan of the second band was reviewed before any design work, which gave R25 to
 R29, and the repaired rows were read and re-run under mismatch, which gave R30. Each finding below
 names the case that fails, how much it matters, what we changed and the run or test that now shows
-it. R15 and R16 belong to the model. Our own runs with the pad frame added P1 to P3, and those of
-the second band P4 and P5.
+it. R15 and R16 belong to the model. Our own runs with the pad frame added P1 to P3, those of
+the second band P4 to P7, and the sleep mode and the drawn sensor and comparator P8 to P13.
 
 .. list-table::
    :header-rows: 1
@@ -322,3 +322,54 @@ the second band P4 and P5.
        next of three integrators, and says so (doc/failures.rst).
      - Rows settle, settle_mismatch, code_margin_hb and s11_wire_low, s21_wire_low,
        stability_wire_low at ss_cold.
+   * - P8
+     - Sleep with only the cores' power-down: the DAC's reference (148 uA), VM's divider during a
+       search (0.3 mA) and every PMOS source on VBP keep running, and a mirror node left to
+       drift down through its diode keeps M1 in weak inversion for milliseconds.
+     - blocks sleep_ua
+     - EN switches XNREF's gate to VSS and pulls VBP to VDD, so every PMOS source of the IP is
+       off. Each band's power-down NAND takes EN, so BIAS and VBB are held at VSS, and the
+       sensor opens the divider's foot. The floor left at tt is mostly the kit's supply clamp.
+       The fault dac_reference_on_in_sleep ties XNREF's gate to VREF again.
+     - Row sleep_ua at tt and sleep_ua_corners printed at every corner (bench sleep); the fault.
+   * - P9
+     - Waking must not need the logic: a radio may stop the clock while the amplifier sleeps,
+       and a wake that waited for a clock edge would never come.
+     - blocks wake and wake_hb
+     - EN reaches the analog blocks directly, and the logic only keeps the codes. The reference
+       pulls the 30 pF gate line down in about 100 ns, and the chosen band's mirror node charges
+       from its DAC.
+     - Rows wake and wake_hb at every corner (bench sleep); the logic bench's wake cases with and
+       without a clock, and ``make cosim-noclock``.
+   * - P10
+     - EN falling in the middle of a search leaves a bit half decided with the bias collapsing
+       under it, and a PGOOD rise with EN low would calibrate a sleeping circuit.
+     - blocks both codes
+     - The sequencer parks in its settle step, keeps the codes and the bit under trial, and tries
+       that bit again after an 8-cycle settle on either band once EN is high.
+     - Bench logic's sleep cases in each step of both searches, at PGOOD's rise and while PGOOD is
+       low; bench reset's EN checks.
+   * - P11
+     - On the first extraction of the drawn sensor THI ran beside HOLD_HI's stub and the held
+       difference moved by 0.8 mV, one step of band 2's code at tt.
+     - blocks gm_error_hb
+     - The hold switches are drawn so that no gate line runs along its own hold (doc/failures.rst).
+       The sensor's block row reads the held difference per per cent of gm on its extraction.
+     - Row sensor_gain at every corner (signoff/gm_sensor.toml); row gm_error_hb.
+   * - P12
+     - The drawn comparator's OUTP carries a little more wiring than OUTN, and with 0.26 mV at
+       its inputs in band 2's last trial at tt it kept its previous decision. Band 2's held
+       difference is 0.8 mV per per cent of gm, so its loop landed a step low.
+     - costs gm_error_hb
+     - Band 2's rounding leg is a whole step instead of half of one, which centres the spread of
+       Q1's gm error over the corners (doc/failures.rst). The comparator's own row shows that
+       it resolves 1 mV either way within 20 ns from the opposite decision.
+     - Rows gm_error_hb at every corner (bench rf_hb) and resolve (signoff/strongarm.toml).
+   * - P13
+     - Every node of the trim trials carried 1 Gohm to ground, which drained the 0.6 pF holds and
+       the comparator's floating nodes, so HOLD_LO, held 200 ns longer, read 0.8 mV low on the
+       schematic and 2.4 mV low with the comparator extracted.
+     - blocks gm_error_hb (a bench error)
+     - The trials' shunt is 100 Gohm, a hundredth of the drain, which still lets the operating
+       point converge at -20 C.
+     - Row gm_error_hb (bench rf_hb) beside the codes of bench cal.

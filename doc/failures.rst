@@ -690,3 +690,117 @@ Bench iip3 over its 30 minutes
 - Fix: the tones are 20 MHz apart, so a 100 ns window holds whole periods of both tones and both
   products, and the run is 150 ns.
 - Run: CI at dfb3e05: IIP3 -0.34 dBm at tt (-0.37 dBm at e62cfc8 with 10 MHz), 909 s of CPU.
+
+Held offset from a track beside HOLD_LO on the drawn sensor
+-----------------------------------------------------------
+
+- Symptom: the sensor's own bench on the first extraction of gm_sensor read an offset of 11.6 %
+  of gm at tt, against -0.12 % on the schematic.
+- Cause: HOLD_LO's track ran about 120 um across the channel to its capacitor, beside THB and
+  PDB (19 fF and 16 fF). THB moves after HOLD_LO is held and kicked it by about 32 mV.
+- Fix: the holds stand right over their switches, so their tracks are a few um long.
+- Run: ``signoff sim signoff/gm_sensor.toml sensor --corner tt`` before and after the move.
+
+NBL.a at the end of the sensor's PMOS row
+-----------------------------------------
+
+- Symptom: the kit's DRC deck flagged NBL.a at the last ntap of gm_sensor.
+- Cause: the deck derives nBuLay from wide NWell, and the row's well ended inside the last ntap's
+  own nBuLay, which left a thin notch.
+- Fix: the well runs 2 um past the row.
+- Run: ``signoff run signoff/gm_sensor.toml --only drc,lvs``.
+
+Band 2's held code a step high on the drawn sensor
+--------------------------------------------------
+
+- Symptom: with the sensor simulated from its extraction, bench rf_hb at tt held band 2's code at
+  27 instead of 26 and read Q1's gm error as +1.46 % (+0.22 % on the schematic). The sensor's own
+  bench read an offset of +0.16 % of band 1's gm at tt, against -0.12 % on the schematic, and
+  band 2's held difference per per cent is a quarter of band 1's.
+- Cause: XTHN stood beside XTHP, so THI's gate stub ran about 5 um along HOLD_HI's stub from the
+  PMOS switch (0.50 fF). THI falls as HOLD_HI is held and moved it by 0.8 mV. In the sensor
+  bench's deck at tt, taking that one capacitance out of the extraction moved the held
+  difference from +0.44 to -0.44 mV, and no other coupling of either hold moved it by more than
+  5 uV.
+- Fix: XTHP stands before XTHN, so each gate stub of the hold switches faces the other hold's
+  stub, and only TRACK_LO's line, which falls while HOLD_HI still tracks, runs along a hold. The
+  sensor's offset on the extraction now lies within 0.05 % of the schematic's at every corner.
+- Run: ``signoff sim signoff/incalna.toml rf_hb --corner tt``, the sensor bench's deck at tt with
+  each hold's coupling removed in turn (scratch), and ``signoff run signoff/gm_sensor.toml``
+  after the change.
+
+Pair channel of the comparator coupled the inputs unequally
+-----------------------------------------------------------
+
+- Symptom: the first extraction of strongarm gave 1.09 fF from INN to DP against 0.17 fF from INP
+  to DN.
+- Cause: the columns to the channel's lower tracks were shorter than those to the upper ones,
+  and the DP and DN tracks differed in length.
+- Fix: every column in the pair's channel runs its full height, and the four tracks have one
+  span.
+- Run: ``signoff extract signoff/strongarm.toml strongarm``.
+
+Mirrored pair order gave the comparator a systematic offset
+-----------------------------------------------------------
+
+- Symptom: -0.47 mV of offset at tt on the extraction against +0.006 mV on the schematic, read by
+  bisection on the tt deck of ``signoff sim signoff/strongarm.toml decision`` (scratch).
+- Cause: with the order A B B A A B B A, the sources where the latch and precharge columns drop
+  stand beside more gates of XINN than of XINP.
+- Fix: A B B A B A A B, which the mirror turns into its complement, brought it to -0.17 mV, and
+  INP and INN on the outer tracks, away from DP beside the gate bars, to -0.018 mV.
+- Run: the same bisection after each change.
+
+Fault patches broken by the sleep input
+---------------------------------------
+
+- Symptom: ``patch --dry-run`` refused comparator_inputs_swapped.patch and
+  trial_bit_kept_on_high.patch, and r_delta_narrow.patch, which changed only the schematic, would
+  no longer have reached a simulation once the sensor was simulated from its layout.
+- Cause: EN changed the lines that the first two patches keep as context, and signoff simulates a
+  drawn block's extraction, not its schematic.
+- Fix: both patches carry the new context, and the R_delta fault now draws each half's two
+  strips 2 um wide in the layout as well, with ``make gds`` as its build. On a patched copy the
+  sensor passes the kit's DRC and LVS.
+- Run: ``patch -p1 --dry-run`` on every fault, and ``signoff run signoff/gm_sensor.toml --only
+  drc,lvs`` on the patched copy.
+
+Trim trials drained the holds through their shunt resistors
+-----------------------------------------------------------
+
+- Symptom: with the sensor and the comparator extracted, bench rf_hb held band 2's code at 56
+  at ss_hot, Q1's gm 3.2 % over its target, and at tt the trial of bit 0 read CMP low with RD's
+  two levels 1.6 mV apart the other way. Between the holds' closing and the strobe, both holds
+  fell at a steady rate, and HOLD_LO, which is held 200 ns longer, fell 0.8 mV more than
+  HOLD_HI on the schematic and 2.4 mV more with the comparator extracted.
+- Cause: the trials' decks set rshunt to 1 Gohm on every node, so that the operating point
+  converges at -20 C. That drained the 0.6 pF holds and the comparator's floating nodes, of
+  which the extraction has more. Bench cal has no shunt, and its loop held band 2's code one to
+  three steps under bench rf_hb's search.
+- Fix: the shunt is 100 Gohm, a hundredth of the drain. Without any shunt the same trial holds
+  RD's difference within 0.05 mV up to the strobe, with either comparator. 1 Tohm stopped the
+  operating point of band 2's feed deck at ff_cold on source stepping, where 100 Gohm and
+  10 Gohm converge.
+- Run: the trial of bit 0 at tt with each comparator, with and without the shunt (scratch), then
+  ``signoff sim signoff/incalna.toml rf_hb`` at the four corners.
+
+Band 2's loop a step low with the drawn comparator
+--------------------------------------------------
+
+- Symptom: with the trials' shunt at 1 Tohm, bench rf_hb held code 24 at tt and read Q1's gm
+  2.25 % under its target, against the row's 2 %. In the trial of bit 0 the holds stood 0.26 mV
+  apart towards "under target", and the drawn comparator, which had decided "over target" in the
+  trial's operating point, kept that decision. The schematic's comparator flipped, and so did
+  the drawn one from the other starting state or with any one of OUTP's wiring capacitances
+  taken out of its extraction. Bench cal's whole loop also held 24 at tt.
+- Cause: OUTP's wiring is about 0.06 fF more than OUTN's in the extraction, which with the
+  latch's previous state leaves a few tenths of a millivolt of offset, and band 2's held
+  difference is only 0.8 mV per per cent of gm. The chord also reads Q1's gm about 0.75 % low at
+  tt (review row P5), so both terms push the held gm down, while the slow corners sit near zero.
+- Fix: band 2's rounding leg is one step instead of half of one. Q1's gm error then reads -1.67 %
+  at tt, +0.04 % at ss_hot and +0.57 % at ss_cold in bench rf_hb. Balancing OUTN against OUTP
+  to a few hundredths of a femtofarad was not tried, because the pair's random offset (1 mV
+  sigma) is larger than the drawn offset.
+- Run: ``signoff sim signoff/incalna.toml rf_hb`` at the four corners before and after, the
+  trial of bit 0 at tt with the comparator's wiring capacitances removed one at a time
+  (scratch), and bench cal at tt.

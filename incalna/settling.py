@@ -18,8 +18,8 @@ COLUMNS = (PGOOD, DONE, *CODE_PINS, M1_CURRENT)
 
 # Q1 carries 16 times QB's current, and QB carries band 2's IOUT alone, because I_delta enters
 # the top of its string and leaves at the foot. Beside the code, that holds the fixed leg of 47
-# steps and the half-step leg (netlist/hbt_bias.spice).
-OFFSET_STEPS_HB = 47.5
+# steps and the one-step rounding leg (netlist/hbt_bias.spice).
+OFFSET_STEPS_HB = 48.0
 TOP_CODE_HB = 63
 CODE_PINS_HB = tuple(f"v(CODE_HB{bit})" for bit in range(5, -1, -1))
 Q1_CURRENT = "l.xdut.xld_hb.l1#branch"

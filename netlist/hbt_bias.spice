@@ -106,10 +106,12 @@ XOFU OFS VBP OFM VDD sg13_lv_pmos w=253.8u l=1u ng=47
 * The fixed leg too goes to the dump when the band is powered down
 XOFS VBB OFFI OFS VDD sg13_lv_pmos w=12u l=0.13u ng=2
 XOFD DMP OFFB OFS VDD sg13_lv_pmos w=12u l=0.13u ng=2
-* Half a step, steered into QB once PD is high, so the held code reads within half a step,
-* and to the dump while PD is low or the band is powered down
-XOHL OHM VBP VDD VDD sg13_lv_pmos w=0.675u l=2u ng=1
-XOHU OHS VBP OHM VDD sg13_lv_pmos w=2.7u l=1u ng=1
+* Rounding leg, steered into QB once PD is high and to the dump while PD is low or the band is
+* powered down. It is a whole step, not half of one, because the loop lands low: the drawn
+* comparator calls "above target" up to about 0.3 mV early and the chord reads Q1's gm up to
+* 0.75 % low, which with half a step held Q1's gm 2.25 % under its target at tt.
+XOHL OHM VBP VDD VDD sg13_lv_pmos w=1.35u l=2u ng=1
+XOHU OHS VBP OHM VDD sg13_lv_pmos w=5.4u l=1u ng=1
 XOHS VBB HSB OHS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XOHD DMP HST OHS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 

@@ -15,6 +15,11 @@ against 32/R_delta for band 1, and a 1/16 copy of Q1 against 16/R_delta_hb for b
 the match and the gain over process, supply and temperature. After PGOOD the logic trims band 1,
 then band 2, holds both codes and raises DONE, and a change of BAND then needs no new calibration.
 
+EN puts the amplifier to sleep for a duty-cycled radio. With EN low the DAC's reference leg is
+off and its gate line at VDD, so no PMOS source of either band conducts, both cores' mirror nodes
+are held at VSS and the sensor's divider is open. The codes stay in sar_logic, so the amplifier
+wakes on its held codes in about 0.2 us, with no new calibration.
+
 The IP carries its own pad frame: every RF pad with the kit's 2 kV ESD diodes, a supply clamp and
 diodes between the two grounds. Each RF pad reaches the board through a 1 nH bond wire, and the
 wire, the pad and a shunt resonator on it form the outer section of a two-section input network.
@@ -36,8 +41,9 @@ logic is SystemVerilog, run in ngspice through d_cosim and Verilator.
                                        MB diode (1/32 of M1) ─ SB ─ 32 x R(Ls) ─ VSS_RF
  MR gate ◄─ BIAS (LO phase) or BIAS_HI (HI phase);  MR source on S, inside M1's row
  MR under MRC ─ RD ◄─ ISUB and I_delta copies;  RD ─ R_L ─ VM
- RD ─ hold LO, hold HI ─ strongarm ─ CMP ─► sar_logic ◄─ CLK, PGOOD
+ RD ─ hold LO, hold HI ─ strongarm ─ CMP ─► sar_logic ◄─ CLK, PGOOD, BAND, EN
  sar_logic ─► CODE[4:0], CODE_HB[5:0], SEL_HI, TRACK_LO, TRACK_HI, STROBE, PD, PD_HB, OFF_LB, OFF_HB, DONE
+ EN ─► bias_dac (reference off, VBP to VDD), bias_mirror and hbt_bias (mirror nodes to VSS), gm_sensor (divider open)
 
  BAND 2
  board ─ 1 nH ─ RFIN_HB ─ Lb ─ Cdc_hb ─ B ─┬─ Q1 (16 x npn13G2, 3 emitters) ─ XH ─ M2H ─ DH ─┬─ Ld_hb ─ VDD
@@ -56,17 +62,17 @@ logic is SystemVerilog, run in ngspice through d_cosim and Verilator.
 | Block | File | Contents |
 |---|---|---|
 | lna_core | netlist/lna_core.spice, layout/lna_core.py | M1 (64 x 4 um) with MR (4 fingers, 1/16) at the centre of its row, M2 cascode with MRC, MB mirror diode (1/32), dummies; drawn |
-| bias_mirror | netlist/bias_mirror.spice | 4.9 kohm rhigh gate choke from BIAS_MID, bias and cascode decoupling, band 1's power-down |
-| bias_dac | netlist/bias_dac.spice | VREF to unit current, 5-bit PMOS array, fixed leg and half-unit rounding leg to IOUT, matched ISUB array |
-| gm_sensor | netlist/gm_sensor.spice | I_delta source, R_delta halves, replica gate switches, current copies into RD (band 1's and band 2's), R_L, VM, two track-and-holds |
+| bias_mirror | netlist/bias_mirror.spice | 4.9 kohm rhigh gate choke from BIAS_MID, bias and cascode decoupling, band 1's power-down, also in sleep |
+| bias_dac | netlist/bias_dac.spice | VREF to unit current, 5-bit PMOS array, fixed leg and half-unit rounding leg to IOUT, matched ISUB array, the reference's sleep switches and VBP's pull-up |
+| gm_sensor | netlist/gm_sensor.spice, layout/gm_sensor.py | I_delta source and its copies into RD (band 1's and band 2's) as one common-centroid row of composite columns with dummies, R_delta halves ABBA and R_L between dummies, replica gate switches, VM's divider with its sleep switch, two track-and-holds beside the array; drawn |
 | hbt_core | netlist/hbt_core.spice | Q1 as 16 npn13G2 of 3 emitters, M2H NMOS cascode, QR and QB (one instance each, 1/16), QRC (1/16 of M2H), dummies |
-| hbt_bias | netlist/hbt_bias.spice | band 2's 6-bit PMOS array with fixed and half-step legs into QB and its ISUB copy into RD, I_delta_hb source and matched NMOS sink, the R_delta_hb string around QB's node, QR's base switches, the dump diode, power-down |
-| strongarm | netlist/strongarm.spice | StrongARM latch, NAND latch, output buffer |
+| hbt_bias | netlist/hbt_bias.spice | band 2's 6-bit PMOS array with a fixed leg and a one-step rounding leg into QB and its ISUB copy into RD, I_delta_hb source and matched NMOS sink, the R_delta_hb string around QB's node, QR's base switches, the dump diode, power-down, also in sleep |
+| strongarm | netlist/strongarm.spice, layout/strongarm.py | StrongARM latch with a common-centroid input pair (A B B A B A A B, end dummies), NAND set-reset latch, output buffer, mirrored about its axis; drawn |
 | rf_pad | netlist/rf_pad.spice | RF pad of 50 fF with the kit's diodevdd_2kv and diodevss_2kv; one on each RF pin |
 | esd_clamp | netlist/esd_clamp.spice | the kit's nmoscl_2 supply clamp, anti-parallel diodevss_2kv between VSS and VSS_RF |
 | coil | netlist/coil.spice | lumped coil with a Q of 10 at 4 GHz |
 | top | netlist/incalna.spice | both bands' coils, shunt coils and cmim on the input pads, DC blocks, Cbe, Cout, the mirror diodes' source resistors, output rppd, decoupling, estimated wire loads |
-| sar_logic | rtl/sar_logic.sv, flow/ | power-good and BAND synchronisers, sequencer of both searches, both SAR registers; stock OpenROAD flow set-up |
+| sar_logic | rtl/sar_logic.sv, flow/ | power-good, BAND and EN synchronisers, sequencer of both searches with its wait in sleep, both SAR registers; stock OpenROAD flow set-up |
 
 ## Results
 
@@ -510,6 +516,18 @@ Cycle n starts at edge n - 1 after PGOOD's rise.
 | hold LO, HI phase, hold HI | + 1 to + 3 | final | trial | 0, 1, 1 | 0 | 1, 1, 0 | 0 | 1 | 0 | 0 |
 | strobe | + 4 (67 for bit 0) | final | trial | 1 | 0 | 0 | 1 | 1 | 0 | 0 |
 | done | 68 on | final | final | 0 | 0 | 0 | 0 | 1 | 1 | 1 |
+| EN low before DONE, to the end of the 8-cycle settle after the wake | | held | held | 0 | 1 | 1 | 0 | held | held | 0 |
+
+EN (high = awake) reaches the analog blocks directly, so the amplifier sleeps and wakes with no
+clock. sar_logic takes EN through its own two-flop synchroniser, which a fall of EN or of PGOOD
+clears at once, and whose output rises at the second clock edge after EN rises. If EN falls before
+DONE, the sequencer parks in its settle step at the next edge, with SEL_HI and STROBE low and
+both holds tracking, and keeps both codes, the bit under trial, PD and PD_HB. The interrupted bit
+is tried again after the wake, once the band has settled for 8 cycles, because its whole bias
+network is coming back and not only its replica. A PGOOD rise with EN low waits in the settle step
+until EN is high. After DONE, EN changes nothing in the logic: both codes and DONE are held, and
+OFF_LB and OFF_HB follow BAND as when awake. Without a clock no output moves, and the amplifier
+wakes on the band chosen last. EN does nothing while PGOOD is low.
 
 OFF_LB and OFF_HB are 0 until cycle 68. From cycle 68 on OFF_LB is BAND's level in cycle n - 3 and
 OFF_HB its complement. The idle core's mirror node is held at VSS and its array and I_delta keep
@@ -533,16 +551,56 @@ OFF lines with their lag, and every output while PGOOD is low.
 | BAND toggled three times after DONE | OFF lines follow within three cycles, codes held |
 | PGOOD falling in band 1's bit-2 strobe and in band 2's bit-3 hold LO | outputs at reset while low, a whole new calibration after the rise |
 | no clock, BAND low and high | every output at reset throughout |
+| EN falling in each step of both searches, asleep 2 to 7 cycles (12) | codes as without the sleep, DONE later by the wait, controls parked and codes held while asleep, one more STROBE when a strobe cycle was cut |
+| EN low after DONE with BAND low and high, and BAND toggled asleep after DONE and in band 2's search (4) | codes and DONE held, no STROBE, OFF lines follow BAND |
+| EN low at PGOOD's rise, rising in cycle 20 | waits in the settle step, DONE in cycle 87 |
+| EN toggled while PGOOD is low, before the rise and in a drop (2) | no effect |
+| EN toggled with no clock (2), and the clock stopped after DONE while EN falls and rises and BAND toggles | outputs at reset, and no output moves after the last edge |
 
 Bench reset runs sar_logic in Icarus (benches/reset_tb.sv) with PGOOD low and the clock stopped
 from time zero, then running, through whole runs with BAND moving with PGOOD low, during both
 searches and after DONE, falls of PGOOD in each band's search and after DONE, the clock stopped
-low and high, and a release without a clock. It counts output bits that are x or z at each check.
+low and high, and a release without a clock. It repeats the reset checks with EN low and high,
+checks that EN's synchroniser falls at once with EN or PGOOD and rises at the second edge, and
+runs a calibration released with EN low and put to sleep again in band 2's search, which must end
+on its targets. It counts output bits that are x or z at each check.
 Note that PGOOD must be driven by an assignment at time zero in such a test, because the reset is
 edge-triggered in RTL and a declaration initializer makes no event.
 
 In the CI run at dfb3e05 bench logic gives 0 failures in 83 cases and bench reset 0 unknown
 outputs in 275 checks (`make logic` runs both).
+
+## Sleep
+
+EN low stops every bias current of the amplifier while sar_logic keeps both codes.
+
+| Block | In sleep |
+|---|---|
+| bias_dac | a transmission gate takes XNREF's gate from VREF to a node held at VSS, so the reference leg draws nothing, and a 4u PMOS pulls the gate line VBP to VDD |
+| every PMOS source on VBP | off: both DAC arrays, both ISUB copies, both I_delta sources with their copies into RD and band 2's sink feed |
+| bias_mirror, hbt_bias | EN enters the NAND that drives each band's power-down, so BIAS and VBB are held at VSS and M1 and Q1 are off |
+| gm_sensor | an NMOS opens the foot of VM's divider, the one current of the sensor that VBP does not carry |
+| strongarm | no static current |
+| sar_logic | both codes held; a search in progress waits (see Calibration logic) |
+
+The reference's gate is switched rather than the foot of its resistor, so no switch drop sits in
+series with the 1.4 kohm that sets the DAC's unit. Without the mirror switch BIAS would drift down
+through MB alone, and M1 would draw its weak-inversion current for milliseconds. EN reaches the
+analog blocks directly, so the amplifier sleeps and wakes with the clock stopped. On waking the
+16-unit reference diode pulls the 30 pF gate line down in about 100 ns, and the chosen band's
+mirror node charges from its DAC.
+
+Bench sleep (benches/sleep.py) calibrates both bands from power-up with the logic in
+co-simulation, as bench cal does. It then holds EN low for 1 us with band 1 chosen, wakes it under
+4 GHz tone bursts, sleeps again, raises BAND in that sleep and wakes band 2 under 7 GHz bursts.
+Each burst is 2.8 ns long, and they start 0 to 2 us after EN's rise, 50 ns apart near the wake.
+The wake time is from EN's rise to the first burst from which every gain stays within 0.5 dB of
+the last, so it is an upper bound with the bursts' spacing as its resolution. The sleep current is
+the mean supply current over the last 200 ns of each sleep, and sleep_ua is the larger of the two.
+The bench fails if either code moves across the sleeps. The logic's own gates are not in these
+figures, because sar_logic runs as RTL.
+
+SLEEP_TABLE
 
 ## Ports
 
@@ -558,10 +616,11 @@ outputs in 275 checks (`make logic` runs both).
 | RFOUT_HB | out | 50 ohm at the board end of a 1 nH bond wire | band 2's output pad with 2 kV ESD diodes, DC at VSS through 280 ohm |
 | CODE[4:0], SEL_HI, TRACK_LO, TRACK_HI, STROBE, PD | in | CMOS | from sar_logic, each through an inverter in its block |
 | CODE_HB[5:0], PD_HB, OFF_LB, OFF_HB | in | CMOS | from sar_logic: band 2's code, band 2's replica power-down, each core's power-down |
+| EN | in | CMOS | asynchronous, high = awake; low turns off the DAC's reference, both bands' bias and the sensor's divider, and parks sar_logic with both codes held; to the analog blocks and to sar_logic |
 | CMP | out | CMOS | high when the replica's gm exceeds its target |
 
-sar_logic takes CLK (10 MHz), PGOOD (asynchronous, low resets the loop) and BAND (asynchronous, 0
-chooses 3 to 5 GHz and 1 chooses 6 to 8 GHz), and gives DONE once both codes are held and both
+sar_logic takes CLK (10 MHz), PGOOD (asynchronous, low resets the loop), BAND (asynchronous, 0
+chooses 3 to 5 GHz and 1 chooses 6 to 8 GHz) and EN (asynchronous, low sleeps), and gives DONE once both codes are held and both
 replicas are powered down. DONE rises on the 67th clock edge after PGOOD rises. Without a clock
 the codes stay at 10000 and 100000, the uncalibrated typical biases, with both cores on.
 
@@ -645,7 +704,10 @@ Band 2's design, where it differs from the plan:
   than on the foot by 1/beta of the chord's step, so the difference of the two switch drops
   narrows the chord; with 16u PMOS (about 560 ohm at ss_hot) it read Q1's gm about 0.8 % high.
 - Band 2's array has a step of 0.225 of band 1's unit (a 1.35u/2u device) over six bits, a fixed
-  leg of 47 steps and a half-step leg, so a step moves Q1's gm by 1.0 to 1.9 %. The unit of
+  leg of 47 steps and a rounding leg, so a step moves Q1's gm by 1.0 to 1.9 %. The rounding leg is
+  a whole step, not half of one as band 1's, because band 2's loop lands low: with the sensor and
+  the comparator extracted and half a step, Q1's gm read 2.25 % under its target at tt and near
+  zero at the slow corners (doc/failures.rst). The unit of
   band 1's reference grows 21 % at ff_cold and shrinks 16 % at ss_hot, while the HBT asks for
   nearly the same current, so the codes run from 6 (ff_cold) to 54 (ss_hot).
 - During band 2's search its ISUB copy and half of its I_delta (an NMOS sink) hold RD near VM, and
@@ -681,14 +743,16 @@ the step free to grow to 10 ns between edges; its tones' gains read about 0.2 dB
 On a fresh machine with the tools below, from the project root:
 
 ```
-make          # Python environment, co-simulation library, the core's GDS and the compiled model
+make          # Python environment, co-simulation library, the three GDS and the compiled model
 make table    # benches rf and cal at typical; prints their table
 make test     # pytest, then signoff run on each configuration in signoff/, exactly as CI runs it
 ```
 
-`make gds` builds build/gds/lna_core.gds from layout/lna_core.py (make and make test build it too,
-and no GDS is committed). `make iip3`, `make p1db` and `make blocker` run the linearity benches at
-typical, `make forms` runs the model-forms bench at tt and ss_hot, `make logic` runs the
+`make gds` builds build/gds/lna_core.gds, gm_sensor.gds and strongarm.gds from layout/ (make and
+make test build them too, and no GDS is committed), and `make layout-png`, `make sensor-png` and
+`make comparator-png` draw their pictures. `make iip3` runs bench iip3 at typical. `make records`
+runs the records that CI leaves out (benches forms, p1db and blocker at their rows' corners,
+through records/incalna.toml), and `make p1db`, `make blocker` and `make forms` run one each. `make logic` runs the
 logic's two benches, `make flow` runs the stock flow on sar_logic, `make sizing` derives the input
 device and coils from the bounds and prints each with its margin, and `make crossings` runs benches
 rf, cal and margin at the four range crossings and tabulates them (doc/crossings.rst). `make mismatch` runs benches rf and rf_hb at tt with 24 fixed-seed mismatch samples each, through
