@@ -125,52 +125,29 @@ plots: venv
 	$(PYTHON) -m incalna.plots rf_hb $(PLOT_RUN)/rf_hb doc/rf_hb_corners.png
 	$(PYTHON) -m incalna.plots cal $(PLOT_RUN)/cal/tt doc/calibration.png
 
-# CORE LAYOUT
+# DRAWN BLOCKS
 # The kit's PCells load only with KLAYOUT_PATH on its klayout folder. The
-# picture is committed, so it is made on request, from the built GDS.
+# pictures are committed, so they are made on request, from the built GDS.
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CORE_GDS := build/gds/lna_core.gds
+DRAWN := lna_core gm_sensor strongarm
+DRAW = KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(word 1,$^)
 
-gds: $(CORE_GDS)
+gds: $(DRAWN:%=build/gds/%.gds)
 
-$(CORE_GDS): layout/lna_core.py
+build/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
 	rm -f $@
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$@ -r layout/lna_core.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$@ -r $<
 	test -s $@
 
-layout-png: $(CORE_GDS)
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(CORE_GDS) -rd png=doc/lna_core_layout.png -r layout/lna_core.py
+layout-png: build/gds/lna_core.gds layout/lna_core.py
+	$(DRAW) -rd png=doc/lna_core_layout.png -r $(word 2,$^)
 
-# GM SENSOR LAYOUT
-# Built with the core by make gds; its picture is made on request like the core's.
-SENSOR_GDS := build/gds/gm_sensor.gds
+sensor-png: build/gds/gm_sensor.gds layout/gm_sensor.py
+	$(DRAW) -rd png=doc/gm_sensor_layout.png -r $(word 2,$^)
 
-gds: $(SENSOR_GDS)
-
-$(SENSOR_GDS): layout/gm_sensor.py
-	mkdir -p $(dir $@)
-	rm -f $@
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$@ -r layout/gm_sensor.py
-	test -s $@
-
-sensor-png: $(SENSOR_GDS)
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(SENSOR_GDS) -rd png=doc/gm_sensor_layout.png -r layout/gm_sensor.py
-
-# COMPARATOR LAYOUT
-# Built by make gds beside the core, and pictured on request as the core is.
-COMPARATOR_GDS := build/gds/strongarm.gds
-
-gds: $(COMPARATOR_GDS)
-
-$(COMPARATOR_GDS): layout/strongarm.py
-	mkdir -p $(dir $@)
-	rm -f $@
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$@ -r layout/strongarm.py
-	test -s $@
-
-comparator-png: $(COMPARATOR_GDS)
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(COMPARATOR_GDS) -rd png=doc/strongarm_layout.png -r layout/strongarm.py
+comparator-png: build/gds/strongarm.gds layout/strongarm.py
+	$(DRAW) -rd png=doc/strongarm_layout.png -r $(word 2,$^)
 
 # RECORDS KEPT OUT OF CI
 # The model-forms and linearity benches print rows only, and CI leaves them out for time

@@ -503,10 +503,10 @@ wires, the pads with their ESD diodes, the package's VDD and VSS wires and the d
 Linearity
 ---------
 
-Bench p1db steps a 4 GHz tone from 50 ohm through -30 to -3 dBm of available power in one
-transient, holds each level 5 ns and interpolates the input level at which the gain lies 1 dB
+Benches p1db and blocker are records that CI leaves out for time, run by ``make records``. Bench
+p1db steps a 4 GHz tone from 50 ohm through -30 to -3 dBm of available power in one transient, holds each level 5 ns and interpolates the input level at which the gain lies 1 dB
 under its value at -30 dBm. Bench blocker reads the gain of a -40 dBm tone at 4 GHz alone and with
-a -20 dBm blocker at 2.4 GHz. In the CI run at dfb3e05, on the extracted core:
+a -20 dBm blocker at 2.4 GHz. In `make records` at commit dfb3e05, on the extracted blocks:
 
 .. list-table::
    :header-rows: 1
@@ -545,7 +545,8 @@ single fingers with pre_layout=0 and rfmode=0, as signoff extracts and simulates
 multi-finger form with pre_layout=0 divides the fringe term cfrw by ng and gives a 64-finger M1
 about a third less gate capacitance, and the kit's RF card (rfmode=1) has a multi-finger scaling
 fault, reported to the kit's maintainers, so it is run on single fingers. Bench forms runs the RF
-decks at the extraction's code with M1 and M2 in both other forms (CI run at dfb3e05):
+decks at the extraction's code with M1 and M2 in both other forms (`make records` at
+commit dfb3e05):
 
 .. list-table::
    :header-rows: 1
@@ -814,12 +815,12 @@ Rows not met
      - >= -12 dBm
      - -12.85 dBm at tt, -14.62 dBm at ff_cold, -11.30 and -11.52 dBm at the slow corners
      - The output compresses near 0 dBm under the 1.2 V supply, so the input point falls with
-       the gain. Listed in signoff/pending.
+       the gain. A record out of CI (``make records``).
    * - S11 with M1 and M2 as one multi-finger device, pre_layout=0 (stretch)
      - <= -7 dB
      - -6.70 dB at tt, -6.29 dB at ss_hot
-     - That form under-counts M1's gate capacitance by a third. It is not the signed-off form,
-       and the row is listed in signoff/pending.
+     - That form under-counts M1's gate capacitance by a third. It is not the signed-off form.
+       A record out of CI (``make records``).
 
 Layout
 ------

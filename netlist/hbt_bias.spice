@@ -33,7 +33,7 @@ XIC0N C0B CODE0 N0M VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XIC0M N0M OFFB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XIPDP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XIPDN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* Half-step leg into QB once PD is high, unless the band is powered down
+* Rounding leg into QB once PD is high, unless the band is powered down
 XIHSP HSB PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XIHSQ HSB OFFB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XIHSN HSB PD HSM VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -107,9 +107,9 @@ XOFU OFS VBP OFM VDD sg13_lv_pmos w=253.8u l=1u ng=47
 XOFS VBB OFFI OFS VDD sg13_lv_pmos w=12u l=0.13u ng=2
 XOFD DMP OFFB OFS VDD sg13_lv_pmos w=12u l=0.13u ng=2
 * Rounding leg, steered into QB once PD is high and to the dump while PD is low or the band is
-* powered down. It is a whole step, not half of one, because the loop lands low: the drawn
-* comparator calls "above target" up to about 0.3 mV early and the chord reads Q1's gm up to
-* 0.75 % low, which with half a step held Q1's gm 2.25 % under its target at tt.
+* powered down. It is a whole step, not half of one, because the loop lands low. The drawn
+* comparator kept an "above target" decision with its holds 0.26 mV the other way, and the chord
+* reads Q1's gm about 0.75 % low at tt, so half a step held Q1's gm 2.25 % under its target there.
 XOHL OHM VBP VDD VDD sg13_lv_pmos w=1.35u l=2u ng=1
 XOHU OHS VBP OHM VDD sg13_lv_pmos w=5.4u l=1u ng=1
 XOHS VBB HSB OHS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1

@@ -5,10 +5,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 RULES = ROOT / "layout" / "rules.py"
 FAULT = ROOT / "tests" / "faults" / "tie_ring_short_side.patch"
 CORE_GDS = ROOT / "build" / "gds" / "lna_core.gds"
+DRAWN = ("lna_core", "gm_sensor", "strongarm")
 
 
 def rules(gds):
@@ -28,10 +31,11 @@ def draw(script, gds):
     assert gds.stat().st_size > 0
 
 
-# DRAWN CORE
-def test_core_meets_both_rules():
+# DRAWN BLOCKS
+@pytest.mark.parametrize("cell", DRAWN)
+def test_drawn_block_meets_both_rules(cell):
     # make builds the GDS before the tests, and a missing one must fail here
-    code, figures = rules(CORE_GDS)
+    code, figures = rules(ROOT / "build" / "gds" / f"{cell}.gds")
     assert code == 0
     assert figures["lu_b_violations"] == 0
     assert 0 < figures["lu_b_tie_distance_max_um"] <= 20

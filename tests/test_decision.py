@@ -11,28 +11,9 @@ from incalna import decision
 from incalna.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
-RULES = ROOT / "layout" / "rules.py"
 POST = ROOT / "benches" / "decision_post.py"
-COMPARATOR_GDS = ROOT / "build" / "gds" / "strongarm.gds"
 CASES = ROOT / "tests" / "cases" / "decision"
 VDD = 1.2
-
-
-def rules(gds):
-    result = subprocess.run([sys.executable, str(RULES), str(gds)],
-                            capture_output=True, text=True, timeout=300)
-    found = re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)
-    return result.returncode, {name: float(value) for name, value in found}
-
-
-# DRAWN COMPARATOR
-def test_comparator_meets_both_rules():
-    # make builds the GDS before the tests, and a missing one must fail here
-    code, figures = rules(COMPARATOR_GDS)
-    assert code == 0
-    assert figures["lu_b_violations"] == 0
-    assert 0 < figures["lu_b_tie_distance_max_um"] <= 20
-    assert figures["wide_space_violations"] == 0
 
 
 # RESOLVE TIME

@@ -169,7 +169,7 @@ capacitance only), and every other block, band 2's included, from its schematic.
 ### Band 2
 
 Band 2's figures from the same run, on the schematic of band 2's blocks (its core is not drawn
-yet), with band 1's extracted core in place and powered down. Bench rf_hb is band 2's trim search
+yet), with band 1's extracted blocks in place and band 1 powered down. Bench rf_hb is band 2's trim search
 with band 1 held at its reset code, then S-parameters to 30 GHz, .noise from 6 to 8 GHz, R_in at
 Q1's base at 7 GHz with the choke, Cdc_hb and Lb taken off, and Q1's operating point. Bench cal
 gives band 2's settling, the band switch and the supply current with band 2 chosen.
@@ -362,7 +362,8 @@ drawn 11 um long, is no longer caught with the pad frame's higher gain (doc/fail
 
 ## Linearity
 
-Benches p1db and blocker drive RFIN from a 50 ohm source into 50 ohm at RFOUT, at the code of the
+Benches p1db and blocker are records that CI leaves out for time (records/incalna.toml, `make
+records`). They drive RFIN from a 50 ohm source into 50 ohm at RFOUT, at the code of the
 trim search with the sensor down, in one transient each. The tone's amplitude steps with 0.5 ns
 ramps, and each level's gain is the output's 4 GHz component over half the source EMF, read over
 whole periods at the end of the level and checked against the window before it. The arithmetic is
@@ -382,8 +383,8 @@ reads the gain of a -40 dBm tone at 4 GHz alone, then with a -20 dBm blocker at 
 | ss_cold | 15 | -11.30 dBm | 14.20 dB | 14.19 dB | 13.99 dB | 0.20 dB |
 | ff_cold | 7 | -14.62 dBm | 15.13 dB | 15.13 dB | 15.00 dB | 0.14 dB |
 
-These are from the CI run at dfb3e05, on the extracted core. The output's 1 dB point lies between
--0.5 and +1.9 dBm at the four corners, so the input point sits about the gain below it, and the
+These records come from `make records` at commit dfb3e05, on the extracted blocks. The output's 1 dB
+point lies between -0.5 and +1.9 dBm at the four corners, so the input point sits about the gain below it, and the
 aim of -12 dBm is missed where the gain is highest. We take the limit to be the drain's swing
 against the cascode's headroom under the 1.2 V supply, which no run has separated. Meeting the aim
 at ff_cold would take about 2.6 dB less gain at 4 GHz, against the S21 aim of 12 dB. The 2.4 GHz
@@ -401,11 +402,11 @@ pre_layout=0 divides the fringe term cfrw by ng, so one 64-finger M1 carries Cgg
 kit's RF card (rfmode=1) has a multi-finger scaling fault, reported to the kit's maintainers, which
 gives Cgd 581 fF on a 64-finger device, so it is run on single fingers only.
 
-Bench forms (benches/forms.py, incalna/forms.py) runs bench rf's S-parameter and noise decks at the
+Bench forms (benches/forms.py, incalna/forms.py), a record that CI leaves out for time, runs bench rf's S-parameter and noise decks at the
 code found on the extraction, with M1 and M2 as one multi-finger device with pre_layout=0 beside
 the extracted wiring, and as the extracted fingers with rfmode=1. The trim search on the
 multi-finger form at tt landed on the same code (a scratch run before the networks were retuned,
-whose DC operating point they do not change). In the CI run at dfb3e05:
+whose DC operating point they do not change). In `make records` at commit dfb3e05:
 
 | Corner | Form | NF max | S11 max | S21 min |
 |---|---|---|---|---|
@@ -483,7 +484,7 @@ taken as AC ground the model read 0.98 dB high at tt and 0.97 dB at ss_hot.
 | ss_cold | 15 | 14.21 dB | 14.25 dB | 0.046 dB | 12.30 dB | 102.7 fF | 5.94 uS | 62.3 mS | 57.3 mS | 0.68 % |
 | ff_cold | 7 | 15.11 dB | 15.19 dB | 0.086 dB | 12.92 dB | 102.3 fF | 5.85 uS | 75.2 mS | 68.2 mS | 0.72 % |
 
-These are from the CI run at dfb3e05, with the model against the extracted core and the other
+These are from the CI run at dfb3e05, with the model against the extracted blocks and the other
 blocks from their schematics. The model reads 0.05 to 0.09 dB low at every corner. gm1 is the
 model's fitted intrinsic transconductance, which is higher than bench rf's gm, because bench rf
 takes the drain current over the gate-source voltage with X free to move.
@@ -601,6 +602,48 @@ The bench fails if either code moves across the sleeps. The logic's own gates ar
 figures, because sar_logic runs as RTL.
 
 SLEEP_TABLE
+
+## Drawn sensor and comparator
+
+The gm sensor and the comparator set the calibration's accuracy, so both are drawn, each by a
+short klayout.db script with the kit's PCells, and simulated from their extractions (Magic,
+capacitance only) in every bench of signoff/incalna.toml. Each has its own configuration of kind
+analog, which requires zero DRC errors in the kit's deck, an LVS match and one row on the block
+alone at the four locked corners.
+
+layout/gm_sensor.py draws the sensor in 216.2 x 86.2 um. The I_delta source and its three copies
+into RD (band 1's two and band 2's) are 39 composite columns of the DAC's unit in one row, in a
+common-centroid order mirrored about a centre column of the source, with two dummy columns at
+each end. R_delta's halves are two 4 um strips each, ordered A B B A between dummies, and R_L
+stands beside the upper leg of VM's divider, which has its size, between dummies. The switches
+and the logic stand in an NMOS and a PMOS row over a Metal3 channel, and the hold capacitors stand
+right over their switches beside the array, so the held nodes' tracks are a few um long. Each
+hold switch's gate stub faces the other hold's stub, so no gate line runs along its own hold at
+the moment it closes (doc/failures.rst).
+
+layout/strongarm.py draws the comparator in 36.4 x 31.6 um, symmetric about its vertical axis.
+The input pair's eight two-finger cells run A B B A B A A B with a dummy finger at each end, an
+order with a common centroid that the mirror turns into its complement, as it turns DP into DN.
+Every column in the pair's channel runs its full height and the four tracks there have one
+length, so every crossing of one net of a pair is matched by one of the other. The latch pairs
+and the precharge devices are mirrored halves, the tail and the clock driver sit on the axis, and
+the buffers, the NAND latch and the output buffer stand in two wings with their equal loads.
+
+| Block | Row (own configuration) | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+BLOCK_ROWS
+
+The sensor's row drives RD with a bench current sink in place of the replica's drain, at the
+target and 1 % either side of it, with VBP from bias_dac's own reference, BIAS from an MB-like
+diode, the logic inputs through 200 ohm with 1 ns edges, and the comparator's pair on the holds.
+It reads the held difference per per cent of gm, which follows I_delta and is least at ss_cold.
+Its limit of 2 mV keeps the comparator pair's 1 mV offset sigma within half a per cent of band
+1's gm. The comparator's row feeds 1 mV either way at 0.67 VDD from 0.6 pF holds, starts each
+latch on the opposite decision and reads the time from STROBE's rise to CMP's last crossing.
+
+![The drawn gm sensor](doc/gm_sensor_layout.png)
+
+![The drawn comparator](doc/strongarm_layout.png)
 
 ## Ports
 
