@@ -213,7 +213,7 @@ Bench sleep calibrates both bands from power-up with the logic in co-simulation,
 band 1 chosen and wakes under 4 GHz tone bursts, then sleeps again, raises BAND during that sleep
 and wakes band 2 under 7 GHz bursts. The sleep current is the mean supply current over the last
 200 ns of each sleep. The wake time runs from EN's rise to the first burst from which the gain
-stays within 0.5 dB of its settled value, with bursts 50 ns apart near the wake.
+stays within 0.5 dB of its settled value, with bursts 50 ns apart near the wake. SLEEP_RUN
 
 SLEEP_TABLE_RST
 

@@ -599,7 +599,7 @@ The wake time is from EN's rise to the first burst from which every gain stays w
 the last, so it is an upper bound with the bursts' spacing as its resolution. The sleep current is
 the mean supply current over the last 200 ns of each sleep, and sleep_ua is the larger of the two.
 The bench fails if either code moves across the sleeps. The logic's own gates are not in these
-figures, because sar_logic runs as RTL.
+figures, because sar_logic runs as RTL. SLEEP_RUN
 
 SLEEP_TABLE
 
