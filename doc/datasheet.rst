@@ -213,18 +213,63 @@ Bench sleep calibrates both bands from power-up with the logic in co-simulation,
 band 1 chosen and wakes under 4 GHz tone bursts, then sleeps again, raises BAND during that sleep
 and wakes band 2 under 7 GHz bursts. The sleep current is the mean supply current over the last
 200 ns of each sleep. The wake time runs from EN's rise to the first burst from which the gain
-stays within 0.5 dB of its settled value, with bursts 50 ns apart near the wake. SLEEP_RUN
+stays within 0.5 dB of its settled value, with bursts 50 ns apart near the wake. The figures below are from the CI
+run at a041c6c, on the extracted blocks.
 
-SLEEP_TABLE_RST
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 13 13 11 11 16 16
+
+   * - Corner
+     - Codes held
+     - Sleep current, band 1 chosen
+     - Sleep current, band 2 chosen
+     - Wake, band 1
+     - Wake, band 2
+     - Gain after wake, 4 GHz
+     - Gain after wake, 7 GHz
+   * - tt
+     - 11, 24
+     - 0.592 uA
+     - 0.580 uA
+     - 199 ns
+     - 149 ns
+     - 14.45 dB
+     - 13.90 dB
+   * - ss_hot
+     - 16, 51
+     - 1.224 uA
+     - 1.210 uA
+     - 199 ns
+     - 149 ns
+     - 13.79 dB
+     - 12.87 dB
+   * - ss_cold
+     - 15, 26
+     - 0.105 uA
+     - 0.095 uA
+     - 249 ns
+     - 149 ns
+     - 14.03 dB
+     - 13.16 dB
+   * - ff_cold
+     - 7, 5
+     - 0.354 uA
+     - 0.343 uA
+     - 149 ns
+     - 99 ns
+     - 14.93 dB
+     - 14.66 dB
 
 Results
 -------
 
-Every figure below is from the ``signoff run signoff/incalna.toml`` of CI at commit dfb3e05,
-calibrated, with the package of benches/package.spice and its 1 nH RF bond wires, and the core's
-own row from ``signoff run signoff/lna_core.toml`` in the same CI run. Both ended SIGNOFF PASS.
-"Extracted core" means that lna_core is simulated from its extraction (Magic, capacitance only)
-and the other blocks, band 2's included, the pads and the ESD cells from their schematics.
+Every figure below is from the ``signoff run signoff/incalna.toml`` of CI at commit a041c6c,
+calibrated, with the package of benches/package.spice and its 1 nH RF bond wires, and the drawn
+blocks' own rows from signoff/lna_core.toml, signoff/gm_sensor.toml and signoff/strongarm.toml in
+the same CI run. All four configurations ended SIGNOFF PASS. "Extracted blocks" means that lna_core, gm_sensor and strongarm are
+simulated from their extractions (Magic, capacitance only) and the other blocks, band 2's
+included, the pads and the ESD cells from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -237,112 +282,112 @@ and the other blocks, band 2's included, the pads and the ESD cells from their s
      - Netlist
    * - NF, 3 to 5 GHz
      - <= 5 dB
-     - 2.59 dB (ss_hot)
+     - 2.60 dB (ss_hot)
      - rf
-     - extracted core
+     - extracted blocks
    * - S11, 3 to 5 GHz
      - <= -7 dB
-     - -9.82 dB (ss_hot)
+     - -9.77 dB (ss_hot)
      - rf
-     - extracted core
+     - extracted blocks
    * - S21, 3 to 5 GHz
      - >= 10 dB
-     - 12.17 dB (ss_hot)
+     - 12.08 dB (ss_hot)
      - rf
-     - extracted core
+     - extracted blocks
    * - mu, 0.1 to 20 GHz
      - >= 1
-     - 1.062 (ss_hot)
+     - 1.063 (ss_hot)
      - rf
-     - extracted core
+     - extracted blocks
    * - R_in_eq at M1's gate, 3.9 GHz (own row)
      - <= 50 ohm
-     - 28.2 ohm (ss_hot)
+     - 28.0 ohm (ss_hot)
      - rf
-     - extracted core
+     - extracted blocks
    * - gm error at the held code (own row)
      - -2 to +2 %
-     - +0.52 % (ss_hot)
+     - -1.29 % (ss_hot)
      - rf
-     - extracted core
+     - extracted blocks
    * - Code margin, VREF 0.6 V +- 1 % (own row)
      - >= 2 steps
      - 7 steps (ff_cold)
      - margin
-     - extracted core
+     - extracted blocks
    * - Settling after power-good
      - <= 48 cycles
      - 35 cycles (ss_hot)
      - cal
-     - extracted core
+     - extracted blocks
    * - Settling under mismatch, 8 samples
      - <= 48 cycles
-     - 35 cycles (tt sample 3)
+     - 35 cycles (tt sample 2)
      - cal
-     - extracted core
+     - extracted blocks
    * - Supply current, code held, 1.2 V
      - <= 9 mA
      - 8.56 mA (tt)
      - cal
-     - extracted core
+     - extracted blocks
    * - Gain of a 4 GHz tone, whole circuit
      - >= 10 dB
      - 13.84 dB (ss_hot)
      - cal
-     - extracted core
+     - extracted blocks
    * - S11 with 0.8 nH RF wires (own row)
      - <= -7 dB
-     - -8.89 dB (ss_hot)
+     - -8.84 dB (ss_hot)
      - rf_wire_low
-     - extracted core
+     - extracted blocks
    * - S21 with 0.8 nH RF wires (own row)
      - >= 10 dB
-     - 12.27 dB (ss_hot)
+     - 12.18 dB (ss_hot)
      - rf_wire_low
-     - extracted core
+     - extracted blocks
    * - mu with 0.8 nH RF wires (own row)
      - >= 1
-     - 1.102 (ss_hot)
+     - 1.103 (ss_hot)
      - rf_wire_low
-     - extracted core
+     - extracted blocks
    * - S11 with 1.2 nH RF wires (own row)
      - <= -7 dB
      - -8.96 dB (ff_cold)
      - rf_wire_high
-     - extracted core
+     - extracted blocks
    * - S21 with 1.2 nH RF wires (own row)
      - >= 10 dB
-     - 12.02 dB (ss_hot)
+     - 11.93 dB (ss_hot)
      - rf_wire_high
-     - extracted core
+     - extracted blocks
    * - mu with 1.2 nH RF wires (own row)
      - >= 1
      - 1.042 (ss_hot)
      - rf_wire_high
-     - extracted core
+     - extracted blocks
    * - S11 with a 0.08 nH VSS wire
      - <= -7 dB
-     - -9.72 dB (ss_hot)
+     - -9.67 dB (ss_hot)
      - rf_vss_low
-     - extracted core
+     - extracted blocks
    * - S21 with a 0.12 nH VSS wire
      - >= 10 dB
-     - 12.15 dB (ss_hot)
+     - 12.06 dB (ss_hot)
      - rf_vss_high
-     - extracted core
+     - extracted blocks
    * - mu with a 0.12 nH VSS wire
      - >= 1
-     - 1.063 (ss_hot)
+     - 1.064 (ss_hot)
      - rf_vss_high
-     - extracted core
+     - extracted blocks
    * - Model against transistors, S21 at 4 GHz
      - <= 1 dB
-     - 0.086 dB (ff_cold)
+     - 0.087 dB (ff_cold)
      - model
-     - model against extracted core
+     - model against extracted blocks
    * - Model's S21, 3 to 5 GHz (own row)
      - >= 10 dB
-     - 12.20 dB (ss_hot)
+     - 12.11 dB (ss_hot)
      - model
      - model
    * - Logic bench failures
@@ -362,29 +407,54 @@ and the other blocks, band 2's included, the pads and the ESD cells from their s
      - routed sar_logic
    * - Setup slack, slow and fast, 5 % derate
      - >= 0 ns
-     - 49.00 ns
+     - 48.99 ns
      - flow
      - routed sar_logic
    * - Hold slack, slow and fast, 5 % derate
      - >= 0 ns
-     - 0.117 ns
+     - 0.115 ns
      - flow
      - routed sar_logic
+   * - Sleep current, EN low, 1.2 V, typical (own row)
+     - <= 1 uA
+     - 0.592 uA (tt)
+     - sleep
+     - extracted blocks
+   * - Wake of band 1 to 0.5 dB of its gain (own row)
+     - <= 1000 ns
+     - 249 ns (ss_cold)
+     - sleep
+     - extracted blocks
+   * - Wake of band 2 to 0.5 dB of its gain (own row)
+     - <= 1000 ns
+     - 149 ns (ss_cold)
+     - sleep
+     - extracted blocks
    * - R_in into G, M1 at its gm target (lna_core row)
      - <= 50 ohm
      - 27.9 ohm (ss_hot)
      - core
      - extracted core alone
+   * - Held difference per % of gm (gm_sensor row)
+     - >= 2 mV
+     - 2.24 mV (ss_cold)
+     - sensor
+     - extracted sensor alone
+   * - 1 mV resolved, either sign (strongarm row)
+     - <= 20 ns
+     - 4.92 ns (ss_hot)
+     - decision
+     - extracted comparator alone
    * - IIP3 at 4 GHz (stretch)
      - >= -10 dBm
-     - -0.34 dBm (tt)
+     - -0.40 dBm (tt)
      - iip3
-     - extracted core
+     - extracted blocks
    * - S22, 3 to 5 GHz (stretch)
      - <= -10 dB
-     - -7.84 dB (ss_cold), missed
+     - -7.85 dB (ss_cold), missed
      - rf
-     - extracted core
+     - extracted blocks
 
 The matching networks have aims beyond the specification's limits, printed at every corner and
 gating nothing:
@@ -399,28 +469,20 @@ gating nothing:
      - Bench
    * - S11, 3 to 5 GHz
      - <= -9 dB
-     - -9.82 dB (ss_hot), met
+     - -9.77 dB (ss_hot), met
      - rf
    * - S21, 3 to 5 GHz
      - >= 12 dB
-     - 12.17 dB (ss_hot), met
+     - 12.08 dB (ss_hot), met
      - rf
    * - S21 ripple, 3 to 5 GHz
      - <= 3 dB
-     - 2.75 dB (ff_cold), met
+     - 2.75 dB (tt), met
      - rf
    * - In-band S21 minimum less S21 at 2.4 GHz
      - >= 3 dB
-     - 6.05 dB (ss_hot), met
+     - 6.06 dB (ss_cold), met
      - rf
-   * - Input P1dB at 4 GHz
-     - >= -12 dBm
-     - -14.62 dBm (ff_cold), missed
-     - p1db
-   * - 4 GHz gain lost under a -20 dBm blocker at 2.4 GHz
-     - <= 1 dB
-     - 0.20 dB (ss_hot), met
-     - blocker
 
 .. list-table::
    :header-rows: 1
@@ -444,43 +506,43 @@ gating nothing:
      - 12.58 dB
      - -8.72 dB
      - 14.70 dB
-     - 14.63 dB
-     - 12.58 dB
+     - 14.64 dB
+     - 12.59 dB
      - 27.9 ohm
-     - -0.12 %
+     - -0.11 %
    * - ss_hot
-     - 17
-     - 2.59 dB
-     - -9.82 dB
-     - 12.17 dB
-     - -8.40 dB
-     - 14.11 dB
-     - 14.06 dB
-     - 12.20 dB
-     - 28.2 ohm
-     - +0.52 %
+     - 16
+     - 2.60 dB
+     - -9.77 dB
+     - 12.08 dB
+     - -8.37 dB
+     - 14.02 dB
+     - 13.97 dB
+     - 12.11 dB
+     - 28.0 ohm
+     - -1.29 %
    * - ss_cold
      - 15
      - 1.93 dB
-     - -9.87 dB
-     - 12.27 dB
-     - -7.84 dB
-     - 14.25 dB
-     - 14.21 dB
-     - 12.30 dB
-     - 27.9 ohm
-     - -0.06 %
+     - -9.88 dB
+     - 12.28 dB
+     - -7.85 dB
+     - 14.26 dB
+     - 14.22 dB
+     - 12.31 dB
+     - 28.0 ohm
+     - +0.05 %
    * - ff_cold
      - 7
      - 2.01 dB
      - -9.85 dB
-     - 12.93 dB
-     - -8.43 dB
-     - 15.19 dB
+     - 12.95 dB
+     - -8.44 dB
+     - 15.20 dB
      - 15.11 dB
      - 12.92 dB
-     - 26.8 ohm
-     - -0.04 %
+     - 26.9 ohm
+     - -0.06 %
 
 Settling is the last cycle after PGOOD's rise at which the code differs from its final value or
 M1's current, averaged over the cycle, lies more than half a DAC step from its final value. It
@@ -506,7 +568,7 @@ Linearity
 Benches p1db and blocker are records that CI leaves out for time, run by ``make records``. Bench
 p1db steps a 4 GHz tone from 50 ohm through -30 to -3 dBm of available power in one transient, holds each level 5 ns and interpolates the input level at which the gain lies 1 dB
 under its value at -30 dBm. Bench blocker reads the gain of a -40 dBm tone at 4 GHz alone and with
-a -20 dBm blocker at 2.4 GHz. In `make records` at commit dfb3e05, on the extracted blocks:
+a -20 dBm blocker at 2.4 GHz. In `make records` at commit 52342c2, on the extracted blocks:
 
 .. list-table::
    :header-rows: 1
@@ -517,25 +579,25 @@ a -20 dBm blocker at 2.4 GHz. In `make records` at commit dfb3e05, on the extrac
      - Small-signal gain
      - Gain lost under the blocker
    * - tt
-     - -12.85 dBm
+     - -12.86 dBm
      - 14.64 dB
      - 0.16 dB
    * - ss_hot
-     - -11.52 dBm
-     - 14.05 dB
+     - -11.44 dBm
+     - 13.96 dB
      - 0.20 dB
    * - ss_cold
-     - -11.30 dBm
-     - 14.20 dB
-     - 0.20 dB
+     - -11.31 dBm
+     - 14.21 dB
+     - 0.19 dB
    * - ff_cold
-     - -14.62 dBm
-     - 15.13 dB
-     - 0.14 dB
+     - -14.63 dBm
+     - 15.14 dB
+     - 0.13 dB
 
 The output's 1 dB point lies between -0.5 and +1.9 dBm at every corner, so the input point sits
 about the gain below it, and the aim of -12 dBm is missed at tt and ff_cold, where the gain is
-highest. IIP3 at 4 GHz is -0.34 dBm at tt, with tones 20 MHz apart.
+highest. IIP3 at 4 GHz is -0.40 dBm at tt, with tones 20 MHz apart.
 
 Model forms
 -----------
@@ -546,7 +608,7 @@ multi-finger form with pre_layout=0 divides the fringe term cfrw by ng and gives
 about a third less gate capacitance, and the kit's RF card (rfmode=1) has a multi-finger scaling
 fault, reported to the kit's maintainers, so it is run on single fingers. Bench forms runs the RF
 decks at the extraction's code with M1 and M2 in both other forms (`make records` at
-commit dfb3e05):
+commit 52342c2):
 
 .. list-table::
    :header-rows: 1
@@ -565,31 +627,32 @@ commit dfb3e05):
    * - tt
      - one multi-finger device, pre_layout=0
      - 2.34 dB
-     - -6.70 dB, breaks the S11 row
-     - 12.61 dB
+     - -6.69 dB, breaks the S11 row
+     - 12.62 dB
    * - tt
      - single fingers, rfmode=1
-     - 3.71 dB
-     - -9.11 dB
-     - 12.70 dB
+     - 2.35 dB
+     - -9.12 dB
+     - 12.72 dB
    * - ss_hot
      - extraction, signed off
-     - 2.59 dB
-     - -9.82 dB
-     - 12.17 dB
+     - 2.60 dB
+     - -9.77 dB
+     - 12.08 dB
    * - ss_hot
      - one multi-finger device, pre_layout=0
-     - 2.68 dB
-     - -6.29 dB, breaks the S11 row
-     - 12.86 dB
+     - 2.69 dB
+     - -6.25 dB, breaks the S11 row
+     - 12.75 dB
    * - ss_hot
      - single fingers, rfmode=1
-     - 2.68 dB
-     - -8.26 dB
-     - 12.93 dB
+     - 2.69 dB
+     - -8.19 dB
+     - 12.82 dB
 
 NF and S21 hold their rows in every form. The multi-finger post-layout form breaks the S11 row at
-both corners, and the RF form meets it with 1.3 to 2.1 dB of margin. The RF form's NF at tt comes
+both corners, and the RF form meets it with 1.2 to 2.1 dB of margin. The RF form's NF at tt comes from a
+single point of its input noise at 3.4 GHz, which we take for a numerical point of the kit's RF card. The RF form's NF at tt comes
 from a single point of its input noise at 3.4 GHz, which we take for a numerical point of the kit's
 RF card.
 
@@ -606,7 +669,7 @@ input is a shunt resonator on the RFIN_HB pad (6.07 nH, 0.29 pF and the pad) and
 resonance of Lb (1.53 nH), Cdc_hb (0.49 pF) and the base. The output is Ld_hb (2.91 nH), Cout_hb
 (0.1 pF), 4.6 ohm in series and 280 ohm at the pad.
 
-The figures are from the CI run at dfb3e05 (`.ci/run` on a clean clone with an empty HOME), benches
+The figures are from the CI run at a041c6c (`.ci/run` on a clean clone with an empty HOME), benches
 rf_hb, margin_hb and cal, at the four corners, calibrated, on the schematic of band 2's blocks (band 2's core is not drawn yet) with
 band 1's extracted core in place and powered down.
 
@@ -620,9 +683,9 @@ band 1's extracted core in place and powered down.
      - ss_cold
      - ff_cold
    * - Code (rf_hb)
-     - 26
-     - 54
-     - 28
+     - 24
+     - 52
+     - 27
      - 6
    * - Code (cal)
      - 24
@@ -630,77 +693,77 @@ band 1's extracted core in place and powered down.
      - 26
      - 5
    * - Codes at VREF -1 %, +1 %
-     - 27, 24
-     - 55, 52
-     - 29, 26
+     - 26, 24
+     - 54, 51
+     - 28, 25
      - 7, 5
    * - NF max, 6 to 8 GHz (dB)
-     - 1.85
-     - 2.56
-     - 1.90
+     - 1.87
+     - 2.58
+     - 1.91
      - 1.35
    * - S11 max (dB)
-     - -10.10
-     - -9.97
-     - -10.44
-     - -9.79
+     - -10.12
+     - -9.98
+     - -10.43
+     - -9.76
    * - S21 min (dB)
-     - 12.19
-     - 11.12
-     - 11.26
-     - 12.44
+     - 12.11
+     - 11.07
+     - 11.23
+     - 12.48
    * - S21 ripple (dB)
      - 2.40
      - 2.66
-     - 2.80
-     - 2.75
+     - 2.79
+     - 2.74
    * - S21 at 7 GHz, calibrated (dB)
-     - 14.35
-     - 13.31
-     - 13.61
-     - 15.14
+     - 14.26
+     - 13.25
+     - 13.58
+     - 15.17
    * - S21 at 7 GHz, reset code (dB)
-     - 14.63
-     - 12.32
-     - 13.82
-     - 16.41
+     - 14.65
+     - 12.34
+     - 13.85
+     - 16.42
    * - S21 at 5.5 GHz (dB)
-     - 10.39
-     - 10.88
-     - 10.63
-     - 9.42
+     - 10.32
+     - 10.82
+     - 10.61
+     - 9.45
    * - S22 max (dB)
      - -8.73
      - -8.25
-     - -7.42
-     - -9.10
+     - -7.43
+     - -9.11
    * - mu min, 0.1 to 30 GHz
      - 1.027
      - 1.025
      - 1.025
-     - 1.029
+     - 1.030
    * - R_in at Q1's base, 7 GHz (ohm)
-     - 39.4
-     - 37.8
+     - 39.2
+     - 37.7
      - 38.4
-     - 39.1
+     - 39.2
    * - R_in, VSS_RF 0.08 / 0.12 nH (ohm)
-     - 37.6, 41.3
-     - 36.0, 39.6
-     - 36.6, 40.3
-     - 37.4, 40.8
+     - 37.4, 41.1
+     - 35.9, 39.5
+     - 36.5, 40.2
+     - 37.4, 40.9
    * - Q1 current (mA)
-     - 2.90
-     - 3.24
-     - 2.25
-     - 2.61
+     - 2.84
+     - 3.19
+     - 2.23
+     - 2.63
    * - gm error (%)
-     - +0.22
-     - +1.42
-     - +1.20
-     - -1.65
+     - -1.67
+     - +0.04
+     - +0.57
+     - -0.88
    * - Base choke's NF cost (dB)
-     - 0.131
+     - 0.130
      - 0.115
      - 0.096
      - 0.140
@@ -715,36 +778,37 @@ band 1's extracted core in place and powered down.
      - 259
      - 259
    * - Supply current, band 2 chosen (mA)
-     - 4.03
-     - 4.15
-     - 3.10
-     - 4.04
+     - 4.05
+     - 4.17
+     - 3.11
+     - 4.06
    * - Gain of band 2's bursts at 7 GHz (dB)
-     - 13.87
-     - 12.84
-     - 13.12
-     - 14.64
+     - 13.90
+     - 12.86
+     - 13.16
+     - 14.67
    * - cpu_s of rf_hb
-     - 180
-     - 204
-     - 169
-     - 196
+     - 290
+     - 273
+     - 287
+     - 336
 
 .. image:: rf_hb_corners.png
 
 The S-parameter and NF curves of band 2 are from the rf_hb folders of the same run.
 
-The spread of band 2's S21 at 7 GHz over the four corners is 1.84 dB calibrated and
-4.09 dB at the reset code. The gm error moves with the supply and temperature, from
--1.65 % at ff_cold to +1.42 % at ss_hot, because QB's node and Q1's emitter node move with QR's
+The spread of band 2's S21 at 7 GHz over the four corners is 1.92 dB calibrated and
+4.08 dB at the reset code. The gm error moves with the supply and temperature, from
+-1.67 % at tt to +0.57 % at ss_cold, because QB's node and Q1's emitter node move with QR's
 base current and its chord step, and npn13G2's self-heating bends QR's chord at -20 C
-(doc/failures.rst). Band 2's aims are printed at every corner and gate nothing. Bench cal's loop
-holds band 2's code 1 to 3 steps under bench rf_hb's search, and we have not separated the terms.
+(doc/failures.rst). Band 2's rounding leg is a whole step, which centres that spread. Band 2's
+aims are printed at every corner and gate nothing. Bench cal's whole loop and bench rf_hb's search
+differ by at most 1 step in band 2's code.
 
 Of the aims, NF (3 dB), ripple (3 dB) and the base feed's NF cost (0.2 dB) are met. S21 (13 dB,
-11.12 dB at ss_hot), S11 (-10 dB, -9.79 dB at ff_cold), the rejection at 5.5 GHz (6 dB,
-0.25 dB at ss_hot), R_in of 40 to 50 ohm over the VSS_RF wire (36.0 ohm at ss_hot), the gm error
-within 1 % and the supply current with band 2 chosen (4.03 mA at tt against 4 mA) are missed,
+11.07 dB at ss_hot), S11 (-10 dB, -9.76 dB at ff_cold), the rejection at 5.5 GHz (6 dB,
+0.25 dB at ss_hot), R_in of 40 to 50 ohm over the VSS_RF wire (35.9 ohm at ss_hot), the gm error
+within 1 % and the supply current with band 2 chosen (4.05 mA at tt against 4 mA) are missed,
 each listed in signoff/pending. Every row of band 2 is met.
 
 Replica mismatch
@@ -807,18 +871,18 @@ Rows not met
      - Reason
    * - S22, 3 to 5 GHz (stretch)
      - <= -10 dB
-     - -8.72 to -7.84 dB by corner
+     - -8.72 to -7.85 dB by corner
      - The output's real part comes from the 215 ohm on the pad, and a lower one takes S21 under
        its 12 dB aim. Four attempts are recorded in failures.rst, and the row stays in
        signoff/pending.
    * - Input P1dB at 4 GHz (aim, stretch)
      - >= -12 dBm
-     - -12.85 dBm at tt, -14.62 dBm at ff_cold, -11.30 and -11.52 dBm at the slow corners
+     - -12.86 dBm at tt, -14.63 dBm at ff_cold, -11.31 and -11.44 dBm at the slow corners
      - The output compresses near 0 dBm under the 1.2 V supply, so the input point falls with
        the gain. A record out of CI (``make records``).
    * - S11 with M1 and M2 as one multi-finger device, pre_layout=0 (stretch)
      - <= -7 dB
-     - -6.70 dB at tt, -6.29 dB at ss_hot
+     - -6.69 dB at tt, -6.25 dB at ss_hot
      - That form under-counts M1's gate capacitance by a third. It is not the signed-off form.
        A record out of CI (``make records``).
 
@@ -841,7 +905,9 @@ row, a common-centroid order mirrored about a centre column of the source, with 
 at each end. R_delta's halves are two 4 um strips each, ordered A B B A between dummies, and R_L
 and the upper leg of VM's divider stand side by side between dummies. The hold switches stand
 right under their capacitors, so the held nodes' tracks are a few um long, and no hold's own gate
-line runs along it. SENSOR_SENTENCE
+line runs along it. In the CI run at a041c6c its own row, the held
+difference per per cent of gm on its extraction, reads 2.24 mV at ss_cold at least, against 2 mV,
+with 1218 fF of extracted wiring.
 
 .. image:: strongarm_layout.png
 
@@ -850,7 +916,8 @@ in 36.4 x 31.6 um, symmetric about its vertical axis. The input pair's eight two
 A B B A B A A B with a dummy at each end, an order with a common centroid that the mirror turns
 into its complement, as it turns DP into DN. The latch pairs and the precharge devices are
 mirrored halves, the tail and the clock driver sit on the axis, and the buffers, the NAND latch
-and the output buffer stand in two wings with their equal loads. COMPARATOR_SENTENCE
+and the output buffer stand in two wings with their equal loads. In the CI run at a041c6c its own row resolves
+1 mV of either sign within 4.92 ns at ss_hot, against 20 ns, with 119.5 fF of extracted wiring.
 
 Both blocks have their own configurations, signoff/gm_sensor.toml and signoff/strongarm.toml, of
 kind analog, whose runs require zero DRC errors in the kit's deck, an LVS match and the block's

@@ -798,7 +798,9 @@ Band 2's loop a step low with the drawn comparator
   difference is only 0.8 mV per per cent of gm. The chord also reads Q1's gm about 0.75 % low at
   tt (review row P5), so both terms push the held gm down, while the slow corners sit near zero.
 - Fix: band 2's rounding leg is one step instead of half of one. Q1's gm error then reads -1.67 %
-  at tt, +0.04 % at ss_hot and +0.57 % at ss_cold in bench rf_hb. Balancing OUTN against OUTP
+  at tt, +0.04 % at ss_hot, +0.57 % at ss_cold and -0.88 % at ff_cold in bench rf_hb (CI at
+  a041c6c), and bench cal's loop holds the same codes as bench rf_hb's search or one step
+  under them. Balancing OUTN against OUTP
   to a few hundredths of a femtofarad was not tried, because the pair's random offset (1 mV
   sigma) is larger than the drawn offset.
 - Run: ``signoff sim signoff/incalna.toml rf_hb`` at the four corners before and after, the
