@@ -213,8 +213,8 @@ Bench sleep calibrates both bands from power-up with the logic in co-simulation,
 band 1 chosen and wakes under 4 GHz tone bursts, then sleeps again, raises BAND during that sleep
 and wakes band 2 under 7 GHz bursts. The sleep current is the mean supply current over the last
 200 ns of each sleep. The wake time runs from EN's rise to the first burst from which the gain
-stays within 0.5 dB of its settled value, with bursts 50 ns apart near the wake. The figures below are from the CI
-run at a041c6c, on the extracted blocks.
+stays within 0.5 dB of its settled value, with bursts 50 ns apart near the wake. The figures
+below are from the CI run at a041c6c, on the extracted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -260,6 +260,12 @@ run at a041c6c, on the extracted blocks.
      - 99 ns
      - 14.93 dB
      - 14.66 dB
+
+The rows of our own are a sleep current of at most 1 uA at tt, printed at the other corners, and
+a wake of at most 1000 ns on either band at every corner. Of the 0.59 uA at tt the kit's supply
+clamp, nmoscl_2, leaks about 0.43 uA (an operating point of the sleeping circuit, a scratch run),
+and at ss_hot the leakage of the whole circuit reaches 1.22 uA. sar_logic's own leakage is not
+counted, because it runs as RTL.
 
 Results
 -------

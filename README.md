@@ -611,6 +611,11 @@ run at a041c6c, on the extracted blocks.
 | ss_cold | 15, 26 | 0.105 uA | 0.095 uA | 249 ns | 149 ns | 14.03 dB | 13.16 dB |
 | ff_cold | 7, 5 | 0.354 uA | 0.343 uA | 149 ns | 99 ns | 14.93 dB | 14.66 dB |
 
+Our own rows are sleep_ua, at most 1 uA at tt and printed at the other corners, and wake and
+wake_hb, at most 1000 ns at every corner. Of the 0.59 uA at tt the kit's supply clamp, nmoscl_2,
+leaks about 0.43 uA (an operating point of the sleeping circuit, a scratch run). The fault
+dac_reference_on_in_sleep ties the reference device's gate to VREF itself, and reads 157 uA.
+
 ## Drawn sensor and comparator
 
 The gm sensor and the comparator set the calibration's accuracy, so both are drawn, each by a
