@@ -922,8 +922,9 @@ in 36.4 x 31.6 um, symmetric about its vertical axis. The input pair's eight two
 A B B A B A A B with a dummy at each end, an order with a common centroid that the mirror turns
 into its complement, as it turns DP into DN. The latch pairs and the precharge devices are
 mirrored halves, the tail and the clock driver sit on the axis, and the buffers, the NAND latch
-and the output buffer stand in two wings with their equal loads. In the CI run at a041c6c its own row resolves
-1 mV of either sign within 4.92 ns at ss_hot, against 20 ns, with 119.5 fF of extracted wiring.
+and the output buffer stand in two wings with their equal loads. In the CI run at a041c6c its own
+row resolves 1 mV of either sign within 4.92 ns at ss_hot, against 20 ns, with 119.5 fF of
+extracted wiring.
 
 Both blocks have their own configurations, signoff/gm_sensor.toml and signoff/strongarm.toml, of
 kind analog, whose runs require zero DRC errors in the kit's deck, an LVS match and the block's

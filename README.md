@@ -645,7 +645,7 @@ the buffers, the NAND latch and the output buffer stand in two wings with their 
 | Block | Row (own configuration) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | gm_sensor | held difference per % of gm, HOLD_LO less HOLD_HI | >= 2 mV | 2.76 mV | 2.54 mV | 2.24 mV | 2.99 mV |
-| gm_sensor | the sensor's own offset (printed) | | -0.15 % | -0.75 % | -0.36 % | -0.00 % |
+| gm_sensor | the sensor's own offset (printed) | | -0.15 % | -0.75 % | -0.36 % | 0.00 % |
 | strongarm | 1 mV resolved, worse sign, from STROBE's rise | <= 20 ns | 3.87 ns | 4.92 ns | 4.04 ns | 2.73 ns |
 
 The rows above are from the CI run at a041c6c, on each block's extraction. The sensor's area is
