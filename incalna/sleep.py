@@ -24,11 +24,15 @@ def held_codes(table, times, vdd):
     return int(codes[0]), int(codes_hb[0])
 
 
-def wake_time(time, source, output, frequency, starts, origin, settle, periods, tolerance_db=0.5):
+def wake_time(time, source, output, frequency, starts, origin, settle, periods, tolerance_db=0.5, least_gain_db=0.0):
     """Time from ORIGIN until the gain of tone bursts at STARTS stays within TOLERANCE_DB of the last.
 
     Each burst is read over PERIODS periods from SETTLE after its start. Returns the time and the
-    settled gain.
+    settled gain. A band that stayed asleep would settle at once on its loss, so a settled gain
+    under LEAST_GAIN_DB fails.
     """
     gains = burst_gains(time, source, output, frequency, starts, settle, periods / frequency)
-    return burst_settling(starts, gains, origin, tolerance_db)
+    delay, gain = burst_settling(starts, gains, origin, tolerance_db)
+    if gain < least_gain_db:
+        raise MeasureError(f"the gain after the wake settles at {gain:.1f} dB, so the band did not wake")
+    return delay, gain

@@ -81,3 +81,9 @@ def test_a_garbled_burst_fails():
     output[901] = np.nan
     with pytest.raises(MeasureError):
         sleep.wake_time(time, source, output, FREQUENCY, STARTS, ORIGIN, 0.5e-9, 8)
+
+
+def test_a_band_that_stays_asleep_fails():
+    gains = [-30.0, -30.2, -30.1, -30.0, -30.1, -30.0, -30.0]
+    with pytest.raises(MeasureError):
+        sleep.wake_time(*bursts(gains), FREQUENCY, STARTS, ORIGIN, 0.5e-9, 8)
