@@ -657,10 +657,8 @@ commit 52342c2):
      - 12.82 dB
 
 NF and S21 hold their rows in every form. The multi-finger post-layout form breaks the S11 row at
-both corners, and the RF form meets it with 1.2 to 2.1 dB of margin. The RF form's NF at tt comes from a
-single point of its input noise at 3.4 GHz, which we take for a numerical point of the kit's RF card. The RF form's NF at tt comes
-from a single point of its input noise at 3.4 GHz, which we take for a numerical point of the kit's
-RF card.
+both corners, and the RF form meets it with 1.2 to 2.1 dB of margin. Its NF at tt is 2.35 dB
+here, where an earlier run read 3.71 dB from a single point of the input noise at 3.4 GHz.
 
 Band 2, 6 to 8 GHz
 ------------------

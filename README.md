@@ -277,10 +277,9 @@ two-section input raises it to 50 ohm at the pad (Design notes). The gm error co
 transconductance, from its drain current over its gate-source voltage at 10 MHz with the cascode in
 place, against 32/R_delta, with R_delta taken from its own drop. The search keeps the largest code
 whose gm is under the target, and the half-unit leg that follows it rounds that to within half a
-step, about 1.2 % of gm at tt. At ss_hot the trim search and the logic differ by one code
-(16 and 16), where bit 0 is decided within a millivolt. In the
-mismatch run of bench cal at tt (8 fixed seeds) the code spreads from 10 to 13 and the
-tone gain from 14.32 to 14.59 dB.
+step, about 1.2 % of gm at tt. The trim search and the logic hold the same code at every corner. In
+the mismatch run of bench cal at tt (8 fixed seeds) the code spreads from 10 to 13 and the tone gain
+from 14.32 to 14.59 dB.
 
 Settling is the last clock cycle after PGOOD's rise at which the code differs from its final value
 or M1's current, averaged over the cycle, lies more than half a DAC step from its final value. A
@@ -419,11 +418,9 @@ whose DC operating point they do not change). In `make records` at commit 52342c
 
 NF and S21 hold their rows in every form. S11 moves most with the device's capacitance. The
 multi-finger post-layout form breaks the S11 row at both corners, because it under-counts M1's input
-capacitance by a third, and the RF form meets it with 1.2 to 2.1 dB of margin. The RF form's NF at tt, 2.35 dB, comes from a
-single point of its input noise at 3.4 GHz, 1.37 nV/rtHz against 1.12 at its neighbours, which we
-take for a numerical point of the kit's RF card and have not looked into further. The RF form's NF at
-tt, 3.71 dB, comes from a single point of its input noise at 3.4 GHz, 1.37 nV/rtHz against 1.12 at
-its neighbours, which we take for a numerical point of the kit's RF card and have not looked into
+capacitance by a third, and the RF form meets it with 1.2 to 2.1 dB of margin. The RF form's NF at
+tt is 2.35 dB in this run. In the CI run at dfb3e05 it read 3.71 dB from a single point of its
+input noise at 3.4 GHz, which this run no longer shows, and we have not looked into that point
 further.
 
 ## Verilog-A model
