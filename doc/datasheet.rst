@@ -273,9 +273,9 @@ Results
 Every figure below is from the ``signoff run signoff/incalna.toml`` of CI at commit a041c6c,
 calibrated, with the package of benches/package.spice and its 1 nH RF bond wires, and the drawn
 blocks' own rows from signoff/lna_core.toml, signoff/gm_sensor.toml and signoff/strongarm.toml in
-the same CI run. All four configurations ended SIGNOFF PASS. "Extracted blocks" means that lna_core, gm_sensor and strongarm are
-simulated from their extractions (Magic, capacitance only) and the other blocks, band 2's
-included, the pads and the ESD cells from their schematics.
+the same CI run. All four configurations ended SIGNOFF PASS. "Extracted blocks" means that
+lna_core, gm_sensor and strongarm are simulated from their extractions (Magic, capacitance only)
+and the other blocks, band 2's included, the pads and the ESD cells from their schematics.
 
 .. list-table::
    :header-rows: 1
