@@ -8,8 +8,10 @@ an sg13_lv_nmos cascode with inductive emitter degeneration. Each path's input r
 its input device's transconductance, so at start-up a successive-approximation loop trims band
 1's 5-bit DAC until a 1/16 replica of M1 has the conductance 2/R_delta, then band 2's 6-bit DAC
 until a 1/16 replica of Q1 has the conductance 1/R_delta_hb. Both codes are then held and the
-replicas powered down, which holds the match, the gain and the noise figure over process, supply
-and temperature. BAND chooses the path that is biased, and the other is powered down.
+replicas powered down. The codes compensate the process, supply and temperature at PGOOD's
+rise. Band 2's S21 misses its 10 dB row when the die is calibrated at ss_cold (-20 C) and then
+runs at ss_hot (85 C) with those codes held, so PGOOD must be cycled to calibrate again after a
+large change of temperature. BAND chooses the path that is biased, and the other is powered down.
 
 Band 1's drawn core (M1, the cascode M2, the replica and the mirror diode) is 39.4 x 15.6 um. The
 replica sits at the centre of M1's row on M1's own source strips, so it shares M1's source, its
@@ -163,7 +165,8 @@ band 2's code is final, PD_HB parks QR and brings in band 2's one-step rounding 
 rises. From then on BAND, through its own two-flop synchroniser, chooses the core that is biased,
 two to three cycles after it moves. Without a clock the codes stay at 10000 and 100000, the uncalibrated
 typical biases, with both cores on. A fall of PGOOD at any point resets the loop, and a new rise
-starts it afresh.
+starts it afresh. The codes are not trimmed again while PGOOD stays high, so a large change of
+temperature needs a new PGOOD rise.
 
 EN passes its own two-flop synchroniser, which a fall of EN or of PGOOD clears at once. If EN
 falls before DONE, the sequencer parks in its settle step at the next edge with both holds

@@ -373,3 +373,8 @@ the second band P4 to P7, and the sleep mode and the drawn sensor and comparator
      - The trials' shunt is 100 Gohm, a hundredth of the drain, which still lets the operating
        point converge at -20 C.
      - Row gm_error_hb (bench rf_hb) beside the codes of bench cal.
+   * - P14
+     - Codes found at ss_cold and held at ss_hot: band 2's S21 misses its 10 dB row.
+     - costs S21
+     - README and the datasheet say to cycle PGOOD after a large change of temperature.
+     - No bench holds codes across temperature.

@@ -11,9 +11,12 @@ with its own RF pins, and BAND chooses which one is biased:
 
 Because the input resistance gm·L/C of either path follows gm, a start-up loop trims each bias
 until a replica of the input device has the conductance of an rppd resistor: a 1/16 copy of M1
-against 32/R_delta for band 1, and a 1/16 copy of Q1 against 16/R_delta_hb for band 2. That holds
-the match and the gain over process, supply and temperature. After PGOOD the logic trims band 1,
-then band 2, holds both codes and raises DONE, and a change of BAND then needs no new calibration.
+against 32/R_delta for band 1, and a 1/16 copy of Q1 against 16/R_delta_hb for band 2. After
+PGOOD the logic trims band 1, then band 2, holds both codes and raises DONE, and a change of BAND
+then needs no new calibration. The codes are found at PGOOD's rise and compensate the process,
+supply and temperature of that moment. Band 2's S21 misses its 10 dB row when the die is
+calibrated at ss_cold (-20 C) and then runs at ss_hot (85 C) with those codes held, so PGOOD must
+be cycled to calibrate again after a large change of temperature.
 
 EN puts the amplifier to sleep for a duty-cycled radio. With EN low the DAC's reference leg is
 off and its gate line at VDD, so no PMOS source of either band conducts, both cores' mirror nodes
